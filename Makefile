@@ -1,0 +1,35 @@
+# seastore build and checks
+
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIG  := signoff/seastore.toml
+PYTHON  ?= /usr/bin/python3
+
+.PHONY: all deps test pattern signoff clean
+
+all: seq
+
+include mk/seq.mk
+
+deps:
+	@for tool in ngspice verilator iverilog vvp signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@$(PYTHON) -c 'import pytest' 2>/dev/null || { apt-get update -qq && apt-get install -y -qq python3-pytest; }
+
+test: deps all
+	$(PYTHON) -m pytest -q tests
+
+# the main job: the whole macro writing and reading the pattern at the typical corner
+pattern: deps all
+	signoff sim $(CONFIG) pattern --corner tt
+
+signoff: all
+	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build
+
+# sequencer power-up check, a command bench of the sign-off
+.PHONY: seq-reset
+seq-reset:
+	mkdir -p build/seq
+	iverilog -g2012 -o build/seq/seq_reset.vvp benches/seq_reset.sv rtl/seq.sv
+	vvp -n build/seq/seq_reset.vvp

@@ -1,0 +1,130 @@
+seastore pattern: checkerboard, inverse and walking ones written and read back
+.include $ROOT/benches/harness.sp
+
+.param tclk=10n
+.param tstart=5n
+.param tskew=0.3n
+.param tedge=0.1n
+
+* cycle n is the one whose CLK rise follows the input change, 0.3 ns after the previous rise
+.func ncyc(t) {max(0, floor((t - tstart - tskew)/tclk) + 1)}
+.func phase(n) {floor(n/16)}
+.func word(n) {n - 16*floor(n/16)}
+.func bitof(x, k) {floor(x/pow(2, k)) - 2*floor(x/pow(2, k+1))}
+.func writes(p) {(p < 1) + (p > 1)*(p < 3) + (p > 3)*(p < 5)}
+.func checker(w, b) {(w + b) - 2*floor((w + b)/2)}
+.func datain(n, b) {(phase(n) < 1)*checker(word(n), b) + (phase(n) > 1)*(phase(n) < 3)*(1 - checker(word(n), b)) + (phase(n) > 3)*(phase(n) < 5)*(word(n) == b)}
+
+* pattern stimulus
+bwe we_s 0 v={vdd*writes(phase(ncyc(time)))}
+bad0 a0_s 0 v={vdd*bitof(word(ncyc(time)), 0)}
+bad1 a1_s 0 v={vdd*bitof(word(ncyc(time)), 1)}
+bad2 a2_s 0 v={vdd*bitof(word(ncyc(time)), 2)}
+bad3 a3_s 0 v={vdd*bitof(word(ncyc(time)), 3)}
+bdi0 d0_s 0 v={vdd*datain(ncyc(time), 0)}
+bdi1 d1_s 0 v={vdd*datain(ncyc(time), 1)}
+bdi2 d2_s 0 v={vdd*datain(ncyc(time), 2)}
+bdi3 d3_s 0 v={vdd*datain(ncyc(time), 3)}
+bdi4 d4_s 0 v={vdd*datain(ncyc(time), 4)}
+bdi5 d5_s 0 v={vdd*datain(ncyc(time), 5)}
+bdi6 d6_s 0 v={vdd*datain(ncyc(time), 6)}
+bdi7 d7_s 0 v={vdd*datain(ncyc(time), 7)}
+bdi8 d8_s 0 v={vdd*datain(ncyc(time), 8)}
+bdi9 d9_s 0 v={vdd*datain(ncyc(time), 9)}
+bdi10 d10_s 0 v={vdd*datain(ncyc(time), 10)}
+bdi11 d11_s 0 v={vdd*datain(ncyc(time), 11)}
+bdi12 d12_s 0 v={vdd*datain(ncyc(time), 12)}
+bdi13 d13_s 0 v={vdd*datain(ncyc(time), 13)}
+bdi14 d14_s 0 v={vdd*datain(ncyc(time), 14)}
+bdi15 d15_s 0 v={vdd*datain(ncyc(time), 15)}
+
+* clock, starting low
+vclk clk_s 0 pulse(0 {vdd} {tstart - tedge/2} {tedge} {tedge} {tclk/2 - tedge} {tclk})
+
+.save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
+.save v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+.save v(xmac.wl0) v(xmac.wl1) v(xmac.wl2) v(xmac.wl3) v(xmac.wl4) v(xmac.wl5) v(xmac.wl6) v(xmac.wl7)
+.save v(xmac.wl8) v(xmac.wl9) v(xmac.wl10) v(xmac.wl11) v(xmac.wl12) v(xmac.wl13) v(xmac.wl14) v(xmac.wl15)
+
+.tran 50p {tstart + 112*tclk + 1n} 0 0.5n
+
+.control
+run
+meas tran tc find v(kclk) at=1n
+meas tran t0 find v(kstart) at=1n
+meas tran vd find v(kvdd) at=1n
+
+* read checks: DOUT just before the next rising edge, against the written pattern
+let errors = 0
+let checked = 0
+let changes = 0
+let n = 16
+while n lt 112
+  let p = floor(n/16)
+  let w = n - 16*p
+  if p ne 2 and p ne 4
+    let t = t0 + (n + 1)*tc - 0.15n
+    let b = 0
+    while b lt 16
+      meas tran sample find v(dout$&b) at=$&t
+      let got = sample gt 0.5*vd
+      let cb = (w + b) - 2*floor((w + b)/2)
+      let expect = (p lt 2)*cb + (p eq 3)*(1 - cb) + (p gt 4)*(w eq b)
+      let errors = errors + (got ne expect)
+      let checked = checked + 1
+      let b = b + 1
+    end
+  end
+  let n = n + 1
+end
+
+* glitches: DOUT crossings beyond one a changed read, from the first read to the end
+let tstop = t0 + 112*tc
+let window = (time gt t0 + 16*tc) * (time lt tstop)
+let glitches = 0
+let b = 0
+while b lt 16
+  let level = (v(dout$&b) gt 0.5*vd) * 1
+  let last = length(level) - 1
+  let steps = abs(level[1,last] - level[0,last - 1]) * window[1,last]
+  let crossings = mean(steps)*length(steps)
+  let before = t0 + 16*tc + 0.5n
+  meas tran sample find v(dout$&b) at=$&before
+  let previous = sample gt 0.5*vd
+  let seen = 0
+  let n = 16
+  while n lt 112
+    let p = floor(n/16)
+    if p ne 2 and p ne 4
+      let t = t0 + (n + 1)*tc - 0.15n
+      meas tran sample find v(dout$&b) at=$&t
+      let now = sample gt 0.5*vd
+      let seen = seen + (now ne previous)
+      let previous = now
+    end
+    let n = n + 1
+  end
+  let glitches = glitches + crossings - seen
+  let b = b + 1
+end
+
+* highest voltage on a wordline whose row is not addressed in that cycle
+let cycle = floor((time - t0)/tc)
+let addressed = cycle - 16*floor(cycle/16)
+let unselected_wl_max = 0
+let r = 0
+while r lt 16
+  let other = (addressed ne r) * (time gt t0)
+  let peak = vecmax(v(xmac.wl$&r) * other)
+  if peak gt unselected_wl_max
+    let unselected_wl_max = peak
+  end
+  let r = r + 1
+end
+
+echo "errors = $&errors"
+echo "bits_checked = $&checked"
+echo "glitches = $&glitches"
+echo "unselected_wl_max_v = $&unselected_wl_max"
+.endc
+.end

@@ -1,0 +1,275 @@
+seastore write: row slice writing 1 then 0 into one cell with the row's supply collapsed
+.include $ROOT/benches/seqio.sp
+
+.param tclk=10n
+.param tstart=5n
+.param tskew=0.3n
+.param tedge=0.1n
+* input change times: cycle n inputs are set 0.3 ns after CLK rise n-1
+.param tc1={tstart + tskew} tc2={tstart + tclk + tskew} tc3={tstart + 2*tclk + tskew}
+
+* supplies, each through its own source impedance
+vsup vdd_s 0 pwl(0 0 2n {vdd})
+rsup vdd_s vdd 0.5
+cdec vdd 0 20p
+vlow vddl_s 0 pwl(0 0 2n {vddl})
+rlow vddl_s vddl 2
+cdecl vddl 0 10p
+vseqs vdds 0 pwl(0 0 2n {vdd})
+
+* clock, starting low
+vclk clk_s 0 pulse(0 {vdd} {tstart - tedge/2} {tedge} {tedge} {tclk/2 - tedge} {tclk})
+rclk clk_s clk 200
+cclk clk 0 10f
+
+* writes of 0, 1 and 0 into row 5, then a read
+vwe we_s 0 pwl(0 {vdd} {tc3} {vdd} {tc3 + tedge} 0)
+vdin d_s 0 pwl(0 0 {tc1} 0 {tc1 + tedge} {vdd} {tc2} {vdd} {tc2 + tedge} 0)
+rwe we_s we 5k
+cwe we 0 10f
+rdin d_s din 5k
+cdin din 0 10f
+radr1 0 a1 5k
+radr3 0 a3 5k
+radr0 vdd a0 5k
+radr2 vdd a2 5k
+cadr0 a0 0 10f
+cadr1 a1 0 10f
+cadr2 a2 0 10f
+cadr3 a3 0 10f
+
+* sequencer
+xseq clk we a0 a1 a2 a3
++ din din din din din din din din din din din din din din din din
++ pre_i wlen_i wr_i rd_i aq0 aq1 aq2 aq3
++ dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
++ vdds 0 seqio
+
+* timing lines and row decoder
+xctrl pre_i wlen_i wr_i rd_i pre_n wlen clp wen len vdd 0 ctrl
+xrowdec aq0 aq1 aq2 aq3 wlen clp
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15
++ vdd 0 rowdec
+
+* every row switch, for the WSEL loads; row 5 is the one written
+xrowsw0 wsel0 vddc0 vdd vddl 0 rowsw
+xrowsw1 wsel1 vddc1 vdd vddl 0 rowsw
+xrowsw2 wsel2 vddc2 vdd vddl 0 rowsw
+xrowsw3 wsel3 vddc3 vdd vddl 0 rowsw
+xrowsw4 wsel4 vddc4 vdd vddl 0 rowsw
+xrowsw5 wsel5 vddc5 vdd vddl 0 rowsw
+xrowsw6 wsel6 vddc6 vdd vddl 0 rowsw
+xrowsw7 wsel7 vddc7 vdd vddl 0 rowsw
+xrowsw8 wsel8 vddc8 vdd vddl 0 rowsw
+xrowsw9 wsel9 vddc9 vdd vddl 0 rowsw
+xrowsw10 wsel10 vddc10 vdd vddl 0 rowsw
+xrowsw11 wsel11 vddc11 vdd vddl 0 rowsw
+xrowsw12 wsel12 vddc12 vdd vddl 0 rowsw
+xrowsw13 wsel13 vddc13 vdd vddl 0 rowsw
+xrowsw14 wsel14 vddc14 vdd vddl 0 rowsw
+xrowsw15 wsel15 vddc15 vdd vddl 0 rowsw
+
+* column 0 holds the measured cell, xcol.xcell5
+xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ vddc0 vddc1 vddc2 vddc3 vddc4 vddc5 vddc6 vddc7 vddc8 vddc9 vddc10 vddc11 vddc12 vddc13 vddc14 vddc15
++ pre_n wen dq0 so0 vdd 0 column
+
+* the other 15 cells of row 5, each on a bitline with its own periphery
+xrow5c1 bl1 wl5 vddc5 vdd 0 bitcell5t
+xpre1 bl1 pre_n vdd precharge
+xwd1 dq1 wen bl1 vdd 0 wrdriver
+xsen1 bl1 so1 vdd 0 sense
+* 15 idle cells' junctions and 60 um of wire
+cbl1 bl1 0 15f
+xrow5c2 bl2 wl5 vddc5 vdd 0 bitcell5t
+xpre2 bl2 pre_n vdd precharge
+xwd2 dq2 wen bl2 vdd 0 wrdriver
+xsen2 bl2 so2 vdd 0 sense
+* 15 idle cells' junctions and 60 um of wire
+cbl2 bl2 0 15f
+xrow5c3 bl3 wl5 vddc5 vdd 0 bitcell5t
+xpre3 bl3 pre_n vdd precharge
+xwd3 dq3 wen bl3 vdd 0 wrdriver
+xsen3 bl3 so3 vdd 0 sense
+* 15 idle cells' junctions and 60 um of wire
+cbl3 bl3 0 15f
+xrow5c4 bl4 wl5 vddc5 vdd 0 bitcell5t
+xpre4 bl4 pre_n vdd precharge
+xwd4 dq4 wen bl4 vdd 0 wrdriver
+xsen4 bl4 so4 vdd 0 sense
+* 15 idle cells' junctions and 60 um of wire
+cbl4 bl4 0 15f
+xrow5c5 bl5 wl5 vddc5 vdd 0 bitcell5t
+xpre5 bl5 pre_n vdd precharge
+xwd5 dq5 wen bl5 vdd 0 wrdriver
+xsen5 bl5 so5 vdd 0 sense
+* 15 idle cells' junctions and 60 um of wire
+cbl5 bl5 0 15f
+xrow5c6 bl6 wl5 vddc5 vdd 0 bitcell5t
+xpre6 bl6 pre_n vdd precharge
+xwd6 dq6 wen bl6 vdd 0 wrdriver
+xsen6 bl6 so6 vdd 0 sense
+* 15 idle cells' junctions and 60 um of wire
+cbl6 bl6 0 15f
+xrow5c7 bl7 wl5 vddc5 vdd 0 bitcell5t
+xpre7 bl7 pre_n vdd precharge
+xwd7 dq7 wen bl7 vdd 0 wrdriver
+xsen7 bl7 so7 vdd 0 sense
+* 15 idle cells' junctions and 60 um of wire
+cbl7 bl7 0 15f
+xrow5c8 bl8 wl5 vddc5 vdd 0 bitcell5t
+xpre8 bl8 pre_n vdd precharge
+xwd8 dq8 wen bl8 vdd 0 wrdriver
+xsen8 bl8 so8 vdd 0 sense
+* 15 idle cells' junctions and 60 um of wire
+cbl8 bl8 0 15f
+xrow5c9 bl9 wl5 vddc5 vdd 0 bitcell5t
+xpre9 bl9 pre_n vdd precharge
+xwd9 dq9 wen bl9 vdd 0 wrdriver
+xsen9 bl9 so9 vdd 0 sense
+* 15 idle cells' junctions and 60 um of wire
+cbl9 bl9 0 15f
+xrow5c10 bl10 wl5 vddc5 vdd 0 bitcell5t
+xpre10 bl10 pre_n vdd precharge
+xwd10 dq10 wen bl10 vdd 0 wrdriver
+xsen10 bl10 so10 vdd 0 sense
+* 15 idle cells' junctions and 60 um of wire
+cbl10 bl10 0 15f
+xrow5c11 bl11 wl5 vddc5 vdd 0 bitcell5t
+xpre11 bl11 pre_n vdd precharge
+xwd11 dq11 wen bl11 vdd 0 wrdriver
+xsen11 bl11 so11 vdd 0 sense
+* 15 idle cells' junctions and 60 um of wire
+cbl11 bl11 0 15f
+xrow5c12 bl12 wl5 vddc5 vdd 0 bitcell5t
+xpre12 bl12 pre_n vdd precharge
+xwd12 dq12 wen bl12 vdd 0 wrdriver
+xsen12 bl12 so12 vdd 0 sense
+* 15 idle cells' junctions and 60 um of wire
+cbl12 bl12 0 15f
+xrow5c13 bl13 wl5 vddc5 vdd 0 bitcell5t
+xpre13 bl13 pre_n vdd precharge
+xwd13 dq13 wen bl13 vdd 0 wrdriver
+xsen13 bl13 so13 vdd 0 sense
+* 15 idle cells' junctions and 60 um of wire
+cbl13 bl13 0 15f
+xrow5c14 bl14 wl5 vddc5 vdd 0 bitcell5t
+xpre14 bl14 pre_n vdd precharge
+xwd14 dq14 wen bl14 vdd 0 wrdriver
+xsen14 bl14 so14 vdd 0 sense
+* 15 idle cells' junctions and 60 um of wire
+cbl14 bl14 0 15f
+xrow5c15 bl15 wl5 vddc5 vdd 0 bitcell5t
+xpre15 bl15 pre_n vdd precharge
+xwd15 dq15 wen bl15 vdd 0 wrdriver
+xsen15 bl15 so15 vdd 0 sense
+* 15 idle cells' junctions and 60 um of wire
+cbl15 bl15 0 15f
+
+* output latches and pins, the LEN load
+xlat0 so0 len dout0 vdd 0 doutlatch
+cout0 dout0 0 20f
+xlat1 so1 len dout1 vdd 0 doutlatch
+cout1 dout1 0 20f
+xlat2 so2 len dout2 vdd 0 doutlatch
+cout2 dout2 0 20f
+xlat3 so3 len dout3 vdd 0 doutlatch
+cout3 dout3 0 20f
+xlat4 so4 len dout4 vdd 0 doutlatch
+cout4 dout4 0 20f
+xlat5 so5 len dout5 vdd 0 doutlatch
+cout5 dout5 0 20f
+xlat6 so6 len dout6 vdd 0 doutlatch
+cout6 dout6 0 20f
+xlat7 so7 len dout7 vdd 0 doutlatch
+cout7 dout7 0 20f
+xlat8 so8 len dout8 vdd 0 doutlatch
+cout8 dout8 0 20f
+xlat9 so9 len dout9 vdd 0 doutlatch
+cout9 dout9 0 20f
+xlat10 so10 len dout10 vdd 0 doutlatch
+cout10 dout10 0 20f
+xlat11 so11 len dout11 vdd 0 doutlatch
+cout11 dout11 0 20f
+xlat12 so12 len dout12 vdd 0 doutlatch
+cout12 dout12 0 20f
+xlat13 so13 len dout13 vdd 0 doutlatch
+cout13 dout13 0 20f
+xlat14 so14 len dout14 vdd 0 doutlatch
+cout14 dout14 0 20f
+xlat15 so15 len dout15 vdd 0 doutlatch
+cout15 dout15 0 20f
+
+* measurement aids: storage node against 90% and 10% of its own VDDC
+bq90 q90 0 v='v(xcol.xcell5.q) - 0.9*v(vddc5)'
+bq10 q10 0 v='v(xcol.xcell5.q) - 0.1*v(vddc5)'
+
+* bench constants read back in the control section
+vkclk kclk 0 {tclk}
+vkstart kstart 0 {tstart}
+vkvdd kvdd 0 {vdd}
+vkvddl kvddl 0 {vddl}
+
+.save v(kclk) v(kstart) v(kvdd) v(kvddl) v(q90) v(q10) v(wl5) v(vddc5) v(clp)
+.save v(xcol.xcell5.q) v(xcol.xcell5.qb)
+
+.tran 20p {tstart + 4*tclk} 0 0.5n
+
+.control
+run
+meas tran tc find v(kclk) at=1n
+meas tran t0 find v(kstart) at=1n
+meas tran vd find v(kvdd) at=1n
+meas tran vl find v(kvddl) at=1n
+
+* write of 1 in cycle 1, of 0 in cycle 2
+let c1 = t0 + tc
+let c2 = t0 + 2*tc
+let c3 = t0 + 3*tc
+let half = 0.5*vd
+meas tran wl1 when v(wl5)=$&half rise=1 from=$&c1 to=$&c2
+meas tran wl0 when v(wl5)=$&half rise=1 from=$&c2 to=$&c3
+meas tran q1 when v(q90)=0 rise=last from=$&wl1 to=$&c2
+meas tran q0 when v(q10)=0 fall=last from=$&wl0 to=$&c3
+
+* values held once the wordline is down
+let e1 = c2 - 0.2n
+let e0 = c3 - 0.2n
+meas tran qa find v(xcol.xcell5.q) at=$&e1
+meas tran qba find v(xcol.xcell5.qb) at=$&e1
+meas tran qb find v(xcol.xcell5.q) at=$&e0
+meas tran qbb find v(xcol.xcell5.qb) at=$&e0
+let held1 = (qa gt half) * (qba lt half)
+let held0 = (qb lt half) * (qbb gt half)
+
+* a write that does not hold counts as never done
+let w1 = (q1 - wl1)*1e9
+let w0 = (q0 - wl0)*1e9
+let write = w1
+if w0 gt w1
+  let write = w0
+end
+if held1 eq 0 or held0 eq 0
+  let write = 1000
+end
+
+* collapse and recovery of the row supply in the write of 1
+let low = vl + 0.05
+let high = 0.95*vd
+meas tran clpon when v(clp)=$&half rise=1 from=$&c1 to=$&c2
+meas tran clpoff when v(clp)=$&half fall=1 from=$&c1 to=$&c2
+meas tran down when v(vddc5)=$&low fall=1 from=$&c1 to=$&c2
+meas tran up when v(vddc5)=$&high rise=1 from=$&clpoff to=$&c2
+let collapse = (down - clpon)*1e9
+let recovery = (up - clpoff)*1e9
+
+echo "write_ns = $&write"
+echo "write1_ns = $&w1"
+echo "write0_ns = $&w0"
+echo "held1 = $&held1"
+echo "held0 = $&held0"
+echo "collapse_ns = $&collapse"
+echo "recovery_ns = $&recovery"
+.endc
+.end

@@ -1,0 +1,33 @@
+* column: sixteen 5T cells on one bitline with precharge, write driver and sense
+.subckt column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ VDDC0 VDDC1 VDDC2 VDDC3 VDDC4 VDDC5 VDDC6 VDDC7 VDDC8 VDDC9 VDDC10 VDDC11 VDDC12 VDDC13 VDDC14 VDDC15
++ PRE_N WEN D SO VDD VSS
+
+* cells
+xcell0 BL WL0 VDDC0 VDD VSS bitcell5t
+xcell1 BL WL1 VDDC1 VDD VSS bitcell5t
+xcell2 BL WL2 VDDC2 VDD VSS bitcell5t
+xcell3 BL WL3 VDDC3 VDD VSS bitcell5t
+xcell4 BL WL4 VDDC4 VDD VSS bitcell5t
+xcell5 BL WL5 VDDC5 VDD VSS bitcell5t
+xcell6 BL WL6 VDDC6 VDD VSS bitcell5t
+xcell7 BL WL7 VDDC7 VDD VSS bitcell5t
+xcell8 BL WL8 VDDC8 VDD VSS bitcell5t
+xcell9 BL WL9 VDDC9 VDD VSS bitcell5t
+xcell10 BL WL10 VDDC10 VDD VSS bitcell5t
+xcell11 BL WL11 VDDC11 VDD VSS bitcell5t
+xcell12 BL WL12 VDDC12 VDD VSS bitcell5t
+xcell13 BL WL13 VDDC13 VDD VSS bitcell5t
+xcell14 BL WL14 VDDC14 VDD VSS bitcell5t
+xcell15 BL WL15 VDDC15 VDD VSS bitcell5t
+
+* bitline periphery
+xpre BL PRE_N VDD precharge
+xwrite D WEN BL VDD VSS wrdriver
+xsense BL SO VDD VSS sense
+
+* bitline wire, about 60 um of metal2 over the cells
+cbl BL VSS 12f
+* sense output to the latch beside the column
+cso SO VSS 1f
+.ends column

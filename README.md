@@ -1,0 +1,97 @@
+# seastore
+
+seastore is a 256-bit single-port SRAM macro, 16 words of 16 bits, on SKY130. It serves as the
+operand scratchpad beside a small accelerator's datapath. Its bit cell is a 6T with one access
+device removed (an asymmetric 5T). The pull-down on the accessed side is widened and the far-side
+pull-down is long and weak, which skews the butterfly curve toward read stability. Writing a 1
+through the lone NMOS access device is then hard, so the selected row's cell supply (VDDC) is
+pulled toward VDDL (0.8 V) during a write. The technique follows "Asymmetric Sizing in a 45nm 5T
+SRAM to Improve Read Stability over 6T" (Nalam and Calhoun), sections II.A and II.B.
+
+Every analog block is a hand-written SPICE subcircuit in `cells/`. The control sequencer is
+SystemVerilog in `rtl/`, and runs inside the whole-macro benches through ngspice's d_cosim with
+Verilator. Nothing is drawn yet, so every figure below is from the schematic with estimated wire
+loads.
+
+```
+ CLK  WE  A[3:0]  DIN[15:0]
+  |    |    |        |
+ +v----v----v--------v---+
+ | seq (SystemVerilog)   |  flops at CLK rise, phase enables
+ +-+------+--------+-----+
+   |      | AQ     | DQ
+ +-v--+ +-v------+ |
+ |ctrl|>| rowdec | |          WL[15:0]  WSEL[15:0]
+ +-+--+ +-+----+-+ |               |         |
+   |      |    +-------> rowsw x16 --> VDDC[15:0]
+   |  +---v--------------------v--------v--+
+   +->| column x16: 16 bitcell5t on one BL, |
+      | precharge, wrdriver, sense          |
+      +-----------------+-------------------+
+                        | SO[15:0]
+                 doutlatch x16 --> DOUT[15:0], 20 fF each
+```
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| CLK | in | clock; precharge while low, access while high; must start low |
+| WE | in | 1 writes, 0 reads; captured at CLK rise |
+| A[3:0] | in | word address, captured at CLK rise |
+| DIN[15:0] | in | write data, captured at CLK rise |
+| DOUT[15:0] | out | read data, changes once a read and holds through writes |
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| VDDL | supply | write-assist rail, 0.8 V |
+
+A read returns the word on DOUT within the high phase of the clock. A write of a whole word
+collapses that row's VDDC toward VDDL, opens the wordline, and restores VDDC before the
+wordline falls.
+
+## Results
+
+Figures from `signoff sim signoff/seastore.toml BENCH --corner C`, on the schematic. The limits
+are the specification's. Rows not met at some corner, and parts not built, are listed in
+`signoff/pending`.
+
+| row | figure | limit | result | run |
+|---|---|---|---|---|
+| function_tt | pattern errors at tt | 0 | RESULT_PATTERN | pattern, tt, schematic |
+| power | power_uw | at most 400 uW | 395.9 uW | power, tt, schematic |
+| write_assist | write_ns, 30 samples | at most 3 ns | 1.12 to 1.19 ns at tt | write, tt, 30 samples, schematic |
+| rsnm | rsnm_mv, mean - 3 sigma of 30 | at least 150 mV | 248 mV at tt, 260 mV at fs | rsnm, tt and fs, 30 samples, schematic |
+| read_access | access_ns at ss | at most 3.5 ns | 3.63 ns (-40 C), 3.62 ns (85 C) | read, ss, schematic (the row asks for the extracted column) |
+| leakage (stretch) | standby_ua at ff, 85 C | at most 1 uA | 14.4 uA | leakage, ff, schematic |
+| logic_reset | unknown sequencer outputs | 0 | 0 | seq_reset, Icarus |
+
+The pattern bench takes PATTERN_TIME on one thread at tt (the budget is 20 minutes).
+The read margin of the iso-area 6T is 400 mV at tt (rsnm6t), above the 5T's 300 mV mean, so at
+these sizes the 5T does not yet show its read advantage. See `doc/design_notes.rst`.
+
+## Use
+
+The project needs the sign-off command `signoff`, installed on this kind of machine. Only its
+last line SIGNOFF PASS means signed off. Today's run ends SIGNOFF OPEN, with every miss in
+`signoff/pending`.
+
+Two commands set up and run everything on a fresh machine of this kind (ngspice, Verilator,
+Icarus and the SKY130 kit installed under `$PDK_ROOT`):
+
+```
+make pattern   # builds the sequencer library, then writes and reads the pattern at tt
+make test      # installs pytest if it is missing, then runs the tests in tests/
+```
+
+`bash .ci/run` is what CI runs: it builds everything, runs the tests and `signoff run` on each
+configuration in `signoff/`, then prints `signoff/pending`.
+
+## Files
+
+| folder | contents |
+|---|---|
+| `cells/` | one subcircuit a file; `seastore.sp` is the top level and holds instances only |
+| `rtl/` | the sequencer `seq` and its d_cosim wrapper `seq_cosim` |
+| `benches/` | ngspice decks with the sign-off's bench names, `harness.sp` around the whole macro, `seqio.sp` for the sequencer in d_cosim |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `tests/` | tests of the sequencer and the planted faults |
+| `doc/` | design notes, sizing window, design review |
