@@ -13,7 +13,7 @@ seastore pattern: checkerboard, inverse and walking ones written and read back
 .func bitof(x, k) {floor(x/pow(2, k)) - 2*floor(x/pow(2, k+1))}
 .func writes(p) {(p < 1) + (p > 1)*(p < 3) + (p > 3)*(p < 5)}
 .func checker(w, b) {(w + b) - 2*floor((w + b)/2)}
-.func datain(n, b) {(phase(n) < 1)*checker(word(n), b) + (phase(n) > 1)*(phase(n) < 3)*(1 - checker(word(n), b)) + (phase(n) > 3)*(phase(n) < 5)*(word(n) == b)}
+.func datain(n, b) {(phase(n) < 1)*checker(word(n), b) + (phase(n) > 1)*(phase(n) < 3)*(1 - checker(word(n), b)) + (phase(n) > 3)*(phase(n) < 5)*(abs(word(n) - b) < 0.5)}
 
 * pattern stimulus
 bwe we_s 0 v={vdd*writes(phase(ncyc(time)))}
@@ -69,7 +69,7 @@ while n lt 112
       meas tran sample find v(dout$&b) at=$&t
       let got = sample gt 0.5*vd
       let cb = (w + b) - 2*floor((w + b)/2)
-      let expect = (p lt 2)*cb + (p eq 3)*(1 - cb) + (p gt 4)*(w eq b)
+      let expect = (p lt 2)*cb + (p eq 3)*(1 - cb) + (p gt 4)*(abs(w - b) lt 0.5)
       let errors = errors + (got ne expect)
       let checked = checked + 1
       let b = b + 1
@@ -87,7 +87,7 @@ while b lt 16
   let level = (v(dout$&b) gt 0.5*vd) * 1
   let last = length(level) - 1
   let steps = abs(level[1,last] - level[0,last - 1]) * window[1,last]
-  let crossings = mean(steps)*length(steps)
+  let crossings = floor(mean(steps)*length(steps) + 0.5)
   let before = t0 + 16*tc + 0.5n
   meas tran sample find v(dout$&b) at=$&before
   let previous = sample gt 0.5*vd

@@ -230,8 +230,12 @@ let c3 = t0 + 3*tc
 let half = 0.5*vd
 meas tran wl1 when v(wl5)=$&half rise=1 from=$&c1 to=$&c2
 meas tran wl0 when v(wl5)=$&half rise=1 from=$&c2 to=$&c3
+* A cell that never crosses keeps these ends of its cycle, and its held value marks the miss.
+* The write of 0 can cross before WL reaches 50%, so it is searched from the start of its cycle.
+let q1 = c2
+let q0 = c3
 meas tran q1 when v(q90)=0 rise=last from=$&wl1 to=$&c2
-meas tran q0 when v(q10)=0 fall=last from=$&wl0 to=$&c3
+meas tran q0 when v(q10)=0 fall=last from=$&c2 to=$&c3
 
 * values held once the wordline is down
 let e1 = c2 - 0.2n

@@ -32,7 +32,7 @@ the process like the gates of the array, not like a fixed time.
      - WR_I
      - WR_I, or 6 stages after CLP ends if later
    * - LEN
-     - 6 stages after the read wordline enable
+     - 3 stages after the read wordline enable
      - 5 stages later, or RD_I
    * - PRE_N (precharge off)
      - PRE_I falls
@@ -44,6 +44,22 @@ after a fixed width so that a floating bitline read as 1 is never sampled late.
 
 Failures met and their fixes
 ----------------------------
+
+**Read access missed at ss.** With six stages between the read wordline enable and LEN, the
+read bench gave 3.63 ns at ss and -40 C, and LEN opened 1.02 ns after the slowest sense output
+of a read of 0 (``len_margin_ns``). Three stages leave 0.31 to 0.34 ns of margin at ss, about the
+0.3 ns of the budget, and give 2.97 ns (``signoff sim signoff/seastore.toml read --corner ss``,
+nominal devices). The margin over mismatch samples is not yet measured.
+
+**The pattern wrote 0 in place of one walking 1.** Every corner read 2 errors, both on bit 15
+of word 15. The bench's stimulus compared the word with the bit number by ``==``, which ngspice
+evaluates exactly on floating values, and the word computed with floor() was not exactly 15. The
+comparison now allows half a unit, in the stimulus and in the check.
+
+**write_ns had no value at ff.** At ff the write of 0 pulls Q below 10% of VDDC before the
+wordline reaches 50%, and the bench searched for the crossing only after that point. The search
+now starts at the beginning of the cycle, so a fast write of 0 reads as a small or negative
+time, and a cell that never crosses is caught by its held value.
 
 **CLP and LEN came out inverted.** The first ctrl put two inverters behind the NAND that forms
 each pulse, so both lines were high outside their pulse. The ctrl check at tt showed it at

@@ -135,4 +135,5 @@ reason for none, and the test or run that covers it. "Not yet" marks a part that
      - A read of 1 decays to 0 when CLK stays high for long.
      - moderate
      - LEN closes a fixed delay after it opens, or at RD_I fall if earlier.
-     - a read of 1 with CLK held high for 10 us at ff and 85 C is not yet simulated
+     - project row read_hold: a read of 1 with CLK held high for 10 us at ff and 85 C, the
+       column's other cells at 0 (0 DOUT changes, bitline still at 1.77 V at the end)

@@ -50,23 +50,36 @@ wordline falls.
 
 ## Results
 
-Figures from `signoff sim signoff/seastore.toml BENCH --corner C`, on the schematic. The limits
-are the specification's. Rows not met at some corner, and parts not built, are listed in
-`signoff/pending`.
+The figures below are from one `signoff run signoff/seastore.toml` on this commit's circuits,
+on the schematic with estimated wire loads (nothing is drawn yet), except where a row names
+another run. The limits are the specification's. Rows not met, and parts not built, are listed
+in `signoff/pending`.
 
-| row | figure | limit | result | run |
+| row | figure | limit | result | where |
 |---|---|---|---|---|
-| function_tt | pattern errors at tt | 0 | RESULT_PATTERN | pattern, tt, schematic |
-| power | power_uw | at most 400 uW | 395.9 uW | power, tt, schematic |
-| write_assist | write_ns, 30 samples | at most 3 ns | 1.12 to 1.19 ns at tt | write, tt, 30 samples, schematic |
-| rsnm | rsnm_mv, mean - 3 sigma of 30 | at least 150 mV | 248 mV at tt, 260 mV at fs | rsnm, tt and fs, 30 samples, schematic |
-| read_access | access_ns at ss | at most 3.5 ns | 3.63 ns (-40 C), 3.62 ns (85 C) | read, ss, schematic (the row asks for the extracted column) |
-| leakage (stretch) | standby_ua at ff, 85 C | at most 1 uA | 14.4 uA | leakage, ff, schematic |
+| function_tt | pattern errors at tt, 1,024 bits | 0 | see CI | pattern, tt, schematic |
+| pattern | pattern errors at every corner | 0 | see CI | pattern, five corners, schematic |
+| write_assist | write_ns, every one of 30 samples | at most 3 ns | 2.71 ns worst (ss); every sample held both values | write, tt ss sf fs, 30 samples each, schematic |
+| rsnm | rsnm_mv, mean - 3 sigma of 30 samples | at least 150 mV | 188 mV worst (sf) | rsnm, five corners, schematic |
+| read_access | access_ns at ss, 1.62 V | at most 3.5 ns | 2.97 ns (-40 C), 2.92 ns (85 C) | read, ss, schematic (the row asks for the extracted column) |
+| power | power_uw at tt | at most 400 uW | 392.8 uW | power, tt, schematic |
+| leakage (stretch) | standby_ua at ff, 85 C | at most 1 uA | 14.3 uA | leakage, ff, schematic |
+| pattern_150mhz (stretch) | pattern errors at ss, 6.667 ns clock | 0 | see CI | pattern, ss, schematic |
 | logic_reset | unknown sequencer outputs | 0 | 0 | seq_reset, Icarus |
+| read_hold (project row) | DOUT changes in a 10 us read of 1 | 0 | 0 | read_hold, ff and 85 C, schematic |
+| model_access, logic_bench, logic_setup, logic_hold, logic_route | | | not built | |
 
-The pattern bench takes PATTERN_TIME on one thread at tt (the budget is 20 minutes).
-The read margin of the iso-area 6T is 400 mV at tt (rsnm6t), above the 5T's 300 mV mean, so at
-these sizes the 5T does not yet show its read advantage. See `doc/design_notes.rst`.
+The write_assist figure at ff was not measured in that run, because the bench searched for the
+write of 0 only after the wordline reached 50% and the cell had already flipped. The search now
+starts at the beginning of the cycle. The pattern figures of that run (2 errors at every corner)
+came from the bench itself: its stimulus wrote 0 in place of the walking one of word 15, because
+ngspice's `==` compares floating values exactly. Both benches are mended, and CI's run gives
+their figures.
+
+The pattern bench took 34 to 39 minutes on one thread at each corner, over the 20-minute budget,
+and the whole `signoff run` took about 56 minutes on 8 cores. The read margin of the iso-area 6T
+is 400 mV at tt (rsnm6t), above the 5T's 300 mV, so at these sizes the 5T does not yet show its
+read advantage. See `doc/design_notes.rst`.
 
 ## Use
 
