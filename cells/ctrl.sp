@@ -3,38 +3,38 @@
 
 * gates
 .subckt ctrl_inv I O VDD VSS wn=0.42 wp=0.84
-XP O I VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-XN O I VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XP O I VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ twice wn for equal edges
+XN O I VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ set by the load, per instance
 .ends ctrl_inv
 
 * One delay stage is about 150 ps at tt and 215 ps at ss. The long channel sets the delay
 * with little area, and the stage tracks the process like the array's own gates.
 .subckt ctrl_dly I O VDD VSS
-XP O I VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XN O I VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP O I VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the NMOS for equal edges
+XN O I VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width, long for delay
 .ends ctrl_dly
 
 .subckt ctrl_nand2 A B Y VDD VSS
-XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XNA Y A M VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.13 pd=2.26 ps=1.14
-XNB M B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.13 as=0.24 pd=1.14 ps=2.26
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives one driver or delay stage
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives one driver or delay stage
+XNA Y A M VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.13 pd=2.26 ps=1.14 $ two in series, doubled
+XNB M B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.13 as=0.24 pd=1.14 ps=2.26 $ two in series, doubled
 .ends ctrl_nand2
 
 .subckt ctrl_nand3 A B C Y VDD VSS
-XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XPC Y C VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XNA Y A M1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.19 pd=3.1 ps=1.56
-XNB M1 B M2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.19 as=0.19 pd=1.56 ps=1.56
-XNC M2 C VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.19 as=0.37 pd=1.56 ps=3.1
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the PRE_N buffer
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the PRE_N buffer
+XPC Y C VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the PRE_N buffer
+XNA Y A M1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.19 pd=3.1 ps=1.56 $ three in series, tripled
+XNB M1 B M2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.19 as=0.19 pd=1.56 ps=1.56 $ three in series, tripled
+XNC M2 C VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.19 as=0.37 pd=1.56 ps=3.1 $ three in series, tripled
 .ends ctrl_nand3
 
 .subckt ctrl_nor2 A B Y VDD VSS
-XPA M A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.25 pd=4.0 ps=1.98
-XPB Y B M VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.25 as=0.49 pd=1.98 ps=4.0
-XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPA M A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.25 pd=4.0 ps=1.98 $ two in series, four times the NMOS
+XPB Y B M VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.25 as=0.49 pd=1.98 ps=4.0 $ two in series, four times the NMOS
+XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives one gate
+XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives one gate
 .ends ctrl_nor2
 
 * read wordline: waits for the address copy, qualified by RD_I
@@ -82,17 +82,17 @@ xwlw rec dw4 wlw_n VDD VSS ctrl_nand2
 * WLEN driver
 xwl wlr_n wlw_n wlen_a VDD VSS ctrl_nand2
 xwlb1 wlen_a wlen_b VDD VSS ctrl_inv wn=0.84 wp=1.68
-xwlb2 wlen_b WLEN VDD VSS ctrl_inv wn=2.5 wp=5.0
+xwlb2 wlen_b WLEN VDD VSS ctrl_inv wn=2.5 wp=5.0 $ 16 row gates and 60 um of line
 
 * CLP driver
-xclb clp_n CLP VDD VSS ctrl_inv wn=2.0 wp=4.0
+xclb clp_n CLP VDD VSS ctrl_inv wn=2.0 wp=4.0 $ 16 row-select gates and 60 um of line
 
 * WEN driver: whole write phase, held until the write wordline has fallen
 xwri WR_I wr_n VDD VSS ctrl_inv
 xrecwi recw recw_n VDD VSS ctrl_inv
 xwen wr_n recw_n wen_a VDD VSS ctrl_nand2
 xweb1 wen_a wen_b VDD VSS ctrl_inv wn=0.84 wp=1.68
-xweb2 wen_b WEN VDD VSS ctrl_inv wn=2.0 wp=4.0
+xweb2 wen_b WEN VDD VSS ctrl_inv wn=2.0 wp=4.0 $ 16 write drivers and 90 um of line
 
 * latch enable: opens once the slowest bitline read as 0 has tripped the sense, then closes
 * after a fixed width so that a floating bitline read as 1 is never sampled late
@@ -107,7 +107,7 @@ xdp3 dp2 dp3 VDD VSS ctrl_dly
 xdp4 dp3 dp4 VDD VSS ctrl_dly
 xdp5 dp4 dp5 VDD VSS ctrl_dly
 xlen lo dp5 len_a VDD VSS ctrl_nand2
-xleb len_a LEN VDD VSS ctrl_inv wn=2.0 wp=4.0
+xleb len_a LEN VDD VSS ctrl_inv wn=2.0 wp=4.0 $ 16 latches and 90 um of line
 
 * precharge: only after WL, WEN and LEN are all down, taken from the driven lines
 xdt1 WLEN dt1 VDD VSS ctrl_dly
@@ -116,7 +116,7 @@ xfa WLEN dt2 free_wl VDD VSS ctrl_nor2
 xfb WEN LEN free_io VDD VSS ctrl_nor2
 xpre PRE_I free_wl free_io pre_a VDD VSS ctrl_nand3
 xpb1 pre_a pre_b VDD VSS ctrl_inv wn=0.84 wp=1.68
-xpb2 pre_b PRE_N VDD VSS ctrl_inv wn=2.5 wp=5.0
+xpb2 pre_b PRE_N VDD VSS ctrl_inv wn=2.5 wp=5.0 $ 16 precharge gates and 90 um of line
 
 * lines across the 16 columns, about 90 um each at 0.2 fF/um
 cwen WEN VSS 18f

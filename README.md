@@ -50,34 +50,35 @@ wordline falls.
 
 ## Results
 
-The figures below are from one `signoff run signoff/seastore.toml` on this commit's circuits,
-on the schematic with estimated wire loads (nothing is drawn yet), except where a row names
-another run. The limits are the specification's. Rows not met, and parts not built, are listed
-in `signoff/pending`.
+The figures below are from one `signoff run signoff/seastore.toml` on this commit's circuits
+(CI's run), on the schematic with estimated wire loads, since nothing is drawn yet. The limits
+are the specification's. Rows not met, and parts not built, are listed in `signoff/pending`.
 
 | row | figure | limit | result | where |
 |---|---|---|---|---|
-| function_tt | pattern errors at tt, 1,024 bits | 0 | see CI | pattern, tt, schematic |
-| pattern | pattern errors at every corner | 0 | see CI | pattern, five corners, schematic |
-| write_assist | write_ns, every one of 30 samples | at most 3 ns | 2.71 ns worst (ss); every sample held both values | write, tt ss sf fs, 30 samples each, schematic |
+| function_tt | pattern errors at tt, of 1,024 bits checked | 0 | 0, no DOUT glitch | pattern, tt, schematic |
+| pattern | pattern errors at every corner | 0 | 0 at all five corners; highest unselected wordline 17 mV | pattern, five corners, schematic |
+| write_assist | write_ns, every one of 30 samples | at most 3 ns | 2.71 ns worst (ss), 1.20 ns (ff); every sample held both values | write, five corners, 30 samples each, schematic |
 | rsnm | rsnm_mv, mean - 3 sigma of 30 samples | at least 150 mV | 188 mV worst (sf) | rsnm, five corners, schematic |
 | read_access | access_ns at ss, 1.62 V | at most 3.5 ns | 2.97 ns (-40 C), 2.92 ns (85 C) | read, ss, schematic (the row asks for the extracted column) |
 | power | power_uw at tt | at most 400 uW | 392.8 uW | power, tt, schematic |
 | leakage (stretch) | standby_ua at ff, 85 C | at most 1 uA | 14.3 uA | leakage, ff, schematic |
-| pattern_150mhz (stretch) | pattern errors at ss, 6.667 ns clock | 0 | see CI | pattern, ss, schematic |
+| pattern_150mhz (stretch) | pattern errors at ss, 6.667 ns clock | 0 | 0 | pattern, ss, schematic |
 | logic_reset | unknown sequencer outputs | 0 | 0 | seq_reset, Icarus |
 | read_hold (project row) | DOUT changes in a 10 us read of 1 | 0 | 0 | read_hold, ff and 85 C, schematic |
 | model_access, logic_bench, logic_setup, logic_hold, logic_route | | | not built | |
 
-The write_assist figure at ff was not measured in that run, because the bench searched for the
-write of 0 only after the wordline reached 50% and the cell had already flipped. The search now
-starts at the beginning of the cycle. The pattern figures of that run (2 errors at every corner)
-came from the bench itself: its stimulus wrote 0 in place of the walking one of word 15, because
-ngspice's `==` compares floating values exactly. Both benches are mended, and CI's run gives
-their figures.
+Each bench also ran at tt (`signoff sim signoff/seastore.toml BENCH --corner tt`). There the read
+bench gives 2.37 to 2.40 ns, with LEN opening 0.23 ns after the slowest sense output, and the
+leakage bench 1.96 uA at 85 C. Power meets its limit by only 7 uW.
 
-The pattern bench took 34 to 39 minutes on one thread at each corner, over the 20-minute budget,
-and the whole `signoff run` took about 56 minutes on 8 cores. The read margin of the iso-area 6T
+An earlier run gave 2 pattern errors at every corner. They came from the bench itself, whose
+stimulus wrote 0 in place of the walking one of word 15 because ngspice's `==` compares floating
+values exactly (see the design notes).
+
+The pattern bench took 34 to 39 minutes on one thread at each corner (37.9 minutes at tt), with
+six such runs side by side on 8 cores. That is over its 20-minute budget. CI took 3,283 s in all
+(55 minutes), against the 30-minute aim. The read margin of the iso-area 6T
 is 400 mV at tt (rsnm6t), above the 5T's 300 mV, so at these sizes the 5T does not yet show its
 read advantage. See `doc/design_notes.rst`.
 
