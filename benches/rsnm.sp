@@ -18,7 +18,7 @@ cbl1 bl1 0 15f
 rvddc1 vdd vddc1 100
 * row supply, 60 um of metal
 cvddc1 vddc1 0 12f
-x1 bl1 wl1 vddc1 vdd vss bitcell5t
+x1 bl1 wl1 vddc1 vss bitcell5t
 
 rwl2 vdd wl2 1k
 cwl2 wl2 0 15f
@@ -26,7 +26,7 @@ rbl2 vdd bl2 100
 cbl2 bl2 0 15f
 rvddc2 vdd vddc2 100
 cvddc2 vddc2 0 12f
-x2 bl2 wl2 vddc2 vdd vss bitcell5t
+x2 bl2 wl2 vddc2 vss bitcell5t
 
 * 45-degree forcing
 * Each half cell is forced along lines Q - QB = c, so both curves share the

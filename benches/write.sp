@@ -54,21 +54,37 @@ xrowdec aq0 aq1 aq2 aq3 wlen clp
 
 * every row switch, for the WSEL loads; row 5 is the one written
 xrowsw0 wsel0 vddc0 vdd vddl 0 rowsw
+xrowwell0 vddc0 0 rowwell
 xrowsw1 wsel1 vddc1 vdd vddl 0 rowsw
+xrowwell1 vddc1 0 rowwell
 xrowsw2 wsel2 vddc2 vdd vddl 0 rowsw
+xrowwell2 vddc2 0 rowwell
 xrowsw3 wsel3 vddc3 vdd vddl 0 rowsw
+xrowwell3 vddc3 0 rowwell
 xrowsw4 wsel4 vddc4 vdd vddl 0 rowsw
+xrowwell4 vddc4 0 rowwell
 xrowsw5 wsel5 vddc5 vdd vddl 0 rowsw
+xrowwell5 vddc5 0 rowwell
 xrowsw6 wsel6 vddc6 vdd vddl 0 rowsw
+xrowwell6 vddc6 0 rowwell
 xrowsw7 wsel7 vddc7 vdd vddl 0 rowsw
+xrowwell7 vddc7 0 rowwell
 xrowsw8 wsel8 vddc8 vdd vddl 0 rowsw
+xrowwell8 vddc8 0 rowwell
 xrowsw9 wsel9 vddc9 vdd vddl 0 rowsw
+xrowwell9 vddc9 0 rowwell
 xrowsw10 wsel10 vddc10 vdd vddl 0 rowsw
+xrowwell10 vddc10 0 rowwell
 xrowsw11 wsel11 vddc11 vdd vddl 0 rowsw
+xrowwell11 vddc11 0 rowwell
 xrowsw12 wsel12 vddc12 vdd vddl 0 rowsw
+xrowwell12 vddc12 0 rowwell
 xrowsw13 wsel13 vddc13 vdd vddl 0 rowsw
+xrowwell13 vddc13 0 rowwell
 xrowsw14 wsel14 vddc14 vdd vddl 0 rowsw
+xrowwell14 vddc14 0 rowwell
 xrowsw15 wsel15 vddc15 vdd vddl 0 rowsw
+xrowwell15 vddc15 0 rowwell
 
 * column 0 holds the measured cell, xcol.xcell5
 xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
@@ -76,91 +92,91 @@ xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + pre_n wen dq0 so0 vdd 0 column
 
 * the other 15 cells of row 5, each on a bitline with its own periphery
-xrow5c1 bl1 wl5 vddc5 vdd 0 bitcell5t
+xrow5c1 bl1 wl5 vddc5 0 bitcell5t
 xpre1 bl1 pre_n vdd precharge
 xwd1 dq1 wen bl1 vdd 0 wrdriver
 xsen1 bl1 so1 vdd 0 sense
 * 15 idle cells' junctions and 60 um of wire
 cbl1 bl1 0 15f
-xrow5c2 bl2 wl5 vddc5 vdd 0 bitcell5t
+xrow5c2 bl2 wl5 vddc5 0 bitcell5t
 xpre2 bl2 pre_n vdd precharge
 xwd2 dq2 wen bl2 vdd 0 wrdriver
 xsen2 bl2 so2 vdd 0 sense
 * 15 idle cells' junctions and 60 um of wire
 cbl2 bl2 0 15f
-xrow5c3 bl3 wl5 vddc5 vdd 0 bitcell5t
+xrow5c3 bl3 wl5 vddc5 0 bitcell5t
 xpre3 bl3 pre_n vdd precharge
 xwd3 dq3 wen bl3 vdd 0 wrdriver
 xsen3 bl3 so3 vdd 0 sense
 * 15 idle cells' junctions and 60 um of wire
 cbl3 bl3 0 15f
-xrow5c4 bl4 wl5 vddc5 vdd 0 bitcell5t
+xrow5c4 bl4 wl5 vddc5 0 bitcell5t
 xpre4 bl4 pre_n vdd precharge
 xwd4 dq4 wen bl4 vdd 0 wrdriver
 xsen4 bl4 so4 vdd 0 sense
 * 15 idle cells' junctions and 60 um of wire
 cbl4 bl4 0 15f
-xrow5c5 bl5 wl5 vddc5 vdd 0 bitcell5t
+xrow5c5 bl5 wl5 vddc5 0 bitcell5t
 xpre5 bl5 pre_n vdd precharge
 xwd5 dq5 wen bl5 vdd 0 wrdriver
 xsen5 bl5 so5 vdd 0 sense
 * 15 idle cells' junctions and 60 um of wire
 cbl5 bl5 0 15f
-xrow5c6 bl6 wl5 vddc5 vdd 0 bitcell5t
+xrow5c6 bl6 wl5 vddc5 0 bitcell5t
 xpre6 bl6 pre_n vdd precharge
 xwd6 dq6 wen bl6 vdd 0 wrdriver
 xsen6 bl6 so6 vdd 0 sense
 * 15 idle cells' junctions and 60 um of wire
 cbl6 bl6 0 15f
-xrow5c7 bl7 wl5 vddc5 vdd 0 bitcell5t
+xrow5c7 bl7 wl5 vddc5 0 bitcell5t
 xpre7 bl7 pre_n vdd precharge
 xwd7 dq7 wen bl7 vdd 0 wrdriver
 xsen7 bl7 so7 vdd 0 sense
 * 15 idle cells' junctions and 60 um of wire
 cbl7 bl7 0 15f
-xrow5c8 bl8 wl5 vddc5 vdd 0 bitcell5t
+xrow5c8 bl8 wl5 vddc5 0 bitcell5t
 xpre8 bl8 pre_n vdd precharge
 xwd8 dq8 wen bl8 vdd 0 wrdriver
 xsen8 bl8 so8 vdd 0 sense
 * 15 idle cells' junctions and 60 um of wire
 cbl8 bl8 0 15f
-xrow5c9 bl9 wl5 vddc5 vdd 0 bitcell5t
+xrow5c9 bl9 wl5 vddc5 0 bitcell5t
 xpre9 bl9 pre_n vdd precharge
 xwd9 dq9 wen bl9 vdd 0 wrdriver
 xsen9 bl9 so9 vdd 0 sense
 * 15 idle cells' junctions and 60 um of wire
 cbl9 bl9 0 15f
-xrow5c10 bl10 wl5 vddc5 vdd 0 bitcell5t
+xrow5c10 bl10 wl5 vddc5 0 bitcell5t
 xpre10 bl10 pre_n vdd precharge
 xwd10 dq10 wen bl10 vdd 0 wrdriver
 xsen10 bl10 so10 vdd 0 sense
 * 15 idle cells' junctions and 60 um of wire
 cbl10 bl10 0 15f
-xrow5c11 bl11 wl5 vddc5 vdd 0 bitcell5t
+xrow5c11 bl11 wl5 vddc5 0 bitcell5t
 xpre11 bl11 pre_n vdd precharge
 xwd11 dq11 wen bl11 vdd 0 wrdriver
 xsen11 bl11 so11 vdd 0 sense
 * 15 idle cells' junctions and 60 um of wire
 cbl11 bl11 0 15f
-xrow5c12 bl12 wl5 vddc5 vdd 0 bitcell5t
+xrow5c12 bl12 wl5 vddc5 0 bitcell5t
 xpre12 bl12 pre_n vdd precharge
 xwd12 dq12 wen bl12 vdd 0 wrdriver
 xsen12 bl12 so12 vdd 0 sense
 * 15 idle cells' junctions and 60 um of wire
 cbl12 bl12 0 15f
-xrow5c13 bl13 wl5 vddc5 vdd 0 bitcell5t
+xrow5c13 bl13 wl5 vddc5 0 bitcell5t
 xpre13 bl13 pre_n vdd precharge
 xwd13 dq13 wen bl13 vdd 0 wrdriver
 xsen13 bl13 so13 vdd 0 sense
 * 15 idle cells' junctions and 60 um of wire
 cbl13 bl13 0 15f
-xrow5c14 bl14 wl5 vddc5 vdd 0 bitcell5t
+xrow5c14 bl14 wl5 vddc5 0 bitcell5t
 xpre14 bl14 pre_n vdd precharge
 xwd14 dq14 wen bl14 vdd 0 wrdriver
 xsen14 bl14 so14 vdd 0 sense
 * 15 idle cells' junctions and 60 um of wire
 cbl14 bl14 0 15f
-xrow5c15 bl15 wl5 vddc5 vdd 0 bitcell5t
+xrow5c15 bl15 wl5 vddc5 0 bitcell5t
 xpre15 bl15 pre_n vdd precharge
 xwd15 dq15 wen bl15 vdd 0 wrdriver
 xsen15 bl15 so15 vdd 0 sense

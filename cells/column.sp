@@ -4,22 +4,22 @@
 + PRE_N WEN D SO VDD VSS
 
 * cells
-xcell0 BL WL0 VDDC0 VDD VSS bitcell5t
-xcell1 BL WL1 VDDC1 VDD VSS bitcell5t
-xcell2 BL WL2 VDDC2 VDD VSS bitcell5t
-xcell3 BL WL3 VDDC3 VDD VSS bitcell5t
-xcell4 BL WL4 VDDC4 VDD VSS bitcell5t
-xcell5 BL WL5 VDDC5 VDD VSS bitcell5t
-xcell6 BL WL6 VDDC6 VDD VSS bitcell5t
-xcell7 BL WL7 VDDC7 VDD VSS bitcell5t
-xcell8 BL WL8 VDDC8 VDD VSS bitcell5t
-xcell9 BL WL9 VDDC9 VDD VSS bitcell5t
-xcell10 BL WL10 VDDC10 VDD VSS bitcell5t
-xcell11 BL WL11 VDDC11 VDD VSS bitcell5t
-xcell12 BL WL12 VDDC12 VDD VSS bitcell5t
-xcell13 BL WL13 VDDC13 VDD VSS bitcell5t
-xcell14 BL WL14 VDDC14 VDD VSS bitcell5t
-xcell15 BL WL15 VDDC15 VDD VSS bitcell5t
+xcell0 BL WL0 VDDC0 VSS bitcell5t
+xcell1 BL WL1 VDDC1 VSS bitcell5t
+xcell2 BL WL2 VDDC2 VSS bitcell5t
+xcell3 BL WL3 VDDC3 VSS bitcell5t
+xcell4 BL WL4 VDDC4 VSS bitcell5t
+xcell5 BL WL5 VDDC5 VSS bitcell5t
+xcell6 BL WL6 VDDC6 VSS bitcell5t
+xcell7 BL WL7 VDDC7 VSS bitcell5t
+xcell8 BL WL8 VDDC8 VSS bitcell5t
+xcell9 BL WL9 VDDC9 VSS bitcell5t
+xcell10 BL WL10 VDDC10 VSS bitcell5t
+xcell11 BL WL11 VDDC11 VSS bitcell5t
+xcell12 BL WL12 VDDC12 VSS bitcell5t
+xcell13 BL WL13 VDDC13 VSS bitcell5t
+xcell14 BL WL14 VDDC14 VSS bitcell5t
+xcell15 BL WL15 VDDC15 VSS bitcell5t
 
 * bitline periphery
 xpre BL PRE_N VDD precharge

@@ -17,23 +17,39 @@ xrowdec AQ0 AQ1 AQ2 AQ3 WLEN CLP WL0 WL1
 + WSEL10 WSEL11 WSEL12 WSEL13 WSEL14 WSEL15 VDD VSS
 + rowdec
 
-* row supply switches
+* row supply switches and row wells
 xrowsw0 WSEL0 VDDC0 VDD VDDL VSS rowsw
+xrowwell0 VDDC0 VSS rowwell
 xrowsw1 WSEL1 VDDC1 VDD VDDL VSS rowsw
+xrowwell1 VDDC1 VSS rowwell
 xrowsw2 WSEL2 VDDC2 VDD VDDL VSS rowsw
+xrowwell2 VDDC2 VSS rowwell
 xrowsw3 WSEL3 VDDC3 VDD VDDL VSS rowsw
+xrowwell3 VDDC3 VSS rowwell
 xrowsw4 WSEL4 VDDC4 VDD VDDL VSS rowsw
+xrowwell4 VDDC4 VSS rowwell
 xrowsw5 WSEL5 VDDC5 VDD VDDL VSS rowsw
+xrowwell5 VDDC5 VSS rowwell
 xrowsw6 WSEL6 VDDC6 VDD VDDL VSS rowsw
+xrowwell6 VDDC6 VSS rowwell
 xrowsw7 WSEL7 VDDC7 VDD VDDL VSS rowsw
+xrowwell7 VDDC7 VSS rowwell
 xrowsw8 WSEL8 VDDC8 VDD VDDL VSS rowsw
+xrowwell8 VDDC8 VSS rowwell
 xrowsw9 WSEL9 VDDC9 VDD VDDL VSS rowsw
+xrowwell9 VDDC9 VSS rowwell
 xrowsw10 WSEL10 VDDC10 VDD VDDL VSS rowsw
+xrowwell10 VDDC10 VSS rowwell
 xrowsw11 WSEL11 VDDC11 VDD VDDL VSS rowsw
+xrowwell11 VDDC11 VSS rowwell
 xrowsw12 WSEL12 VDDC12 VDD VDDL VSS rowsw
+xrowwell12 VDDC12 VSS rowwell
 xrowsw13 WSEL13 VDDC13 VDD VDDL VSS rowsw
+xrowwell13 VDDC13 VSS rowwell
 xrowsw14 WSEL14 VDDC14 VDD VDDL VSS rowsw
+xrowwell14 VDDC14 VSS rowwell
 xrowsw15 WSEL15 VDDC15 VDD VDDL VSS rowsw
+xrowwell15 VDDC15 VSS rowwell
 
 * columns
 xcol0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7
