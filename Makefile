@@ -6,9 +6,11 @@ PYTHON  ?= /usr/bin/python3
 
 .PHONY: all deps test pattern signoff clean
 
-all: seq
+all: seq layout
 
 include mk/seq.mk
+include mk/layout.mk
+include mk/crossings.mk
 
 deps:
 	@for tool in ngspice verilator iverilog vvp signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done

@@ -6,37 +6,8 @@ seastore pattern: checkerboard, inverse and walking ones written and read back
 .param tskew=0.3n
 .param tedge=0.1n
 
-* cycle n is the one whose CLK rise follows the input change, 0.3 ns after the previous rise
-.func ncyc(t) {max(0, floor((t - tstart - tskew)/tclk) + 1)}
-.func phase(n) {floor(n/16)}
-.func word(n) {n - 16*floor(n/16)}
-.func bitof(x, k) {floor(x/pow(2, k)) - 2*floor(x/pow(2, k+1))}
-.func writes(p) {(p < 1) + (p > 1)*(p < 3) + (p > 3)*(p < 5)}
-.func checker(w, b) {(w + b) - 2*floor((w + b)/2)}
-.func datain(n, b) {(phase(n) < 1)*checker(word(n), b) + (phase(n) > 1)*(phase(n) < 3)*(1 - checker(word(n), b)) + (phase(n) > 3)*(phase(n) < 5)*(abs(word(n) - b) < 0.5)}
-
-* pattern stimulus
-bwe we_s 0 v={vdd*writes(phase(ncyc(time)))}
-bad0 a0_s 0 v={vdd*bitof(word(ncyc(time)), 0)}
-bad1 a1_s 0 v={vdd*bitof(word(ncyc(time)), 1)}
-bad2 a2_s 0 v={vdd*bitof(word(ncyc(time)), 2)}
-bad3 a3_s 0 v={vdd*bitof(word(ncyc(time)), 3)}
-bdi0 d0_s 0 v={vdd*datain(ncyc(time), 0)}
-bdi1 d1_s 0 v={vdd*datain(ncyc(time), 1)}
-bdi2 d2_s 0 v={vdd*datain(ncyc(time), 2)}
-bdi3 d3_s 0 v={vdd*datain(ncyc(time), 3)}
-bdi4 d4_s 0 v={vdd*datain(ncyc(time), 4)}
-bdi5 d5_s 0 v={vdd*datain(ncyc(time), 5)}
-bdi6 d6_s 0 v={vdd*datain(ncyc(time), 6)}
-bdi7 d7_s 0 v={vdd*datain(ncyc(time), 7)}
-bdi8 d8_s 0 v={vdd*datain(ncyc(time), 8)}
-bdi9 d9_s 0 v={vdd*datain(ncyc(time), 9)}
-bdi10 d10_s 0 v={vdd*datain(ncyc(time), 10)}
-bdi11 d11_s 0 v={vdd*datain(ncyc(time), 11)}
-bdi12 d12_s 0 v={vdd*datain(ncyc(time), 12)}
-bdi13 d13_s 0 v={vdd*datain(ncyc(time), 13)}
-bdi14 d14_s 0 v={vdd*datain(ncyc(time), 14)}
-bdi15 d15_s 0 v={vdd*datain(ncyc(time), 15)}
+* inputs of cycle n change tskew after CLK rise n-1, and are taken at rise n
+.include $ROOT/benches/pattern_stimulus.sp
 
 * clock, starting low
 vclk clk_s 0 pulse(0 {vdd} {tstart - tedge/2} {tedge} {tedge} {tclk/2 - tedge} {tclk})

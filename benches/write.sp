@@ -22,7 +22,7 @@ vclk clk_s 0 pulse(0 {vdd} {tstart - tedge/2} {tedge} {tedge} {tclk/2 - tedge} {
 rclk clk_s clk 200
 cclk clk 0 10f
 
-* writes of 0, 1 and 0 into row 5, then a read
+* writes of 0, 1 and 0 into row 5
 vwe we_s 0 pwl(0 {vdd} {tc3} {vdd} {tc3 + tedge} 0)
 vdin d_s 0 pwl(0 0 {tc1} 0 {tc1 + tedge} {vdd} {tc2} {vdd} {tc2 + tedge} 0)
 rwe we_s we 5k
@@ -52,39 +52,26 @@ xrowdec aq0 aq1 aq2 aq3 wlen clp
 + wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15
 + vdd 0 rowdec
 
-* every row switch, for the WSEL loads; row 5 is the one written
-xrowsw0 wsel0 vddc0 vdd vddl 0 rowsw
-xrowwell0 vddc0 0 rowwell
-xrowsw1 wsel1 vddc1 vdd vddl 0 rowsw
-xrowwell1 vddc1 0 rowwell
-xrowsw2 wsel2 vddc2 vdd vddl 0 rowsw
-xrowwell2 vddc2 0 rowwell
-xrowsw3 wsel3 vddc3 vdd vddl 0 rowsw
-xrowwell3 vddc3 0 rowwell
-xrowsw4 wsel4 vddc4 vdd vddl 0 rowsw
-xrowwell4 vddc4 0 rowwell
+* row 5 is the one written
+* The other rows' switches never move in this bench and hold their VDDC at VDD through the
+* restore PMOS, so each is kept as that device's on-resistance to keep the run short.
 xrowsw5 wsel5 vddc5 vdd vddl 0 rowsw
 xrowwell5 vddc5 0 rowwell
-xrowsw6 wsel6 vddc6 vdd vddl 0 rowsw
-xrowwell6 vddc6 0 rowwell
-xrowsw7 wsel7 vddc7 vdd vddl 0 rowsw
-xrowwell7 vddc7 0 rowwell
-xrowsw8 wsel8 vddc8 vdd vddl 0 rowsw
-xrowwell8 vddc8 0 rowwell
-xrowsw9 wsel9 vddc9 vdd vddl 0 rowsw
-xrowwell9 vddc9 0 rowwell
-xrowsw10 wsel10 vddc10 vdd vddl 0 rowsw
-xrowwell10 vddc10 0 rowwell
-xrowsw11 wsel11 vddc11 vdd vddl 0 rowsw
-xrowwell11 vddc11 0 rowwell
-xrowsw12 wsel12 vddc12 vdd vddl 0 rowsw
-xrowwell12 vddc12 0 rowwell
-xrowsw13 wsel13 vddc13 vdd vddl 0 rowsw
-xrowwell13 vddc13 0 rowwell
-xrowsw14 wsel14 vddc14 vdd vddl 0 rowsw
-xrowwell14 vddc14 0 rowwell
-xrowsw15 wsel15 vddc15 vdd vddl 0 rowsw
-xrowwell15 vddc15 0 rowwell
+rvddc0 vdd vddc0 100
+rvddc1 vdd vddc1 100
+rvddc2 vdd vddc2 100
+rvddc3 vdd vddc3 100
+rvddc4 vdd vddc4 100
+rvddc6 vdd vddc6 100
+rvddc7 vdd vddc7 100
+rvddc8 vdd vddc8 100
+rvddc9 vdd vddc9 100
+rvddc10 vdd vddc10 100
+rvddc11 vdd vddc11 100
+rvddc12 vdd vddc12 100
+rvddc13 vdd vddc13 100
+rvddc14 vdd vddc14 100
+rvddc15 vdd vddc15 100
 
 * column 0 holds the measured cell, xcol.xcell5
 xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
@@ -183,39 +170,9 @@ xsen15 bl15 so15 vdd 0 sense
 * 15 idle cells' junctions and 60 um of wire
 cbl15 bl15 0 15f
 
-* output latches and pins, the LEN load
+* the measured column's latch and pin; LEN stays low in a write, and ctrl carries its line load
 xlat0 so0 len dout0 vdd 0 doutlatch
 cout0 dout0 0 20f
-xlat1 so1 len dout1 vdd 0 doutlatch
-cout1 dout1 0 20f
-xlat2 so2 len dout2 vdd 0 doutlatch
-cout2 dout2 0 20f
-xlat3 so3 len dout3 vdd 0 doutlatch
-cout3 dout3 0 20f
-xlat4 so4 len dout4 vdd 0 doutlatch
-cout4 dout4 0 20f
-xlat5 so5 len dout5 vdd 0 doutlatch
-cout5 dout5 0 20f
-xlat6 so6 len dout6 vdd 0 doutlatch
-cout6 dout6 0 20f
-xlat7 so7 len dout7 vdd 0 doutlatch
-cout7 dout7 0 20f
-xlat8 so8 len dout8 vdd 0 doutlatch
-cout8 dout8 0 20f
-xlat9 so9 len dout9 vdd 0 doutlatch
-cout9 dout9 0 20f
-xlat10 so10 len dout10 vdd 0 doutlatch
-cout10 dout10 0 20f
-xlat11 so11 len dout11 vdd 0 doutlatch
-cout11 dout11 0 20f
-xlat12 so12 len dout12 vdd 0 doutlatch
-cout12 dout12 0 20f
-xlat13 so13 len dout13 vdd 0 doutlatch
-cout13 dout13 0 20f
-xlat14 so14 len dout14 vdd 0 doutlatch
-cout14 dout14 0 20f
-xlat15 so15 len dout15 vdd 0 doutlatch
-cout15 dout15 0 20f
 
 * measurement aids: storage node against 90% and 10% of its own VDDC
 bq90 q90 0 v='v(xcol.xcell5.q) - 0.9*v(vddc5)'
@@ -229,8 +186,9 @@ vkvddl kvddl 0 {vddl}
 
 .save v(kclk) v(kstart) v(kvdd) v(kvddl) v(q90) v(q10) v(wl5) v(vddc5) v(clp)
 .save v(xcol.xcell5.q) v(xcol.xcell5.qb)
+.save v(xrow5c1.q) v(xrow5c1.qb) v(xrow5c2.q) v(xrow5c2.qb) v(xrow5c3.q) v(xrow5c3.qb) v(xrow5c4.q) v(xrow5c4.qb) v(xrow5c5.q) v(xrow5c5.qb) v(xrow5c6.q) v(xrow5c6.qb) v(xrow5c7.q) v(xrow5c7.qb) v(xrow5c8.q) v(xrow5c8.qb) v(xrow5c9.q) v(xrow5c9.qb) v(xrow5c10.q) v(xrow5c10.qb) v(xrow5c11.q) v(xrow5c11.qb) v(xrow5c12.q) v(xrow5c12.qb) v(xrow5c13.q) v(xrow5c13.qb) v(xrow5c14.q) v(xrow5c14.qb) v(xrow5c15.q) v(xrow5c15.qb)
 
-.tran 20p {tstart + 4*tclk} 0 0.5n
+.tran 20p {tstart + 3*tclk} 0 0.5n
 
 .control
 run
@@ -284,6 +242,24 @@ meas tran up when v(vddc5)=$&high rise=1 from=$&clpoff to=$&c2
 let collapse = (down - clpon)*1e9
 let recovery = (up - clpoff)*1e9
 
+* largest forward bias of a storage node above the collapsed row's VDDC, over the row's cells
+let bias = vecmax(max(v(xcol.xcell5.q), v(xcol.xcell5.qb)) - v(vddc5))
+let bias = max(bias, vecmax(max(v(xrow5c1.q), v(xrow5c1.qb)) - v(vddc5)))
+let bias = max(bias, vecmax(max(v(xrow5c2.q), v(xrow5c2.qb)) - v(vddc5)))
+let bias = max(bias, vecmax(max(v(xrow5c3.q), v(xrow5c3.qb)) - v(vddc5)))
+let bias = max(bias, vecmax(max(v(xrow5c4.q), v(xrow5c4.qb)) - v(vddc5)))
+let bias = max(bias, vecmax(max(v(xrow5c5.q), v(xrow5c5.qb)) - v(vddc5)))
+let bias = max(bias, vecmax(max(v(xrow5c6.q), v(xrow5c6.qb)) - v(vddc5)))
+let bias = max(bias, vecmax(max(v(xrow5c7.q), v(xrow5c7.qb)) - v(vddc5)))
+let bias = max(bias, vecmax(max(v(xrow5c8.q), v(xrow5c8.qb)) - v(vddc5)))
+let bias = max(bias, vecmax(max(v(xrow5c9.q), v(xrow5c9.qb)) - v(vddc5)))
+let bias = max(bias, vecmax(max(v(xrow5c10.q), v(xrow5c10.qb)) - v(vddc5)))
+let bias = max(bias, vecmax(max(v(xrow5c11.q), v(xrow5c11.qb)) - v(vddc5)))
+let bias = max(bias, vecmax(max(v(xrow5c12.q), v(xrow5c12.qb)) - v(vddc5)))
+let bias = max(bias, vecmax(max(v(xrow5c13.q), v(xrow5c13.qb)) - v(vddc5)))
+let bias = max(bias, vecmax(max(v(xrow5c14.q), v(xrow5c14.qb)) - v(vddc5)))
+let bias = max(bias, vecmax(max(v(xrow5c15.q), v(xrow5c15.qb)) - v(vddc5)))
+
 echo "write_ns = $&write"
 echo "write1_ns = $&w1"
 echo "write0_ns = $&w0"
@@ -291,5 +267,6 @@ echo "held1 = $&held1"
 echo "held0 = $&held0"
 echo "collapse_ns = $&collapse"
 echo "recovery_ns = $&recovery"
+echo "forward_bias_v = $&bias"
 .endc
 .end

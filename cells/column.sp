@@ -26,8 +26,4 @@ xpre BL PRE_N VDD precharge
 xwrite D WEN BL VDD VSS wrdriver
 xsense BL SO VDD VSS sense
 
-* bitline wire, about 60 um of metal2 over the cells
-cbl BL VSS 12f
-* sense output to the latch beside the column
-cso SO VSS 1f
 .ends column

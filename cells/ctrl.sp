@@ -45,8 +45,8 @@ xda4 da3 da4 VDD VSS ctrl_dly
 xwlr RD_I da4 wlr_n VDD VSS ctrl_nand2
 
 * collapse pulse, one-shot from WR_I
-* The pulse must outlast the wordline's rise by 1.6 ns at ss, which the slowest cells need
-* to flip a 1 with the row collapsed.
+* The pulse ends nine stages after the write wordline rises (1.7 ns at ss), past the slowest
+* sample's flip of a 1 (1.6 ns at fs and -40 C). The stage count must stay odd.
 xdc1 WR_I dc1 VDD VSS ctrl_dly
 xdc2 dc1 dc2 VDD VSS ctrl_dly
 xdc3 dc2 dc3 VDD VSS ctrl_dly
@@ -60,7 +60,9 @@ xdc10 dc9 dc10 VDD VSS ctrl_dly
 xdc11 dc10 dc11 VDD VSS ctrl_dly
 xdc12 dc11 dc12 VDD VSS ctrl_dly
 xdc13 dc12 dc13 VDD VSS ctrl_dly
-xclp WR_I dc13 clp_n VDD VSS ctrl_nand2
+xdc14 dc13 dc14 VDD VSS ctrl_dly
+xdc15 dc14 dc15 VDD VSS ctrl_dly
+xclp WR_I dc15 clp_n VDD VSS ctrl_nand2
 
 * collapse stretched by the VDDC recovery time
 xdr1 clp_n dr1 VDD VSS ctrl_dly
@@ -72,12 +74,15 @@ xdr6 dr5 dr6 VDD VSS ctrl_dly
 xrec clp_n dr4 rec VDD VSS ctrl_nand2
 xrecw clp_n dr6 recw VDD VSS ctrl_nand2
 
-* write wordline: from the end of the collapse wait to the end of the recovery
+* write wordline: six stages after CLP, once the row's VDDC and its well are within 50 mV of
+* VDDL (1.4 ns at ss), until four stages after CLP ends, once VDDC is back
 xdw1 rec dw1 VDD VSS ctrl_dly
 xdw2 dw1 dw2 VDD VSS ctrl_dly
 xdw3 dw2 dw3 VDD VSS ctrl_dly
 xdw4 dw3 dw4 VDD VSS ctrl_dly
-xwlw rec dw4 wlw_n VDD VSS ctrl_nand2
+xdw5 dw4 dw5 VDD VSS ctrl_dly
+xdw6 dw5 dw6 VDD VSS ctrl_dly
+xwlw rec dw6 wlw_n VDD VSS ctrl_nand2
 
 * WLEN driver
 xwl wlr_n wlw_n wlen_a VDD VSS ctrl_nand2

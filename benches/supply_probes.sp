@@ -1,0 +1,89 @@
+* supply probes for the power and leakage benches, included in .control before the run
+
+* Each word names a kit device with a source or drain on VDD, from xmac down to its inner
+* model. The model name carries the flavour, so a flavour changed in a cell must change here.
+* Any word that the netlist lacks shows up as a missing probe and withholds the breakdown.
+
+* ctrl
+set probes_ctrl = ( )
+foreach stage xda1 xda2 xda3 xda4 xdc1 xdc2 xdc3 xdc4 xdc5 xdc6 xdc7 xdc8 xdc9 xdc10 xdc11
+  set probes_ctrl = ( $probes_ctrl xctrl.$stage[1].xp.msky130_fd_pr__pfet_01v8 )
+end
+foreach stage xdc12 xdc13 xdr1 xdr2 xdr3 xdr4 xdr5 xdr6 xdw1 xdw2 xdw3 xdw4 xdl1 xdl2 xdl3
+  set probes_ctrl = ( $probes_ctrl xctrl.$stage[1].xp.msky130_fd_pr__pfet_01v8 )
+end
+foreach stage xdp1 xdp2 xdp3 xdp4 xdp5 xdt1 xdt2 xwlb1 xwlb2 xclb xwri xrecwi xweb1 xweb2
+  set probes_ctrl = ( $probes_ctrl xctrl.$stage[1].xp.msky130_fd_pr__pfet_01v8 )
+end
+foreach stage xloi xleb xpb1 xpb2
+  set probes_ctrl = ( $probes_ctrl xctrl.$stage[1].xp.msky130_fd_pr__pfet_01v8 )
+end
+foreach gate xwlr xclp xrec xrecw xwlw xwl xwen xlo xlen xpre
+  set probes_ctrl = ( $probes_ctrl xctrl.$gate[1].xpa.msky130_fd_pr__pfet_01v8 )
+  set probes_ctrl = ( $probes_ctrl xctrl.$gate[1].xpb.msky130_fd_pr__pfet_01v8 )
+end
+set probes_ctrl = ( $probes_ctrl xctrl.xpre.xpc.msky130_fd_pr__pfet_01v8 )
+set probes_ctrl = ( $probes_ctrl xctrl.xfa.xpa.msky130_fd_pr__pfet_01v8 )
+set probes_ctrl = ( $probes_ctrl xctrl.xfb.xpa.msky130_fd_pr__pfet_01v8 )
+
+* rowdec: predecode, then the row gates and drivers
+set probes_rowdec = ( )
+foreach bit 0 1 2 3
+  set probes_rowdec = ( $probes_rowdec xrowdec.xpa$bit[1].msky130_fd_pr__pfet_01v8_hvt )
+  set probes_rowdec = ( $probes_rowdec xrowdec.xppl$bit[1]a.msky130_fd_pr__pfet_01v8_hvt )
+  set probes_rowdec = ( $probes_rowdec xrowdec.xppl$bit[1]b.msky130_fd_pr__pfet_01v8_hvt )
+  set probes_rowdec = ( $probes_rowdec xrowdec.xpql$bit[1].msky130_fd_pr__pfet_01v8_hvt )
+  set probes_rowdec = ( $probes_rowdec xrowdec.xpph$bit[1]a.msky130_fd_pr__pfet_01v8_hvt )
+  set probes_rowdec = ( $probes_rowdec xrowdec.xpph$bit[1]b.msky130_fd_pr__pfet_01v8_hvt )
+  set probes_rowdec = ( $probes_rowdec xrowdec.xpqh$bit[1].msky130_fd_pr__pfet_01v8_hvt )
+end
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach device xpwa xpwb xpwc xpsa xpsb xpsc
+    set probes_rowdec = ( $probes_rowdec xrowdec.xrow$row[1].$device[1].msky130_fd_pr__pfet_01v8 )
+  end
+  foreach device xpwd xpsd
+    set probes_rowdec = ( $probes_rowdec xrowdec.xrow$row[1].$device[1].msky130_fd_pr__pfet_01v8_hvt )
+  end
+end
+
+* rowsw gates, and the restore switch that feeds VDDC (the row's cells and well)
+set probes_rowsw = ( )
+set probes_vddc = ( )
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach device xp2 xp4 xp5
+    set probes_rowsw = ( $probes_rowsw xrowsw$row[1].$device[1].msky130_fd_pr__pfet_01v8 )
+  end
+  foreach device xp3 xp6 xp7 xp8
+    set probes_rowsw = ( $probes_rowsw xrowsw$row[1].$device[1].msky130_fd_pr__pfet_01v8_hvt )
+  end
+  set probes_vddc = ( $probes_vddc xrowsw$row[1].xp10.msky130_fd_pr__pfet_01v8 )
+end
+
+* output latches and DOUT drivers
+set probes_dout = ( )
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  set probes_dout = ( $probes_dout xdout$bit[1].xp1.msky130_fd_pr__pfet_01v8 )
+  foreach device xp2 xp4 xp5 xp7
+    set probes_dout = ( $probes_dout xdout$bit[1].$device[1].msky130_fd_pr__pfet_01v8_hvt )
+  end
+end
+
+* Column devices exist by these names only while the column is schematic. An extracted
+* column renumbers them, and its share is then the remainder of VDD.
+set probes_bitlines = ( )
+set probes_sense = ( )
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  set probes_bitlines = ( $probes_bitlines xcol$bit[1].xpre.xp1.msky130_fd_pr__pfet_01v8 )
+  foreach device xp1 xp2 xp3 xp6
+    set probes_bitlines = ( $probes_bitlines xcol$bit[1].xwrite.$device[1].msky130_fd_pr__pfet_01v8 )
+  end
+  set probes_bitlines = ( $probes_bitlines xcol$bit[1].xwrite.xp4.msky130_fd_pr__pfet_01v8_hvt )
+  set probes_sense = ( $probes_sense xcol$bit[1].xsense.xp1.msky130_fd_pr__pfet_01v8_lvt )
+end
+
+foreach probe $probes_ctrl $probes_rowdec $probes_rowsw $probes_vddc $probes_dout
+  save @m.xmac.$probe[1][id] @m.xmac.$probe[1][vds]
+end
+foreach probe $probes_bitlines $probes_sense
+  save @m.xmac.$probe[1][id] @m.xmac.$probe[1][vds]
+end
