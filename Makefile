@@ -13,7 +13,7 @@ include mk/layout.mk
 include mk/crossings.mk
 
 deps:
-	@for tool in ngspice verilator iverilog vvp signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@for tool in ngspice verilator iverilog vvp magic signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@$(PYTHON) -c 'import pytest' 2>/dev/null || { apt-get update -qq && apt-get install -y -qq python3-pytest; }
 
 test: deps all

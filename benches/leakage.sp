@@ -193,36 +193,33 @@ echo "ones_vdd_ua = $&ones_vdd_ua"
 echo "ones_vddl_ua = $&ones_vddl_ua"
 echo "zeros_vdd_ua = $&zeros_vdd_ua"
 echo "zeros_vddl_ua = $&zeros_vddl_ua"
-echo "probes_missing = $&probes_lost"
-if probes_lost = 0
-  let ones_rows_ua = ones_rows*1e6
-  let ones_rowsw_ua = ones_rowsw*1e6
-  let ones_rowdec_ua = ones_rowdec*1e6
-  let ones_ctrl_ua = ones_ctrl*1e6
-  let ones_dout_ua = ones_dout*1e6
-  let ones_column = ones_vdd - ones_rows - ones_rowsw - ones_rowdec - ones_ctrl - ones_dout
-  let ones_column_ua = ones_column*1e6
-  let zeros_rows_ua = zeros_rows*1e6
-  let zeros_rowsw_ua = zeros_rowsw*1e6
-  let zeros_rowdec_ua = zeros_rowdec*1e6
-  let zeros_ctrl_ua = zeros_ctrl*1e6
-  let zeros_dout_ua = zeros_dout*1e6
-  let zeros_column = zeros_vdd - zeros_rows - zeros_rowsw - zeros_rowdec - zeros_ctrl - zeros_dout
-  let zeros_column_ua = zeros_column*1e6
-  echo "ones_rows_ua = $&ones_rows_ua"
-  echo "ones_rowsw_ua = $&ones_rowsw_ua"
-  echo "ones_rowdec_ua = $&ones_rowdec_ua"
-  echo "ones_ctrl_ua = $&ones_ctrl_ua"
-  echo "ones_dout_ua = $&ones_dout_ua"
-  echo "ones_column_remainder_ua = $&ones_column_ua"
-  echo "zeros_rows_ua = $&zeros_rows_ua"
-  echo "zeros_rowsw_ua = $&zeros_rowsw_ua"
-  echo "zeros_rowdec_ua = $&zeros_rowdec_ua"
-  echo "zeros_ctrl_ua = $&zeros_ctrl_ua"
-  echo "zeros_dout_ua = $&zeros_dout_ua"
-  echo "zeros_column_remainder_ua = $&zeros_column_ua"
-end
-if probes_lost + column_lost = 0
+let ones_rows_ua = ones_rows*1e6
+let ones_rowsw_ua = ones_rowsw*1e6
+let ones_rowdec_ua = ones_rowdec*1e6
+let ones_ctrl_ua = ones_ctrl*1e6
+let ones_dout_ua = ones_dout*1e6
+let ones_column = ones_vdd - ones_rows - ones_rowsw - ones_rowdec - ones_ctrl - ones_dout
+let ones_column_ua = ones_column*1e6
+let zeros_rows_ua = zeros_rows*1e6
+let zeros_rowsw_ua = zeros_rowsw*1e6
+let zeros_rowdec_ua = zeros_rowdec*1e6
+let zeros_ctrl_ua = zeros_ctrl*1e6
+let zeros_dout_ua = zeros_dout*1e6
+let zeros_column = zeros_vdd - zeros_rows - zeros_rowsw - zeros_rowdec - zeros_ctrl - zeros_dout
+let zeros_column_ua = zeros_column*1e6
+echo "ones_rows_ua = $&ones_rows_ua"
+echo "ones_rowsw_ua = $&ones_rowsw_ua"
+echo "ones_rowdec_ua = $&ones_rowdec_ua"
+echo "ones_ctrl_ua = $&ones_ctrl_ua"
+echo "ones_dout_ua = $&ones_dout_ua"
+echo "ones_column_remainder_ua = $&ones_column_ua"
+echo "zeros_rows_ua = $&zeros_rows_ua"
+echo "zeros_rowsw_ua = $&zeros_rowsw_ua"
+echo "zeros_rowdec_ua = $&zeros_rowdec_ua"
+echo "zeros_ctrl_ua = $&zeros_ctrl_ua"
+echo "zeros_dout_ua = $&zeros_dout_ua"
+echo "zeros_column_remainder_ua = $&zeros_column_ua"
+if $column_schematic = 1
   let ones_bitlines_ua = ones_bitlines*1e6
   let ones_sense_ua = ones_sense*1e6
   let zeros_bitlines_ua = zeros_bitlines*1e6
@@ -232,6 +229,5 @@ if probes_lost + column_lost = 0
   echo "zeros_bitlines_ua = $&zeros_bitlines_ua"
   echo "zeros_sense_ua = $&zeros_sense_ua"
 end
-rusage time totiter traniter tranpoints tranaccept tranrejected
 .endc
 .end

@@ -17,9 +17,14 @@ vclk clk_s 0 pulse(0 {vdd} {tstart - tedge/2} {tedge} {tedge} {tclk/2 - tedge} {
 .save v(xmac.wl0) v(xmac.wl1) v(xmac.wl2) v(xmac.wl3) v(xmac.wl4) v(xmac.wl5) v(xmac.wl6) v(xmac.wl7)
 .save v(xmac.wl8) v(xmac.wl9) v(xmac.wl10) v(xmac.wl11) v(xmac.wl12) v(xmac.wl13) v(xmac.wl14) v(xmac.wl15)
 
+* Bypass skips the idle cells' model evaluation once their terminals have settled.
+.options bypass=1
 .tran 50p {tstart + 112*tclk + 1n} 0 0.5n
 
 .control
+* ngspice drops trtol to 1 when a deck holds XSPICE devices (the sequencer), which more than
+* doubles this run. We keep the analog default of 7, which moves the read edges by about 3%.
+set xtrtol=7
 run
 meas tran tc find v(kclk) at=1n
 meas tran t0 find v(kstart) at=1n

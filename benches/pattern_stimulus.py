@@ -25,8 +25,6 @@ def written(cycle):
 
 def inputs(cycle):
     """Levels (0 or 1) of every input for one cycle, keyed by source node."""
-    if cycle < 0:
-        raise ValueError(f"cycle {cycle} is before the first")
     word = cycle % WORDS
     pattern = written(cycle)
     levels = {"we_s": int(pattern is not None)}
@@ -40,10 +38,8 @@ def inputs(cycle):
             level = 1 - checker
         elif pattern == "walking":
             level = int(word == bit)
-        elif pattern is None:
-            level = 0
         else:
-            raise ValueError(f"unknown pattern {pattern!r}")
+            level = 0
         levels[f"d{bit}_s"] = level
     return levels
 

@@ -95,19 +95,16 @@ let vddc_uw = avddc*1e6
 let rowsw_uw = (arowsw + avddc)*1e6 + vddl_paid
 let dout_uw = adout*1e6
 let column = (amacro - actrl - arowdec - arowsw - avddc - adout)*1e6
-echo "probes_missing = $&probes_lost"
-if probes_lost = 0
-  echo "ctrl_uw = $&ctrl_uw"
-  echo "rowdec_uw = $&rowdec_uw"
-  echo "rowsw_vddc_uw = $&rowsw_uw"
-  echo "vddc_restore_uw = $&vddc_uw"
-  echo "dout_uw = $&dout_uw"
-  echo "column_remainder_uw = $&column"
-  echo "source_resistors_uw = $&resistors"
-end
+echo "ctrl_uw = $&ctrl_uw"
+echo "rowdec_uw = $&rowdec_uw"
+echo "rowsw_vddc_uw = $&rowsw_uw"
+echo "vddc_restore_uw = $&vddc_uw"
+echo "dout_uw = $&dout_uw"
+echo "column_remainder_uw = $&column"
+echo "source_resistors_uw = $&resistors"
 
 * the column's own split, only while it is schematic
-if probes_lost + column_lost = 0
+if $column_schematic = 1
   let bitlines_uw = abitlines*1e6
   let sense_uw = asense*1e6
   let unprobed = column - bitlines_uw - sense_uw

@@ -20,19 +20,20 @@ vclk clk_s 0 pulse(0 {vdd} {tstart - tedge/2} {tedge} {tedge} {tclk/2 - tedge} {
 rclk clk_s clk 200
 cclk clk 0 10f
 
-* cycles: write 0 to row 3, write 1 to row 12, read row 12, read row 3
+* cycles: write 0000 to row 3, write ffff to row 12, read row 12, read row 3
+* A1 and A0 are high for row 3, A3 and A2 for row 12.
 vwe we_s 0 pwl(0 {vdd} {tstart + tclk + tskew} {vdd} {tstart + tclk + tskew + tedge} 0)
 vdin d_s 0 pwl(0 0 {tstart + tskew} 0 {tstart + tskew + tedge} {vdd} {tstart + tclk + tskew} {vdd} {tstart + tclk + tskew + tedge} 0)
-vlow2 low_s 0 pwl(0 {vdd} {tstart + tskew} {vdd} {tstart + tskew + tedge} 0 {tstart + 2*tclk + tskew} 0 {tstart + 2*tclk + tskew + tedge} {vdd})
-vhigh2 high_s 0 pwl(0 0 {tstart + tskew} 0 {tstart + tskew + tedge} {vdd} {tstart + 2*tclk + tskew} {vdd} {tstart + 2*tclk + tskew + tedge} 0)
+vadrlo adrlo_s 0 pwl(0 {vdd} {tstart + tskew} {vdd} {tstart + tskew + tedge} 0 {tstart + 2*tclk + tskew} 0 {tstart + 2*tclk + tskew + tedge} {vdd})
+vadrhi adrhi_s 0 pwl(0 0 {tstart + tskew} 0 {tstart + tskew + tedge} {vdd} {tstart + 2*tclk + tskew} {vdd} {tstart + 2*tclk + tskew + tedge} 0)
 rwe we_s we 5k
 cwe we 0 10f
 rdin d_s din 5k
 cdin din 0 10f
-radr0 low_s a0 5k
-radr1 low_s a1 5k
-radr2 high_s a2 5k
-radr3 high_s a3 5k
+radr0 adrlo_s a0 5k
+radr1 adrlo_s a1 5k
+radr2 adrhi_s a2 5k
+radr3 adrhi_s a3 5k
 cadr0 a0 0 10f
 cadr1 a1 0 10f
 cadr2 a2 0 10f
@@ -229,11 +230,13 @@ vkvdd kvdd 0 {vdd}
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 .save v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 
+* Bypass skips the idle devices' model evaluation once their terminals have settled.
+.options bypass=1
 .tran 20p {tstart + 4*tclk} 0 0.5n
 
 .control
-* ngspice drops trtol to 1 for any XSPICE device, which more than doubles the run time here.
-* The sequencer's events set their own breakpoints, so the analog default of 7 is kept.
+* ngspice drops trtol to 1 when a deck holds XSPICE devices (the sequencer), which nearly
+* doubles this run. We keep the analog default of 7, which moves the read edges by about 3%.
 set xtrtol=7
 run
 meas tran tc find v(kclk) at=1n

@@ -1,21 +1,20 @@
 * supply probes for the power and leakage benches, included in .control before the run
 
-* Each word names a kit device with a source or drain on VDD, from xmac down to its inner
-* model. The model name carries the flavour, so a flavour changed in a cell must change here.
-* Any word that the netlist lacks shows up as a missing probe and withholds the breakdown.
+* Each word names a kit device with its source on VDD, from xmac down to its inner model. The
+* model name carries the flavour, so a device or flavour changed in a cell must change here.
 
 * ctrl
 set probes_ctrl = ( )
-foreach stage xda1 xda2 xda3 xda4 xdc1 xdc2 xdc3 xdc4 xdc5 xdc6 xdc7 xdc8 xdc9 xdc10 xdc11
+foreach stage xda1 xda2 xda3 xda4 xdc1 xdc2 xdc3 xdc4 xdc5 xdc6 xdc7 xdr1 xdr2 xdw3 xdw4
   set probes_ctrl = ( $probes_ctrl xctrl.$stage[1].xp.msky130_fd_pr__pfet_01v8 )
 end
-foreach stage xdc12 xdc13 xdr1 xdr2 xdr3 xdr4 xdr5 xdr6 xdw1 xdw2 xdw3 xdw4 xdl1 xdl2 xdl3
+foreach stage xdr3 xdr4 xdr5 xdr6 xdw1 xdw2 xdl1 xdl2 xdl3 xdp1 xdp2 xdp3 xdp4 xdp5 xdt1
   set probes_ctrl = ( $probes_ctrl xctrl.$stage[1].xp.msky130_fd_pr__pfet_01v8 )
 end
-foreach stage xdp1 xdp2 xdp3 xdp4 xdp5 xdt1 xdt2 xwlb1 xwlb2 xclb xwri xrecwi xweb1 xweb2
+foreach stage xdt2 xwlb1 xwlb2 xclb xwri
   set probes_ctrl = ( $probes_ctrl xctrl.$stage[1].xp.msky130_fd_pr__pfet_01v8 )
 end
-foreach stage xloi xleb xpb1 xpb2
+foreach stage xrecwi xweb1 xweb2 xloi xleb xpb1 xpb2
   set probes_ctrl = ( $probes_ctrl xctrl.$stage[1].xp.msky130_fd_pr__pfet_01v8 )
 end
 foreach gate xwlr xclp xrec xrecw xwlw xwl xwen xlo xlen xpre
@@ -68,8 +67,7 @@ foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 
-* Column devices exist by these names only while the column is schematic. An extracted
-* column renumbers them, and its share is then the remainder of VDD.
+* column devices, by these names only while the column is schematic
 set probes_bitlines = ( )
 set probes_sense = ( )
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -87,3 +85,4 @@ end
 foreach probe $probes_bitlines $probes_sense
   save @m.xmac.$probe[1][id] @m.xmac.$probe[1][vds]
 end
+save v(xmac.xcol0.xwrite.pub)

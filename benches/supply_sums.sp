@@ -2,75 +2,46 @@
 
 * BSIM4 gives [id] as the channel current's size whichever way it flows, and [vds] as source
 * less drain for a PMOS. Every probed device has its source on VDD, so [id] times the sign of
-* [vds] is the current drawn from VDD. The sign matters: a drain coupled above VDD sends
-* current back, and counting it as drawn put the blocks 10 to 25% high.
-let probes_lost = 0
-let column_lost = 0
+* [vds] is the current drawn from VDD. The sign matters: counting the current that flows back
+* into VDD as drawn put every block 10 to 25% high. A probe that the netlist lacks stops the
+* run with ngspice's error naming it.
 
 let i_ctrl = 0*time
 foreach probe $probes_ctrl
-  if length(@m.xmac.$probe[1][id]) > 0
-    let i_ctrl = i_ctrl + @m.xmac.$probe[1][id]*((@m.xmac.$probe[1][vds] gt 0) - (@m.xmac.$probe[1][vds] lt 0))
-  else
-    let probes_lost = probes_lost + 1
-    echo missing probe $probe
-  end
+  let i_ctrl = i_ctrl + @m.xmac.$probe[1][id]*((@m.xmac.$probe[1][vds] gt 0) - (@m.xmac.$probe[1][vds] lt 0))
 end
 
 let i_rowdec = 0*time
 foreach probe $probes_rowdec
-  if length(@m.xmac.$probe[1][id]) > 0
-    let i_rowdec = i_rowdec + @m.xmac.$probe[1][id]*((@m.xmac.$probe[1][vds] gt 0) - (@m.xmac.$probe[1][vds] lt 0))
-  else
-    let probes_lost = probes_lost + 1
-    echo missing probe $probe
-  end
+  let i_rowdec = i_rowdec + @m.xmac.$probe[1][id]*((@m.xmac.$probe[1][vds] gt 0) - (@m.xmac.$probe[1][vds] lt 0))
 end
 
 let i_rowsw = 0*time
 foreach probe $probes_rowsw
-  if length(@m.xmac.$probe[1][id]) > 0
-    let i_rowsw = i_rowsw + @m.xmac.$probe[1][id]*((@m.xmac.$probe[1][vds] gt 0) - (@m.xmac.$probe[1][vds] lt 0))
-  else
-    let probes_lost = probes_lost + 1
-    echo missing probe $probe
-  end
+  let i_rowsw = i_rowsw + @m.xmac.$probe[1][id]*((@m.xmac.$probe[1][vds] gt 0) - (@m.xmac.$probe[1][vds] lt 0))
 end
 
 let i_vddc = 0*time
 foreach probe $probes_vddc
-  if length(@m.xmac.$probe[1][id]) > 0
-    let i_vddc = i_vddc + @m.xmac.$probe[1][id]*((@m.xmac.$probe[1][vds] gt 0) - (@m.xmac.$probe[1][vds] lt 0))
-  else
-    let probes_lost = probes_lost + 1
-    echo missing probe $probe
-  end
+  let i_vddc = i_vddc + @m.xmac.$probe[1][id]*((@m.xmac.$probe[1][vds] gt 0) - (@m.xmac.$probe[1][vds] lt 0))
 end
 
 let i_dout = 0*time
 foreach probe $probes_dout
-  if length(@m.xmac.$probe[1][id]) > 0
-    let i_dout = i_dout + @m.xmac.$probe[1][id]*((@m.xmac.$probe[1][vds] gt 0) - (@m.xmac.$probe[1][vds] lt 0))
-  else
-    let probes_lost = probes_lost + 1
-    echo missing probe $probe
-  end
+  let i_dout = i_dout + @m.xmac.$probe[1][id]*((@m.xmac.$probe[1][vds] gt 0) - (@m.xmac.$probe[1][vds] lt 0))
 end
 
+* The column's devices have these names only while it is schematic, which the node
+* xmac.xcol0.xwrite.pub shows. The extraction renumbers them, and its share is then left as
+* the remainder of VDD.
+set column_schematic = "$?&v(xmac.xcol0.xwrite.pub)"
 let i_bitlines = 0*time
-foreach probe $probes_bitlines
-  if length(@m.xmac.$probe[1][id]) > 0
-    let i_bitlines = i_bitlines + @m.xmac.$probe[1][id]*((@m.xmac.$probe[1][vds] gt 0) - (@m.xmac.$probe[1][vds] lt 0))
-  else
-    let column_lost = column_lost + 1
-  end
-end
-
 let i_sense = 0*time
-foreach probe $probes_sense
-  if length(@m.xmac.$probe[1][id]) > 0
+if $column_schematic = 1
+  foreach probe $probes_bitlines
+    let i_bitlines = i_bitlines + @m.xmac.$probe[1][id]*((@m.xmac.$probe[1][vds] gt 0) - (@m.xmac.$probe[1][vds] lt 0))
+  end
+  foreach probe $probes_sense
     let i_sense = i_sense + @m.xmac.$probe[1][id]*((@m.xmac.$probe[1][vds] gt 0) - (@m.xmac.$probe[1][vds] lt 0))
-  else
-    let column_lost = column_lost + 1
   end
 end

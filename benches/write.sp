@@ -221,6 +221,54 @@ meas tran qbb find v(xcol.xcell5.qb) at=$&e0
 let held1 = (qa gt half) * (qba lt half)
 let held0 = (qb lt half) * (qbb gt half)
 
+* the row's other 15 cells write the same data and must hold it too
+meas tran q1a find v(xrow5c1.q) at=$&e1
+meas tran q1b find v(xrow5c1.q) at=$&e0
+meas tran q2a find v(xrow5c2.q) at=$&e1
+meas tran q2b find v(xrow5c2.q) at=$&e0
+meas tran q3a find v(xrow5c3.q) at=$&e1
+meas tran q3b find v(xrow5c3.q) at=$&e0
+meas tran q4a find v(xrow5c4.q) at=$&e1
+meas tran q4b find v(xrow5c4.q) at=$&e0
+meas tran q5a find v(xrow5c5.q) at=$&e1
+meas tran q5b find v(xrow5c5.q) at=$&e0
+meas tran q6a find v(xrow5c6.q) at=$&e1
+meas tran q6b find v(xrow5c6.q) at=$&e0
+meas tran q7a find v(xrow5c7.q) at=$&e1
+meas tran q7b find v(xrow5c7.q) at=$&e0
+meas tran q8a find v(xrow5c8.q) at=$&e1
+meas tran q8b find v(xrow5c8.q) at=$&e0
+meas tran q9a find v(xrow5c9.q) at=$&e1
+meas tran q9b find v(xrow5c9.q) at=$&e0
+meas tran q10a find v(xrow5c10.q) at=$&e1
+meas tran q10b find v(xrow5c10.q) at=$&e0
+meas tran q11a find v(xrow5c11.q) at=$&e1
+meas tran q11b find v(xrow5c11.q) at=$&e0
+meas tran q12a find v(xrow5c12.q) at=$&e1
+meas tran q12b find v(xrow5c12.q) at=$&e0
+meas tran q13a find v(xrow5c13.q) at=$&e1
+meas tran q13b find v(xrow5c13.q) at=$&e0
+meas tran q14a find v(xrow5c14.q) at=$&e1
+meas tran q14b find v(xrow5c14.q) at=$&e0
+meas tran q15a find v(xrow5c15.q) at=$&e1
+meas tran q15b find v(xrow5c15.q) at=$&e0
+let row_held = 1
+let row_held = row_held * (q1a gt half) * (q1b lt half)
+let row_held = row_held * (q2a gt half) * (q2b lt half)
+let row_held = row_held * (q3a gt half) * (q3b lt half)
+let row_held = row_held * (q4a gt half) * (q4b lt half)
+let row_held = row_held * (q5a gt half) * (q5b lt half)
+let row_held = row_held * (q6a gt half) * (q6b lt half)
+let row_held = row_held * (q7a gt half) * (q7b lt half)
+let row_held = row_held * (q8a gt half) * (q8b lt half)
+let row_held = row_held * (q9a gt half) * (q9b lt half)
+let row_held = row_held * (q10a gt half) * (q10b lt half)
+let row_held = row_held * (q11a gt half) * (q11b lt half)
+let row_held = row_held * (q12a gt half) * (q12b lt half)
+let row_held = row_held * (q13a gt half) * (q13b lt half)
+let row_held = row_held * (q14a gt half) * (q14b lt half)
+let row_held = row_held * (q15a gt half) * (q15b lt half)
+
 * a write that does not hold counts as never done
 let w1 = (q1 - wl1)*1e9
 let w0 = (q0 - wl0)*1e9
@@ -228,7 +276,7 @@ let write = w1
 if w0 gt w1
   let write = w0
 end
-if held1 eq 0 or held0 eq 0
+if held1 eq 0 or held0 eq 0 or row_held eq 0
   let write = 1000
 end
 
@@ -265,6 +313,7 @@ echo "write1_ns = $&w1"
 echo "write0_ns = $&w0"
 echo "held1 = $&held1"
 echo "held0 = $&held0"
+echo "row_held = $&row_held"
 echo "collapse_ns = $&collapse"
 echo "recovery_ns = $&recovery"
 echo "forward_bias_v = $&bias"

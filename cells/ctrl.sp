@@ -7,12 +7,19 @@ XP O I VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} p
 XN O I VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ set by the load, per instance
 .ends ctrl_inv
 
-* One delay stage is about 150 ps at tt and 215 ps at ss. The long channel sets the delay
+* One delay stage is about 160 ps at tt and 235 ps at ss. The long channel sets the delay
 * with little area, and the stage tracks the process like the array's own gates.
 .subckt ctrl_dly I O VDD VSS
-XP O I VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the NMOS for equal edges
+XP O I VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width, the slower rising edge costs less power than a wider PMOS
 XN O I VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width, long for delay
 .ends ctrl_dly
+
+* A long stage gives about three short stages of delay for twice the gate area. The write
+* chains, which toggle in every write, start with it.
+.subckt ctrl_dlyl I O VDD VSS
+XP O I VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width, long for delay
+XN O I VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width, long for delay
+.ends ctrl_dlyl
 
 .subckt ctrl_nand2 A B Y VDD VSS
 XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives one driver or delay stage
@@ -45,24 +52,16 @@ xda4 da3 da4 VDD VSS ctrl_dly
 xwlr RD_I da4 wlr_n VDD VSS ctrl_nand2
 
 * collapse pulse, one-shot from WR_I
-* The pulse ends nine stages after the write wordline rises (1.7 ns at ss), past the slowest
-* sample's flip of a 1 (1.6 ns at fs and -40 C). The stage count must stay odd.
-xdc1 WR_I dc1 VDD VSS ctrl_dly
-xdc2 dc1 dc2 VDD VSS ctrl_dly
-xdc3 dc2 dc3 VDD VSS ctrl_dly
-xdc4 dc3 dc4 VDD VSS ctrl_dly
-xdc5 dc4 dc5 VDD VSS ctrl_dly
+* The pulse lasts about 3.8 ns at ss and ends about 1.7 ns after the write wordline rises, past
+* the slowest sample's flip of a 1. The stage count must stay odd.
+xdc1 WR_I dc1 VDD VSS ctrl_dlyl
+xdc2 dc1 dc2 VDD VSS ctrl_dlyl
+xdc3 dc2 dc3 VDD VSS ctrl_dlyl
+xdc4 dc3 dc4 VDD VSS ctrl_dlyl
+xdc5 dc4 dc5 VDD VSS ctrl_dlyl
 xdc6 dc5 dc6 VDD VSS ctrl_dly
 xdc7 dc6 dc7 VDD VSS ctrl_dly
-xdc8 dc7 dc8 VDD VSS ctrl_dly
-xdc9 dc8 dc9 VDD VSS ctrl_dly
-xdc10 dc9 dc10 VDD VSS ctrl_dly
-xdc11 dc10 dc11 VDD VSS ctrl_dly
-xdc12 dc11 dc12 VDD VSS ctrl_dly
-xdc13 dc12 dc13 VDD VSS ctrl_dly
-xdc14 dc13 dc14 VDD VSS ctrl_dly
-xdc15 dc14 dc15 VDD VSS ctrl_dly
-xclp WR_I dc15 clp_n VDD VSS ctrl_nand2
+xclp WR_I dc7 clp_n VDD VSS ctrl_nand2
 
 * collapse stretched by the VDDC recovery time
 xdr1 clp_n dr1 VDD VSS ctrl_dly
@@ -74,15 +73,14 @@ xdr6 dr5 dr6 VDD VSS ctrl_dly
 xrec clp_n dr4 rec VDD VSS ctrl_nand2
 xrecw clp_n dr6 recw VDD VSS ctrl_nand2
 
-* write wordline: six stages after CLP, once the row's VDDC and its well are within 50 mV of
-* VDDL (1.4 ns at ss), until four stages after CLP ends, once VDDC is back
-xdw1 rec dw1 VDD VSS ctrl_dly
-xdw2 dw1 dw2 VDD VSS ctrl_dly
+* write wordline: two long and two short stages after CLP (2.0 ns at ss), once the row's VDDC
+* and its well are within 50 mV of VDDL (1.3 ns at ss), until four stages after CLP ends, once
+* VDDC is back
+xdw1 rec dw1 VDD VSS ctrl_dlyl
+xdw2 dw1 dw2 VDD VSS ctrl_dlyl
 xdw3 dw2 dw3 VDD VSS ctrl_dly
 xdw4 dw3 dw4 VDD VSS ctrl_dly
-xdw5 dw4 dw5 VDD VSS ctrl_dly
-xdw6 dw5 dw6 VDD VSS ctrl_dly
-xwlw rec dw6 wlw_n VDD VSS ctrl_nand2
+xwlw rec dw4 wlw_n VDD VSS ctrl_nand2
 
 * WLEN driver
 xwl wlr_n wlw_n wlen_a VDD VSS ctrl_nand2
@@ -96,8 +94,8 @@ xclb clp_n CLP VDD VSS ctrl_inv wn=2.0 wp=4.0 $ 16 row-select gates and 60 um of
 xwri WR_I wr_n VDD VSS ctrl_inv
 xrecwi recw recw_n VDD VSS ctrl_inv
 xwen wr_n recw_n wen_a VDD VSS ctrl_nand2
-xweb1 wen_a wen_b VDD VSS ctrl_inv wn=0.84 wp=1.68
-xweb2 wen_b WEN VDD VSS ctrl_inv wn=2.0 wp=4.0 $ 16 write drivers and 90 um of line
+xweb1 wen_a wen_b VDD VSS ctrl_inv wn=0.42 wp=0.84
+xweb2 wen_b WEN VDD VSS ctrl_inv wn=1.0 wp=2.0 $ 16 write drivers and 50 um of line
 
 * latch enable: opens once the slowest bitline read as 0 has tripped the sense, then closes
 * after a fixed width so that a floating bitline read as 1 is never sampled late
@@ -120,11 +118,13 @@ xdt2 dt1 dt2 VDD VSS ctrl_dly
 xfa WLEN dt2 free_wl VDD VSS ctrl_nor2
 xfb WEN LEN free_io VDD VSS ctrl_nor2
 xpre PRE_I free_wl free_io pre_a VDD VSS ctrl_nand3
-xpb1 pre_a pre_b VDD VSS ctrl_inv wn=0.84 wp=1.68
-xpb2 pre_b PRE_N VDD VSS ctrl_inv wn=2.5 wp=5.0 $ 16 precharge gates and 90 um of line
+xpb1 pre_a pre_b VDD VSS ctrl_inv wn=0.64 wp=1.28
+xpb2 pre_b PRE_N VDD VSS ctrl_inv wn=1.5 wp=3.0 $ 16 precharge gates and 50 um of line
 
-* lines across the 16 columns, about 90 um each at 0.2 fF/um
-cwen WEN VSS 18f
-clen LEN VSS 18f
-cpre PRE_N VSS 18f
+* line wires at 0.2 fF/um
+* WEN and PRE_N cross each drawn column inside its layout, whose extraction carries them, so
+* only the 20 um from ctrl to the array is added. LEN runs 50 um along the latches.
+cwen WEN VSS 4f
+clen LEN VSS 10f
+cpre PRE_N VSS 4f
 .ends ctrl

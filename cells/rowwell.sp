@@ -2,8 +2,8 @@
 .subckt rowwell VDDC VSS
 * The combined model library carries the n-well to substrate junction (the card of the ngspice
 * library's diode_ps2nw, scaled per corner) under the name diode_pd2nw.
-* The strip of 16 drawn cells is 49.6 x 1.865 um, 92.5 um2 and 102.9 um of edge. Magic's
+* The strip of 16 drawn cells is 47.7 x 1.865 um, 88.9 um2 and 99.1 um of edge. Magic's
 * extraction of the column already gives the well its area capacitance, so only the edge is
 * carried here. The area is a token 0.001 um2, because a zero area zeroes the whole diode.
-XD1 VSS VDDC sky130_fd_pr__model__parasitic__diode_pd2nw area=0.001 perim=102.9
+XD1 VSS VDDC sky130_fd_pr__model__parasitic__diode_pd2nw area=0.001 perim=99.1
 .ends rowwell

@@ -1,17 +1,18 @@
 Design notes
 ============
 
-These notes keep what we learnt while building the first transistor-level cut of seastore,
-and each failure we met with its cause and fix. Figures name the run that made them. All of
-them are from the schematic with estimated wire loads, since nothing is drawn yet.
+These notes keep what we learnt while building seastore, and each failure we met with its cause
+and fix. Figures name the run that made them and say whether the column was the schematic or
+its extracted layout. The first cut's notes, further down, are from the schematic with
+estimated wire loads.
 
 Timing in ctrl
 --------------
 
 ctrl turns the sequencer's four phase enables into the array's lines with inverter chains of
-long-channel stages (W/L 0.42/0.5 and 0.84/0.5). One stage is about 150 ps at tt, 215 ps at ss
-and 100 ps at ff (a ten-stage chain, scratch run at each corner). Every delay therefore follows
-the process like the gates of the array, not like a fixed time.
+long-channel stages. A short stage is two 0.42/0.5 devices, about 160 ps at tt and 235 ps at ss.
+A long stage is two 0.42/1.0 devices and gives about three short stages of delay. Every delay
+therefore follows the process like the gates of the array, not like a fixed time.
 
 .. list-table::
    :header-rows: 1
@@ -24,9 +25,9 @@ the process like the gates of the array, not like a fixed time.
      - RD_I
    * - CLP
      - WR_I
-     - 13 stages after WR_I
+     - 5 long and 2 short stages after WR_I (3.8 ns at ss, 1.7 ns after the write wordline)
    * - WLEN (write)
-     - 4 stages after CLP
+     - 2 long and 2 short stages after CLP (2.1 ns at ss), once VDDC is within 50 mV of VDDL
      - 4 stages after CLP ends
    * - WEN
      - WR_I
@@ -42,8 +43,10 @@ The write wordline is self-timed from the collapse pulse, so the wordline always
 VDDC has recovered, whatever the clock rate. The read wordline and LEN follow RD_I. LEN closes
 after a fixed width so that a floating bitline read as 1 is never sampled late.
 
-Failures met and their fixes
-----------------------------
+Failures met in the first cut
+-----------------------------
+
+The first cut had the cell's well on VDD and an lvt P2. Its figures below are from that cut.
 
 **Read access missed at ss.** With six stages between the read wordline enable and LEN, the
 read bench gave 3.63 ns at ss and -40 C, and LEN opened 1.02 ns after the slowest sense output
@@ -84,11 +87,90 @@ to the write wordline.
 **Standby leakage is far over budget.** The pfet_01v8_lvt P2 leaks about 0.4 uA per cell
 holding a 1 at ff and 85 C (about 100 uA for 256 cells), and the pfet_01v8_lvt of the sense
 about 0.42 uA per column. A standard P2 would fit the budget but leaves no write window with
-this assist. This is open, and the leakage row (a stretch row) shows it.
+this assist. The well on VDDC removed the lvt P2 (below).
 
 **The 5T cell does not beat the iso-area 6T in read margin.** At the chosen sizes the 5T reads
 300 mV at tt and the iso-area 6T 400 mV (``rsnm`` and ``rsnm6t`` benches, nominal). The write
-of a 1 needs the strong lvt N3 and P2, and both cost the 5T its read advantage. This is open.
+of a 1 needs the strong lvt N3 and P2, and both cost the 5T its read advantage. With the well
+on VDDC the comparison was redone against the best writable 6T (below).
+
+Row well on VDDC
+----------------
+
+The cell's two PMOS have source and body on the row supply VDDC, so each row's n-well is one
+strip along the row. The strip is carried by ``rowwell``, instanced beside each ``rowsw``
+outside the column, as the kit's n-well to substrate junction. The drawn cell's well is 2.98 by
+1.865 um, so 16 abutted columns make a strip of 88.9 um2 and 99.1 um of edge (``make layout``
+prints them). Magic's extraction gives the well an area capacitance to VSS of 120 aF/um2, about
+11 fF a row, and no junction, so ``rowwell`` carries only the edge. For the first layout's
+strip (102.9 um of edge) the edge junction gave 46.6 fF at 0.8 V and 41.0 fF at 1.8 V at tt (an
+AC run of the diode alone), and the same strip with its area 51.8 fF at 0.8 V. With today's
+99.1 um the edge comes to about 45 fF, so a row's well is about 56 fF at 0.8 V.
+
+The combined model library that the sign-off loads has no ``diode_ps2nw``. It carries the same
+card (cj 9.0e-5 F/m2, cjsw 5.82e-10 F/m, mj 0.4509, pb 0.5348) under the subcircuit name
+``sky130_fd_pr__model__parasitic__diode_pd2nw``, scaled per corner by ``sw_nw_pw_cj`` (0.80
+at sf to 1.20 at fs). We use that subcircuit, so the load tracks the corner. The ngspice
+library's own ``diode_ps2nw`` gave 63.8 fF at 1 V for a strip of 96 um2 and 131 um against 62.6 fF
+for the combined one, at tt.
+
+Collapse and recovery timing
+----------------------------
+
+At ss, nominal, on the row slice with the extracted column: CLP rises 0.28 ns after WR_I, VDDC
+is within 50 mV of VDDL 1.33 ns after CLP, and the write wordline rises 2.1 ns after CLP. CLP
+lasts 3.8 ns and ends 1.67 ns after the wordline, past the slowest flip of a 1 that the sizing
+sweep found (1.57 ns at fs and -40 C, 30 samples). The wordline falls four stages after CLP
+ends, once VDDC is back. From CLP falling, the row select falls in 0.17 ns, the rowsw
+break-before-make loop turns the restore PMOS on 0.36 ns later, VDDC passes 1.2 V 0.2 ns after
+that, and Q reaches 90% of VDDC 0.15 ns later.
+
+The largest forward bias of a storage node above its collapsed well is at ff and -40 C, where
+N3 lifts a written 1 above VDDC while the wordline is on: 0.47 V on the worst of 30 samples.
+P1 of 0.64 um clamps it; with P1 of 0.42 um it read 0.47 V nominal.
+
+Failures met with the well on VDDC and the drawn column
+-------------------------------------------------------
+
+**The kit's n-well diode was not in the sign-off's models.** A cell line with
+``diode_ps2nw`` failed with an unknown subcircuit, because the sign-off loads the combined model
+library and names every kit device as a subcircuit. The combined library carries the same card
+as ``diode_pd2nw``, scaled per corner, and ``rowwell`` uses it.
+
+**A zero diode area removed the whole diode.** ngspice scales the diode's capacitances by its
+area, so ``area=0`` also zeroed the edge. ``rowwell`` gives a token 0.001 um2.
+
+**The write of 1 failed once CLP had an even number of stages.** CLP is WR_I and the inverse of
+a delayed WR_I, so the chain must invert. With 14 stages CLP rose 3.5 ns late and the write of
+1 failed at ss. The stage count is odd, and a comment says so.
+
+**The wordline rose before the collapse ended.** With the well on VDDC the collapse at ss took
+1.52 ns from CLP, but the write wordline rose 1.36 ns after it, so QB was still at 1.07 V and the
+flip took 1.33 ns instead of 0.78 ns. The wordline now waits about 2.1 ns at ss.
+
+**A sample failed to write a 1 after the ctrl chains were rebuilt for power.** Long-channel
+stages cut the collapse pulse from 3.5 to 3.3 ns at ss, and 2 of 30 samples at ss did not flip
+before VDDC returned (the read slice, which writes 16 cells, found one at -40 C first). The pulse
+is now 3.8 ns at ss and ends about 1.7 ns after the wordline. The write bench now checks that
+every cell of the row holds both values, not only the measured one.
+
+**Power rose over its limit with the extracted column.** The drawn bitline carried 17 fF of
+wiring against the 12 fF estimate, and the extracted wiring added 89 uW at tt (444 uW). The
+power bench's breakdown led to smaller write drivers and latches, minimum-width ctrl delay
+stages with long-channel stages in the write chains, smaller PRE_N and WEN drivers, line
+estimates that no longer count the wiring the extraction already carries, and a bitline on
+metal4 with a shorter access drain (14.0 fF of wiring). Power is now just under the limit.
+
+**Block figures read 10 to 25% high.** BSIM4 gives a device's ``[id]`` as a magnitude, so
+current flowing back into VDD counted as drawn. The power bench multiplies it by the sign of
+``[vds]``, and its block figures agree with zero-volt ammeters in a scratch copy within 0.02%.
+
+**The pattern bench was slow for another reason than its stimulus.** Over 24 cycles the PWL
+stimulus took 7,714 accepted and 2,919 rejected time points against 7,655 and 3,012 with floor().
+ngspice lowers trtol to 1 whenever an XSPICE device is present. ``set xtrtol=7`` restores its
+default and cuts the time points about 2.3 times, and ``bypass=1`` saves 15 to 25% more. It moves
+edges about 3% later (read access 2.443 against 2.372 ns at tt), so only the pattern and
+read_hold benches use it, not the timing rows.
 
 Kit facts
 ---------

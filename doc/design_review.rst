@@ -5,6 +5,8 @@ The plan was reviewed before any design work by reviewers who had no part in it.
 concrete cases through it and reported only faults they could show. A second reading of the plan
 added four more cases (R1 to R4). Each line gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. "Not yet" marks a part that is not built.
+Findings 16 to 29 and 34 come from a review of the first cut and of the plan for the corners and
+the drawn column.
 
 .. list-table::
    :header-rows: 1
@@ -129,7 +131,9 @@ reason for none, and the test or run that covers it. "Not yet" marks a part that
      - The write bench loads VDDC and the wordline with one cell instead of sixteen.
      - moderate
      - The row slice holds all 16 cells of the written row, each bitline with its own
-       periphery, all 16 row switches and all 16 DOUT latches on LEN.
+       periphery, and the written row's switch and well. Every cell of the row must hold both
+       values. The other rows' switches never move in a write and are kept as the restore
+       PMOS's on-resistance, and only the measured column's latch is kept, since LEN stays low.
      - write bench
    * - R4
      - A read of 1 decays to 0 when CLK stays high for long.
@@ -137,3 +141,98 @@ reason for none, and the test or run that covers it. "Not yet" marks a part that
      - LEN closes a fixed delay after it opens, or at RD_I fall if earlier.
      - project row read_hold: a read of 1 with CLK held high for 10 us at ff and 85 C, the
        column's other cells at 0 (0 DOUT changes, bitline still at 1.77 V at the end)
+   * - 16
+     - With the cell's well on VDD, QB stops near 1.07 V in the collapse, so the cut needed an
+       lvt P2 and a wide lvt N3, and the 5T read 297 mV against 400 mV for the 6T.
+     - serious
+     - The cell's PMOS sources and well are on VDDC and the cell has no lvt PMOS. The sweep in
+       ``doc/sizing.rst`` was redone against the best writable 6T of the same area, which reads
+       528 mV. No writable 5T reads above about 335 mV at tt, so the read advantage is out of
+       reach at VDDL of 0.8 V and stays pending with its figure.
+     - rsnm row at five corners (30 samples); project row read_advantage; write_assist
+   * - 17
+     - The leakage bench wrote two rows and left 14 as the supply ramp set them.
+     - serious
+     - Every row is written all ones and then all zeros, and the worse state is standby_ua.
+     - leakage row (stretch)
+   * - 18
+     - Power credited VDDL's sinking current and had no breakdown behind its budget.
+     - serious
+     - Each supply's mean is clamped at zero. The power bench prints the block breakdown,
+       which led to smaller write drivers, latches, ctrl delay stages and line drivers, and to a
+       bitline on metal4 in the drawn column.
+     - power row; the breakdown in the design notes
+   * - 19
+     - CI took 3,283 s, mostly six pattern runs of over 30 minutes.
+     - serious
+     - The pattern stimulus is PWL, the XSPICE trtol is restored to 7 and device bypass is on,
+       so a pattern run is about 13 to 15 minutes at tt. The write bench's row slice is leaner
+       (about 23 s a run).
+     - CI wall time; the run table in the design notes
+   * - 20
+     - The sequencer's flops are two-state, which hides their power-up unknowns.
+     - moderate
+     - Not yet: it belongs to the logic work that follows.
+     - logic_reset, the logic fault (pending)
+   * - 21
+     - The locked corner comments took sf as the slow-NMOS corner.
+     - moderate
+     - The locked limits now say so; no condition changed. The crossings run adds fs at -40 C
+       and sf at 85 C.
+     - crossings run (design notes)
+   * - 22
+     - The write time is set by the collapse and the recovery, and the row well slows the
+       recovery.
+     - moderate
+     - The well is carried by ``rowwell`` beside the extracted column. CLP is sized from the
+       slowest sample's flip with the new cell, and the write wordline waits for the collapse.
+     - write_assist at every corner and sample
+   * - 23
+     - The read path had seen no mismatch.
+     - moderate
+     - A read slice runs 30 samples at ss, -40 and 85 C.
+     - project rows read_slice and len_margin
+   * - 24
+     - N3 lifts a written 1 above the collapsed VDDC, forward biasing P1's drain against the well.
+     - serious
+     - The write bench prints the largest forward bias over the row's 16 cells. P1 of 0.64 um
+       holds it to 0.47 V at ff, -40 C.
+     - project row well_forward_bias at every corner and sample
+   * - 25
+     - The row's well strip adds 55 to 60 fF to VDDC, and Magic's extraction gives the well only
+       an area capacitance.
+     - serious
+     - ``rowwell`` carries the strip's edge junction beside the extracted column, whose
+       extraction carries the area part (about 58 fF a row in all at 0.8 V). rowsw and the ctrl
+       delays were retimed for it.
+     - write_assist; the design notes record the load
+   * - 26
+     - With no credit for VDDL and the well recharged in every write, power exceeds 400 uW.
+     - serious
+     - The breakdown found the cuts listed under 18. The 320 uW target is not reached (see the
+       design notes).
+     - power row
+   * - 27
+     - The trial sizing table ran without the well, changed two sizes at once and was nominal.
+     - moderate
+     - The sweep was redone with the well, at the 6T's area, judged by flip time over 30
+       samples at ss and fs, -40 C, by rsnm against the 6T at tt and sf, and by all-ones leakage.
+     - ``doc/sizing.rst``
+   * - 28
+     - A short P2 keeps the standby near its budget with every cell holding 1.
+     - moderate
+     - P2's length is part of the sweep. L 0.18 leaks 1.6 nA a cell holding 1 at ff and 85 C,
+       against 74 nA at L 0.15.
+     - leakage row (stretch)
+   * - 29
+     - Six 15-minute pattern runs and 150 one-minute write runs fill the CPU budget.
+     - moderate
+     - The design notes keep a table of every run in CI with its cost.
+     - CI wall time at each landing
+   * - 34
+     - The model bench runs a whole-macro read and a VDDL search at each corner, and a fault aimed
+       at it would rerun all five corners.
+     - moderate
+     - The CPU table counts 25 core-minutes for the model, and no fault aims at the model or the
+       pattern.
+     - the CPU table in the design notes

@@ -1,364 +1,435 @@
 Bit cell sizing window
 ======================
 
-This page records how the sizes of ``bitcell5t`` were found. The read margin
-comes from the ``rsnm`` bench and the write of a 1 and a 0 from a cell-level
-write probe, as the architecture asks in its section "Sizing window".
+This page records how the sizes of ``bitcell5t`` and of the reference ``bitcell6t`` were
+found, now that the 5T cell's n-well sits on its row supply VDDC. Every figure is from the
+schematic cells with estimated wire loads, and names the run that made it.
 
-Read margin bench
------------------
+How the sweep runs
+------------------
 
-The bench holds two copies of the cell with the wordline, bitline and VDDC at
-VDD, each line through a source resistance and with its wire capacitance. The
-first copy is forced on QB and gives the curve of the P1, N1 and N3 side, the
-second is forced on Q and gives the curve of the P2 and N2 side. Both are forced
-along lines where Q minus QB equals a swept value c, so the two curves share the
-rotated axis and the side of the largest square in a lobe is half the
-difference of Q plus QB between the curves. The bench prints both lobes and the
-smaller one as ``rsnm_mv``. A cell with one stable state reads 0. Each device
-draws its own mismatch, so the two copies together make one random cell.
+The sweep has its own configuration, ``sizing/sizing.toml``, with copies of the two cells whose
+sizes are parameters (``sizing/bitcell5t.sp`` and ``sizing/bitcell6t.sp``) and the macro's own
+``rowsw`` and ``rowwell``. ``python3 sizing/point.py NAME=VALUE ...`` writes the sizes of one
+point from ``sizing/sizes.sp`` with the given changes and runs the benches through
+``signoff sim``. Its corners are tt; ss, fs and sf at 1.62 V and -40 C (``ss_cold``,
+``fs_cold``, ``sf_cold``); and ff at 1.98 V and 85 C (``ff_hot``). ``--samples 30`` adds
+mismatch. A run below is named by the sizes it changes, for example ``point.py n1w=1.1``.
 
-We checked the bench against an independent search of the largest square on
-the plain (unrotated) curves, with the same devices. The access device was
-turned off and the inverters made equal, then one side weakened at a time.
-
-.. list-table:: Known-answer check at tt, 1.8 V (mV)
+.. list-table:: Benches of the sweep
    :header-rows: 1
 
-   * - cell
-     - bench, Q = 0 lobe
-     - bench, Q = 1 lobe
-     - square search, Q = 0
-     - square search, Q = 1
-   * - equal inverters
-     - 702.2
-     - 702.2
-     - 702.0
-     - 702.0
-   * - N1 halved
-     - 692.5
-     - 736.7
-     - 692.1
-     - 736.2
-   * - N2 halved
-     - 736.7
-     - 692.5
-     - 736.2
-     - 692.1
-   * - a trial 5T cell
-     - 331.2
-     - 681.3
-     - 330.3
-     - 680.4
+   * - bench
+     - circuit
+     - figures
+   * - ``sizing/write_probe.sp``
+     - a row of 16 cells on one wordline, each bitline driven through 1 kOhm into 30 fF, the
+       row's ``rowsw`` and ``rowwell``. VDDC collapses 1.2 ns before the wordline rises and
+       stays down 3 ns, so the flip is timed on its own. Writes 0, 1 and 0
+     - ``flip_ns``, wordline 50% to Q crossing QB in the write of 1 (1000 if the cell does not
+       hold every value); ``headroom_v``, Q 0.35 ns after the wordline less N2's threshold
+   * - ``benches/rsnm.sp`` (the sign-off bench)
+     - the 5T and the 6T, each as two half cells forced along 45-degree lines
+     - ``rsnm_mv``, ``rsnm6t_mv``, ``advantage_mv``
+   * - ``sizing/leak_probe.sp``
+     - one cell holding 1 and one holding 0, wordline low, bitline and VDDC at VDD
+     - ``one_na``, ``zero_na`` (per cell)
+   * - ``sizing/write6t_probe.sp``
+     - the 6T writing 1, 0 and 1 with no assist, wordline on for 3 ns, bitlines through 1 kOhm
+     - ``flip6t_ns``
 
-The lobes are equal for equal inverters, the weaker side's lobe is the one
-reported, and the two methods agree within 1 mV.
+The read bench was checked against an independent search of the largest square on the plain
+curves when it was first written. With equal inverters and no access device both lobes read
+702 mV by either method, and weakening one side moved the matching lobe by the same amount in
+both (within 1 mV).
 
-Write probe
------------
+Why the well on VDDC matters
+----------------------------
 
-The probe holds one cell, a bitline driven by an inverter (PMOS 6/0.15, NMOS
-3/0.15) into 40 fF, a wordline from an inverter into 25 fF, and a VDDC of 45 fF
-pulled to a 0.8 V rail by an nfet_01v8_lvt of 16/0.15 and back to VDD by a
-pfet_01v8 of 4/0.15. It writes 0, 1 and 0. In each write VDDC collapses for
-0.6 ns before the wordline rises, returns 1.2 ns after it, and the wordline
-falls 0.8 ns later. The write time runs from the wordline at 50% to the last
-crossing of Q through 90% of VDDC for a 1 (10% for a 0), and it counts only if
-the cell holds the new value after the wordline falls.
+With the cell's PMOS well on VDD, P2 turned off once QB fell to its body-affected threshold, and
+QB stopped near 1.07 V at ss and -40 C. With the well on VDDC, P2 has no body effect and QB
+follows VDDC down to about 0.8 V before the wordline rises (0.80 V on the row-slice write bench
+at ss, 1.4 ns after CLP). N1 then has only VDDC as gate drive, and a standard P2 writes. The
+lvt P2 of the first cut is gone, and so is most of its leakage.
 
-Two points about the kit set the sweep.
+The iso-area 6T
+---------------
 
-* In the kit's models as installed here, the process named ``sf`` has the
-  faster NMOS and the slower PMOS (a 1/0.15 nfet_01v8 gives 413 uA at sf, 376 uA
-  at tt and 340 uA at fs, at 27 C and 1.62 V), and ``fs`` the reverse. The
-  corner ``sf`` at -40 C is therefore the worst read, and the slow NMOS at
-  -40 C is ``ss`` or ``fs``. We ran the write probe at ss, sf and at fs with
-  -40 C.
-* With VDDC collapsed, QB does not follow VDDC down. P2 turns off once QB is
-  near its threshold, which the well at VDD raises by body effect. QB stops
-  near 1.07 V with a pfet_01v8 at ss and -40 C and near 0.9 V with a
-  pfet_01v8_lvt of L 0.35. N1 then still has 1.07 V of gate drive, Q rises to
-  only about 0.45 V, and N2 barely conducts.
+The reference 6T has the 5T's total gate area, 0.884 um2 of W times L, and its device flavours.
+It must write at ss and -40 C without assist. With a minimum pull-up it writes easily, so the
+area goes to the pull-down. Nominal figures (``point.py --benches write6t_probe,rsnm``):
 
-Sweep
------
-
-Nominal figures (no mismatch). P1 is a pfet_01v8 of 0.42/0.25, N1 a nfet_01v8
-of L 0.15, N2 and N3 are nfet_01v8_lvt, N3 of L 0.15. The write columns give the
-slower of the two writes. Q and QB are read at the end of the collapse in the
-write of a 1 at ss. About 270 size points were run. The rows below show the
-trend.
-
-.. list-table:: Sizing sweep
+.. list-table:: 6T points, all at 0.884 um2
    :header-rows: 1
 
-   * - P2 W/L
+   * - pull-up
+     - pull-down
+     - access
+     - write ss -40 C (ns)
+     - rsnm tt (mV)
+     - rsnm sf -40 C (mV)
+   * - 0.42/0.3
+     - 1.34/0.15
+     - 0.64/0.18
+     - 0.06
+     - 400.5
+     - 339.4
+   * - 0.42/0.3
+     - 1.69/0.15
+     - 0.42/0.15
+     - 0.09
+     - 474.3
+     - 399.9
+   * - 0.42/0.15
+     - 2.11/0.15
+     - 0.42/0.15
+     - 0.11
+     - 517.3
+     - 440.5
+   * - **0.42/0.15**
+     - **2.02/0.15**
+     - **0.42/0.18**
+     - **0.12**
+     - **527.6**
+     - **449.0**
+   * - 0.42/0.15
+     - 1.97/0.15
+     - 0.42/0.20
+     - 0.11
+     - 525.4
+     - 447.2
+   * - 0.42/0.15
+     - lvt 2.02/0.15
+     - 0.42/0.18
+     - 0.12
+     - 470.3
+     - 401.0
+
+An lvt pull-down lowers the trip of each inverter and reads worse. The first cut's 6T (first
+row) was far from the best one. Over 30 samples the chosen 6T writes every sample within
+0.16 ns at ss and fs, -40 C, and reads 496 to 535 mV at tt (sigma 8 mV) and 418 mV at mean
+minus 3 sigma at sf, -40 C (``point.py --samples 30 --benches write6t_probe,rsnm``).
+
+The 5T with N1 taking the area
+------------------------------
+
+The first attempt let N1 take all the area that the other four devices leave, as the
+asymmetric sizing suggests. P1 was 0.42/0.25, P2 had L 0.15, N3 L 0.15. Each row is
+``point.py`` with those sizes, nominal.
+
+.. list-table:: N1 takes the area left (0.884 um2), nominal
+   :header-rows: 1
+
+   * - P2 W
+     - N2 L
      - N3 W
      - N1 W
-     - N2 W/L
-     - rsnm sf
-     - rsnm fs
-     - rsnm tt
-     - write ss
-     - write fs -40 C
-     - Q, QB
-   * - 0.42/0.18
+     - flip ss (ns)
+     - flip fs (ns)
+     - rsnm tt (mV)
+     - rsnm sf (mV)
+   * - 0.84
+     - 0.15
      - 0.84
+     - 3.09
+     - fails
+     - fails
+     - 500.9
+     - 379.9
+   * - 1.5
+     - 0.15
+     - 0.84
+     - 2.43
+     - fails
+     - fails
+     - 480.3
+     - 357.2
+   * - 1.5
+     - 0.35
+     - 0.84
+     - 1.87
+     - fails
+     - fails
+     - 442.4
+     - 322.5
+   * - 1.5
+     - 0.35
      - 1.0
-     - 0.42/0.5
-     - 165
-     - 254
-     - 232
-     - fails
-     - fails
-     - 0.47, 1.08
-   * - 0.84/0.18
-     - 0.84
-     - 1.2
-     - 0.42/1.0
-     - 232
-     - 341
-     - 336
-     - fails
-     - fails
-     - 0.41, 1.07
-   * - 0.84/0.18
-     - 1.2
-     - 0.84
-     - 0.42/0.5
-     - 65
-     - 193
-     - 133
-     - 1.77
-     - 1.43
-     - 0.63, 1.07
-   * - 0.84/0.15
-     - 0.84
-     - 1.0
-     - 0.42/0.5
-     - 191
-     - 300
-     - 280
-     - fails
-     - 1.48
-     - 0.52, 1.03
-   * - 0.84/0.15
-     - 1.0
-     - 0.84
-     - 0.42/0.5
-     - 117
-     - 249
-     - 199
-     - 1.81
-     - 1.42
-     - 0.62, 1.02
-   * - lvt 0.42/1.0
-     - 0.84
-     - 0.84
-     - 0.42/0.5
-     - 136
-     - 182
-     - 153
-     - fails
-     - fails
-     - 0.48, 1.12
-   * - lvt 0.42/0.5
-     - 0.84
-     - 0.84
-     - 0.42/0.5
-     - 157
-     - 214
-     - 186
-     - 1.49
-     - 1.42
-     - 0.79, 0.75
-   * - lvt 0.42/0.35
-     - 0.55
-     - 1.0
-     - 0.42/0.5
-     - 290
-     - 332
-     - 347
-     - fails
-     - 1.43
-     - 0.59, 0.91
-   * - lvt 0.42/0.35
-     - 0.64
-     - 0.84
-     - 0.42/0.5
-     - 226
-     - 277
-     - 270
-     - 1.47
-     - 1.42
-     - 0.81, 0.22
-   * - lvt 0.84/0.35
-     - 0.84
-     - 1.2
-     - 0.42/0.5
-     - 272
-     - 340
-     - 340
-     - 1.51
-     - 1.44
-     - 0.82, 0.32
-   * - lvt 0.84/0.35
-     - 0.84
-     - 1.0
-     - 0.42/1.0
-     - 259
-     - 352
-     - 340
      - 1.71
-     - 1.53
-     - 0.77, 0.82
-   * - **lvt 0.84/0.35**
-     - **0.84**
-     - **1.0**
-     - **0.42/0.5**
-     - **235**
-     - **310**
-     - **297**
-     - **1.49**
-     - **1.43**
-     - **0.85, 0.01**
-   * - lvt 0.84/0.35
-     - 1.0
+     - 2.69
+     - 2.29
+     - 385.3
+     - 274.8
+   * - 2.0
+     - 0.35
+     - 0.84
+     - 1.37
+     - 1.63
+     - 1.78
+     - 385.3
+     - 268.7
+   * - 1.5
+     - 0.35
      - 1.2
-     - 0.42/0.5
-     - 239
-     - 316
-     - 303
-     - 1.50
-     - 1.44
-     - 0.84, 0.05
+     - 1.51
+     - 0.91
+     - 0.84
+     - 310.3
+     - 209.8
+   * - 2.0
+     - 0.35
+     - 1.0
+     - 1.21
+     - 0.73
+     - 0.84
+     - 317.1
+     - 207.9
 
-With a standard P2 no point writes a 1 at ss and still reads above 210 mV at
-sf. Shortening P2 to 0.15 or making it wider moves QB by only a few tens of
-millivolts. A pfet_01v8_lvt of L 0.35 is the only P2 that opens a window, which
-is the second remedy that the design review names. A longer lvt P2 is weaker
-than a standard one at L 0.18 and closes the window again. N1 of the
-nfet_01v8 at L 0.15 gives the largest drop of current between a read (gate at
-VDD) and a write (gate near 1 V) of the NMOS we tried. Longer N1 and the lvt
-flavour both lose.
+Of 36 points (P2 W 0.84 to 2.0, N2 L 0.15 to 0.35, N3 W 0.84 to 1.2) only the eight with N1
+at 1.5 um or less wrote a 1 at ss, and none of those read above 386 mV at tt. Every point that
+read like the 6T had an N1 of 2 um or more and failed to write. A longer N1 (L 0.18 to 0.35 at
+the same area) read worse at the same write time.
+
+One size at a time
+------------------
+
+The second attempt fixed N1 and spent the area on P2 and N2, and the third swept each size
+alone around the chosen point (P1 0.64/0.18, N1 1.05/0.15, P2 1.5/0.18, N2 lvt 0.42/0.5,
+N3 lvt 0.84/0.15, 0.879 um2). Nominal figures, ``point.py`` with the one change shown;
+leakage is per cell at ff, 1.98 V and 85 C.
+
+.. list-table:: One size at a time, nominal
+   :header-rows: 1
+
+   * - change
+     - um2
+     - flip ss (ns)
+     - flip fs (ns)
+     - headroom ss (V)
+     - rsnm tt (mV)
+     - rsnm sf (mV)
+     - leak, 1 (nA)
+     - leak, 0 (nA)
+   * - none (chosen)
+     - 0.879
+     - 0.82
+     - 0.75
+     - 0.027
+     - 302.1
+     - 202.9
+     - 1.57
+     - 1.24
+   * - N1 W 0.95
+     - 0.864
+     - 0.67
+     - 0.60
+     - 0.053
+     - 277.6
+     - 181.1
+     - 1.57
+     - 1.24
+   * - N1 W 1.0
+     - 0.871
+     - 0.75
+     - 0.66
+     - 0.040
+     - 289.8
+     - 192.2
+     - 1.57
+     - 1.24
+   * - N1 W 1.1
+     - 0.886
+     - 0.96
+     - 0.83
+     - 0.012
+     - 313.6
+     - 213.1
+     - 1.58
+     - 1.24
+   * - N1 W 1.2
+     - 0.901
+     - 1.29
+     - 1.08
+     - -0.014
+     - 335.0
+     - 231.7
+     - 1.58
+     - 1.24
+   * - N1 W 1.45
+     - 0.939
+     - 2.96
+     - 2.14
+     - -0.065
+     - 380.2
+     - 270.4
+     - 1.60
+     - 1.24
+   * - N3 W 0.64
+     - 0.849
+     - 1.47
+     - 1.19
+     - -0.029
+     - 364.1
+     - 257.2
+     - 1.46
+     - 1.24
+   * - N3 W 1.0
+     - 0.903
+     - 0.63
+     - 0.59
+     - 0.067
+     - 262.3
+     - 166.9
+     - 1.67
+     - 1.24
+   * - P2 W 1.0
+     - 0.789
+     - 0.77
+     - 0.59
+     - 0.027
+     - 284.3
+     - 196.9
+     - 1.83
+     - 1.24
+   * - P2 W 2.0
+     - 0.969
+     - 0.90
+     - 0.93
+     - 0.024
+     - 314.2
+     - 207.2
+     - 1.53
+     - 1.24
+   * - P2 L 0.15
+     - 0.834
+     - 0.63
+     - 0.61
+     - 0.062
+     - 320.1
+     - 211.3
+     - 74.4
+     - 1.24
+   * - P2 L 0.25
+     - 0.984
+     - 1.48
+     - 1.25
+     - -0.022
+     - 276.0
+     - 189.7
+     - 0.39
+     - 1.24
+   * - N2 L 0.35
+     - 0.816
+     - 0.81
+     - 0.78
+     - -0.001
+     - 291.0
+     - 199.4
+     - 1.57
+     - 1.25
+   * - N2 L 0.7
+     - 0.963
+     - 1.10
+     - 0.87
+     - 0.026
+     - 314.6
+     - 207.4
+     - 1.57
+     - 1.24
+   * - P1 W 0.42
+     - 0.839
+     - 0.84
+     - 0.76
+     - 0.021
+     - 302.1
+     - 202.9
+     - 1.57
+     - 0.66
+   * - P1 L 0.25
+     - 0.923
+     - 0.78
+     - 0.71
+     - 0.036
+     - 302.1
+     - 202.9
+     - 1.57
+     - 0.04
+
+N1 sets the window. Each 0.05 um of N1 buys about 12 mV of read margin at tt and costs about
+0.1 ns of flip at ss. N3 moves both the other way, faster. P2 at L 0.15 reads and writes a
+little better than at L 0.18 but leaks 47 times more with the cell holding 1 (74 nA a cell,
+19 uA for the array at ff and 85 C). P1 has no effect on the read margin, since it is off in the
+lobe that limits it, and a wider P1 clamps a written 1 closer to the collapsed VDDC (below).
+
+The flip over 30 samples decided N1 (``point.py --samples 30 --benches write_probe,rsnm
+--corners ss_cold,fs_cold,sf_cold n1w=W``, with P1 0.42/0.18):
+
+.. list-table:: Slowest flip of 30 samples and rsnm at sf, -40 C
+   :header-rows: 1
+
+   * - N1 W
+     - slowest flip (ns), ss or fs at -40 C
+     - rsnm sf, mean - 3 sigma (mV)
+   * - 1.0
+     - 1.33 (fs, sample 9)
+     - 159.0
+   * - 1.05
+     - 1.57 (fs, sample 9)
+     - 170.7
+   * - 1.1
+     - 1.82 (fs, sample 9)
+     - 181.7
+   * - 1.2
+     - 2.59 (ss, sample 9), 5 of 60 samples past 2 ns
+     - 201.9
+
+N1 of 1.05 um leaves 21 mV above the rsnm limit at sf and lets CLP end about 1.6 ns after the
+wordline at ss, which keeps the write of 1 near 2.5 ns on the row slice.
 
 Chosen sizes
 ------------
 
-* P1, pfet_01v8 0.42/0.25. It only holds a 1, and L 0.25 leaks about a tenth of
-  L 0.18.
-* N1, nfet_01v8 1.0/0.15. Wider reads better but writes worse (row 10 against
-  the chosen row).
-* P2, pfet_01v8_lvt 0.84/0.35. It lets QB fall to about 0.9 V in the collapse.
-  The wider device also raises the trip of the QB inverter, which the read at sf
-  needs.
-* N2, nfet_01v8_lvt 0.42/0.5. Longer reads better but the flip slows (row 11).
-* N3, nfet_01v8_lvt 0.84/0.15, the smallest that writes every sample at ss.
-
-The summed W times L is 0.885 um2. The iso-area ``bitcell6t`` uses pfet_01v8
-pull-ups of 0.42/0.3, nfet_01v8 pull-downs of 1.34/0.15 and nfet_01v8 access
-devices of 0.64/0.18 (0.884 um2).
-
-Mismatch results
-----------------
-
-Read margin, ``signoff sim signoff/seastore.toml rsnm --corner C --samples 30``
-on the schematic, and the same seeds run by hand at the other corners:
-
-.. list-table:: rsnm, 30 samples (mV)
+.. list-table::
    :header-rows: 1
 
-   * - corner
-     - mean
-     - sigma
-     - mean - 3 sigma
-     - lowest sample
-   * - fs, 85 C (sign-off run)
-     - 312.3
-     - 17.4
-     - 260.1
-     - 279.0
-   * - tt, 27 C (sign-off run)
-     - 300.0
-     - 17.3
-     - 248.1
-     - 266.9
-   * - ss, -40 C
-     - 295.1
-     - 17.1
-     - 243.8
-     - 262.3
-   * - ff, -40 C
-     - 305.7
-     - 17.2
-     - 254.2
-     - 272.8
-   * - sf, -40 C
-     - 237.4
-     - 16.5
-     - 188.0
-     - 205.6
+   * - device
+     - flavour
+     - W/L (um)
+     - reason
+   * - P1
+     - pfet_01v8
+     - 0.64/0.18
+     - restores a written 1 once VDDC returns, and keeps Q within 0.5 V of the collapsed well
+   * - N1
+     - nfet_01v8
+     - 1.05/0.15
+     - the window between the read at sf and the flip at fs and ss, -40 C
+   * - P2
+     - pfet_01v8
+     - 1.5/0.18
+     - raises the QB inverter's trip; L 0.18 leaks a twentieth of L 0.15
+   * - N2
+     - nfet_01v8_lvt
+     - 0.42/0.5
+     - long and weak for the skew; shorter reads worse and writes no faster
+   * - N3
+     - nfet_01v8_lvt
+     - 0.84/0.15
+     - lifts Q above N2's threshold in the write
 
-The mean is above 210 mV and mean minus 3 sigma above 150 mV at every corner.
-The Q = 1 lobe is at least 438 mV. The iso-area 6T reads 400 mV at tt, 396 mV at
-fs and 339 mV at sf (nominal, ``rsnm6t``), so at these sizes the 5T does not
-beat the 6T. The write of a 1 needs the strong lvt N3 and lvt P2, and both cost
-the 5T its read advantage.
+The summed W times L is 0.879 um2 against the 6T's 0.883 um2. The 6T is pfet_01v8 0.42/0.15,
+nfet_01v8 2.02/0.15 and nfet_01v8 0.42/0.18 on each side.
 
-Write probe, seeds 1 to 30 at each corner: every sample writes and holds both
-values. The slowest write of a 1 is 1.54 ns at ss, 1.50 ns at sf, 1.42 ns at
-fs, 1.40 ns at tt and 1.37 ns at ff. A write of 0 takes at most 0.08 ns. The
-write of a 1 waits for VDDC to return, as the architecture's section "Write
-sequence" expects.
+The read advantage is out of reach
+----------------------------------
 
-The margin of the write is thin. Over seeds 1 to 130 at ss and at fs with
--40 C, one sample in each set of 130 does not flip before VDDC returns 1.2 ns
-after the wordline. The failing sample at ss has an N2 threshold about 3 sigma
-high. When VDDC returns 1.6 ns after the wordline, all 130 samples write at
-both corners, and the slowest takes 1.91 ns. We therefore ask the collapse pulse
-to end no sooner than 1.6 ns after the wordline reaches 50% at ss.
-
-We measured the write headroom as Q, 0.35 ns after the wordline reaches 50%,
-minus the threshold of N2 at its bias at that moment. Over 130 samples it is
-0.057 V mean with a sigma of 0.035 V at ss, and 0.085 V mean with a sigma of
-0.040 V at fs with -40 C. The 0.1 V budget of the architecture is not met by
-this measure, and the writes still complete because N2 pulls QB down near
-threshold while P2 is off. The fast-NMOS corner sf has 0.37 V.
-
-Standby leakage
----------------
-
-Per cell at ff, 85 C and 1.98 V, with the wordline low and the bitline and VDDC
-at VDD:
-
-.. list-table:: Cell leakage (pA)
-   :header-rows: 1
-
-   * - stored value
-     - P1
-     - N1
-     - P2 (lvt)
-     - N2 (lvt)
-     - N3 (lvt)
-   * - Q = 0
-     - 39
-     - on
-     - on
-     - 20
-     - 332
-   * - Q = 1
-     - on
-     - 47
-     - 396,000
-     - on
-     - 2
-
-A cell holding 0 leaks about 0.39 nA, and 256 of them 0.1 uA. A cell holding 1
-leaks about 0.4 uA through P2, so 256 cells holding 1 leak about 100 uA, far
-above the 0.5 uA budget and the 1 uA stretch limit. The pfet_01v8_lvt is very
-leaky at short length in these models (0.37 uA at 0.42/0.35, 29 nA at 0.42/0.5,
-2.4 nA at 0.42/1.0, against 47 pA for a pfet_01v8 of 0.42/0.25). The chosen cell
-therefore meets the read and write rows but cannot meet the standby budget. A
-standard P2 keeps the leakage in budget but leaves no write window at ss with
-this assist, so the choice between the two needs a change to the assist itself,
-for instance a way to pull QB lower during the collapse.
+At these sizes the 5T reads 302 mV at tt and the iso-area 6T 528 mV (nominal). Three attempts
+are recorded: N1 taking the freed area (36 points, above); N1 held at 1.0 or 1.2 um with the
+area spent on P2 width (1.5 or 2.0 um at L 0.18), N2 length (0.35 or 0.5 um) and N3 width (0.84
+or 1.0 um), 16 points whose best writing point read 347 mV at tt at 0.98 um2 (N1 1.2, P2 2.0,
+flip 1.37 ns at ss, nominal); and each size alone around the chosen point (above). The frontier is the same in each. Every 5T that writes a 1 at ss and fs, -40 C,
+reads at most about 335 mV at tt, because the write of a 1 is a ratio of N3 against N1 with
+N1's gate at the collapsed VDDC (0.8 V). The 6T writes a 0 through its access device, which
+needs no such ratio, so its area can go to a 2 um pull-down. With VDDL fixed at 0.8 V and no
+wordline boost, the 5T's read margin is bounded by its write of 1, not by its area. The
+project row ``read_advantage`` stays printed as unmet with this figure.

@@ -32,6 +32,15 @@ proc mcon {x y} {square mcon $x $y 0.17}
 proc via1 {x y} {square via1 $x $y 0.26}
 proc via2 {x y} {square via2 $x $y 0.28}
 
+# Bitline stack from a via1 up to metal4. Metal3 is only a pad, stretched to its minimum area
+# under the metal4 line.
+proc bitline_stack {x y} {
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    via2 $x $y
+    rect m3 [expr {$x - 0.165}] [expr {$y - 0.365}] [expr {$x + 0.165}] [expr {$y + 0.365}]
+    square via3 $x $y 0.32
+}
+
 # li column over a contact, and the li between two points at one height
 proc li_vertical {x y1 y2} {rect li [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2}
 proc li_horizontal {x1 x2 y} {
@@ -191,6 +200,29 @@ proc gate_link {x nmos y_n pmos y_p y_pad} {
     rect poly [expr {$x - $half}] $y_pad [expr {$x + $half}] [expr {$y_p - [w $pmos] / 2.0 - 0.05}]
 }
 
+# The generator keeps one gate-to-contact gap on both sides. The access device needs the wider
+# gap only at Q, beside the wider N1, so its bitline side is cut back to the minimum: the contact
+# moves to x_contact and the diffusion beyond it goes. This takes a fifth off the bitline
+# junction (ad 0.35 to 0.24 um2 a cell).
+proc trim_drain {device x y x_contact} {
+    set gate_edge [expr {$x + [l $device] / 2.0}]
+    set x_old [expr {$x + [contact_offset $device]}]
+    set half [expr {[w $device] / 2.0}]
+    box values [i $gate_edge] [i [expr {$y - $half}]] [i [expr {$x_old + 0.2}]] [i [expr {$y + $half}]]
+    erase ndc
+    erase ndiff
+    box values [i [expr {$x_old - 0.085}]] [i [expr {$y - $half - 0.15}]] [i [expr {$x_old + 0.085}]] [i [expr {$y + $half + 0.15}]]
+    erase li
+    rect ndiff $gate_edge [expr {$y - $half}] [expr {$x_contact + 0.145}] [expr {$y + $half}]
+    set count [expr {int(([w $device] - 0.29) / 0.34 + 1e-6) + 1}]
+    for {set k 0} {$k < $count} {incr k} {
+        set y_cut [expr {$y + ($k - ($count - 1) / 2.0) * 0.34}]
+        licon ndc $x_contact $y_cut
+    }
+    set reach [expr {($count - 1) * 0.17 + 0.085 + 0.08}]
+    li_vertical $x_contact [expr {$y - $reach}] [expr {$y + $reach}]
+}
+
 # bit cell
 
 set cell_devices [read_devices [file join $root cells bitcell5t.sp]]
@@ -209,7 +241,7 @@ proc build_bitcell {} {
     set x_sa [expr {-[contact_offset $N1]}]
     set x_qn [contact_offset $N1]
     set x_wl [r5 [expr {$x_qn + [gap $N3] + [l $N3] / 2.0}]]
-    set x_bl [expr {$x_wl + [contact_offset $N3]}]
+    set x_bl [r5 [expr {$x_wl + [l $N3] / 2.0 + 0.145}]]
     set x_sp1 [expr {-[contact_offset $P1]}]
     set x_qp [contact_offset $P1]
     set x_qm [expr {min($x_qn, $x_qp)}]
@@ -236,7 +268,8 @@ proc build_bitcell {} {
         li [expr {min($x_sa - 0.085, $x_sp1 - 0.085, $x_pa - 0.165)}] \
            [expr {max($x_sb, $x_sp2) + 0.085}] 0.085 \
         m1 [expr {$x_pa - 0.145}] [expr {max($x_qbm + 0.145, $x_bl + 0.13)}] 0.07 \
-        m2 [expr {$x_sa - 0.13}] [expr {$x_bl + 0.13}] 0.07]
+        m2 [expr {$x_bl - 0.14}] [expr {$x_bl + 0.14}] 0.07 \
+        m3 [expr {$x_bl - 0.165}] [expr {$x_bl + 0.165}] 0.15]
     set shift 0
     foreach {layer left right margin} $features {
         set shift [expr {max($shift, $margin - $left)}]
@@ -275,6 +308,7 @@ proc build_bitcell {} {
     # devices
     device $N1 $x_ga $y_n
     device $N3 $x_wl $y_n
+    trim_drain $N3 $x_wl $y_n $x_bl
     device $N2 $x_gb $y_n
     device $P1 $x_ga $y_p
     device $P2 $x_gb $y_p
@@ -299,15 +333,16 @@ proc build_bitcell {} {
     rect m1 0 [expr {$y_wl - 0.115}] $width [expr {$y_wl + 0.115}]
     mcon $x_wl $y_wl
 
-    # bitline
+    # bitline contact, joined on metal4 by the column
     rect m1 [expr {$x_bl - 0.13}] [expr {$y_n - 0.17}] [expr {$x_bl + 0.13}] [expr {$y_n + 0.17}]
     mcon $x_bl $y_n
     via1 $x_bl $y_n
-    rect m2 [expr {$x_bl - 0.13}] 0 [expr {$x_bl + 0.13}] $height
+    bitline_stack $x_bl $y_n
 
-    # VSS strap
-    via1 $x_sa $y_tap
-    rect m2 [expr {$x_sa - 0.13}] 0 [expr {$x_sa + 0.13}] $height
+    # VSS strap, against the left edge to keep it away from the bitline
+    set x_vss 0.2
+    via1 $x_vss $y_tap
+    rect m2 [expr {$x_vss - 0.13}] 0 [expr {$x_vss + 0.13}] $height
 
     # gates of the two inverters
     gate_link $x_ga $N1 $y_n $P1 $y_p $y_mid
@@ -340,7 +375,7 @@ proc build_bitcell {} {
     rect m1 0 [expr {$y_p - 0.145}] $width [expr {$y_p + 0.145}]
     foreach x [list $x_sp1 $x_sp2 $x_tap] {mcon $x $y_p}
 
-    return [dict create width $width height $height x_bl $x_bl x_vss $x_sa y_wl $y_wl y_vddc $y_p \
+    return [dict create width $width height $height x_bl $x_bl y_bl $y_n x_vss $x_vss y_wl $y_wl y_vddc $y_p \
         well_bottom $well_bottom well_top $well_top]
 }
 
@@ -370,8 +405,10 @@ set WN5 [expect $write_devices N5 WENB {PDN VSS} VSS]
 set WP6 [expect $write_devices P6 PUB {BL VDD} VDD]
 set WN6 [expect $write_devices N6 PDN {BL VSS} VSS]
 
-# Vertical metal2 tracks. VSS and BL come down from the cells; the others are spaced 0.42 um
-# so that a via2 pad beside a track still clears it. D shares BL's track, WENB shares PUB's.
+# Vertical tracks, on metal2 except BL. VSS comes down from the cells. BL runs on metal4 from the
+# driver to the top cell, since metal2 over the rails and beside the other tracks gave it some
+# 2 fF more. The others are spaced 0.42 um so that a via2 pad beside a track still clears it.
+# D shares BL's x, WENB shares PUB's track.
 set track(VSS) [dict get $bitcell x_vss]
 set track(BL) [dict get $bitcell x_bl]
 set track(VDD) [r5 [expr {$track(VSS) + 0.42}]]
@@ -688,12 +725,28 @@ select clear
 set top [expr {$base + $cell_count * $cell_height}]
 
 # tracks
-foreach net {VSS BL} {lappend vias($net) $base}
-foreach {net segment} {VSS VSS VDD VDD BL BL D D PUB PUB WENB WENB PDN PDN WEN WEN} {
+lappend vias(VSS) $base
+# Signal tracks are drawn at the minimum width between their via pads, which takes 0.1 to
+# 0.4 fF off each of them. The supplies keep the pad width.
+foreach {net half} {VSS 0.13 VDD 0.13 D 0.07 PUB 0.07 WENB 0.07 PDN 0.07 WEN 0.07} {
     set ys [lsort -real $vias($net)]
     set x $track($net)
-    rect m2 [expr {$x - 0.13}] [expr {[lindex $ys 0] - 0.16}] [expr {$x + 0.13}] [expr {[lindex $ys end] + 0.16}]
+    rect m2 [expr {$x - $half}] [expr {[lindex $ys 0] - 0.16}] [expr {$x + $half}] [expr {[lindex $ys end] + 0.16}]
+    foreach y $ys {rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]}
 }
+
+# bitline, ending at the top cell's contact
+set y_bl_top [expr {$base + ($cell_count - 1) * $cell_height + [dict get $bitcell y_bl]}]
+set ys [lsort -real $vias(BL)]
+foreach y $ys {bitline_stack $track(BL) $y}
+# metal3 pads closer than their spacing are merged
+foreach lower [lrange $ys 0 end-1] upper [lrange $ys 1 end] {
+    if {$upper - $lower < 0.73 + 0.3} {
+        rect m3 [expr {$track(BL) - 0.165}] $lower [expr {$track(BL) + 0.165}] $upper
+    }
+}
+rect m4 [expr {$track(BL) - 0.165}] [expr {[lindex $ys 0] - 0.165}] \
+    [expr {$track(BL) + 0.165}] [expr {$y_bl_top + 0.165}]
 
 # D and SO leave at the foot on metal3
 set y_d [lindex [lsort -real $vias(D)] 0]
@@ -736,8 +789,8 @@ set y_vdd [lindex [lsort -real $vias(VDD)] 0]
 port_label VDD m2 [expr {$track(VDD) - 0.1}] [expr {$y_vdd - 0.1}] [expr {$track(VDD) + 0.1}] [expr {$y_vdd + 0.1}] $index
 incr index
 port_label VSS m2 [expr {$track(VSS) - 0.1}] [expr {$top - 0.3}] [expr {$track(VSS) + 0.1}] [expr {$top - 0.1}] $index
-box values [i [expr {$track(BL) - 0.1}]] [i [expr {$top - 0.3}]] [i [expr {$track(BL) + 0.1}]] [i [expr {$top - 0.1}]]
-label BL c m2
+box values [i [expr {$track(BL) - 0.1}]] [i [expr {$y_bl_top - 0.1}]] [i [expr {$track(BL) + 0.1}]] [i [expr {$y_bl_top + 0.1}]]
+label BL c m4
 
 # size, for the report
 puts [format "column: %.3f x %.3f um, bit cell %.3f x %.3f um, periphery %.3f um" \

@@ -41,8 +41,8 @@ def toml_value(value):
 
 
 def read_config(path):
-    """The configuration's [library], [spice] and [[bench]], and kind, kit and [models] from it
-    or the files it includes."""
+    """The configuration's [library], [[cell]], [spice] and [[bench]], and kind, kit and [models]
+    from it or the files it includes."""
     path = pathlib.Path(path)
     with open(path, "rb") as handle:
         config = tomllib.load(handle)
@@ -64,8 +64,8 @@ def read_config(path):
         if key not in base:
             raise ValueError(f"{path} and its includes give no {key}")
 
-    return {"base": base, "library": config["library"], "spice": config.get("spice"),
-            "benches": config["bench"]}
+    return {"base": base, "library": config["library"], "cells": config.get("cell", []),
+            "spice": config.get("spice"), "benches": config["bench"]}
 
 
 def crossing_toml(parts, source):
@@ -79,6 +79,11 @@ def crossing_toml(parts, source):
         if table:
             lines += ["", f"[{name}]"]
             lines += [f"{key} = {toml_value(value)}" for key, value in table.items()]
+
+    # a drawn cell's layout key, so the crossings simulate its extraction as sign-off does
+    for cell in parts["cells"]:
+        lines += ["", "[[cell]]"]
+        lines += [f"{key} = {toml_value(value)}" for key, value in cell.items()]
 
     for name, process, vdd, temp, passives in CROSSINGS:
         lines += ["", "[[corner]]", f'name = "{name}"', f'process = "{process}"',

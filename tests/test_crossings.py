@@ -37,6 +37,10 @@ include = "{limits}"
 cells = ["bitcell5t", "column"]
 schematic = "cells/{{cell}}.sp"
 
+[[cell]]
+name = "column"
+layout = "build/layout/column.gds"
+
 [spice]
 options = "klu"
 
@@ -78,6 +82,7 @@ def test_written_config_has_the_crossings_and_no_rows(config, tmp_path):
     assert written["models"]["no_liberty"] == "judged by its own benches"
     assert written["library"] == {"cells": ["bitcell5t", "column"], "schematic": "cells/{cell}.sp"}
     assert written["spice"] == {"options": "klu"}
+    assert written["cell"] == [{"name": "column", "layout": "build/layout/column.gds"}]
     assert [bench["name"] for bench in written["bench"]] == ["rsnm", "write"]
     assert written["bench"][1]["may_fail"] == ["q1", "q0"]
     assert "spec" not in written and "fault" not in written and "include" not in written

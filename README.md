@@ -2,16 +2,18 @@
 
 seastore is a 256-bit single-port SRAM macro, 16 words of 16 bits, on SKY130. It serves as the
 operand scratchpad beside a small accelerator's datapath. Its bit cell is a 6T with one access
-device removed (an asymmetric 5T). The pull-down on the accessed side is widened and the far-side
-pull-down is long and weak, which skews the butterfly curve toward read stability. Writing a 1
-through the lone NMOS access device is then hard, so the selected row's cell supply (VDDC) is
-pulled toward VDDL (0.8 V) during a write. The technique follows "Asymmetric Sizing in a 45nm 5T
-SRAM to Improve Read Stability over 6T" (Nalam and Calhoun), sections II.A and II.B.
+device removed (an asymmetric 5T). The pull-down on the accessed side takes the freed area and
+the far-side pull-down is long and weak, which skews the butterfly curve toward read stability.
+Writing a 1 through the lone NMOS access device is then hard, so the selected row's cell supply
+(VDDC), which is also the cells' n-well, is pulled toward VDDL (0.8 V) during a write. The
+technique follows "Asymmetric Sizing in a 45nm 5T SRAM to Improve Read Stability over 6T"
+(Nalam and Calhoun), sections II.A and II.B.
 
-Every analog block is a hand-written SPICE subcircuit in `cells/`. The control sequencer is
-SystemVerilog in `rtl/`, and runs inside the whole-macro benches through ngspice's d_cosim with
-Verilator. Nothing is drawn yet, so every figure below is from the schematic with estimated wire
-loads.
+Every analog block is a hand-written SPICE subcircuit in `cells/`. The column (16 cells with
+their precharge, write driver and sense) is drawn in Magic by `layout/column.tcl` from the kit's
+device generators, and every macro bench simulates its extracted netlist. The control sequencer
+is SystemVerilog in `rtl/`, and runs inside the whole-macro benches through ngspice's d_cosim
+with Verilator.
 
 ```
  CLK  WE  A[3:0]  DIN[15:0]
@@ -23,7 +25,7 @@ loads.
  +-v--+ +-v------+ |
  |ctrl|>| rowdec | |          WL[15:0]  WSEL[15:0]
  +-+--+ +-+----+-+ |               |         |
-   |      |    +-------> rowsw x16 --> VDDC[15:0]
+   |      |    +-------> rowsw, rowwell x16 --> VDDC[15:0]
    |  +---v--------------------v--------v--+
    +->| column x16: 16 bitcell5t on one BL, |
       | precharge, wrdriver, sense          |
