@@ -172,6 +172,113 @@ default and cuts the time points about 2.3 times, and ``bypass=1`` saves 15 to 2
 edges about 3% later (read access 2.443 against 2.372 ns at tt), so only the pattern and
 read_hold benches use it, not the timing rows.
 
+Power and standby
+-----------------
+
+Power is taken with writes and reads alternating at 100 MHz and every DIN and DOUT bit toggling.
+Each supply's mean is clamped at zero, so VDDL, which sinks about 11 uW while a collapsed row
+discharges into it, earns no credit. The power bench measures the blocks that stay schematic
+by the channel current of every device whose source is on VDD, signed by ``[vds]``, and gives
+the column the rest of what VDD delivers, since the extracted column's devices are renumbered.
+At tt with the extracted column (``signoff sim signoff/seastore.toml power --corner tt``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - uW
+   * - column: bitlines (precharge and write drivers) and sense
+     - 141.1
+   * - ctrl lines and delay chains
+     - 111.6
+   * - DOUT pins and latches
+     - 58.9
+   * - rowdec and wordlines
+     - 45.3
+   * - rowsw and VDDC (the VDDC restore 16.4 of it)
+     - 37.0
+   * - supply source resistance
+     - 0.1
+   * - total (limit 400)
+     - 394.0
+
+An earlier run with the schematic column split the column's share (then 162 uW) into precharge
+95, write drivers 48 and sense 20 uW. The bitlines swing fully in every write and in every read
+of 0, so most of that share is their capacitance. Three rounds of cuts took the extracted figure
+from 444 uW: smaller write drivers and latches (434), minimum-width ctrl delay stages,
+long-channel stages in the write chains, smaller PRE_N and WEN drivers and line loads that the
+extraction no longer double counts (398), and a bitline on metal4 with a shorter access drain
+(394). The 320 uW target was not reached and is listed in ``signoff/pending``.
+
+Standby at ff and 85 C is 8.36 uA with every row holding ones and the same holding zeros (the
+leakage bench, before the last ctrl driver change). The lvt PMOS of the 16 sense inverters takes
+about 6.7 uA of it, ctrl's standard-Vt line driver PMOS 1.2 uA, and the 256 cells 0.46 uA
+holding ones. A standard sense PMOS would leak almost nothing, but its trip at ss and -40 C
+falls from 0.91 V to about 0.66 V, and LEN would need about 0.4 ns more.
+
+Crossings
+---------
+
+``make crossings`` runs the rsnm, write and read benches once each, nominal devices, with the
+extracted column, at the crossings of the ranges: ss at 1.62 V and -40 C, ff at 1.62 V and 85 C,
+fs at 1.62 V and -40 C, sf at 1.62 V and 85 C, ff at 1.98 V and -40 C, and the passives against
+the transistors (ss with low resistance and capacitance, ff with high). VDDL is 0.8 V
+throughout. The figures below are from its run on this circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - rsnm (mV)
+     - 6T rsnm (mV)
+     - write_ns
+     - forward bias (V)
+     - access_ns
+     - LEN margin (ns)
+   * - ss, 1.62 V, -40 C
+     - 260.3
+     - 512.1
+     - 2.540
+     - 0.231
+     - 3.143
+     - 0.364
+   * - ff, 1.62 V, 85 C
+     - 258.6
+     - 458.0
+     - 0.186
+     - 0.199
+     - 2.505
+     - 0.170
+   * - fs, 1.62 V, -40 C
+     - 288.8
+     - 539.8
+     - 1.984
+     - 0.194
+     - 2.653
+     - 0.276
+   * - sf, 1.62 V, 85 C
+     - 234.8
+     - 425.6
+     - 0.171
+     - 0.243
+     - 2.758
+     - 0.322
+   * - ff, 1.98 V, -40 C
+     - 308.6
+     - 565.6
+     - 0.073
+     - 0.437
+     - 2.115
+     - 0.070
+
+Every write held both values in all 16 cells of the row, and every read was right. The passive
+crossings gave exactly the figures of their base corners, because no block uses a kit resistor
+or capacitor and the extracted column's capacitors are fixed values. One case is thin: at ff,
+1.98 V and -40 C LEN opens only 0.07 ns after the slowest sense output, where the read slice
+row asks 0.1 ns at ss. The bitline speeds up with VDD more than ctrl's long-channel stages do.
+A longer LEN delay would cost about 0.4 ns of read access at ss (the chain must keep an odd
+count), which the 3.5 ns limit cannot take, so the case is listed in ``signoff/pending``.
+
 Kit facts
 ---------
 

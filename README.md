@@ -52,62 +52,72 @@ wordline falls.
 
 ## Results
 
-The figures below are from one `signoff run signoff/seastore.toml` on this commit's circuits
-(CI's run), on the schematic with estimated wire loads, since nothing is drawn yet. The limits
-are the specification's. Rows not met, and parts not built, are listed in `signoff/pending`.
+The figures below are from one `bash .ci/run` on this commit (CI's run), which runs
+`signoff run` on `signoff/column.toml` and `signoff/seastore.toml`. Every macro bench
+simulates the extracted column; the blocks around it (ctrl, rowdec, rowsw, rowwell, doutlatch
+and, on the row slices, the row's other 15 cells and their bitline periphery) are schematics
+with estimated wire loads. The limits are the specification's. Rows not met, and parts not
+built, are listed in `signoff/pending`.
 
-| row | figure | limit | result | where |
+| row | figure | limit | result | run |
 |---|---|---|---|---|
-| function_tt | pattern errors at tt, of 1,024 bits checked | 0 | 0, no DOUT glitch | pattern, tt, schematic |
-| pattern | pattern errors at every corner | 0 | 0 at all five corners; highest unselected wordline 17 mV | pattern, five corners, schematic |
-| write_assist | write_ns, every one of 30 samples | at most 3 ns | 2.71 ns worst (ss), 1.20 ns (ff); every sample held both values | write, five corners, 30 samples each, schematic |
-| rsnm | rsnm_mv, mean - 3 sigma of 30 samples | at least 150 mV | 188 mV worst (sf) | rsnm, five corners, schematic |
-| read_access | access_ns at ss, 1.62 V | at most 3.5 ns | 2.97 ns (-40 C), 2.92 ns (85 C) | read, ss, schematic (the row asks for the extracted column) |
-| power | power_uw at tt | at most 400 uW | 392.8 uW | power, tt, schematic |
-| leakage (stretch) | standby_ua at ff, 85 C | at most 1 uA | 14.3 uA | leakage, ff, schematic |
-| pattern_150mhz (stretch) | pattern errors at ss, 6.667 ns clock | 0 | 0 | pattern, ss, schematic |
-| logic_reset | unknown sequencer outputs | 0 | 0 | seq_reset, Icarus |
-| read_hold (project row) | DOUT changes in a 10 us read of 1 | 0 | 0 | read_hold, ff and 85 C, schematic |
+| read_access | CLK to DOUT at ss, 1.62 V | at most 3.5 ns | RESULT_READ | read, ss, extracted column |
+| rsnm | mean - 3 sigma of 30 samples | at least 150 mV | RESULT_RSNM | rsnm, five corners, schematic cell |
+| write_assist | WL to 90% / 10% of VDDC, every sample, all 16 cells held | at most 3 ns | RESULT_WRITE | write, five corners, 30 samples, extracted column |
+| pattern | pattern errors at every corner | 0 | RESULT_PATTERN | pattern, five corners, extracted column |
+| function_tt | pattern errors at tt | 0 | RESULT_FTT | pattern, tt, extracted column |
+| power | mean power, no credit for a sinking rail | at most 400 uW | RESULT_POWER | power, tt, extracted column |
+| leakage (stretch) | standby, worse of all ones and all zeros, ff, 85 C | at most 1 uA | RESULT_LEAK | leakage, ff, extracted column |
+| pattern_150mhz (stretch) | pattern errors at ss, 6.667 ns clock | 0 | RESULT_P150 | pattern, ss, extracted column |
+| logic_reset | unknown sequencer outputs | 0 | RESULT_RESET | seq_reset, Icarus |
 | model_access, logic_bench, logic_setup, logic_hold, logic_route | | | not built | |
+| read_advantage (project) | mean rsnm of the 5T less the iso-area 6T's, tt, 30 samples | at least 0 | RESULT_ADV | rsnm, tt, schematic cells |
+| well_forward_bias (project) | storage node above its collapsed well, every sample | at most 0.5 V | RESULT_FB | write, five corners, 30 samples, extracted column |
+| read_slice (project) | DOUT bits wrong, ss, -40 and 85 C, 30 samples | 0 | RESULT_RS | read_slice, extracted column |
+| len_margin (project) | LEN after the slowest sense output, same runs | at least 0.1 ns | RESULT_LEN | read_slice, extracted column |
+| read_hold (project) | DOUT changes in a 10 us read of 1, ff, 85 C | 0 | RESULT_HOLD | read_hold, extracted column |
+| column: drc, lvs | KLayout and Magic DRC errors, netgen match | 0, match | RESULT_DRC | signoff/column.toml |
+| column_read (column) | WL to SO in a read of 0, tt, ss, ff | at most 0.5 ns | RESULT_COLREAD | column_read, extracted column |
 
-Each bench also ran at tt (`signoff sim signoff/seastore.toml BENCH --corner tt`). There the read
-bench gives 2.37 to 2.40 ns, with LEN opening 0.23 ns after the slowest sense output, and the
-leakage bench 1.96 uA at 85 C. Power meets its limit by only 7 uW.
-
-An earlier run gave 2 pattern errors at every corner. They came from the bench itself, whose
-stimulus wrote 0 in place of the walking one of word 15 because ngspice's `==` compares floating
-values exactly (see the design notes).
-
-The pattern bench took 34 to 39 minutes on one thread at each corner (37.9 minutes at tt), with
-six such runs side by side on 8 cores. That is over its 20-minute budget. CI took 3,283 s in all
-(55 minutes), against the 30-minute aim. The read margin of the iso-area 6T
-is 400 mV at tt (rsnm6t), above the 5T's 300 mV, so at these sizes the 5T does not yet show its
-read advantage. See `doc/design_notes.rst`.
+The 5T does not read better than the iso-area 6T here. Every 5T that writes a 1 with VDDL at
+0.8 V reads at most about 335 mV at tt, while the best writable 6T of the same gate area reads
+528 mV (`doc/sizing.rst`). The drawn column is 2.98 by 91.4 um (272.4 um2). Power at tt is
+within 6 uW of its limit, and the plan's 320 uW target is not reached (see the design notes).
+The crossings run (`make crossings`) is recorded in the design notes.
 
 ## Use
 
 The project needs the sign-off command `signoff`, installed on this kind of machine. Only its
-last line SIGNOFF PASS means signed off. Today's run ends SIGNOFF OPEN, with every miss in
-`signoff/pending`.
+last line SIGNOFF PASS means signed off. Today's run of `signoff/seastore.toml` ends SIGNOFF
+OPEN, with every miss in `signoff/pending`.
 
-Two commands set up and run everything on a fresh machine of this kind (ngspice, Verilator,
-Icarus and the SKY130 kit installed under `$PDK_ROOT`):
+On a fresh machine of this kind (ngspice, Verilator, Icarus, Magic and the SKY130 kit installed
+under `$PDK_ROOT`):
 
 ```
-make pattern   # builds the sequencer library, then writes and reads the pattern at tt
+make           # the sequencer library for d_cosim and the column's GDS under build/
+make pattern   # writes and reads the pattern at tt
 make test      # installs pytest if it is missing, then runs the tests in tests/
+make crossings # the short benches at the crossings of the ranges, outside CI
+make layout-png  # doc/column_layout.png from the GDS, with KLayout's Python ($PYTHON_EXE)
+python3 sizing/point.py n1w=1.1   # one point of the bit cell sizing sweep
 ```
 
 `bash .ci/run` is what CI runs: it builds everything, runs the tests and `signoff run` on each
 configuration in `signoff/`, then prints `signoff/pending`.
+
+![The drawn column on its side, with the periphery enlarged below](doc/column_layout.png)
 
 ## Files
 
 | folder | contents |
 |---|---|
 | `cells/` | one subcircuit a file; `seastore.sp` is the top level and holds instances only |
+| `layout/` | `column.tcl`, the column drawn in Magic, and scripts for its well strip and PNG |
+| `sizing/` | the bit cell sizing sweep: its configuration, probes and `point.py` |
+| `mk/` | make fragments for the sequencer, the layout and the crossings run |
 | `rtl/` | the sequencer `seq` and its d_cosim wrapper `seq_cosim` |
 | `benches/` | ngspice decks with the sign-off's bench names, `harness.sp` around the whole macro, `seqio.sp` for the sequencer in d_cosim |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | tests of the sequencer and the planted faults |
-| `doc/` | design notes, sizing window, design review |
+| `signoff/` | the macro's and the column's configurations, the locked limits and the pending list |
+| `tests/` | tests of the sequencer, the pattern stimulus, the well strip and crossings scripts, and the planted faults |
+| `doc/` | design notes, sizing window, design review, the column's layout plot |
