@@ -1,4 +1,5 @@
 * Sequencer in d_cosim behind its input bridges, output delays and kit output cells
+.include $ROOT/benches/seqout.sp
 .subckt seqio CLK WE A0 A1 A2 A3 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10
 + DIN11 DIN12 DIN13 DIN14 DIN15 PRE_I WLEN_I WR_I RD_I AQ0 AQ1 AQ2 AQ3 DQ0 DQ1 DQ2 DQ3 DQ4
 + DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15 VDDS VSS
@@ -85,29 +86,9 @@ adac [ e_pre_i e_wlen_i e_wr_i e_rd_i e_aq0 e_aq1 e_aq2 e_aq3 e_dq0 e_dq1 e_dq2 
 + n_dq7 n_dq8 n_dq9 n_dq10 n_dq11 n_dq12 n_dq13 n_dq14 n_dq15 ] seq_dac
 
 * output cells
-Xout_pre_i n_pre_i VSS VSS VDDS VDDS PRE_I sky130_fd_sc_hd__buf_4
-Xout_wlen_i n_wlen_i VSS VSS VDDS VDDS WLEN_I sky130_fd_sc_hd__buf_4
-Xout_wr_i n_wr_i VSS VSS VDDS VDDS WR_I sky130_fd_sc_hd__buf_4
-Xout_rd_i n_rd_i VSS VSS VDDS VDDS RD_I sky130_fd_sc_hd__buf_4
-Xout_aq0 n_aq0 VSS VSS VDDS VDDS AQ0 sky130_fd_sc_hd__buf_2
-Xout_aq1 n_aq1 VSS VSS VDDS VDDS AQ1 sky130_fd_sc_hd__buf_2
-Xout_aq2 n_aq2 VSS VSS VDDS VDDS AQ2 sky130_fd_sc_hd__buf_2
-Xout_aq3 n_aq3 VSS VSS VDDS VDDS AQ3 sky130_fd_sc_hd__buf_2
-Xout_dq0 n_dq0 VSS VSS VDDS VDDS DQ0 sky130_fd_sc_hd__buf_2
-Xout_dq1 n_dq1 VSS VSS VDDS VDDS DQ1 sky130_fd_sc_hd__buf_2
-Xout_dq2 n_dq2 VSS VSS VDDS VDDS DQ2 sky130_fd_sc_hd__buf_2
-Xout_dq3 n_dq3 VSS VSS VDDS VDDS DQ3 sky130_fd_sc_hd__buf_2
-Xout_dq4 n_dq4 VSS VSS VDDS VDDS DQ4 sky130_fd_sc_hd__buf_2
-Xout_dq5 n_dq5 VSS VSS VDDS VDDS DQ5 sky130_fd_sc_hd__buf_2
-Xout_dq6 n_dq6 VSS VSS VDDS VDDS DQ6 sky130_fd_sc_hd__buf_2
-Xout_dq7 n_dq7 VSS VSS VDDS VDDS DQ7 sky130_fd_sc_hd__buf_2
-Xout_dq8 n_dq8 VSS VSS VDDS VDDS DQ8 sky130_fd_sc_hd__buf_2
-Xout_dq9 n_dq9 VSS VSS VDDS VDDS DQ9 sky130_fd_sc_hd__buf_2
-Xout_dq10 n_dq10 VSS VSS VDDS VDDS DQ10 sky130_fd_sc_hd__buf_2
-Xout_dq11 n_dq11 VSS VSS VDDS VDDS DQ11 sky130_fd_sc_hd__buf_2
-Xout_dq12 n_dq12 VSS VSS VDDS VDDS DQ12 sky130_fd_sc_hd__buf_2
-Xout_dq13 n_dq13 VSS VSS VDDS VDDS DQ13 sky130_fd_sc_hd__buf_2
-Xout_dq14 n_dq14 VSS VSS VDDS VDDS DQ14 sky130_fd_sc_hd__buf_2
-Xout_dq15 n_dq15 VSS VSS VDDS VDDS DQ15 sky130_fd_sc_hd__buf_2
+Xout n_pre_i n_wlen_i n_wr_i n_rd_i n_aq0 n_aq1 n_aq2 n_aq3 n_dq0 n_dq1 n_dq2 n_dq3 n_dq4 n_dq5
++ n_dq6 n_dq7 n_dq8 n_dq9 n_dq10 n_dq11 n_dq12 n_dq13 n_dq14 n_dq15 PRE_I WLEN_I WR_I RD_I AQ0
++ AQ1 AQ2 AQ3 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15 VDDS VSS
++ seqout
 
 .ends seqio

@@ -1,12 +1,8 @@
 seastore write: row slice writing 1 then 0 into one cell with the row's supply collapsed
-.include $ROOT/benches/seqio.sp
+.include $ROOT/benches/seqout.sp
 
 .param tclk=10n
 .param tstart=5n
-.param tskew=0.3n
-.param tedge=0.1n
-* input change times: cycle n inputs are set 0.3 ns after CLK rise n-1
-.param tc1={tstart + tskew} tc2={tstart + tclk + tskew} tc3={tstart + 2*tclk + tskew}
 
 * supplies, each through its own source impedance
 vsup vdd_s 0 pwl(0 0 2n {vdd})
@@ -17,33 +13,41 @@ rlow vddl_s vddl 2
 cdecl vddl 0 10p
 vseqs vdds 0 pwl(0 0 2n {vdd})
 
-* clock, starting low
-vclk clk_s 0 pulse(0 {vdd} {tstart - tedge/2} {tedge} {tedge} {tclk/2 - tedge} {tclk})
-rclk clk_s clk 200
-cclk clk 0 10f
+* The sequencer's outputs, timed as seqio times them: a phase enable follows CLK by tphase, a
+* captured address or data bit by tflop, and WR_I rises tenable after CLK. Each delay counts
+* the input bridge and library step (24 ps) on top of seqio's output delay. The sequencer's
+* XSPICE devices are left out because ngspice drops trtol to 1 whenever one is present.
+.param tphase=0.354n tflop=0.604n tenable=1.204n
+* CLK crosses 50% at these times: rises at tr0, tr1, tr2 and falls half a cycle later
+.param tr0={tstart} tr1={tstart + tclk} tr2={tstart + 2*tclk}
+.param tf0={tr0 + tclk/2} tf1={tr1 + tclk/2} tf2={tr2 + tclk/2}
+* seqio's output bridges ramp in 100 ps
+.param td=100p
 
-* writes of 0, 1 and 0 into row 5
-vwe we_s 0 pwl(0 {vdd} {tc3} {vdd} {tc3 + tedge} 0)
-vdin d_s 0 pwl(0 0 {tc1} 0 {tc1 + tedge} {vdd} {tc2} {vdd} {tc2 + tedge} 0)
-rwe we_s we 5k
-cwe we 0 10f
-rdin d_s din 5k
-cdin din 0 10f
-radr1 0 a1 5k
-radr3 0 a3 5k
-radr0 vdd a0 5k
-radr2 vdd a2 5k
-cadr0 a0 0 10f
-cadr1 a1 0 10f
-cadr2 a2 0 10f
-cadr3 a3 0 10f
+* every cycle writes: PRE_I is CLK inverted, WLEN_I is CLK, WR_I is CLK with a later rise
+vpre n_pre_i 0 pwl(0 {vdd} {tr0 + tphase} {vdd} {tr0 + tphase + td} 0 {tf0 + tphase} 0
++ {tf0 + tphase + td} {vdd} {tr1 + tphase} {vdd} {tr1 + tphase + td} 0 {tf1 + tphase} 0
++ {tf1 + tphase + td} {vdd} {tr2 + tphase} {vdd} {tr2 + tphase + td} 0 {tf2 + tphase} 0
++ {tf2 + tphase + td} {vdd})
+vwlen n_wlen_i 0 pwl(0 0 {tr0 + tphase} 0 {tr0 + tphase + td} {vdd} {tf0 + tphase} {vdd}
++ {tf0 + tphase + td} 0 {tr1 + tphase} 0 {tr1 + tphase + td} {vdd} {tf1 + tphase} {vdd}
++ {tf1 + tphase + td} 0 {tr2 + tphase} 0 {tr2 + tphase + td} {vdd} {tf2 + tphase} {vdd}
++ {tf2 + tphase + td} 0)
+vwr n_wr_i 0 pwl(0 0 {tr0 + tenable} 0 {tr0 + tenable + td} {vdd} {tf0 + tphase} {vdd}
++ {tf0 + tphase + td} 0 {tr1 + tenable} 0 {tr1 + tenable + td} {vdd} {tf1 + tphase} {vdd}
++ {tf1 + tphase + td} 0 {tr2 + tenable} 0 {tr2 + tenable + td} {vdd} {tf2 + tphase} {vdd}
++ {tf2 + tphase + td} 0)
+vrd n_rd_i 0 0
+* row 5 (A2 and A0 high) from the first edge on; data 0, 1, 0 in the three cycles
+vadr n_adr 0 pwl(0 0 {tr0 + tflop} 0 {tr0 + tflop + td} {vdd})
+vdata n_data 0 pwl(0 0 {tr1 + tflop} 0 {tr1 + tflop + td} {vdd} {tr2 + tflop} {vdd}
++ {tr2 + tflop + td} 0)
 
-* sequencer
-xseq clk we a0 a1 a2 a3
-+ din din din din din din din din din din din din din din din din
-+ pre_i wlen_i wr_i rd_i aq0 aq1 aq2 aq3
-+ dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
-+ vdds 0 seqio
+* the sequencer's output cells on its own supply
+xout n_pre_i n_wlen_i n_wr_i n_rd_i n_adr 0 n_adr 0
++ n_data n_data n_data n_data n_data n_data n_data n_data n_data n_data n_data n_data n_data
++ n_data n_data n_data pre_i wlen_i wr_i rd_i aq0 aq1 aq2 aq3
++ dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15 vdds 0 seqout
 
 * timing lines and row decoder
 xctrl pre_i wlen_i wr_i rd_i pre_n wlen clp wen len vdd 0 ctrl
@@ -188,6 +192,10 @@ vkvddl kvddl 0 {vddl}
 .save v(xcol.xcell5.q) v(xcol.xcell5.qb)
 .save v(xrow5c1.q) v(xrow5c1.qb) v(xrow5c2.q) v(xrow5c2.qb) v(xrow5c3.q) v(xrow5c3.qb) v(xrow5c4.q) v(xrow5c4.qb) v(xrow5c5.q) v(xrow5c5.qb) v(xrow5c6.q) v(xrow5c6.qb) v(xrow5c7.q) v(xrow5c7.qb) v(xrow5c8.q) v(xrow5c8.qb) v(xrow5c9.q) v(xrow5c9.qb) v(xrow5c10.q) v(xrow5c10.qb) v(xrow5c11.q) v(xrow5c11.qb) v(xrow5c12.q) v(xrow5c12.qb) v(xrow5c13.q) v(xrow5c13.qb) v(xrow5c14.q) v(xrow5c14.qb) v(xrow5c15.q) v(xrow5c15.qb)
 
+* Without the sequencer's XSPICE devices ngspice would keep its default trtol of 7, whose steps
+* are too coarse for a flip of 80 ps at tt. trtol=2 with bypass runs 31% faster than the
+* sequencer's forced trtol=1 and reads the write at ss 1.9% slower (2.588 against 2.540 ns).
+.options trtol=2 bypass=1
 .tran 20p {tstart + 3*tclk} 0 0.5n
 
 .control

@@ -172,6 +172,34 @@ default and cuts the time points about 2.3 times, and ``bypass=1`` saves 15 to 2
 edges about 3% later (read access 2.443 against 2.372 ns at tt), so only the pattern and
 read_hold benches use it, not the timing rows.
 
+**The write runs kept the sequencer's forced trtol of 1.** In CI the 150 write runs took 36 to
+74 s each, eight at a time (129.5 core-minutes, the CI run on the clean clone of this date),
+and the pattern runs, which the sign-off queues after them, started 18 minutes in. The write
+bench is a row slice and does not need the sequencer's logic, only its output edges. It now
+drives the sequencer's kit output cells (``benches/seqout.sp``, shared with ``seqio.sp``) from
+PWL sources timed as the bridges time them, so no XSPICE device is left. ngspice's default
+trtol of 7 then steps over the 80 ps flip at tt and loses the crossing, so the bench sets
+trtol=2 with bypass. Against the sequencer's trtol=1, with six runs at once, the run at tt took
+28.3 s against 39.5 s and the run at ss 26.6 s against 38.6 s (``signoff sim``, nominal), and
+the write at ss reads 2.588 against 2.540 ns, 1.9% slower, so the row is judged on the
+pessimistic side. The crossings run of the design notes predates this change.
+
+**The pattern at ff, -40 C runs twice as long as at the other corners.** In the CI run on the
+clean clone of this date the pattern took 2,826 s at ff and 1,409 to 1,779 s at the other
+corners, six at once, and CI took 3,974 s, over its 40 minutes. A profile over the whole run
+(``rusage all``, two runs at once) gives at tt 13,756 accepted time points and 82,657 Newton
+iterations (6.0 a point, 70% of the time in device loads), and at ff 15,975 points and 160,898
+iterations (10.1 a point). The time points per cycle differ little; the iterations do. Short
+runs of the first 20 cycles place the cause in the cold: ff at 27 C takes 6.3 iterations a
+point, tt at -40 C 7.3, ff at -40 C and 1.8 V 10.4, and ff with VDDL at 1.1 V (less forward
+bias on the collapsed rows) 11.0, like ff itself. None of the solver settings tried cut the
+run as a whole: Gear integration (13% fewer iterations at ff but 37% more at tt, with twice
+the rejected points), no maximum step (75% more time points, 2,753 s at ff), bypass off (2.3%
+fewer iterations, 11% slower), xtrtol of 3 (4% fewer iterations) or 1 (13% more), and abstol of
+0.1 nA with vntol of 10 uV (5% fewer). The whole-run trials ran five at once and the short
+ones two to five at once, so their times compare only roughly; their iteration counts compare
+exactly. The pattern runtime and CI's wall time stay on the pending list.
+
 Power and standby
 -----------------
 
