@@ -15,8 +15,8 @@ vseqs vdds 0 pwl(0 0 2n {vdd})
 
 * The sequencer's outputs, timed as seqio times them: a phase enable follows CLK by tphase, a
 * captured address or data bit by tflop, and WR_I rises tenable after CLK. Each delay counts
-* the input bridge and library step (24 ps) on top of seqio's output delay. The sequencer's
-* XSPICE devices are left out because ngspice drops trtol to 1 whenever one is present.
+* the input bridge and library step (24 ps) on top of seqio's output delay. The row slice
+* needs only these edges, so the sequencer's logic and its XSPICE bridges are left out.
 .param tphase=0.354n tflop=0.604n tenable=1.204n
 * CLK crosses 50% at these times: rises at tr0, tr1, tr2 and falls half a cycle later
 .param tr0={tstart} tr1={tstart + tclk} tr2={tstart + 2*tclk}
@@ -192,10 +192,9 @@ vkvddl kvddl 0 {vddl}
 .save v(xcol.xcell5.q) v(xcol.xcell5.qb)
 .save v(xrow5c1.q) v(xrow5c1.qb) v(xrow5c2.q) v(xrow5c2.qb) v(xrow5c3.q) v(xrow5c3.qb) v(xrow5c4.q) v(xrow5c4.qb) v(xrow5c5.q) v(xrow5c5.qb) v(xrow5c6.q) v(xrow5c6.qb) v(xrow5c7.q) v(xrow5c7.qb) v(xrow5c8.q) v(xrow5c8.qb) v(xrow5c9.q) v(xrow5c9.qb) v(xrow5c10.q) v(xrow5c10.qb) v(xrow5c11.q) v(xrow5c11.qb) v(xrow5c12.q) v(xrow5c12.qb) v(xrow5c13.q) v(xrow5c13.qb) v(xrow5c14.q) v(xrow5c14.qb) v(xrow5c15.q) v(xrow5c15.qb)
 
-* Without the sequencer's XSPICE devices ngspice would keep its default trtol of 7, whose steps
-* are too coarse for a flip of 80 ps at tt. trtol=2 with bypass runs 31% faster than the
-* sequencer's forced trtol=1 and reads the write at ss 1.9% slower (2.588 against 2.540 ns).
-.options trtol=2 bypass=1
+* Without the sequencer's XSPICE devices ngspice would take its default trtol of 7, whose steps
+* are too coarse for a flip of 80 ps at tt; trtol=1 keeps the steps that the sequencer forced.
+.options trtol=1 bypass=1
 .tran 20p {tstart + 3*tclk} 0 0.5n
 
 .control
@@ -213,10 +212,11 @@ let half = 0.5*vd
 meas tran wl1 when v(wl5)=$&half rise=1 from=$&c1 to=$&c2
 meas tran wl0 when v(wl5)=$&half rise=1 from=$&c2 to=$&c3
 * A cell that never crosses keeps these ends of its cycle, and its held value marks the miss.
-* The write of 0 can cross before WL reaches 50%, so it is searched from the start of its cycle.
+* Either write can cross before WL reaches 50% (the write of 1 does at ff), so each is searched
+* from the start of its cycle.
 let q1 = c2
 let q0 = c3
-meas tran q1 when v(q90)=0 rise=last from=$&wl1 to=$&c2
+meas tran q1 when v(q90)=0 rise=last from=$&c1 to=$&c2
 meas tran q0 when v(q10)=0 fall=last from=$&c2 to=$&c3
 
 * values held once the wordline is down

@@ -172,17 +172,21 @@ default and cuts the time points about 2.3 times, and ``bypass=1`` saves 15 to 2
 edges about 3% later (read access 2.443 against 2.372 ns at tt), so only the pattern and
 read_hold benches use it, not the timing rows.
 
-**The write runs kept the sequencer's forced trtol of 1.** In CI the 150 write runs took 36 to
-74 s each, eight at a time (129.5 core-minutes, the CI run on the clean clone of this date),
-and the pattern runs, which the sign-off queues after them, started 18 minutes in. The write
-bench is a row slice and does not need the sequencer's logic, only its output edges. It now
-drives the sequencer's kit output cells (``benches/seqout.sp``, shared with ``seqio.sp``) from
-PWL sources timed as the bridges time them, so no XSPICE device is left. ngspice's default
-trtol of 7 then steps over the 80 ps flip at tt and loses the crossing, so the bench sets
-trtol=2 with bypass. Against the sequencer's trtol=1, with six runs at once, the run at tt took
-28.3 s against 39.5 s and the run at ss 26.6 s against 38.6 s (``signoff sim``, nominal), and
-the write at ss reads 2.588 against 2.540 ns, 1.9% slower, so the row is judged on the
-pessimistic side. The crossings run of the design notes predates this change.
+**The write runs carried the sequencer for its edges alone.** In CI the 150 write runs took
+36 to 74 s each, eight at a time (129.5 core-minutes, the CI run on the clean clone of this
+date), and the pattern runs, which the sign-off queues after them, started 18 minutes in. The
+write bench is a row slice and needs only the sequencer's output edges. It now drives the
+sequencer's kit output cells (``benches/seqout.sp``, shared with ``seqio.sp``) from PWL sources
+timed as the bridges time them, and runs with bypass. With six runs at once, nominal
+(``signoff sim``), the run at tt took 33.6 s against 39.5 s, and the write read 0.07829 against
+0.07827 ns at tt and 2.536 against 2.540 ns at ss.
+
+**A looser trtol lost the write of 1 at ff.** Without XSPICE devices ngspice keeps its default
+trtol of 7, whose steps lose the 80 ps flip at tt. trtol=2 ran 31% faster than trtol=1 and
+read the write at ss 1.9% slower, but in CI 16 of 30 samples at ff printed 7.6 ns: their Q
+crossed 90% of VDDC between two coarse steps that the interpolation put before WL's 50% point,
+and the search for the crossing started at WL. The bench is back at trtol=1, and the crossing
+of the write of 1 is searched from the start of its cycle, as the write of 0's already was.
 
 **The pattern at ff, -40 C runs twice as long as at the other corners.** In the CI run on the
 clean clone of this date the pattern took 2,826 s at ff and 1,409 to 1,779 s at the other
