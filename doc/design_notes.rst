@@ -173,7 +173,7 @@ edges about 3% later (read access 2.443 against 2.372 ns at tt), so only the pat
 read_hold benches use it, not the timing rows.
 
 **The write runs carried the sequencer for its edges alone.** In CI the 150 write runs took
-36 to 74 s each, eight at a time (129.5 core-minutes, the CI run on the clean clone of this
+36 to 74 s each, eight at a time (129.5 core-minutes, the first CI run on a clean clone of this
 date), and the pattern runs, which the sign-off queues after them, started 18 minutes in. The
 write bench is a row slice and needs only the sequencer's output edges. It now drives the
 sequencer's kit output cells (``benches/seqout.sp``, shared with ``seqio.sp``) from PWL sources
@@ -188,7 +188,7 @@ crossed 90% of VDDC between two coarse steps that the interpolation put before W
 and the search for the crossing started at WL. The bench is back at trtol=1, and the crossing
 of the write of 1 is searched from the start of its cycle, as the write of 0's already was.
 
-**The pattern at ff, -40 C runs twice as long as at the other corners.** In the CI run on the
+**The pattern at ff, -40 C runs twice as long as at the other corners.** In the first CI run on a
 clean clone of this date the pattern took 2,826 s at ff and 1,409 to 1,779 s at the other
 corners, six at once, and CI took 3,974 s, over its 40 minutes. A profile over the whole run
 (``rusage all``, two runs at once) gives at tt 13,756 accepted time points and 82,657 Newton
@@ -255,7 +255,9 @@ Crossings
 extracted column, at the crossings of the ranges: ss at 1.62 V and -40 C, ff at 1.62 V and 85 C,
 fs at 1.62 V and -40 C, sf at 1.62 V and 85 C, ff at 1.98 V and -40 C, and the passives against
 the transistors (ss with low resistance and capacitance, ff with high). VDDL is 0.8 V
-throughout. The figures below are from its run on this circuit.
+throughout. The figures below are from its run on this circuit, with the write bench as it
+was before it dropped the sequencer (the present bench reads within 0.2% of it at tt and ss,
+nominal).
 
 .. list-table::
    :header-rows: 1
@@ -310,6 +312,91 @@ or capacitor and the extracted column's capacitors are fixed values. One case is
 row asks 0.1 ns at ss. The bitline speeds up with VDD more than ctrl's long-channel stages do.
 A longer LEN delay would cost about 0.4 ns of read access at ss (the chain must keep an odd
 count), which the 3.5 ns limit cannot take, so the case is listed in ``signoff/pending``.
+
+CI runs
+-------
+
+Every run that CI makes, from its run on a clean clone on 2026-12-23. Each ngspice run takes
+one thread, and the sign-off runs eight at once on the 8 cores. A run beside seven others takes
+longer than alone (the pattern at tt: 871 s alone, 1,240 s beside one other, 1,641 s in CI),
+so the times below are as CI ran them, from each run's deck and log file times, and the
+core-minutes sum them. The plan's budget is the architecture's table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - count
+     - time each in CI
+     - core-minutes
+     - plan's budget
+   * - column: DRC, LVS, extraction, column_read at tt, ss, ff, the layout fault
+     - 1
+     - 15 s in all
+     - 0.3
+     - 10
+   * - rsnm (5T and 6T in one deck), 30 samples at five corners
+     - 150
+     - 1.1 to 1.4 s
+     - 2.9
+     - 10
+   * - write, 30 samples at five corners
+     - 150
+     - 29 to 54 s (34.6 s mean)
+     - 86.4
+     - 50
+   * - read, ss at -40 and 85 C
+     - 2
+     - 162 and 173 s
+     - 5.6
+     - 20 with the next three
+   * - power, tt
+     - 1
+     - 410 s
+     - 6.8
+     -
+   * - leakage, ff at 85 C
+     - 1
+     - 1,414 s
+     - 23.6
+     -
+   * - read_hold, ff at 85 C
+     - 1
+     - 333 s
+     - 5.6
+     -
+   * - pattern at five corners, and at ss with the 6.667 ns clock
+     - 6
+     - 1,383 to 2,654 s (ff 2,654 s)
+     - 173.1
+     - 72
+   * - read_slice, 30 samples at ss, -40 and 85 C
+     - 60
+     - 33 to 63 s
+     - 45.0
+     - 15
+   * - seq_reset and the logic fault (Icarus)
+     - 2
+     - seconds
+     - 0.1
+     - 15 with the flow
+   * - fault cell_narrow_pulldown (rsnm again, 30 samples at five corners)
+     - 150
+     - 1.1 to 2.8 s
+     - 4.0
+     - 25 with the other faults
+   * - total
+     -
+     -
+     - 353.4
+     - 242 (200 before the model and the flow)
+
+CI took 3,454 s on 8 cores. The pattern at ff and -40 C is its longest run, and the sign-off
+queues it behind the write runs, so CI's wall time is about when the patterns start
+(723 to 750 s) plus the ff run, not the core-minutes over eight. The pattern and CI's wall time
+are on the pending list. The write runs (86.4 against 50 core-minutes), the read slice (45.0
+against 15) and the four long whole-macro runs (41.6 against 20, 23.6 of it the leakage run)
+also exceed their budgets.
 
 Kit facts
 ---------

@@ -52,8 +52,8 @@ wordline falls.
 
 ## Results
 
-The figures below are from one `bash .ci/run` on this commit (CI's run), which runs
-`signoff run` on `signoff/column.toml` and `signoff/seastore.toml`. Every macro bench
+The figures below are from one `bash .ci/run` on a clean clone of this circuit on 2026-12-23
+(CI's run), which runs `signoff run` on `signoff/column.toml` and `signoff/seastore.toml`. Every macro bench
 simulates the extracted column; the blocks around it (ctrl, rowdec, rowsw, rowwell, doutlatch
 and, on the row slices, the row's other 15 cells and their bitline periphery) are schematics
 with estimated wire loads. The limits are the specification's. Rows not met, and parts not
@@ -61,23 +61,23 @@ built, are listed in `signoff/pending`.
 
 | row | figure | limit | result | run |
 |---|---|---|---|---|
-| read_access | CLK to DOUT at ss, 1.62 V | at most 3.5 ns | RESULT_READ | read, ss, extracted column |
-| rsnm | mean - 3 sigma of 30 samples | at least 150 mV | RESULT_RSNM | rsnm, five corners, schematic cell |
-| write_assist | WL to 90% / 10% of VDDC, every sample, all 16 cells held | at most 3 ns | RESULT_WRITE | write, five corners, 30 samples, extracted column |
-| pattern | pattern errors at every corner | 0 | RESULT_PATTERN | pattern, five corners, extracted column |
-| function_tt | pattern errors at tt | 0 | RESULT_FTT | pattern, tt, extracted column |
-| power | mean power, no credit for a sinking rail | at most 400 uW | RESULT_POWER | power, tt, extracted column |
-| leakage (stretch) | standby, worse of all ones and all zeros, ff, 85 C | at most 1 uA | RESULT_LEAK | leakage, ff, extracted column |
-| pattern_150mhz (stretch) | pattern errors at ss, 6.667 ns clock | 0 | RESULT_P150 | pattern, ss, extracted column |
-| logic_reset | unknown sequencer outputs | 0 | RESULT_RESET | seq_reset, Icarus |
+| read_access | CLK to DOUT at ss, 1.62 V | at most 3.5 ns | 3.142 ns at -40 C, 3.036 ns at 85 C | read, ss, extracted column |
+| rsnm | mean - 3 sigma of 30 samples | at least 150 mV | 161.0 mV, worst at sf (met) | rsnm, five corners, schematic cell |
+| write_assist | WL to 90% / 10% of VDDC, every sample, all 16 cells held | at most 3 ns | 2.792 ns, worst at ss (met) | write, five corners, 30 samples, extracted column |
+| pattern | pattern errors at every corner | 0 | 0 at tt, ss, ff, sf, fs | pattern, five corners, extracted column |
+| function_tt | pattern errors at tt | 0 | 0 | pattern, tt, extracted column |
+| power | mean power, no credit for a sinking rail | at most 400 uW | 394.0 uW (met; 320 uW target not reached) | power, tt, extracted column |
+| leakage (stretch) | standby, worse of all ones and all zeros, ff, 85 C | at most 1 uA | 8.29 uA (missed, stretch) | leakage, ff, extracted column |
+| pattern_150mhz (stretch) | pattern errors at ss, 6.667 ns clock | 0 | 196 (missed, stretch) | pattern, ss, extracted column |
+| logic_reset | unknown sequencer outputs | 0 | 0 | seq_reset, Icarus |
 | model_access, logic_bench, logic_setup, logic_hold, logic_route | | | not built | |
-| read_advantage (project) | mean rsnm of the 5T less the iso-area 6T's, tt, 30 samples | at least 0 | RESULT_ADV | rsnm, tt, schematic cells |
-| well_forward_bias (project) | storage node above its collapsed well, every sample | at most 0.5 V | RESULT_FB | write, five corners, 30 samples, extracted column |
-| read_slice (project) | DOUT bits wrong, ss, -40 and 85 C, 30 samples | 0 | RESULT_RS | read_slice, extracted column |
-| len_margin (project) | LEN after the slowest sense output, same runs | at least 0.1 ns | RESULT_LEN | read_slice, extracted column |
-| read_hold (project) | DOUT changes in a 10 us read of 1, ff, 85 C | 0 | RESULT_HOLD | read_hold, extracted column |
-| column: drc, lvs | KLayout and Magic DRC errors, netgen match | 0, match | RESULT_DRC | signoff/column.toml |
-| column_read (column) | WL to SO in a read of 0, tt, ss, ff | at most 0.5 ns | RESULT_COLREAD | column_read, extracted column |
+| read_advantage (project) | mean rsnm of the 5T less the iso-area 6T's, tt, 30 samples | at least 0 | -216.5 mV (not met: 303.6 against 520.1 mV) | rsnm, tt, schematic cells |
+| well_forward_bias (project) | storage node above its collapsed well, every sample | at most 0.5 V | 0.463 V, worst at ff (met) | write, five corners, 30 samples, extracted column |
+| read_slice (project) | DOUT bits wrong, ss, -40 and 85 C, 30 samples | 0 | 0 in 60 runs | read_slice, extracted column |
+| len_margin (project) | LEN after the slowest sense output, same runs | at least 0.1 ns | 0.296 ns, worst at 85 C (met) | read_slice, extracted column |
+| read_hold (project) | DOUT changes in a 10 us read of 1, ff, 85 C | 0 | 0 (bitline ends at 1.737 V) | read_hold, extracted column |
+| column: drc, lvs | KLayout and Magic DRC errors, netgen match | 0, match | 0 errors, LVS match | signoff/column.toml |
+| column_read (column) | WL to SO in a read of 0, tt, ss, ff | at most 0.5 ns | 0.225 ns tt, 0.298 ns ss, 0.179 ns ff | column_read, extracted column |
 
 The 5T does not read better than the iso-area 6T here. Every 5T that writes a 1 with VDDL at
 0.8 V reads at most about 335 mV at tt, while the best writable 6T of the same gate area reads
