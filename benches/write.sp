@@ -18,30 +18,18 @@ vseqs vdds 0 pwl(0 0 2n {vdd})
 * the input bridge and library step (24 ps) on top of seqio's output delay. The row slice
 * needs only these edges, so the sequencer's logic and its XSPICE bridges are left out.
 .param tphase=0.354n tflop=0.604n tenable=1.204n
-* CLK crosses 50% at these times: rises at tr0, tr1, tr2 and falls half a cycle later
-.param tr0={tstart} tr1={tstart + tclk} tr2={tstart + 2*tclk}
-.param tf0={tr0 + tclk/2} tf1={tr1 + tclk/2} tf2={tr2 + tclk/2}
 * seqio's output bridges ramp in 100 ps
 .param td=100p
 
 * every cycle writes: PRE_I is CLK inverted, WLEN_I is CLK, WR_I is CLK with a later rise
-vpre n_pre_i 0 pwl(0 {vdd} {tr0 + tphase} {vdd} {tr0 + tphase + td} 0 {tf0 + tphase} 0
-+ {tf0 + tphase + td} {vdd} {tr1 + tphase} {vdd} {tr1 + tphase + td} 0 {tf1 + tphase} 0
-+ {tf1 + tphase + td} {vdd} {tr2 + tphase} {vdd} {tr2 + tphase + td} 0 {tf2 + tphase} 0
-+ {tf2 + tphase + td} {vdd})
-vwlen n_wlen_i 0 pwl(0 0 {tr0 + tphase} 0 {tr0 + tphase + td} {vdd} {tf0 + tphase} {vdd}
-+ {tf0 + tphase + td} 0 {tr1 + tphase} 0 {tr1 + tphase + td} {vdd} {tf1 + tphase} {vdd}
-+ {tf1 + tphase + td} 0 {tr2 + tphase} 0 {tr2 + tphase + td} {vdd} {tf2 + tphase} {vdd}
-+ {tf2 + tphase + td} 0)
-vwr n_wr_i 0 pwl(0 0 {tr0 + tenable} 0 {tr0 + tenable + td} {vdd} {tf0 + tphase} {vdd}
-+ {tf0 + tphase + td} 0 {tr1 + tenable} 0 {tr1 + tenable + td} {vdd} {tf1 + tphase} {vdd}
-+ {tf1 + tphase + td} 0 {tr2 + tenable} 0 {tr2 + tenable + td} {vdd} {tf2 + tphase} {vdd}
-+ {tf2 + tphase + td} 0)
+vpre n_pre_i 0 pulse({vdd} 0 {tstart + tphase} {td} {td} {tclk/2 - td} {tclk})
+vwlen n_wlen_i 0 pulse(0 {vdd} {tstart + tphase} {td} {td} {tclk/2 - td} {tclk})
+vwr n_wr_i 0 pulse(0 {vdd} {tstart + tenable} {td} {td} {tclk/2 + tphase - tenable - td} {tclk})
 vrd n_rd_i 0 0
 * row 5 (A2 and A0 high) from the first edge on; data 0, 1, 0 in the three cycles
-vadr n_adr 0 pwl(0 0 {tr0 + tflop} 0 {tr0 + tflop + td} {vdd})
-vdata n_data 0 pwl(0 0 {tr1 + tflop} 0 {tr1 + tflop + td} {vdd} {tr2 + tflop} {vdd}
-+ {tr2 + tflop + td} 0)
+vadr n_adr 0 pwl(0 0 {tstart + tflop} 0 {tstart + tflop + td} {vdd})
+vdata n_data 0 pwl(0 0 {tstart + tclk + tflop} 0 {tstart + tclk + tflop + td} {vdd}
++ {tstart + 2*tclk + tflop} {vdd} {tstart + 2*tclk + tflop + td} 0)
 
 * the sequencer's output cells on its own supply
 xout n_pre_i n_wlen_i n_wr_i n_rd_i n_adr 0 n_adr 0
@@ -212,8 +200,8 @@ let half = 0.5*vd
 meas tran wl1 when v(wl5)=$&half rise=1 from=$&c1 to=$&c2
 meas tran wl0 when v(wl5)=$&half rise=1 from=$&c2 to=$&c3
 * A cell that never crosses keeps these ends of its cycle, and its held value marks the miss.
-* Either write can cross before WL reaches 50% (the write of 1 does at ff), so each is searched
-* from the start of its cycle.
+* Either write can cross close to WL's 50% point (the write of 0 before it, the write of 1
+* within 70 ps after it at ff), so each is searched from the start of its cycle.
 let q1 = c2
 let q0 = c3
 meas tran q1 when v(q90)=0 rise=last from=$&c1 to=$&c2
