@@ -11,6 +11,7 @@ all: seq layout
 include mk/seq.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/logic.mk
 
 deps:
 	@for tool in ngspice verilator iverilog vvp magic signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
@@ -28,10 +29,3 @@ signoff: all
 
 clean:
 	rm -rf build
-
-# sequencer power-up check, a command bench of the sign-off
-.PHONY: seq-reset
-seq-reset:
-	mkdir -p build/seq
-	iverilog -g2012 -o build/seq/seq_reset.vvp benches/seq_reset.sv rtl/seq.sv
-	vvp -n build/seq/seq_reset.vvp

@@ -1,7 +1,8 @@
 `timescale 1ns/1ps
 // Power-up check of the sequencer in Icarus. CLK starts low with every input unknown, then
-// runs with inputs that change 0.3 ns after each rise. Every output is sampled each 50 ps while
-// CLK is low and from the first rising edge on, and each unknown bit is counted.
+// runs with inputs that change 0.3 ns after each rise. The outputs are sampled each 50 ps, and
+// we count each unknown phase enable from time zero and each unknown AQ or DQ bit from the first
+// rising edge on.
 module seq_reset;
   logic        clk = 0;
   logic        we = 1'bx;
@@ -23,14 +24,14 @@ module seq_reset;
   initial begin
     #0.025;
     forever begin
-      if (clk == 0 || started) begin
-        samples++;
+      samples++;
+      if ($isunknown(pre)) unknowns++;
+      if ($isunknown(wlen)) unknowns++;
+      if ($isunknown(wr)) unknowns++;
+      if ($isunknown(rd)) unknowns++;
+      if (started) begin
         foreach (aq[i]) if ($isunknown(aq[i])) unknowns++;
         foreach (dq[i]) if ($isunknown(dq[i])) unknowns++;
-        if ($isunknown(pre)) unknowns++;
-        if ($isunknown(wlen)) unknowns++;
-        if ($isunknown(wr)) unknowns++;
-        if ($isunknown(rd)) unknowns++;
       end
       #0.05;
     end

@@ -16,13 +16,13 @@ module seq (
   output logic [15:0] DQ
 );
 
-  // The address and data flops are two-state, so they power up holding a value as silicon
-  // does, and that value acts only through enables that are off until CLK first rises. The WE
-  // flop stays four-state, so an unknown on it would still show on the enables.
-  logic      write_q;
-  bit [3:0]  address_q;
-  bit [15:0] data_q;
-  logic      clk_late;
+  // Every flop is four-state, as in the netlist, and is unknown until the first rising edge of
+  // CLK loads it, which is this sequencer's reset. The enables are gated with CLK, so they are
+  // known from power-up while CLK is low.
+  logic        write_q;
+  logic [3:0]  address_q;
+  logic [15:0] data_q;
+  logic        clk_late;
 
   // input flops
   always_ff @(posedge CLK) begin

@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 // Self-checking run of the sequencer: a write, a read and inputs that move 0.3 ns after each
-// rising edge. Every output is sampled each 0.1 ns and must be known while CLK is low and from
-// the first rising edge on.
+// rising edge. The outputs are sampled each 0.1 ns. The phase enables must be known from time
+// zero, and AQ and DQ from the first rising edge on.
 module seq_check;
   logic        clk = 0;
   logic        we = 1'bx;
@@ -31,11 +31,16 @@ module seq_check;
     #0.05;
     repeat (300) begin
       #0.1;
-      if (clk == 0 || started) begin
+      checks++;
+      if ((^{pre, wlen, wr, rd}) === 1'bx) begin
+        failures++;
+        $display("fail at %0t: unknown phase enable", $time);
+      end
+      if (started) begin
         checks++;
-        if ((^{pre, wlen, wr, rd}) === 1'bx || (^aq) === 1'bx || (^dq) === 1'bx) begin
+        if ((^{aq, dq}) === 1'bx) begin
           failures++;
-          $display("fail at %0t: unknown output", $time);
+          $display("fail at %0t: unknown AQ or DQ", $time);
         end
       end
       if (clk == 0) begin
