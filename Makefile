@@ -11,6 +11,7 @@ all: seq layout
 include mk/seq.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/flow.mk
 
 deps:
 	@for tool in ngspice verilator iverilog vvp magic signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
