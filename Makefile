@@ -12,6 +12,7 @@ include mk/seq.mk
 include mk/layout.mk
 include mk/crossings.mk
 include mk/logic.mk
+include mk/flow.mk
 
 deps:
 	@for tool in ngspice verilator iverilog vvp magic signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
