@@ -44,14 +44,14 @@ aseq [ d_clk d_we d_a3 d_a2 d_a1 d_a0 d_din15 d_din14 d_din13 d_din12 d_din11 d_
 + q_dq6 q_dq5 q_dq4 q_dq3 q_dq2 q_dq1 q_dq0 ] null seq_rtl
 
 * output delays
-* Each output carries the sequencer's slow-corner delay from the CLK pin to the input of its
-* output cell, at every corner. PRE_I and WLEN_I take 0.35 ns (clock buffer and gate), AQ and DQ
-* 0.6 ns (flop clock-to-Q), and WR_I and RD_I 1.2 ns (the dlygate4sd3_1 delay cell, 0.96 ns, then
-* the gate). WR_I and RD_I fall with CLK itself through the gate, so they fall after 0.35 ns.
-* The input bridge and the library step take 20 ps of each delay.
+* Each output carries the routed sequencer's slow-corner delay from the CLK pin to the input of
+* its output cell, at every corner, rounded up (seq_flow at ss, -40 C, 1.60 V with a 5% derate:
+* PRE_I and WLEN_I 0.273 ns, AQ and DQ 0.752 ns, WR_I and RD_I 1.454 ns rising through the
+* dlygate4sd3_1 delay cell and 0.413 ns falling with CLK). The input bridge and the library step
+* take 20 ps of each delay.
 .model seq_phase d_buffer (rise_delay=330p fall_delay=330p input_load=0)
-.model seq_flop d_buffer (rise_delay=580p fall_delay=580p input_load=0)
-.model seq_enable d_buffer (rise_delay=1180p fall_delay=330p input_load=0)
+.model seq_flop d_buffer (rise_delay=780p fall_delay=780p input_load=0)
+.model seq_enable d_buffer (rise_delay=1480p fall_delay=430p input_load=0)
 abuf_pre_i q_pre_i e_pre_i seq_phase
 abuf_wlen_i q_wlen_i e_wlen_i seq_phase
 abuf_wr_i q_wr_i e_wr_i seq_enable

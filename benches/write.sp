@@ -14,17 +14,18 @@ cdecl vddl 0 10p
 vseqs vdds 0 pwl(0 0 2n {vdd})
 
 * The sequencer's outputs, timed as seqio times them: a phase enable follows CLK by tphase, a
-* captured address or data bit by tflop, and WR_I rises tenable after CLK. Each delay counts
-* the input bridge and library step (24 ps) on top of seqio's output delay. The row slice
-* needs only these edges, so the sequencer's logic and its XSPICE bridges are left out.
-.param tphase=0.354n tflop=0.604n tenable=1.204n
+* captured address or data bit by tflop, and WR_I rises tenable after CLK rises and falls
+* tenable_fall after CLK falls. Each delay counts the input bridge and library step (24 ps) on
+* top of seqio's output delay. The row slice needs only these edges, so the sequencer's logic
+* and its XSPICE bridges are left out.
+.param tphase=0.354n tflop=0.804n tenable=1.504n tenable_fall=0.454n
 * seqio's output bridges ramp in 100 ps
 .param td=100p
 
 * every cycle writes: PRE_I is CLK inverted, WLEN_I is CLK, WR_I is CLK with a later rise
 vpre n_pre_i 0 pulse({vdd} 0 {tstart + tphase} {td} {td} {tclk/2 - td} {tclk})
 vwlen n_wlen_i 0 pulse(0 {vdd} {tstart + tphase} {td} {td} {tclk/2 - td} {tclk})
-vwr n_wr_i 0 pulse(0 {vdd} {tstart + tenable} {td} {td} {tclk/2 + tphase - tenable - td} {tclk})
+vwr n_wr_i 0 pulse(0 {vdd} {tstart + tenable} {td} {td} {tclk/2 + tenable_fall - tenable - td} {tclk})
 vrd n_rd_i 0 0
 * row 5 (A2 and A0 high) from the first edge on; data 0, 1, 0 in the three cycles
 vadr n_adr 0 pwl(0 0 {tstart + tflop} 0 {tstart + tflop + td} {vdd})

@@ -34,9 +34,9 @@ its own RC.
    * - PRE_I, WLEN_I
      - required 0.35 ns after the CLK edge that moves them
    * - AQ, DQ
-     - required 0.6 ns after CLK rises
+     - required 0.8 ns after CLK rises
    * - WR_I, RD_I
-     - required 1.2 ns after CLK rises when rising, 0.35 ns after CLK falls when falling
+     - required 1.5 ns after CLK rises when rising, 0.45 ns after CLK falls when falling
    * - derate
      - 0.95 early, 1.05 late, on cells and nets
 
@@ -75,36 +75,37 @@ thread, 42 s of it in the flow's logged steps. The routed block holds 47 cells o
    * - figure
      - result
    * - setup_slack_ns (worst of slow and fast)
-     - -0.254 (slow, RD_I rising); fast 0.151
+     - 0.03
    * - hold_slack_ns
-     - 0.028 (fast, PRE_I); slow 0.076
+     - 0.029
    * - violations (DRC markers and antenna nets)
      - 0
    * - drv_violations (slew, capacitance, fanout; the worse corner)
      - 0
    * - pre_wlen_ns, CLK to PRE_I and WLEN_I, slow
-     - 0.273 (bridge 0.35)
+     - 0.276 (bridge 0.35)
    * - aq_dq_ns, CLK to AQ and DQ, slow
-     - 0.752 (bridge 0.6)
+     - 0.747 (bridge 0.8)
    * - wr_rd_rise_ns, CLK rising to WR_I and RD_I rising, slow
-     - 1.454 (bridge 1.2)
+     - 1.442 (bridge 1.5)
    * - wr_rd_fall_ns, CLK falling to WR_I and RD_I falling, slow
-     - 0.413 (bridge 0.35)
+     - 0.42 (bridge 0.45)
    * - bridge_margin_ns
-     - -0.254
+     - 0.03
    * - setup_a_ns, hold_a_ns
-     - 0.782, -0.132
+     - 0.78, -0.135
    * - setup_we_ns, hold_we_ns
-     - 0.774, -0.137
+     - 0.764, -0.134
    * - setup_din_ns, hold_din_ns
-     - 0.785, -0.131
+     - 0.796, -0.133
 
 The delays are the slow corner's with the late derate, at the inputs of the output cells. The
 pin setup and hold times count from CLK at the pin and are the worse of the two corners. A
 negative hold time means that the input may already change before CLK rises. The WE flop
 settles 0.258 ns before the late clock at the slow corner and 0.151 ns at the fast.
 
-Three of the four bridge delays are shorter than the routed block's. The delay cell alone takes
-about 1.06 ns at the slow corner and an and3 another 0.3 to 0.4 ns, while a flop's clock-to-Q
-into 1.8 fF is about 0.7 ns. Larger gates only load the delay cell more. The rows
-``logic_setup`` and ``bridge_margin`` stay open until the bridge constants cover these delays.
+The first run of the flow, with the bridges at 0.6 ns for AQ and DQ and 1.2 and 0.35 ns for
+WR_I and RD_I, missed setup by 0.254 ns. The delay cell alone takes about 1.06 ns at the slow
+corner and an and3 another 0.3 to 0.4 ns, while a flop's clock-to-Q into 1.8 fF is about
+0.7 ns, and larger gates only load the delay cell more. The bridges now carry the routed delays
+rounded up (0.8, 1.5 and 0.45 ns), and the macro's benches were rerun with them.

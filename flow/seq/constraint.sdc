@@ -25,9 +25,9 @@ set_load 0.0018 $flop_outputs
 
 # delays after the CLK pin's edge that the d_cosim bridges assume (benches/seqio.sp)
 set bridge_phase 0.35
-set bridge_flop 0.6
-set bridge_enable_rise 1.2
-set bridge_enable_fall 0.35
+set bridge_flop 0.8
+set bridge_enable_rise 1.5
+set bridge_enable_fall 0.45
 
 # An output that CLK's fall launches is required on the following fall.
 proc require_after { ports edge transition delay } {
