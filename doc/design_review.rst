@@ -229,6 +229,37 @@ the drawn column.
      - moderate
      - The design notes keep a table of every run in CI with its cost.
      - CI wall time at each landing
+   * - 30
+     - seq_bench needed the model's parameters from the file that the model bench writes under
+       ``build/``, which is absent in a clean clone and may be stale; the same held for bridge
+       delays read from the flow's output.
+     - serious
+     - seq_bench takes a fixed parameter set from ``tests/cases/model_params_tt.txt``, marked as
+       test values with the model-bench run that gave them. The routed delays are typed into the
+       d_cosim bridges as constants naming the flow run, and seq_flow prints their margin.
+     - logic_bench; project row bridge_margin
+   * - 31
+     - Read literally, logic_reset counted the four-state address and data flops as unknown in
+       the first low phase, which only a sequencer gating every output with CLK could meet.
+     - serious
+     - The row states that the phase enables are defined from power-up and every output from
+       the first rising edge. The flops are four-state and seq_reset counts both cases.
+     - logic_reset
+   * - 32
+     - The flow's violation figure mixed routing DRC with slew, capacitance and fanout, while
+       logic_route counts DRC markers and antenna violations.
+     - serious
+     - seq_flow prints violations (route DRC markers and antenna nets) and drv_violations (slew,
+       capacitance, fanout) apart.
+     - logic_route
+   * - 33
+     - A fault in a drawn cell's schematic only breaks LVS, and model_access cannot catch a
+       circuit slip because the model's terms and the transistor read move together.
+     - serious
+     - The circuit fault that moves a model figure sits in doutlatch, which stays schematic: the
+       DOUT pin driver's PMOS typed at a tenth of its width, caught by read_access at ss. It moves
+       the model's LEN-to-DOUT term.
+     - the fault ``tests/faults/doutlatch_narrow_driver.patch`` in CI
    * - 34
      - The model bench runs a whole-macro read and a VDDL search at each corner, and a fault aimed
        at it would rerun all five corners.
