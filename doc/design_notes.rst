@@ -204,6 +204,36 @@ fewer iterations, 11% slower), xtrtol of 3 (4% fewer iterations) or 1 (13% more)
 ones two to five at once, so their times compare only roughly; their iteration counts compare
 exactly. The pattern runtime and CI's wall time stay on the pending list.
 
+Three more attempts on the same first 20 cycles at ff (``rusage all``, two at once) changed
+little. The baseline took 34,294 Newton iterations over 3,845 time points, 698 of them
+rejected. ``itl4=30`` gave exactly the same counts, so no time point runs into the iteration
+limit and the rejections come from the truncation error. ``rshunt=1e12`` (1 pS from every node
+to ground) cut the iterations by 4.5%. ``trtol=10`` gave the same counts as the baseline,
+because the XSPICE devices hold the analysis at xtrtol. What did help was the parse. The kit's
+FET models keep all their bins inside each device's subcircuit, and ngspice expands them for
+every instance, which took about 140 s of a whole-macro run and 4 s of a write run. ngspice's
+``skywaterpdk`` setting cuts that to about 6 s on the whole macro, with the same figures to the
+last digit (read at ss, -40 C, 3.17659 ns either way). It is set for every run through the
+sign-off's ``[spice] init``.
+
+**The sequencer's bridges assumed delays shorter than the routed block's.** The d_cosim bridges
+carried 0.6 ns for AQ and DQ and 1.2 and 0.35 ns for WR_I and RD_I rising and falling, from
+the kit's Liberty before any routing. The first routed run (seq_flow, ss, -40 C, 1.60 V, 5%
+late derate) gave 0.752, 1.454 and 0.413 ns, so logic_setup missed by 0.254 ns. The delay cell
+alone takes about 1.06 ns and a flop's clock-to-Q into the output cell about 0.7 ns. The bridges
+and the write bench's timed sources now carry 0.8, 1.5 and 0.45 ns, the routed delays rounded
+up, and seq_flow prints the margin. RD_I now opens the read wordline after the WLEN chain, so
+the read access at ss, -40 C rose from 3.18 to 3.38 ns (``signoff sim signoff/seastore.toml read
+--corner ss --samples 0``, extracted column), and the write at ss moved from 2.536 to 2.538 ns.
+
+**The planted circuit fault moves the model's LEN-to-DOUT term.** The fault
+``tests/faults/doutlatch_narrow_driver.patch`` types the DOUT pin driver's PMOS at 0.45 um in
+place of 4.5 um, a slip in a block that stays schematic. On a patched copy,
+``signoff sim signoff/seastore.toml read --corner ss --samples 0`` read 4.005 ns at -40 C and
+3.789 ns at 85 C, over the 3.5 ns of read_access, with every bit still read right. The model
+bench would take the slower rising DOUT into its dout_rise_ns, so model_access itself cannot
+see the fault, which is why it aims at read_access.
+
 Power and standby
 -----------------
 
