@@ -13,10 +13,11 @@ include mk/layout.mk
 include mk/crossings.mk
 include mk/logic.mk
 include mk/flow.mk
+include mk/datasheet.mk
 
 deps:
 	@for tool in ngspice verilator iverilog vvp magic signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
-	@$(PYTHON) -c 'import pytest' 2>/dev/null || { apt-get update -qq && apt-get install -y -qq python3-pytest; }
+	@$(PYTHON) -c 'import pytest, matplotlib' 2>/dev/null || { apt-get update -qq && apt-get install -y -qq python3-pytest python3-matplotlib; }
 
 test: deps all
 	$(PYTHON) -m pytest -q tests
