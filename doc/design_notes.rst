@@ -226,6 +226,15 @@ up, and seq_flow prints the margin. RD_I now opens the read wordline after the W
 the read access at ss, -40 C rose from 3.18 to 3.38 ns (``signoff sim signoff/seastore.toml read
 --corner ss --samples 0``, extracted column), and the write at ss moved from 2.536 to 2.538 ns.
 
+**A written 0 holds on charge until VDDC returns.** In the write at ss (nominal, extracted
+column, the write plot of the datasheet) Q falls to 0 within 0.09 ns of the wordline, but QB
+does not rise. With VDDC and the well at 0.8 V, P2 is nearly off, and the falling Q couples QB
+down to about -0.25 V, where it floats for about 2 ns until VDDC is restored and P2 pulls it up.
+The cell holds its 0 on the charge of QB over that window, and the bench's check of the value
+held after the wordline falls passes at every corner and sample. write0_ns looks at Q alone, as
+the specification's write figure does. The -0.25 V on QB forward biases its n+ drain to the
+substrate by less than the 0.5 V that the well check allows for the p+ junctions.
+
 **The planted circuit fault moves the model's LEN-to-DOUT term.** The fault
 ``tests/faults/doutlatch_narrow_driver.patch`` types the DOUT pin driver's PMOS at 0.45 um in
 place of 4.5 um, a slip in a block that stays schematic. On a patched copy,
