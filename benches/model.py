@@ -1,0 +1,414 @@
+#!/usr/bin/env python3
+"""The sign-off's command bench model, run once a corner."""
+import math
+import os
+import pathlib
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+BLOCKS = ROOT / "benches" / "model"
+READ_DECK = ROOT / "benches" / "read.sp"
+MODEL_SOURCES = ("benches/model_read.sv", "model/seastore.sv", "rtl/seq.sv")
+COSIM = ROOT / "build" / "seq" / "seq_cosim.so"
+
+# the write search
+WRITE_LIMIT_NS = 3.0
+SEARCH_LOW_V = 0.80
+SEARCH_HIGH_V = 1.60
+SEARCH_STEP_V = 0.01
+SEARCH_STEPS = 7
+
+# every run as the sign-off runs its decks
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+PARAMETERS = ("clk_len_ns", "clk_wl_ns", "wl_so_ns", "dout_rise_ns", "dout_fall_ns", "write_ns",
+              "vddl_max_v")
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*(\S.*?)\s*$")
+FAILED_MEASURE = re.compile(r"^\s*Error: measure\s+(\w+)\s")
+FAILED_MEASURE_ECHO = re.compile(r"^\s*meas\s+\w+\s+(\w+)\s.*failed!\s*$")
+FATAL = re.compile(r"^\s*Error\b|Timestep too small|simulation\(s\) aborted|Simulation interrupted"
+                   r"|Transient solution failed", re.I)
+
+
+class BenchError(Exception):
+    pass
+
+
+# logs
+
+def log_failures(text, may_fail=()):
+    """Lines of an ngspice log that void the run; measures named in may_fail may fail."""
+    failures = []
+    for line in text.splitlines():
+        measure = FAILED_MEASURE.match(line) or FAILED_MEASURE_ECHO.match(line)
+        if measure and measure.group(1).lower() in {name.lower() for name in may_fail}:
+            continue
+        if measure or FATAL.search(line):
+            failures.append(line.strip())
+    return failures
+
+
+def read_figures(text, names):
+    """The value of each name from its 'name = number' lines; a name must be there and, if it
+    is printed more than once, with one value."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            found.setdefault(match.group(1), []).append(match.group(2))
+    figures = {}
+    for name in names:
+        if name not in found:
+            raise BenchError(f"no line '{name} = number' in the log")
+        values = set()
+        for text_value in found[name]:
+            if not re.fullmatch(NUMBER, text_value):
+                raise BenchError(f"'{name} = {text_value}' is not a number")
+            values.add(float(text_value))
+        if len(values) > 1:
+            raise BenchError(f"{name} printed with different values {sorted(values)}")
+        value = values.pop()
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is {value}")
+        figures[name] = value
+    return figures
+
+
+# block terms
+
+def read_path_terms(figures):
+    """CLK to LEN and CLK to the read wordline, the slower of the two reads, and WL to SO in
+    the read of 0, in ns."""
+    if figures["read1_so_v"] > 0.5 * figures["vdd_v"]:
+        raise BenchError("the read path's sense output rose in the read of 1")
+    clk_len = max(figures["read1_len_s"] - figures["read1_clk_s"],
+                  figures["read0_len_s"] - figures["read0_clk_s"])
+    clk_wl = max(figures["read1_wl_s"] - figures["read1_clk_s"],
+                 figures["read0_wl_s"] - figures["read0_clk_s"])
+    wl_so = figures["read0_so_s"] - figures["read0_wl_s"]
+    terms = {"clk_len_ns": clk_len * 1e9, "clk_wl_ns": clk_wl * 1e9, "wl_so_ns": wl_so * 1e9}
+    for name, value in terms.items():
+        if value <= 0:
+            raise BenchError(f"{name} is {value:.4f} ns, an edge before its cause")
+    return terms
+
+
+def dout_terms(figures):
+    """LEN, or SO if later, to DOUT for a rising DOUT (read of 1) and a falling one (read of
+    0), in ns. The read of 1 leaves SO low, so its DOUT follows LEN."""
+    if figures["read1_so_v"] > 0.5 * figures["vdd_v"]:
+        raise BenchError("the latch block's sense output rose in the read of 1")
+    rise = figures["read1_dout_s"] - figures["read1_len_s"]
+    fall = figures["read0_dout_s"] - max(figures["read0_len_s"], figures["read0_so_s"])
+    terms = {"dout_rise_ns": rise * 1e9, "dout_fall_ns": fall * 1e9}
+    for name, value in terms.items():
+        if value <= 0:
+            raise BenchError(f"{name} is {value:.4f} ns, DOUT moved before its enable")
+    return terms
+
+
+def write_terms(figures):
+    """The write of 1 and of 0 from CLK and from WL to the storage node crossing, in ns,
+    and whether every cell of the row held both values."""
+    return {
+        "clk1_ns": (figures["write1_q_s"] - figures["write1_clk_s"]) * 1e9,
+        "clk0_ns": (figures["write0_q_s"] - figures["write0_clk_s"]) * 1e9,
+        "wl1_ns": (figures["write1_q_s"] - figures["write1_wl_s"]) * 1e9,
+        "wl0_ns": (figures["write0_q_s"] - figures["write0_wl_s"]) * 1e9,
+        "held": figures["held"] > 0.5,
+    }
+
+
+def write_ns(terms):
+    """CLK rise to the slower crossing; a row that did not hold both values has no figure."""
+    if not terms["held"]:
+        raise BenchError("the row slice did not hold the written values")
+    return max(terms["clk1_ns"], terms["clk0_ns"])
+
+
+def writes_within(terms, limit_ns=WRITE_LIMIT_NS):
+    """A write of 1 and of 0 both done within the limit from WL, and held."""
+    return terms["held"] and max(terms["wl1_ns"], terms["wl0_ns"]) <= limit_ns
+
+
+# the VDDL search
+
+def search_steps(low, high, step):
+    """Trials that bisection needs to place the highest passing point of the grid from low to
+    high, given that low passes."""
+    points = round((high - low) / step)
+    if points < 1 or not math.isclose(low + points * step, high, abs_tol=step * 1e-6):
+        raise ValueError(f"{low} to {high} is not a whole number of {step} steps")
+    return math.ceil(math.log2(points + 1))
+
+
+def highest_passing(passes, low, high, step, steps):
+    """Bisection for the highest grid point from low to high at which passes() holds, given
+    that it holds at low. It calls passes() at most steps times and returns the highest point
+    known to pass with the list of trials."""
+    points = round((high - low) / step)
+    good, bad = 0, points + 1
+    trials = []
+    while bad - good > 1 and len(trials) < steps:
+        middle = (good + bad) // 2
+        value = round(low + middle * step, 6)
+        passed = bool(passes(value))
+        trials.append((value, passed))
+        if passed:
+            good = middle
+        else:
+            bad = middle
+    return round(low + good * step, 6), trials
+
+
+# the model
+
+def model_access_ns(parameters):
+    start = max(parameters["clk_len_ns"], parameters["clk_wl_ns"] + parameters["wl_so_ns"])
+    return start + max(parameters["dout_rise_ns"], parameters["dout_fall_ns"])
+
+
+def access_error_pct(model_ns, transistor_ns):
+    if transistor_ns <= 0:
+        raise BenchError(f"the transistors' access is {transistor_ns} ns")
+    return 100 * abs(model_ns - transistor_ns) / transistor_ns
+
+
+def format_parameters(corner, vdd, parameters, comments):
+    lines = [f"# {line}" for line in comments]
+    lines += [f"corner {corner}", f"vdd_v {vdd:g}"]
+    for name in PARAMETERS:
+        if name not in parameters:
+            raise BenchError(f"no value for {name}")
+        digits = 2 if name == "vddl_max_v" else 3
+        lines.append(f"{name} {parameters[name]:.{digits}f}")
+    return "\n".join(lines) + "\n"
+
+
+def rounded(parameters):
+    """The parameters as the file carries them."""
+    return {name: round(value, 2 if name == "vddl_max_v" else 3)
+            for name, value in parameters.items()}
+
+
+# decks
+
+def expand(path, seen=()):
+    """A deck's text with $ROOT put in and the project's own includes inlined."""
+    path = pathlib.Path(path)
+    if path in seen:
+        raise BenchError(f"{path} includes itself")
+    lines = []
+    for line in path.read_text().splitlines():
+        include = re.match(r'^\s*\.include\s+"?\$ROOT/([^"\s]+)"?\s*$', line, re.I)
+        if include:
+            lines.append(f"* {include.group(1)}")
+            lines.append(expand(ROOT / include.group(1), seen + (path,)))
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join(lines)
+
+
+def schematic_probes(text, netlist):
+    """Probes of the column's inner nets written as in the schematic (xcol.xcell5.q), renamed
+    as the extracted column names them (xcol.xcell5_q) where it does."""
+    def rename(match):
+        flat = f"{match.group(2)}_{match.group(3)}"
+        if re.search(rf"(?<![\w.]){re.escape(flat)}(?![\w.])", netlist):
+            return f"{match.group(1)}.{flat}"
+        return match.group(0)
+    return re.sub(r"\b(xcol)\.(xcell\d+)\.(\w+)\b", rename, text)
+
+
+def compose(deck, header, netlist, overrides=None):
+    title, _, body = expand(deck).partition("\n")
+    lines = [title, f".include {header}", f".include {netlist}"]
+    for name, value in (overrides or {}).items():
+        lines.append(f".param {name}={value!r}")
+    return "\n".join(lines) + "\n" + schematic_probes(body, pathlib.Path(netlist).read_text()) + "\n"
+
+
+class Runs:
+    """ngspice runs, one thread each, one folder each, with their times."""
+
+    def __init__(self, folder, header, netlist):
+        self.folder = pathlib.Path(folder)
+        self.header = header
+        self.netlist = netlist
+        self.times = []
+
+    def spice(self, name, deck, names, overrides=None, may_fail=()):
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        (folder / "run.sp").write_text(compose(deck, self.header, self.netlist, overrides))
+        log = folder / "run.log"
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        start = time.perf_counter()
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=handle,
+                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        wall = time.perf_counter() - start
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        self.times.append((name, wall, cpu))
+        text = log.read_text(errors="replace")
+        if result.returncode != 0:
+            raise BenchError(f"{name}: ngspice exit {result.returncode}; see {log}")
+        failures = log_failures(text, may_fail)
+        if failures:
+            raise BenchError(f"{name}: {failures[0]}; see {log}")
+        try:
+            return read_figures(text, names)
+        except BenchError as error:
+            raise BenchError(f"{name}: {error}; see {log}") from None
+
+
+READ_PATH_NAMES = ("read1_clk_s", "read1_wl_s", "read1_len_s", "read1_so_v", "read0_clk_s",
+                   "read0_wl_s", "read0_len_s", "read0_so_s", "vdd_v")
+DOUT_NAMES = ("read1_len_s", "read1_so_v", "read1_dout_s", "read0_len_s", "read0_so_s",
+              "read0_dout_s", "vdd_v")
+WRITE_NAMES = ("write1_clk_s", "write1_wl_s", "write1_q_s", "write0_clk_s", "write0_wl_s",
+               "write0_q_s", "held", "vddl_v")
+READ_NAMES = ("access_ns", "rise_ns", "fall_ns", "read_errors", "k4", "lenon")
+MODEL_NAMES = ("access_ns", "rise_ns", "fall_ns", "read_errors")
+
+
+def write_run(runs, vddl):
+    figures = runs.spice(f"write_{vddl:.2f}", BLOCKS / "write_row.sp", WRITE_NAMES,
+                         overrides={"vddl": vddl}, may_fail=("tq1", "tq0"))
+    if not math.isclose(figures["vddl_v"], vddl, abs_tol=1e-6):
+        raise BenchError(f"the write at VDDL {vddl} V ran at {figures['vddl_v']} V")
+    return write_terms(figures)
+
+
+def run_model(folder, parameter_file, vdd, vddl):
+    """The model in Icarus on the read bench's stimulus; its figures and its run time."""
+    missing = [name for name in MODEL_SOURCES if not (ROOT / name).is_file()]
+    if missing:
+        raise BenchError(f"the model's sources are missing: {', '.join(missing)}")
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    program = folder / "model_read.vvp"
+    start = time.perf_counter()
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program),
+                               *[str(ROOT / name) for name in MODEL_SOURCES]],
+                              capture_output=True, text=True, cwd=ROOT)
+    (folder / "iverilog.log").write_text(compiled.stdout + compiled.stderr)
+    if compiled.returncode != 0:
+        raise BenchError(f"iverilog exit {compiled.returncode}; see {folder / 'iverilog.log'}")
+    ran = subprocess.run(["vvp", "-n", str(program), f"+params={parameter_file}",
+                          f"+vdd={vdd}", f"+vddl={vddl}"],
+                         capture_output=True, text=True, cwd=folder, stdin=subprocess.DEVNULL)
+    seconds = time.perf_counter() - start
+    output = ran.stdout + ran.stderr
+    (folder / "vvp.log").write_text(output)
+    if ran.returncode != 0 or re.search(r"\b(FATAL|ERROR)\b", output):
+        raise BenchError(f"vvp exit {ran.returncode}; see {folder / 'vvp.log'}")
+    try:
+        return read_figures(output, MODEL_NAMES), seconds
+    except BenchError as error:
+        raise BenchError(f"model: {error}; see {folder / 'vvp.log'}") from None
+
+
+def environment():
+    names = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VDDL", "SIGNOFF_HEADER",
+             "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not set: {', '.join(missing)}")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not pathlib.Path(os.environ[name]).is_file():
+            raise BenchError(f"{name} names no file: {os.environ[name]}")
+    if not COSIM.is_file():
+        raise BenchError(f"{COSIM.relative_to(ROOT)} is missing; make builds it")
+    return (os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+            float(os.environ["SIGNOFF_VDDL"]), os.environ["SIGNOFF_HEADER"],
+            os.environ["SIGNOFF_NETLIST"], pathlib.Path(os.environ["SIGNOFF_DIR"]))
+
+
+def main():
+    corner, vdd, vddl, header, netlist, folder = environment()
+    runs = Runs(folder, header, netlist)
+
+    # block runs
+    parameters = read_path_terms(runs.spice("read_path", BLOCKS / "read_path.sp", READ_PATH_NAMES))
+    parameters.update(dout_terms(runs.spice("dout", BLOCKS / "dout.sp", DOUT_NAMES)))
+    at_corner = write_run(runs, vddl)
+    parameters["write_ns"] = write_ns(at_corner)
+
+    # highest writing VDDL
+    if math.isclose(vddl, SEARCH_LOW_V):
+        lowest = at_corner
+    else:
+        lowest = write_run(runs, SEARCH_LOW_V)
+    if not writes_within(lowest):
+        raise BenchError(f"no write within {WRITE_LIMIT_NS} ns from WL at the search's lowest "
+                         f"VDDL, {SEARCH_LOW_V} V")
+    parameters["vddl_max_v"], trials = highest_passing(
+        lambda value: writes_within(write_run(runs, value)),
+        SEARCH_LOW_V, SEARCH_HIGH_V, SEARCH_STEP_V, SEARCH_STEPS)
+
+    # parameter file
+    tried = ", ".join(f"{value:.2f} V {'writes' if passed else 'fails'}" for value, passed in trials)
+    comments = [
+        f"Generated by benches/model.py at {corner} from its runs of benches/model/read_path.sp, "
+        "dout.sp and write_row.sp (nominal devices, extracted column)",
+        f"write_ns from write_row.sp at VDDL {vddl:.2f} V; vddl_max_v by bisection from "
+        f"{SEARCH_LOW_V:.2f} to {SEARCH_HIGH_V:.2f} V in {SEARCH_STEP_V * 1000:.0f} mV for a write "
+        f"of 1 and of 0 within {WRITE_LIMIT_NS:g} ns from WL: {tried}",
+    ]
+    text = format_parameters(corner, vdd, parameters, comments)
+    target = ROOT / "build" / "model" / f"{corner}.params"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(text)
+    shutil.copy(target, folder / f"{corner}.params")
+
+    # the model and the transistors on the read bench's stimulus
+    model, model_seconds = run_model(folder / "model", target, vdd, vddl)
+    read = runs.spice("read", READ_DECK, READ_NAMES)
+    if model["read_errors"] != 0:
+        raise BenchError(f"the model read {model['read_errors']:g} bits wrong")
+    if read["read_errors"] != 0:
+        raise BenchError(f"the whole-macro read read {read['read_errors']:g} bits wrong")
+    expected = model_access_ns(rounded(parameters))
+    if abs(model["access_ns"] - expected) > 0.005:
+        raise BenchError(f"the model's access {model['access_ns']} ns is not its parameters' "
+                         f"{expected:.3f} ns")
+
+    figures = {
+        "access_err_pct": access_error_pct(model["access_ns"], read["access_ns"]),
+        "access_ns": model["access_ns"],
+        "read_access_ns": read["access_ns"],
+        "read_len_ns": (read["lenon"] - read["k4"]) * 1e9,
+    }
+    figures.update(rounded(parameters))
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+
+    runs.times.append(("model", model_seconds, model_seconds))
+    with open(folder / "times.txt", "w") as handle:
+        for name, wall, cpu in runs.times:
+            handle.write(f"{name} {wall:.2f} s, {cpu:.2f} s of CPU\n")
+    for name, wall, cpu in runs.times:
+        print(f"run {name}: {wall:.2f} s ({cpu:.2f} s of CPU)")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, OSError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

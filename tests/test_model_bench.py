@@ -1,0 +1,289 @@
+"""The model bench's log reading, block terms, VDDL search and parameter file."""
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+sys.path.insert(0, str(ROOT / "benches"))
+import model  # noqa: E402
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def figures_of(name, names):
+    text = case(name)
+    assert model.log_failures(text) == []
+    return model.read_figures(text, names)
+
+
+# log reading
+
+def test_read_path_log_gives_its_terms():
+    terms = model.read_path_terms(figures_of("model_read_path.txt", model.READ_PATH_NAMES))
+    assert terms["clk_len_ns"] == pytest.approx(2.176, abs=1e-6)
+    assert terms["clk_wl_ns"] == pytest.approx(1.726, abs=1e-6)
+    assert terms["wl_so_ns"] == pytest.approx(0.220, abs=1e-6)
+
+
+def test_dout_log_gives_its_terms():
+    terms = model.dout_terms(figures_of("model_dout.txt", model.DOUT_NAMES))
+    assert terms["dout_rise_ns"] == pytest.approx(0.257, abs=1e-6)
+    assert terms["dout_fall_ns"] == pytest.approx(0.236, abs=1e-6)
+
+
+def test_write_log_gives_write_ns_from_clk_and_passes_from_wl():
+    terms = model.write_terms(figures_of("model_write.txt", model.WRITE_NAMES))
+    assert terms["wl1_ns"] == pytest.approx(2.54, abs=1e-6)
+    assert terms["wl0_ns"] == pytest.approx(0.086, abs=1e-6)
+    assert model.write_ns(terms) == pytest.approx(6.3, abs=1e-6)
+    assert model.writes_within(terms)
+
+
+def test_missed_write_may_fail_its_crossing_and_does_not_pass():
+    text = case("model_write_missed.txt")
+    assert model.log_failures(text, may_fail=("tq1", "tq0")) == []
+    assert len(model.log_failures(text)) == 2
+    terms = model.write_terms(model.read_figures(text, model.WRITE_NAMES))
+    assert not model.writes_within(terms)
+    with pytest.raises(model.BenchError):
+        model.write_ns(terms)
+
+
+def test_whole_macro_read_log():
+    figures = figures_of("model_read.txt", model.READ_NAMES)
+    assert figures["access_ns"] == pytest.approx(2.4148)
+    assert (figures["lenon"] - figures["k4"]) * 1e9 == pytest.approx(2.151, abs=1e-6)
+
+
+def test_a_name_printed_twice_with_two_values_fails():
+    with pytest.raises(model.BenchError, match="different values"):
+        model.read_figures(case("model_read.txt"), ("up",))
+
+
+def test_garbled_value_fails():
+    with pytest.raises(model.BenchError, match="not a number"):
+        model.read_figures(case("model_read_path_garbled.txt"), model.READ_PATH_NAMES)
+
+
+def test_missing_line_fails():
+    with pytest.raises(model.BenchError, match="read0_wl_s"):
+        model.read_figures(case("model_read_path_short.txt"), model.READ_PATH_NAMES)
+
+
+def test_aborted_run_fails():
+    text = case("model_read_path_aborted.txt")
+    failures = model.log_failures(text)
+    assert any("Timestep too small" in line for line in failures)
+    assert any("tlen0" in line for line in failures)
+    with pytest.raises(model.BenchError):
+        model.read_figures(text, model.READ_PATH_NAMES)
+
+
+def test_empty_log_fails():
+    with pytest.raises(model.BenchError):
+        model.read_figures("", model.DOUT_NAMES)
+
+
+# worst cases, each in both orders
+
+READ_PATH = {"read1_clk_s": 15e-9, "read1_wl_s": 16.7e-9, "read1_len_s": 17.1e-9,
+             "read1_so_v": 0.0, "read0_clk_s": 25e-9, "read0_wl_s": 26.7e-9,
+             "read0_len_s": 27.1e-9, "read0_so_s": 26.9e-9, "vdd_v": 1.8}
+
+
+@pytest.mark.parametrize("late", ["read1", "read0"])
+def test_clk_len_takes_the_slower_read(late):
+    figures = dict(READ_PATH)
+    figures[f"{late}_len_s"] += 0.05e-9
+    assert model.read_path_terms(figures)["clk_len_ns"] == pytest.approx(2.15, abs=1e-6)
+
+
+@pytest.mark.parametrize("late", ["read1", "read0"])
+def test_clk_wl_takes_the_slower_read(late):
+    figures = dict(READ_PATH)
+    figures[f"{late}_wl_s"] += 0.03e-9
+    terms = model.read_path_terms(figures)
+    assert terms["clk_wl_ns"] == pytest.approx(1.73, abs=1e-6)
+    expected_so = 0.17 if late == "read0" else 0.2
+    assert terms["wl_so_ns"] == pytest.approx(expected_so, abs=1e-6)
+
+
+def test_sense_output_up_in_the_read_of_1_fails():
+    figures = dict(READ_PATH, read1_so_v=1.7)
+    with pytest.raises(model.BenchError):
+        model.read_path_terms(figures)
+
+
+def test_edge_before_its_cause_fails():
+    figures = dict(READ_PATH, read0_so_s=26.6e-9)
+    with pytest.raises(model.BenchError):
+        model.read_path_terms(figures)
+
+
+DOUT = {"read1_len_s": 17.0e-9, "read1_so_v": 0.0, "read1_dout_s": 17.3e-9,
+        "read0_len_s": 27.0e-9, "read0_so_s": 26.8e-9, "read0_dout_s": 27.25e-9, "vdd_v": 1.8}
+
+
+def test_dout_fall_counts_from_len_when_so_is_earlier():
+    assert model.dout_terms(DOUT)["dout_fall_ns"] == pytest.approx(0.25, abs=1e-6)
+
+
+def test_dout_fall_counts_from_so_when_so_is_later():
+    figures = dict(DOUT, read0_so_s=27.1e-9)
+    assert model.dout_terms(figures)["dout_fall_ns"] == pytest.approx(0.15, abs=1e-6)
+
+
+def test_dout_rise_counts_from_len():
+    assert model.dout_terms(DOUT)["dout_rise_ns"] == pytest.approx(0.3, abs=1e-6)
+
+
+WRITE = {"write1_clk_s": 5e-9, "write1_wl_s": 8.0e-9, "write1_q_s": 9.0e-9,
+         "write0_clk_s": 15e-9, "write0_wl_s": 18.0e-9, "write0_q_s": 18.5e-9,
+         "held": 1.0, "vddl_v": 0.8}
+
+
+@pytest.mark.parametrize("late", ["write1", "write0"])
+def test_write_ns_takes_the_slower_write(late):
+    figures = dict(WRITE)
+    figures[f"{late}_q_s"] += 2.0e-9 if late == "write0" else 1.5e-9
+    terms = model.write_terms(figures)
+    assert model.write_ns(terms) == pytest.approx(5.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("late", ["write1", "write0"])
+def test_either_write_over_the_limit_fails_the_search(late):
+    figures = dict(WRITE)
+    figures[f"{late}_q_s"] = figures[f"{late}_wl_s"] + 3.01e-9
+    assert not model.writes_within(model.write_terms(figures))
+    figures[f"{late}_q_s"] = figures[f"{late}_wl_s"] + 2.99e-9
+    assert model.writes_within(model.write_terms(figures))
+
+
+def test_write_not_held_fails_the_search():
+    assert not model.writes_within(model.write_terms(dict(WRITE, held=0.0)))
+
+
+PARAMETERS = {"clk_len_ns": 2.0, "clk_wl_ns": 1.7, "wl_so_ns": 0.2, "dout_rise_ns": 0.3,
+              "dout_fall_ns": 0.25, "write_ns": 3.0, "vddl_max_v": 1.0}
+
+
+@pytest.mark.parametrize("later", ["len", "so"])
+def test_model_access_starts_from_the_later_of_len_and_so(later):
+    parameters = dict(PARAMETERS)
+    if later == "so":
+        parameters["wl_so_ns"] = 0.5
+    expected = (2.2 if later == "so" else 2.0) + 0.3
+    assert model.model_access_ns(parameters) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("slower", ["rise", "fall"])
+def test_model_access_takes_the_slower_dout(slower):
+    parameters = dict(PARAMETERS)
+    parameters[f"dout_{slower}_ns"] = 0.4
+    assert model.model_access_ns(parameters) == pytest.approx(2.4)
+
+
+@pytest.mark.parametrize("model_ns", [2.5, 2.3])
+def test_access_error_is_a_share_of_the_transistors_access(model_ns):
+    assert model.access_error_pct(model_ns, 2.4) == pytest.approx(100 * 0.1 / 2.4)
+
+
+def test_access_error_without_a_transistor_figure_fails():
+    with pytest.raises(model.BenchError):
+        model.access_error_pct(2.4, 0.0)
+
+
+# the VDDL search
+
+class Threshold:
+    """Writes up to a known VDDL, counting the runs."""
+
+    def __init__(self, highest):
+        self.highest = highest
+        self.calls = []
+
+    def __call__(self, vddl):
+        self.calls.append(vddl)
+        return vddl <= self.highest + 1e-9
+
+
+def test_search_needs_seven_steps_over_its_range():
+    assert model.search_steps(0.80, 1.60, 0.01) == 7
+    assert model.SEARCH_STEPS == model.search_steps(
+        model.SEARCH_LOW_V, model.SEARCH_HIGH_V, model.SEARCH_STEP_V)
+
+
+def test_search_range_must_be_whole_steps():
+    with pytest.raises(ValueError):
+        model.search_steps(0.80, 1.605, 0.01)
+
+
+@pytest.mark.parametrize("highest", [0.80, 0.81, 0.87, 1.04, 1.33, 1.59, 1.60])
+def test_search_finds_a_known_threshold(highest):
+    passes = Threshold(highest)
+    found, trials = model.highest_passing(passes, 0.80, 1.60, 0.01, 7)
+    assert found == pytest.approx(highest)
+    assert len(passes.calls) <= 7
+    assert [value for value, _ in trials] == passes.calls
+
+
+def test_search_between_grid_points_keeps_the_lower():
+    found, _ = model.highest_passing(Threshold(1.047), 0.80, 1.60, 0.01, 7)
+    assert found == pytest.approx(1.04)
+
+
+def test_search_stops_after_its_step_count():
+    passes = Threshold(1.23)
+    found, trials = model.highest_passing(passes, 0.80, 1.60, 0.01, 3)
+    assert len(passes.calls) == 3
+    assert found <= 1.23
+    assert all(passed == (value <= 1.23) for value, passed in trials)
+
+
+# the parameter file
+
+def test_parameter_file_format():
+    text = model.format_parameters("ss", 1.62, dict(PARAMETERS, clk_len_ns=2.12345),
+                                   ["Generated by benches/model.py from its runs"])
+    assert text.splitlines() == [
+        "# Generated by benches/model.py from its runs",
+        "corner ss",
+        "vdd_v 1.62",
+        "clk_len_ns 2.123",
+        "clk_wl_ns 1.700",
+        "wl_so_ns 0.200",
+        "dout_rise_ns 0.300",
+        "dout_fall_ns 0.250",
+        "write_ns 3.000",
+        "vddl_max_v 1.00",
+    ]
+
+
+def test_parameter_file_without_a_term_fails():
+    parameters = dict(PARAMETERS)
+    del parameters["wl_so_ns"]
+    with pytest.raises(model.BenchError):
+        model.format_parameters("tt", 1.8, parameters, ["comment"])
+
+
+# decks
+
+def test_probes_follow_the_extracted_column_names():
+    deck = "bq90 q90 0 v='v(xcol.xcell5.q) - 0.9*v(vddc5)'\n.ic v(xrow5c1.q)=0\n"
+    extracted = "X37 VSS xcell5_q xcell5_qb VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5\n"
+    assert model.schematic_probes(deck, extracted) == (
+        "bq90 q90 0 v='v(xcol.xcell5_q) - 0.9*v(vddc5)'\n.ic v(xrow5c1.q)=0\n")
+    assert model.schematic_probes(deck, ".subckt bitcell5t BL WL VDDC VSS\n") == deck
+
+
+def test_read_deck_is_inlined_with_the_root_put_in():
+    text = model.expand(model.READ_DECK)
+    assert "$ROOT" not in text
+    assert ".subckt seastore " in text
+    assert ".subckt seqio " in text
+    assert text.splitlines()[0].startswith("seastore read")
