@@ -235,6 +235,23 @@ held after the wordline falls passes at every corner and sample. write0_ns looks
 the specification's write figure does. The -0.25 V on QB forward biases its n+ drain to the
 substrate by less than the 0.5 V that the well check allows for the p+ junctions.
 
+**The 0.8 V rail has 30 mV to spare at ss, not 50.** The model bench finds the highest VDDL at
+which the row slice writes both values at ss (nominal, extracted column) to be 0.83 V. At
+0.84 V the written cell's Q passes 90% of the collapsed VDDC and falls back to 0 once VDDC is
+restored. Three attempts at 0.85 V, each on a patched copy with ``signoff sim
+signoff/seastore.toml write --corner ss --samples 0 --at vddl=0.85``, did not write the 1:
+
+* the collapse pulse two short stages longer (about 0.47 ns at ss);
+* that, with WR_I also held 1.05 ns past the fall of CLK, as if it fell with the sequencer's
+  delayed clock, so that nothing cuts the longer pulse;
+* the cell's N1 narrowed, in the sizing probe at ss, -40 C and 0.85 V. At 0.9 um the 1 is
+  still not written; at 0.8 um it flips in 3.02 ns, but the read margin at sf then falls to
+  105.7 mV at mean minus 3 sigma over 30 samples, under the specification's 150 mV.
+
+A longer collapse does not help, because at 0.85 V the write of 1 is lost to the ratio of N3
+against N1 and not to time. Only a weaker N1 or a stronger N3 writes it, and both cost the read
+margin, which has 11 mV to spare at sf. The row ``vddl_headroom`` stays printed as unmet.
+
 **The planted circuit fault moves the model's LEN-to-DOUT term.** The fault
 ``tests/faults/doutlatch_narrow_driver.patch`` types the DOUT pin driver's PMOS at 0.45 um in
 place of 4.5 um, a slip in a block that stays schematic. On a patched copy,
