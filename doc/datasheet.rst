@@ -1,8 +1,156 @@
 seastore datasheet
 ==================
 
-Figures and plots of the seastore macro. Each names the run that made it and says whether it
-simulated schematic cells or the extracted column.
+seastore is a 256-bit single-port SRAM macro, 16 words of 16 bits, on SKY130, for an
+accelerator's operand scratchpad. Its bit cell is an asymmetric 5T: a 6T with one access device
+removed and a wide pull-down on the accessed side. A write collapses the selected row's cell
+supply (VDDC, also the cells' n-well) toward the VDDL rail so that the lone access device can
+write a 1. A read precharges while CLK is low and returns the word on DOUT within the high phase.
+
+Every figure below names the run that made it and says whether it comes from the model, the
+schematic or the extracted column. "CI" is one ``bash .ci/run`` on a clean clone of this
+circuit on @CIDATE@, which runs ``signoff run signoff/seastore.toml``. Every macro bench
+simulates the drawn column's extracted netlist, with the blocks around it as schematics with
+estimated wire loads.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - CLK
+     - in
+     - clock; precharge while low, access while high; must start low at power-up
+   * - WE
+     - in
+     - 1 writes, 0 reads; captured at CLK rise
+   * - A[3:0]
+     - in
+     - word address, captured at CLK rise
+   * - DIN[15:0]
+     - in
+     - write data, captured at CLK rise
+   * - DOUT[15:0]
+     - out
+     - read data; changes at most once a read and holds through writes; 20 fF each
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - VDDL
+     - supply
+     - write-assist rail, 0.8 V; sinks current while a collapsed row discharges into it
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - value
+   * - VDD
+     - 1.62 to 1.98 V
+   * - VDDL
+     - 0.8 V, at most the highest writing VDDL below
+   * - temperature
+     - -40 to 85 C
+   * - clock
+     - 100 MHz (10 ns, 5 ns high); CLK low at power-up
+   * - DOUT load
+     - 20 fF a pin
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - value
+     - run
+   * - read access, CLK rise to DOUT (50%), ss, 1.62 V
+     - @READ_M40@ ns at -40 C, @READ_85@ ns at 85 C (limit 3.5 ns)
+     - read bench, CI, extracted column
+   * - read access at the other corners
+     - @READ_OTHERS@
+     - the model bench's whole-macro read, CI, extracted column
+   * - write, WL rise to the storage node at 90% (1) or 10% (0) of VDDC
+     - @WRITE_NS@ ns, worst of 30 samples at five corners, at ss (limit 3 ns)
+     - write bench, CI, extracted column
+   * - shortest CLK high phase for a write (the model's write_ns)
+     - @WRITE_HIGH@
+     - model bench, CI, extracted column
+   * - setup of A, WE, DIN to CLK rise
+     - @SETUP@ ns
+     - seq_flow, routed sequencer, slow and fast corners, 5% derate
+   * - hold of A, WE, DIN after CLK rise
+     - @HOLD@ ns (negative: the input may change before CLK rises)
+     - seq_flow, as above
+
+The sequencer's delays inside the macro are its routed slow-corner delays at every corner
+(0.35 ns for the phase enables, 0.8 ns for the address and data, 1.5 and 0.45 ns for the write
+and read enables rising and falling), which is pessimistic at the faster corners.
+
+Write assist
+------------
+
+The highest VDDL at which the row slice writes a 1 and a 0 within 3 ns of the wordline and holds
+both, on a 10 mV grid (model bench, CI, nominal devices, extracted column):
+
+@VDDL_TABLE@
+
+The 0.8 V rail writes at every corner. The project asks for 50 mV to spare (0.85 V), which ss
+misses; the design notes record the attempts.
+
+Power and standby
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - run
+   * - power, writes and reads alternating at 100 MHz, every DIN and DOUT bit toggling, tt,
+       1.8 V, 27 C, sequencer excluded, no credit for VDDL sinking
+     - @POWER@ uW (limit 400 uW)
+     - power bench, CI, extracted column
+   * - standby, CLK stopped low, worse of all ones and all zeros, ff, 85 C
+     - @LEAK@ uA (stretch limit 1 uA, missed)
+     - leakage bench, CI, extracted column
+
+Area
+----
+
+The drawn column (16 cells with their precharge, write driver and sense) is 2.98 by 91.4 um,
+272.4 um2, from its GDS. The macro is not drawn. We estimate it at about 12,700 um2: 16 columns
+side by side (47.7 by 91.4 um, 4,360 um2), the periphery of 1,006 devices (ctrl, rowdec, 16
+rowsw, 16 doutlatch) at twice the column's 2.87 um2 a device for the wiring of unarrayed logic
+(about 5,800 um2), and the routed sequencer's 50 by 50 um core (2,500 um2, 733 um2 of it
+cells). This is an estimate, not a layout.
+
+Stability and start-up
+----------------------
+
+The macro has no feedback amplifier and no self-biased block, so no stability or start-up figure
+applies. The sense is a static inverter, and the latch and the cell regenerate but have no bias.
+Cells and latches power up in any state, so a word must be written before it is read, and CLK
+must start low.
+
+Model
+-----
+
+``model/seastore.sv`` is a timed real-number SystemVerilog model of the macro for chip
+simulation, with the macro's pins (VDD and VDDL as real). It holds the sequencer's RTL and
+models the array by the access equation max(CLK to LEN, CLK to WL plus WL to SO) plus LEN or SO
+to DOUT. A write lands only when VDDL is at most the highest writing VDDL and the high phase
+lasts at least write_ns; otherwise it leaves the word unknown. It reads its parameters from a
+file given by ``+params=FILE``, which the model bench writes under ``build/model/`` for each
+corner. Its read access agrees with the whole-macro read within @MODEL_ERR@ (model bench, CI).
 
 Read margin against the 6T
 --------------------------

@@ -98,6 +98,10 @@ under `$PDK_ROOT`):
 make           # the sequencer library for d_cosim and the column's GDS under build/
 make pattern   # writes and reads the pattern at tt
 make test      # installs pytest if it is missing, then runs the tests in tests/
+make seq-bench # the self-checking bench around the model, in Icarus
+make seq-flow  # the sequencer through the stock OpenROAD flow, timed at the slow and fast corners
+signoff sim signoff/seastore.toml model --corner ss   # the model bench at one corner
+make datasheet-plots datasheet-table   # the datasheet's plots and its 5T and 6T read margins
 make crossings # the short benches at the crossings of the ranges, outside CI
 make layout-png  # doc/column_layout.png from the GDS, with KLayout's Python ($PYTHON_EXE)
 python3 sizing/point.py n1w=1.1   # one point of the bit cell sizing sweep
@@ -115,9 +119,11 @@ configuration in `signoff/`, then prints `signoff/pending`.
 | `cells/` | one subcircuit a file; `seastore.sp` is the top level and holds instances only |
 | `layout/` | `column.tcl`, the column drawn in Magic, and scripts for its well strip and PNG |
 | `sizing/` | the bit cell sizing sweep: its configuration, probes and `point.py` |
-| `mk/` | make fragments for the sequencer, the layout and the crossings run |
 | `rtl/` | the sequencer `seq` and its d_cosim wrapper `seq_cosim` |
-| `benches/` | ngspice decks with the sign-off's bench names, `harness.sp` around the whole macro, `seqio.sp` for the sequencer in d_cosim |
+| `model/` | `seastore.sv`, the timed real-number model of the macro |
+| `flow/` | `seq_flow.sh` with the sequencer's `config.mk`, SDC and timing scripts for the stock flow |
+| `benches/` | ngspice decks with the sign-off's bench names, `harness.sp` around the whole macro, `seqio.sp` for the sequencer in d_cosim, the model bench `model.py` with its block decks in `benches/model/`, and the Icarus benches `seq_reset.sv`, `seq_bench.sv` and `model_read.sv` |
+| `mk/` | make fragments for the sequencer, its flow and bench, the layout, the datasheet and the crossings run |
 | `signoff/` | the macro's and the column's configurations, the locked limits and the pending list |
-| `tests/` | tests of the sequencer, the pattern stimulus, the well strip and crossings scripts, and the planted faults |
-| `doc/` | design notes, sizing window, design review, the column's layout plot |
+| `tests/` | tests of the measurement scripts, the sequencer and the model, and the planted faults |
+| `doc/` | datasheet, design notes, sizing window, design review, the flow and the model bench, plots and their scripts in `doc/plots/` |
