@@ -16,12 +16,16 @@ READ_DECK = ROOT / "benches" / "read.sp"
 MODEL_SOURCES = ("benches/model_read.sv", "model/seastore.sv", "rtl/seq.sv")
 COSIM = ROOT / "build" / "seq" / "seq_cosim.so"
 
-# the write search
+# the write searches
 WRITE_LIMIT_NS = 3.0
 SEARCH_LOW_V = 0.80
 SEARCH_HIGH_V = 1.60
 SEARCH_STEP_V = 0.01
 SEARCH_STEPS = 7
+HIGH_LOW_NS = 1.5
+HIGH_HIGH_NS = 5.0
+HIGH_STEP_NS = 0.05
+HIGH_STEPS = 7
 
 # every run as the sign-off runs its decks
 SPICEINIT = """set num_threads=1
@@ -120,22 +124,15 @@ def dout_terms(figures):
 
 
 def write_terms(figures):
-    """The write of 1 and of 0 from CLK and from WL to the storage node crossing, in ns,
-    and whether every cell of the row held both values."""
+    """The write of 1 and of 0 from WL to the storage node crossing, in ns, whether every cell
+    of the row held both values, and CLK's high phase in the two cycles."""
     return {
-        "clk1_ns": (figures["write1_q_s"] - figures["write1_clk_s"]) * 1e9,
-        "clk0_ns": (figures["write0_q_s"] - figures["write0_clk_s"]) * 1e9,
         "wl1_ns": (figures["write1_q_s"] - figures["write1_wl_s"]) * 1e9,
         "wl0_ns": (figures["write0_q_s"] - figures["write0_wl_s"]) * 1e9,
         "held": figures["held"] > 0.5,
+        "high1_ns": figures["write1_high_s"] * 1e9,
+        "high0_ns": figures["write0_high_s"] * 1e9,
     }
-
-
-def write_ns(terms):
-    """CLK rise to the slower crossing; a row that did not hold both values has no figure."""
-    if not terms["held"]:
-        raise BenchError("the row slice did not hold the written values")
-    return max(terms["clk1_ns"], terms["clk0_ns"])
 
 
 def writes_within(terms, limit_ns=WRITE_LIMIT_NS):
@@ -173,6 +170,25 @@ def highest_passing(passes, low, high, step, steps):
     return round(low + good * step, 6), trials
 
 
+def lowest_passing(passes, low, high, step, steps):
+    """Bisection for the lowest grid point from low to high at which passes() holds, given
+    that it holds at high. It calls passes() at most steps times and returns the lowest point
+    known to pass with the list of trials."""
+    points = round((high - low) / step)
+    bad, good = -1, points
+    trials = []
+    while good - bad > 1 and len(trials) < steps:
+        middle = (good + bad + 1) // 2
+        value = round(low + middle * step, 6)
+        passed = bool(passes(value))
+        trials.append((value, passed))
+        if passed:
+            good = middle
+        else:
+            bad = middle
+    return round(low + good * step, 6), trials
+
+
 # the model
 
 def model_access_ns(parameters):
@@ -184,6 +200,27 @@ def access_error_pct(model_ns, transistor_ns):
     if transistor_ns <= 0:
         raise BenchError(f"the transistors' access is {transistor_ns} ns")
     return 100 * abs(model_ns - transistor_ns) / transistor_ns
+
+
+def write_comments(vddl, write_ns, high_trials, vddl_trials):
+    """The parameter file's lines on the two write searches."""
+    highs = ", ".join(f"{value:.2f} ns {'writes' if passed else 'fails'}"
+                      for value, passed in high_trials)
+    vddls = ", ".join(f"{value:.2f} V {'writes' if passed else 'fails'}"
+                      for value, passed in vddl_trials)
+    lines = [
+        f"write_ns, the shortest CLK high phase at which write_row.sp at VDDL {vddl:.2f} V writes "
+        f"a 1 and a 0 within {WRITE_LIMIT_NS:g} ns from WL and the row holds them, by bisection "
+        f"from {HIGH_LOW_NS:.2f} to {HIGH_HIGH_NS:.2f} ns in {HIGH_STEP_NS * 1000:.0f} ps, "
+        f"{HIGH_HIGH_NS:.2f} ns writes: {highs}",
+    ]
+    if math.isclose(write_ns, HIGH_LOW_NS):
+        lines.append(f"write_ns {HIGH_LOW_NS:.2f} is the grid's floor, and the row writes there")
+    lines.append(
+        f"vddl_max_v by bisection from {SEARCH_LOW_V:.2f} to {SEARCH_HIGH_V:.2f} V in "
+        f"{SEARCH_STEP_V * 1000:.0f} mV with CLK high for {HIGH_HIGH_NS:.2f} ns, the same test: "
+        f"{vddls}")
+    return lines
 
 
 def format_parameters(corner, vdd, parameters, comments):
@@ -280,18 +317,38 @@ READ_PATH_NAMES = ("read1_clk_s", "read1_wl_s", "read1_len_s", "read1_so_v", "re
                    "read0_wl_s", "read0_len_s", "read0_so_s", "vdd_v")
 DOUT_NAMES = ("read1_len_s", "read1_so_v", "read1_dout_s", "read0_len_s", "read0_so_s",
               "read0_dout_s", "vdd_v")
-WRITE_NAMES = ("write1_clk_s", "write1_wl_s", "write1_q_s", "write0_clk_s", "write0_wl_s",
+WRITE_NAMES = ("write1_high_s", "write1_wl_s", "write1_q_s", "write0_high_s", "write0_wl_s",
                "write0_q_s", "held", "vddl_v")
 READ_NAMES = ("access_ns", "rise_ns", "fall_ns", "read_errors", "k4", "lenon")
 MODEL_NAMES = ("access_ns", "rise_ns", "fall_ns", "read_errors")
 
 
-def write_run(runs, vddl):
-    figures = runs.spice(f"write_{vddl:.2f}", BLOCKS / "write_row.sp", WRITE_NAMES,
-                         overrides={"vddl": vddl}, may_fail=("tq1", "tq0"))
+def write_run(runs, vddl, high_ns):
+    """The row slice at a VDDL and a CLK high phase, checked to have run at both."""
+    name = f"write_{vddl:.2f}v_{high_ns:.2f}ns"
+    figures = runs.spice(name, BLOCKS / "write_row.sp", WRITE_NAMES,
+                         overrides={"vddl": vddl, "thigh": round(high_ns * 1e-9, 15)},
+                         may_fail=("tq1", "tq0"))
     if not math.isclose(figures["vddl_v"], vddl, abs_tol=1e-6):
-        raise BenchError(f"the write at VDDL {vddl} V ran at {figures['vddl_v']} V")
-    return write_terms(figures)
+        raise BenchError(f"{name}: the write at VDDL {vddl} V ran at {figures['vddl_v']} V")
+    terms = write_terms(figures)
+    for cycle in ("high1_ns", "high0_ns"):
+        if abs(terms[cycle] - high_ns) > 0.001:
+            raise BenchError(f"{name}: CLK was high for {terms[cycle]:.4f} ns, "
+                             f"not {high_ns:.2f} ns")
+    return terms
+
+
+def shortest_high_phase(runs, vddl):
+    """The shortest CLK high phase on the grid at which the row slice writes at this VDDL, the
+    run at the grid's top, which must write, and the bisection's trials."""
+    top = write_run(runs, vddl, HIGH_HIGH_NS)
+    if not writes_within(top):
+        raise BenchError(f"no write within {WRITE_LIMIT_NS:g} ns from WL at VDDL {vddl:.2f} V "
+                         f"with CLK high for {HIGH_HIGH_NS:.2f} ns")
+    shortest, trials = lowest_passing(lambda value: writes_within(write_run(runs, vddl, value)),
+                                      HIGH_LOW_NS, HIGH_HIGH_NS, HIGH_STEP_NS, HIGH_STEPS)
+    return shortest, top, trials
 
 
 def run_model(folder, parameter_file, vdd, vddl):
@@ -346,29 +403,25 @@ def main():
     # block runs
     parameters = read_path_terms(runs.spice("read_path", BLOCKS / "read_path.sp", READ_PATH_NAMES))
     parameters.update(dout_terms(runs.spice("dout", BLOCKS / "dout.sp", DOUT_NAMES)))
-    at_corner = write_run(runs, vddl)
-    parameters["write_ns"] = write_ns(at_corner)
+    parameters["write_ns"], at_corner, high_trials = shortest_high_phase(runs, vddl)
 
-    # highest writing VDDL
+    # highest writing VDDL, with CLK high for the 100 MHz half period
     if math.isclose(vddl, SEARCH_LOW_V):
         lowest = at_corner
     else:
-        lowest = write_run(runs, SEARCH_LOW_V)
+        lowest = write_run(runs, SEARCH_LOW_V, HIGH_HIGH_NS)
     if not writes_within(lowest):
-        raise BenchError(f"no write within {WRITE_LIMIT_NS} ns from WL at the search's lowest "
+        raise BenchError(f"no write within {WRITE_LIMIT_NS:g} ns from WL at the search's lowest "
                          f"VDDL, {SEARCH_LOW_V} V")
-    parameters["vddl_max_v"], trials = highest_passing(
-        lambda value: writes_within(write_run(runs, value)),
+    parameters["vddl_max_v"], vddl_trials = highest_passing(
+        lambda value: writes_within(write_run(runs, value, HIGH_HIGH_NS)),
         SEARCH_LOW_V, SEARCH_HIGH_V, SEARCH_STEP_V, SEARCH_STEPS)
 
     # parameter file
-    tried = ", ".join(f"{value:.2f} V {'writes' if passed else 'fails'}" for value, passed in trials)
     comments = [
         f"Generated by benches/model.py at {corner} from its runs of benches/model/read_path.sp, "
         "dout.sp and write_row.sp (nominal devices, extracted column)",
-        f"write_ns from write_row.sp at VDDL {vddl:.2f} V; vddl_max_v by bisection from "
-        f"{SEARCH_LOW_V:.2f} to {SEARCH_HIGH_V:.2f} V in {SEARCH_STEP_V * 1000:.0f} mV for a write "
-        f"of 1 and of 0 within {WRITE_LIMIT_NS:g} ns from WL: {tried}",
+        *write_comments(vddl, parameters["write_ns"], high_trials, vddl_trials),
     ]
     text = format_parameters(corner, vdd, parameters, comments)
     target = ROOT / "build" / "model" / f"{corner}.params"

@@ -36,22 +36,33 @@ def test_dout_log_gives_its_terms():
     assert terms["dout_fall_ns"] == pytest.approx(0.236, abs=1e-6)
 
 
-def test_write_log_gives_write_ns_from_clk_and_passes_from_wl():
+# a row slice run at tt with CLK high for 2.10 ns
+WRITE_LOG_WL1_NS = 0.54204
+WRITE_LOG_WL0_NS = 0.0608
+WRITE_LOG_HIGH_NS = 2.1
+
+
+def test_write_log_gives_its_terms_from_wl_and_the_high_phase():
     terms = model.write_terms(figures_of("model_write.txt", model.WRITE_NAMES))
-    assert terms["wl1_ns"] == pytest.approx(2.54, abs=1e-6)
-    assert terms["wl0_ns"] == pytest.approx(0.086, abs=1e-6)
-    assert model.write_ns(terms) == pytest.approx(6.3, abs=1e-6)
+    assert terms["wl1_ns"] == pytest.approx(WRITE_LOG_WL1_NS, abs=1e-6)
+    assert terms["wl0_ns"] == pytest.approx(WRITE_LOG_WL0_NS, abs=1e-6)
+    assert terms["high1_ns"] == pytest.approx(WRITE_LOG_HIGH_NS, abs=1e-6)
+    assert terms["high0_ns"] == pytest.approx(WRITE_LOG_HIGH_NS, abs=1e-6)
     assert model.writes_within(terms)
 
 
 def test_missed_write_may_fail_its_crossing_and_does_not_pass():
     text = case("model_write_missed.txt")
     assert model.log_failures(text, may_fail=("tq1", "tq0")) == []
-    assert len(model.log_failures(text)) == 2
+    assert len(model.log_failures(text)) == 4
     terms = model.write_terms(model.read_figures(text, model.WRITE_NAMES))
+    assert not terms["held"]
     assert not model.writes_within(terms)
-    with pytest.raises(model.BenchError):
-        model.write_ns(terms)
+
+
+def test_garbled_write_log_fails():
+    with pytest.raises(model.BenchError, match="not a number"):
+        model.read_figures(case("model_write_garbled.txt"), model.WRITE_NAMES)
 
 
 def test_whole_macro_read_log():
@@ -142,17 +153,9 @@ def test_dout_rise_counts_from_len():
     assert model.dout_terms(DOUT)["dout_rise_ns"] == pytest.approx(0.3, abs=1e-6)
 
 
-WRITE = {"write1_clk_s": 5e-9, "write1_wl_s": 8.0e-9, "write1_q_s": 9.0e-9,
-         "write0_clk_s": 15e-9, "write0_wl_s": 18.0e-9, "write0_q_s": 18.5e-9,
+WRITE = {"write1_high_s": 5e-9, "write1_wl_s": 8.0e-9, "write1_q_s": 9.0e-9,
+         "write0_high_s": 5e-9, "write0_wl_s": 18.0e-9, "write0_q_s": 18.5e-9,
          "held": 1.0, "vddl_v": 0.8}
-
-
-@pytest.mark.parametrize("late", ["write1", "write0"])
-def test_write_ns_takes_the_slower_write(late):
-    figures = dict(WRITE)
-    figures[f"{late}_q_s"] += 2.0e-9 if late == "write0" else 1.5e-9
-    terms = model.write_terms(figures)
-    assert model.write_ns(terms) == pytest.approx(5.5, abs=1e-6)
 
 
 @pytest.mark.parametrize("late", ["write1", "write0"])
@@ -245,6 +248,110 @@ def test_search_stops_after_its_step_count():
     assert all(passed == (value <= 1.23) for value, passed in trials)
 
 
+# the high phase search
+
+class Slice:
+    """Runs of the row slice that write with CLK high for at least a known time, and whose
+    deck takes thigh in seconds as ngspice does."""
+
+    def __init__(self, shortest_ns, vddl=0.8, wrong_high_ns=None):
+        self.shortest_ns = shortest_ns
+        self.vddl = vddl
+        self.wrong_high_ns = wrong_high_ns
+        self.highs = []
+
+    def spice(self, name, deck, names, overrides=None, may_fail=()):
+        assert deck.name == "write_row.sp"
+        high = overrides["thigh"]
+        self.highs.append(high * 1e9)
+        if self.wrong_high_ns is not None:
+            high = self.wrong_high_ns * 1e-9
+        writes = high * 1e9 >= self.shortest_ns - 1e-9
+        return {"write1_high_s": high, "write1_wl_s": 8.0e-9,
+                "write1_q_s": 9.0e-9 if writes else 15e-9,
+                "write0_high_s": high, "write0_wl_s": 18.0e-9, "write0_q_s": 18.1e-9,
+                "held": 1.0 if writes else 0.0, "vddl_v": overrides["vddl"]}
+
+
+def test_high_phase_search_needs_seven_steps_over_its_range():
+    assert model.HIGH_STEPS == model.search_steps(
+        model.HIGH_LOW_NS, model.HIGH_HIGH_NS, model.HIGH_STEP_NS) == 7
+
+
+class Above:
+    """Writes from a known high phase up, counting the runs."""
+
+    def __init__(self, shortest):
+        self.shortest = shortest
+        self.calls = []
+
+    def __call__(self, high):
+        self.calls.append(high)
+        return high >= self.shortest - 1e-9
+
+
+@pytest.mark.parametrize("shortest", [1.5, 1.55, 2.0, 2.55, 3.25, 4.95, 5.0])
+def test_lowest_passing_finds_a_known_threshold(shortest):
+    passes = Above(shortest)
+    found, trials = model.lowest_passing(passes, 1.5, 5.0, 0.05, 7)
+    assert found == pytest.approx(shortest)
+    assert len(passes.calls) <= 7
+    assert [value for value, _ in trials] == passes.calls
+
+
+def test_lowest_passing_between_grid_points_keeps_the_higher():
+    found, _ = model.lowest_passing(Above(2.523), 1.5, 5.0, 0.05, 7)
+    assert found == pytest.approx(2.55)
+
+
+def test_lowest_passing_below_the_grid_gives_its_floor():
+    passes = Above(0.9)
+    found, trials = model.lowest_passing(passes, 1.5, 5.0, 0.05, 7)
+    assert found == pytest.approx(1.5)
+    assert trials[-1] == (1.5, True)
+
+
+def test_lowest_passing_stops_after_its_step_count():
+    passes = Above(2.05)
+    found, trials = model.lowest_passing(passes, 1.5, 5.0, 0.05, 3)
+    assert len(passes.calls) == 3
+    assert found >= 2.05
+    assert all(passed == (value >= 2.05 - 1e-9) for value, passed in trials)
+
+
+@pytest.mark.parametrize("shortest", [2.35, 4.1])
+def test_write_ns_is_the_shortest_high_phase_that_writes(shortest):
+    runs = Slice(shortest)
+    found, top, trials = model.shortest_high_phase(runs, 0.8)
+    assert found == pytest.approx(shortest)
+    assert model.writes_within(top)
+    assert runs.highs[0] == pytest.approx(5.0)
+    assert len(runs.highs) == 1 + len(trials) <= 1 + model.HIGH_STEPS
+    assert all(high == pytest.approx(value) for high, (value, _) in zip(runs.highs[1:], trials))
+
+
+def test_write_ns_fails_when_the_100_mhz_high_phase_does_not_write():
+    runs = Slice(5.05)
+    with pytest.raises(model.BenchError, match="5.00 ns"):
+        model.shortest_high_phase(runs, 0.8)
+    assert len(runs.highs) == 1
+
+
+def test_a_run_at_another_high_phase_fails():
+    with pytest.raises(model.BenchError, match="CLK was high"):
+        model.shortest_high_phase(Slice(2.0, wrong_high_ns=5.0), 0.8)
+
+
+def test_write_comments_name_the_floor_only_there():
+    trials = [(3.25, True), (1.5, True)]
+    floor = model.write_comments(0.8, 1.5, trials, [(1.2, False)])
+    assert any("floor" in line for line in floor)
+    assert "3.25 ns writes" in floor[0] and "1.50 ns writes" in floor[0]
+    above = model.write_comments(0.8, 1.55, [(3.25, True), (1.5, False)], [(1.2, False)])
+    assert not any("floor" in line for line in above)
+    assert "1.20 V fails" in above[-1]
+
+
 # the parameter file
 
 def test_parameter_file_format():
@@ -279,6 +386,32 @@ def test_probes_follow_the_extracted_column_names():
     assert model.schematic_probes(deck, extracted) == (
         "bq90 q90 0 v='v(xcol.xcell5_q) - 0.9*v(vddc5)'\n.ic v(xrow5c1.q)=0\n")
     assert model.schematic_probes(deck, ".subckt bitcell5t BL WL VDDC VSS\n") == deck
+
+
+def test_every_source_that_follows_clk_down_takes_the_high_phase():
+    text = model.expand(model.BLOCKS / "write_row.sp")
+    sources = {line.split()[0]: line for line in text.splitlines()
+               if line.split()[:1] in (["vpre"], ["vwlen"], ["vwr"], ["vclk"])}
+    assert sorted(sources) == ["vclk", "vpre", "vwlen", "vwr"]
+    for line in sources.values():
+        assert "thigh" in line and "tclk/2" not in line
+
+
+def test_the_model_bench_alone_sets_the_high_phase_of_its_row_slice():
+    # ngspice takes the last .param of a name, so a definition in the deck would undo the
+    # bench's.
+    text = model.compose(model.BLOCKS / "write_row.sp", "header.spice", __file__,
+                         {"vddl": 0.8, "thigh": 2.5e-9})
+    definitions = [line for line in text.splitlines()
+                   if line.lower().startswith(".param") and "thigh=" in line.replace(" ", "")]
+    assert definitions == [".param thigh=2.5e-09"]
+
+
+def test_write_bench_and_row_slice_share_one_slice():
+    for deck in (ROOT / "benches" / "write.sp", model.BLOCKS / "write_row.sp"):
+        assert "$ROOT/benches/row_slice.sp" in deck.read_text()
+        assert "xrow5c15" in model.expand(deck)
+    assert "tenable_fall" in model.expand(model.BLOCKS / "write_row.sp")
 
 
 def test_read_deck_is_inlined_with_the_root_put_in():

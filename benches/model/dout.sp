@@ -11,12 +11,12 @@ cdec vdd 0 20p
 vseqs vdds 0 pwl(0 0 2n {vdd})
 
 * The sequencer's phase enables for three reads, timed as in the write bench: PRE_I and WLEN_I
-* follow CLK by tphase, RD_I rises tenable after CLK and falls with CLK.
-.param tphase=0.354n tenable=1.204n
+* follow CLK by tphase, RD_I rises tenable after CLK rises and falls tenable_fall after it falls.
+.param tphase=0.354n tenable=1.504n tenable_fall=0.454n
 .param td=100p
 vpre n_pre_i 0 pulse({vdd} 0 {tstart + tphase} {td} {td} {tclk/2 - td} {tclk})
 vwlen n_wlen_i 0 pulse(0 {vdd} {tstart + tphase} {td} {td} {tclk/2 - td} {tclk})
-vrd n_rd_i 0 pulse(0 {vdd} {tstart + tenable} {td} {td} {tclk/2 + tphase - tenable - td} {tclk})
+vrd n_rd_i 0 pulse(0 {vdd} {tstart + tenable} {td} {td} {tclk/2 + tenable_fall - tenable - td} {tclk})
 vwr n_wr_i 0 0
 vclk clk 0 pulse(0 {vdd} {tstart - td/2} {td} {td} {tclk/2 - td} {tclk})
 
