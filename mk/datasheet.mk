@@ -28,7 +28,7 @@ doc/read_access.png: doc/plots/read_access.py benches/read.sp benches/harness.sp
 	$(PYTHON) doc/plots/read_access.py --out $(PLOTS_BUILD)/read_access/sim \
 	  --work $(PLOTS_BUILD)/read_access/rerun $@
 
-doc/write_assist.png: doc/plots/write_assist.py benches/write.sp $(MACRO_INPUTS) \
+doc/write_assist.png: doc/plots/write_assist.py benches/write.sp benches/row_slice.sp $(MACRO_INPUTS) \
 		$(PLOTS_COMMON) | deps
 	rm -rf $(PLOTS_BUILD)/write_assist
 	$(SIM) write --corner ss --samples 0 -j 1 --out $(PLOTS_BUILD)/write_assist/sim $(SIM_DONE)
