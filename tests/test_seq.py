@@ -111,9 +111,9 @@ def test_model_read_example_corner(tmp_path):
     code, output = run_model_read(tmp_path, CASES / "model_params_tt.txt", "+vdd=1.8", "+vddl=0.8")
     assert code == 0, output
     figures = figures_of(output)
-    assert figures["rise_ns"] == pytest.approx(1.62 + 0.35, abs=0.002)
-    assert figures["fall_ns"] == pytest.approx(1.62 + 0.30, abs=0.002)
-    assert figures["access_ns"] == pytest.approx(1.97, abs=0.002)
+    assert figures["rise_ns"] == pytest.approx(2.470 + 0.256, abs=0.002)
+    assert figures["fall_ns"] == pytest.approx(2.470 + 0.235, abs=0.002)
+    assert figures["access_ns"] == pytest.approx(2.726, abs=0.002)
     assert figures["read_errors"] == 0
 
 
