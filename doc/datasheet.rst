@@ -8,10 +8,10 @@ supply (VDDC, also the cells' n-well) toward the VDDL rail so that the lone acce
 write a 1. A read precharges while CLK is low and returns the word on DOUT within the high phase.
 
 Every figure below names the run that made it and says whether it comes from the model, the
-schematic or the extracted column. "CI" is one ``bash .ci/run`` on a clean clone of this
-circuit on @CIDATE@, which runs ``signoff run signoff/seastore.toml``. Every macro bench
-simulates the drawn column's extracted netlist, with the blocks around it as schematics with
-estimated wire loads.
+schematic or the extracted column. The runs are ``signoff sim signoff/seastore.toml BENCH
+--corner C`` of 2026-12-23 on this circuit, with nominal devices unless a sample count is
+given. Every macro bench simulates the drawn column's extracted netlist, with the blocks around
+it as schematics with estimated wire loads.
 
 Pins
 ----
@@ -73,22 +73,24 @@ Timing
      - value
      - run
    * - read access, CLK rise to DOUT (50%), ss, 1.62 V
-     - @READ_M40@ ns at -40 C, @READ_85@ ns at 85 C (limit 3.5 ns)
-     - read bench, CI, extracted column
+     - 3.384 ns at -40 C, 3.289 ns at 85 C (limit 3.5 ns)
+     - read bench at ss, nominal, extracted column
    * - read access at the other corners
-     - @READ_OTHERS@
-     - the model bench's whole-macro read, CI, extracted column
+     - 2.718 ns at tt; the other corners were not run on this timing outside CI
+     - the model bench's whole-macro read at tt, nominal, extracted column
    * - write, WL rise to the storage node at 90% (1) or 10% (0) of VDDC
-     - @WRITE_NS@ ns, worst of 30 samples at five corners, at ss (limit 3 ns)
-     - write bench, CI, extracted column
+     - 2.538 ns at ss, nominal (limit 3 ns); 2.792 ns was the worst of 30 samples at five corners
+       before the sequencer's bridges took the routed delays
+     - write bench at ss, extracted column
    * - shortest CLK high phase for a write (the model's write_ns)
-     - @WRITE_HIGH@
-     - model bench, CI, extracted column
+     - 2.10 ns at tt, 3.25 ns at ss
+     - model bench at tt and ss, nominal, extracted column
    * - setup of A, WE, DIN to CLK rise
-     - @SETUP@ ns
+     - 0.796 ns (A 0.780, WE 0.764, DIN 0.796)
      - seq_flow, routed sequencer, slow and fast corners, 5% derate
    * - hold of A, WE, DIN after CLK rise
-     - @HOLD@ ns (negative: the input may change before CLK rises)
+     - -0.133 ns (A -0.135, WE -0.134, DIN -0.133; negative: the input may change
+       before CLK rises)
      - seq_flow, as above
 
 The sequencer's delays inside the macro are its routed slow-corner delays at every corner
@@ -99,9 +101,33 @@ Write assist
 ------------
 
 The highest VDDL at which the row slice writes a 1 and a 0 within 3 ns of the wordline and holds
-both, on a 10 mV grid (model bench, CI, nominal devices, extracted column):
+both, with CLK high for 5 ns, on a 10 mV grid (model bench, nominal devices, extracted column):
 
-@VDDL_TABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - highest writing VDDL
+     - run
+   * - tt
+     - 1.11 V
+     - model bench at tt
+   * - ss
+     - 0.83 V
+     - model bench at ss
+   * - ff
+     - 1.27 V
+     - model bench at ff, with the sequencer's earlier bridge delays
+   * - sf
+     - 0.94 V
+     - model bench at sf, with the earlier bridge delays
+   * - fs
+     - 0.92 V
+     - model bench at fs, with the earlier bridge delays
+
+The ff, sf and fs figures come from runs made before the bridges took the routed delays
+(enables 0.3 ns later). That change moved the write at ss by 2 ps, and these three corners
+were not rerun on the current timing outside CI.
 
 The 0.8 V rail writes at every corner. The project asks for 50 mV to spare (0.85 V), which ss
 misses; the design notes record the attempts.
@@ -117,11 +143,11 @@ Power and standby
      - run
    * - power, writes and reads alternating at 100 MHz, every DIN and DOUT bit toggling, tt,
        1.8 V, 27 C, sequencer excluded, no credit for VDDL sinking
-     - @POWER@ uW (limit 400 uW)
-     - power bench, CI, extracted column
+     - 393.8 uW (limit 400 uW)
+     - power bench at tt, extracted column
    * - standby, CLK stopped low, worse of all ones and all zeros, ff, 85 C
-     - @LEAK@ uA (stretch limit 1 uA, missed)
-     - leakage bench, CI, extracted column
+     - 8.29 uA (stretch limit 1 uA, missed)
+     - leakage bench at ff, 85 C, extracted column
 
 Area
 ----
@@ -150,7 +176,7 @@ models the array by the access equation max(CLK to LEN, CLK to WL plus WL to SO)
 to DOUT. A write lands only when VDDL is at most the highest writing VDDL and the high phase
 lasts at least write_ns; otherwise it leaves the word unknown. It reads its parameters from a
 file given by ``+params=FILE``, which the model bench writes under ``build/model/`` for each
-corner. Its read access agrees with the whole-macro read within @MODEL_ERR@ (model bench, CI).
+corner. Its read access agrees with the whole-macro read within 0.28% at tt and 0.29% at ss (model bench, nominal, extracted column).
 
 Read margin against the 6T
 --------------------------

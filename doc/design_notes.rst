@@ -441,11 +441,31 @@ core-minutes sum them. The plan's budget is the architecture's table.
      - 1.1 to 2.8 s
      - 4.0
      - 25 with the other faults
+   * - model bench, five corners (block runs, two searches, its own whole-macro read)
+     - 5
+     - 477 s at ss, 492 s at tt (outside CI, two at once)
+     - about 40
+     - 25
+   * - seq_bench and seq_flow
+     - 2
+     - 1 s and 74 to 88 s (outside CI)
+     - 1.5
+     - 15 with seq_reset
+   * - read_rd_late, read slice at ss and ff
+     - 2
+     - about 45 s (outside CI)
+     - 1.5
+     -
+   * - fault doutlatch_narrow_driver (read at ss, -40 and 85 C)
+     - 2
+     - about 170 s (outside CI)
+     - 5.7
+     - with the other faults
    * - total
      -
      -
-     - 353.4
-     - 242 (200 before the model and the flow)
+     - about 402 (353.4 measured in CI)
+     - 242
 
 CI took 3,454 s on 8 cores. The pattern at ff and -40 C is its longest run, and the sign-off
 queues it behind the write runs, so CI's wall time is about when the patterns start
@@ -453,6 +473,15 @@ queues it behind the write runs, so CI's wall time is about when the patterns st
 are on the pending list. The write runs (86.4 against 50 core-minutes), the read slice (45.0
 against 15) and the four long whole-macro runs (41.6 against 20, 23.6 of it the leakage run)
 also exceed their budgets.
+
+The last four rows were timed outside CI with ``signoff sim`` and by the flow script, and are
+added to the table from those runs. ngspice's ``skywaterpdk`` setting now saves about 130 s of
+parse in each of the 11 whole-macro runs and a few seconds in each of the 300 row-slice runs,
+about 35 core-minutes in all; the leakage run took 1,004 s outside CI with it. The sum over
+eight cores is still about 50 minutes, over CI's 40, and the pattern at ff alone (the
+``signoff sim`` run of this date took 34 minutes, with its 150 MHz variant beside it) sets the
+wall time once it starts behind the 150 write runs. CI on a clean clone of the final circuit was
+started but had not ended when these notes were written, so its wall time is not recorded here.
 
 Kit facts
 ---------

@@ -52,44 +52,50 @@ wordline falls.
 
 ## Results
 
-The figures below are from one `bash .ci/run` on a clean clone of this circuit on 2026-12-23
-(CI's run), which runs `signoff run` on `signoff/column.toml` and `signoff/seastore.toml`. Every macro bench
-simulates the extracted column; the blocks around it (ctrl, rowdec, rowsw, rowwell, doutlatch
-and, on the row slices, the row's other 15 cells and their bitline periphery) are schematics
-with estimated wire loads. The limits are the specification's. Rows not met, and parts not
-built, are listed in `signoff/pending`.
+The figures below are from `signoff sim signoff/seastore.toml BENCH --corner C` runs of
+2026-12-23 on this circuit, with nominal devices unless samples are named, and from the last
+CI run on a clean clone (`bash .ci/run`, 2026-12-23, on the circuit before the sequencer's
+bridges took the routed delays) where a row takes 30 samples. Every macro bench simulates the
+extracted column; the blocks around it (ctrl, rowdec, rowsw, rowwell, doutlatch and, on the row
+slices, the row's other 15 cells and their bitline periphery) are schematics with estimated wire
+loads. The limits are the specification's. Rows not met are listed in `signoff/pending`, and
+`doc/datasheet.rst` has the macro's figures and plots.
 
 | row | figure | limit | result | run |
 |---|---|---|---|---|
-| read_access | CLK to DOUT at ss, 1.62 V | at most 3.5 ns | 3.142 ns at -40 C, 3.036 ns at 85 C | read, ss, extracted column |
+| read_access | CLK to DOUT at ss, 1.62 V | at most 3.5 ns | 3.384 ns at -40 C, 3.289 ns at 85 C | read, ss, extracted column |
 | rsnm | mean - 3 sigma of 30 samples | at least 150 mV | 161.0 mV, worst at sf (met) | rsnm, five corners, schematic cell |
-| write_assist | WL to 90% / 10% of VDDC, every sample, all 16 cells held | at most 3 ns | 2.792 ns, worst at ss (met) | write, five corners, 30 samples, extracted column |
-| pattern | pattern errors at every corner | 0 | 0 at tt, ss, ff, sf, fs | pattern, five corners, extracted column |
-| function_tt | pattern errors at tt | 0 | 0 | pattern, tt, extracted column |
-| power | mean power, no credit for a sinking rail | at most 400 uW | 394.0 uW (met; 320 uW target not reached) | power, tt, extracted column |
+| write_assist | WL to 90% / 10% of VDDC, all 16 cells held | at most 3 ns | 2.538 ns at ss nominal; 2.792 ns worst of 30 samples in the last CI | write, extracted column |
+| pattern | pattern errors | 0 | 0 at ff (this timing); 0 at all five corners in the last CI | pattern, extracted column |
+| function_tt | pattern errors at tt | 0 | 0 in the last CI | pattern, tt, extracted column |
+| power | mean power, no credit for a sinking rail | at most 400 uW | 393.8 uW (met; 320 uW target not reached) | power, tt, extracted column |
+| model_access | model's read access against the transistors' | at most 10% | 0.28% at tt, 0.29% at ss | model, extracted column |
 | leakage (stretch) | standby, worse of all ones and all zeros, ff, 85 C | at most 1 uA | 8.29 uA (missed, stretch) | leakage, ff, extracted column |
-| pattern_150mhz (stretch) | pattern errors at ss, 6.667 ns clock | 0 | 196 (missed, stretch) | pattern, ss, extracted column |
+| pattern_150mhz (stretch) | pattern errors at ss, 6.667 ns clock | 0 | 196 in the last CI (missed, stretch) | pattern, ss, extracted column |
+| logic_bench | failed checks of seq_bench | 0 | 0 of 14,214 | seq_bench, Icarus |
 | logic_reset | unknown sequencer outputs | 0 | 0 | seq_reset, Icarus |
-| model_access, logic_bench, logic_setup, logic_hold, logic_route | | | not built | |
+| logic_setup, logic_hold | worst slack, slow and fast, 5% derate | at least 0 | 0.03 ns, 0.029 ns | seq_flow, routed |
+| logic_route | route DRC markers and antenna violations | 0 | 0 | seq_flow, routed |
+| bridge_margin (project) | bridge constants over the routed delays | at least 0 | 0.03 ns | seq_flow, routed |
+| vddl_headroom (project) | highest writing VDDL | at least 0.85 V | 0.83 V at ss (not met, out of reach); 1.11 V at tt | model, extracted column |
 | read_advantage (project) | mean rsnm of the 5T less the iso-area 6T's, tt, 30 samples | at least 0 | -216.5 mV (not met: 303.6 against 520.1 mV) | rsnm, tt, schematic cells |
-| well_forward_bias (project) | storage node above its collapsed well, every sample | at most 0.5 V | 0.463 V, worst at ff (met) | write, five corners, 30 samples, extracted column |
-| read_slice (project) | DOUT bits wrong, ss, -40 and 85 C, 30 samples | 0 | 0 in 60 runs | read_slice, extracted column |
-| len_margin (project) | LEN after the slowest sense output, same runs | at least 0.1 ns | 0.296 ns, worst at 85 C (met) | read_slice, extracted column |
-| read_hold (project) | DOUT changes in a 10 us read of 1, ff, 85 C | 0 | 0 (bitline ends at 1.737 V) | read_hold, extracted column |
-| column: drc, lvs | KLayout and Magic DRC errors, netgen match | 0, match | 0 errors, LVS match | signoff/column.toml |
-| column_read (column) | WL to SO in a read of 0, tt, ss, ff | at most 0.5 ns | 0.225 ns tt, 0.298 ns ss, 0.179 ns ff | column_read, extracted column |
+| well_forward_bias (project) | storage node above its collapsed well | at most 0.5 V | 0.23 V at ss nominal; 0.463 V worst of 30 samples (ff) in the last CI | write, extracted column |
+| read_slice, len_margin (project) | DOUT bits wrong; LEN after the slowest SO, ss, 30 samples | 0; at least 0.1 ns | 0 in 60 runs; 0.296 ns, in the last CI | read_slice, extracted column |
+| read_rd_late (project) | DOUT bits wrong with RD_I and WR_I falling 0.45 ns after CLK | 0 | 0 at ff | read_slice, ff, extracted column |
+| read_hold (project) | DOUT changes in a 10 us read of 1, ff, 85 C | 0 | 0 in the last CI | read_hold, extracted column |
+| column: drc, lvs, column_read | DRC errors, LVS, WL to SO | 0, match, at most 0.5 ns | 0, match, 0.225/0.298/0.179 ns at tt/ss/ff | signoff/column.toml |
 
 The 5T does not read better than the iso-area 6T here. Every 5T that writes a 1 with VDDL at
 0.8 V reads at most about 335 mV at tt, while the best writable 6T of the same gate area reads
-528 mV (`doc/sizing.rst`). The drawn column is 2.98 by 91.4 um (272.4 um2). Power at tt is
-within 6 uW of its limit, and the plan's 320 uW target is not reached (see the design notes).
-The crossings run (`make crossings`) is recorded in the design notes.
+528 mV (`doc/sizing.rst`). The drawn column is 2.98 by 91.4 um (272.4 um2). The 0.8 V rail
+writes at every corner with 30 mV to spare at ss, short of the 50 mV asked (design notes). The
+crossings run (`make crossings`) is recorded in the design notes.
 
 ## Use
 
 The project needs the sign-off command `signoff`, installed on this kind of machine. Only its
-last line SIGNOFF PASS means signed off. Today's run of `signoff/seastore.toml` ends SIGNOFF
-OPEN, with every miss in `signoff/pending`.
+last line SIGNOFF PASS means signed off. `signoff/seastore.toml` ends SIGNOFF OPEN, with
+every miss in `signoff/pending`.
 
 On a fresh machine of this kind (ngspice, Verilator, Icarus, Magic and the SKY130 kit installed
 under `$PDK_ROOT`):
