@@ -264,6 +264,7 @@ the drawn column.
      - The model bench runs a whole-macro read and a VDDL search at each corner, and a fault aimed
        at it would rerun all five corners.
      - moderate
-     - The CPU table counts 25 core-minutes for the model, and no fault aims at the model or the
-       pattern.
+     - No fault aims at the model or the pattern. The CPU table in the design notes counts the
+       model bench at its measured cost, about 40 core-minutes (8 minutes a corner with its
+       high-phase and VDDL searches), over the 25 planned.
      - the CPU table in the design notes
