@@ -172,21 +172,9 @@ def highest_passing(passes, low, high, step, steps):
 
 def lowest_passing(passes, low, high, step, steps):
     """Bisection for the lowest grid point from low to high at which passes() holds, given
-    that it holds at high. It calls passes() at most steps times and returns the lowest point
-    known to pass with the list of trials."""
-    points = round((high - low) / step)
-    bad, good = -1, points
-    trials = []
-    while good - bad > 1 and len(trials) < steps:
-        middle = (good + bad + 1) // 2
-        value = round(low + middle * step, 6)
-        passed = bool(passes(value))
-        trials.append((value, passed))
-        if passed:
-            good = middle
-        else:
-            bad = middle
-    return round(low + good * step, 6), trials
+    that it holds at high: the highest search on the grid turned round."""
+    value, trials = highest_passing(lambda point: passes(-point), -high, -low, step, steps)
+    return -value, [(-point, passed) for point, passed in trials]
 
 
 # the model
