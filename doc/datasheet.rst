@@ -79,9 +79,9 @@ Timing
      - 2.718 ns at tt; the other corners were not run on this timing outside CI
      - the model bench's whole-macro read at tt, nominal, extracted column
    * - write, WL rise to the storage node at 90% (1) or 10% (0) of VDDC
-     - 2.538 ns at ss, nominal (limit 3 ns); 2.792 ns was the worst of 30 samples at five corners
-       before the sequencer's bridges took the routed delays
-     - write bench at ss, extracted column
+     - 2.538 ns at ss, nominal; 2.765 ns, the worst of 30 samples at five corners (limit 3 ns)
+     - write bench at ss, and its 150 runs in the CI run begun on commit e258bcd, extracted
+       column
    * - shortest CLK high phase for a write (the model's write_ns)
      - 2.10 ns at tt, 3.25 ns at ss
      - model bench at tt and ss, nominal, extracted column

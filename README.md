@@ -65,7 +65,7 @@ loads. The limits are the specification's. Rows not met are listed in `signoff/p
 |---|---|---|---|---|
 | read_access | CLK to DOUT at ss, 1.62 V | at most 3.5 ns | 3.384 ns at -40 C, 3.289 ns at 85 C | read, ss, extracted column |
 | rsnm | mean - 3 sigma of 30 samples | at least 150 mV | 161.0 mV, worst at sf (met) | rsnm, five corners, schematic cell |
-| write_assist | WL to 90% / 10% of VDDC, all 16 cells held | at most 3 ns | 2.538 ns at ss nominal; 2.792 ns worst of 30 samples in the last CI | write, extracted column |
+| write_assist | WL to 90% / 10% of VDDC, all 16 cells held | at most 3 ns | 2.765 ns, worst of 30 samples at five corners, all held (met) | write runs of the CI run begun on commit e258bcd, extracted column |
 | pattern | pattern errors | 0 | 0 at ff (this timing); 0 at all five corners in the last CI | pattern, extracted column |
 | function_tt | pattern errors at tt | 0 | 0 in the last CI | pattern, tt, extracted column |
 | power | mean power, no credit for a sinking rail | at most 400 uW | 393.8 uW (met; 320 uW target not reached) | power, tt, extracted column |
@@ -79,7 +79,7 @@ loads. The limits are the specification's. Rows not met are listed in `signoff/p
 | bridge_margin (project) | bridge constants over the routed delays | at least 0 | 0.03 ns | seq_flow, routed |
 | vddl_headroom (project) | highest writing VDDL | at least 0.85 V | 0.83 V at ss (not met, out of reach); 1.11 V at tt | model, extracted column |
 | read_advantage (project) | mean rsnm of the 5T less the iso-area 6T's, tt, 30 samples | at least 0 | -216.5 mV (not met: 303.6 against 520.1 mV) | rsnm, tt, schematic cells |
-| well_forward_bias (project) | storage node above its collapsed well | at most 0.5 V | 0.23 V at ss nominal; 0.463 V worst of 30 samples (ff) in the last CI | write, extracted column |
+| well_forward_bias (project) | storage node above its collapsed well | at most 0.5 V | 0.464 V, worst of 30 samples at five corners (met) | the same write runs |
 | read_slice, len_margin (project) | DOUT bits wrong; LEN after the slowest SO, ss, 30 samples | 0; at least 0.1 ns | 0 in 60 runs; 0.296 ns, in the last CI | read_slice, extracted column |
 | read_rd_late (project) | DOUT bits wrong with RD_I and WR_I falling 0.45 ns after CLK | 0 | 0 at ff | read_slice, ff, extracted column |
 | read_hold (project) | DOUT changes in a 10 us read of 1, ff, 85 C | 0 | 0 in the last CI | read_hold, extracted column |
