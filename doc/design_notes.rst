@@ -252,6 +252,14 @@ A longer collapse does not help, because at 0.85 V the write of 1 is lost to the
 against N1 and not to time. Only a weaker N1 or a stronger N3 writes it, and both cost the read
 margin, which has 11 mV to spare at sf. The row ``vddl_headroom`` stays printed as unmet.
 
+**The model spoilt every write at ss and fs.** The model bench first took the model's write
+time as CLK rise to the slower storage node crossing on the row slice, 6.30 ns at ss and
+5.45 ns at fs. The write is self-timed in ctrl and a written 1 reaches 90% of VDDC only once
+VDDC is restored, after CLK falls, so that time exceeded the 5 ns high phase, the model spoilt
+every write of the read bench and its read failed. The model's write_ns is now the shortest CLK
+high phase with which the row slice's write still lands, found by bisection on a 50 ps grid
+(2.10 ns at tt, 3.25 ns at ss, ``signoff sim signoff/seastore.toml model``).
+
 **The planted circuit fault moves the model's LEN-to-DOUT term.** The fault
 ``tests/faults/doutlatch_narrow_driver.patch`` types the DOUT pin driver's PMOS at 0.45 um in
 place of 4.5 um, a slip in a block that stays schematic. On a patched copy,
