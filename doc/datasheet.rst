@@ -120,14 +120,12 @@ both, with CLK high for 5 ns, on a 10 mV grid (model bench, nominal devices, ext
      - model bench at ff in the CI run begun on commit e258bcd
    * - sf
      - 0.94 V
-     - model bench at sf, with the earlier bridge delays
+     - model bench at sf in the same CI run
    * - fs
      - 0.92 V
      - model bench at fs in the same CI run
 
-The sf figure comes from a run made before the bridges took the routed delays (enables
-0.3 ns later); its run on the current timing had not ended when this page was written. The
-other corners are on the current timing.
+Every corner is on the current timing.
 
 The 0.8 V rail writes at every corner. The project asks for 50 mV to spare (0.85 V), which ss
 misses; the design notes record the attempts.
@@ -176,8 +174,8 @@ models the array by the access equation max(CLK to LEN, CLK to WL plus WL to SO)
 to DOUT. A write lands only when VDDL is at most the highest writing VDDL and the high phase
 lasts at least write_ns; otherwise it leaves the word unknown. It reads its parameters from a
 file given by ``+params=FILE``, which the model bench writes under ``build/model/`` for each
-corner. Its read access agrees with the whole-macro read within 0.28% at tt, 0.29% at ss, 0.56% at ff and 0.08% at fs (model bench, nominal, extracted
-column; sf not yet run on the current timing).
+corner. Its read access agrees with the whole-macro read within 0.28% at tt, 0.29% at ss, 0.56% at ff, 0.43% at sf and 0.08% at fs (model bench, nominal,
+extracted column).
 
 Read margin against the 6T
 --------------------------

@@ -69,7 +69,7 @@ loads. The limits are the specification's. Rows not met are listed in `signoff/p
 | pattern | pattern errors | 0 | 0 at ff (this timing); 0 at all five corners in the last CI | pattern, extracted column |
 | function_tt | pattern errors at tt | 0 | 0 in the last CI | pattern, tt, extracted column |
 | power | mean power, no credit for a sinking rail | at most 400 uW | 393.8 uW (met; 320 uW target not reached) | power, tt, extracted column |
-| model_access | model's read access against the transistors' | at most 10% | 0.28% tt, 0.29% ss, 0.56% ff, 0.08% fs (sf still running) | model, extracted column |
+| model_access | model's read access against the transistors' | at most 10% | 0.28% tt, 0.29% ss, 0.56% ff, 0.43% sf, 0.08% fs | model, extracted column |
 | leakage (stretch) | standby, worse of all ones and all zeros, ff, 85 C | at most 1 uA | 8.29 uA (missed, stretch) | leakage, ff, extracted column |
 | pattern_150mhz (stretch) | pattern errors at ss, 6.667 ns clock | 0 | 196 in the last CI (missed, stretch) | pattern, ss, extracted column |
 | logic_bench | failed checks of seq_bench | 0 | 0 of 14,214 | seq_bench, Icarus |
