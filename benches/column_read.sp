@@ -26,20 +26,23 @@ rwen wen_s wen 500
 vd d_s 0 0
 rd d_s d 500
 
+* sense supply: this column's share of the hvt header in ctrl, held on for the whole run
+xhead vsense 0 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * idle rows: wordlines held low, supplies at VDD
 rwloff wloff 0 100
 rvddcon vdd vddcon 100
 
 xcol wl0 wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff
 + vddc0 vddcon vddcon vddcon vddcon vddcon vddcon vddcon vddcon vddcon vddcon vddcon vddcon
-+ vddcon vddcon vddcon pre_n wen d so vdd vss column
++ vddcon vddcon vddcon pre_n wen d so vsense vdd vss column
 
 * SO's load: the output latch's input pair (hvt PMOS 1.5/0.15 and NMOS 0.64/0.15, about 3 fF
 * of gate) and 1 fF of wire. A latch instance would leave the row on the schematic, since the
 * latch has no layout.
 cso so 0 4f
 
-.save v(vdd) v(wl0) v(so) v(xcol.bl) v(xcol.xcell0.q)
+.save v(vdd) v(wl0) v(so) v(vsense) v(xcol.bl) v(xcol.xcell0.q)
 .tran 5p 20n
 
 .control

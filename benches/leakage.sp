@@ -111,123 +111,6 @@ vkidle kidle 0 {idle}
 .include $ROOT/benches/supply_probes.sp
 run
 .include $ROOT/benches/supply_sums.sp
-meas tran tc find v(kclk) at=1n
-meas tran t0 find v(kstart) at=1n
-meas tran idle find v(kidle) at=1n
-let ivdd = -i(vsup)
-let ivddl = -i(vlow)
-
-* all ones, the last 50 ns before the second sweep
-let to = t0 + (16 + idle)*tc - 1e-9
-let mid = to - 25e-9
-let from = to - 50e-9
-meas tran ones_vdd avg ivdd from=$&from to=$&to
-meas tran ones_vddl avg ivddl from=$&from to=$&to
-meas tran ones_early avg ivdd from=$&from to=$&mid
-meas tran ones_late avg ivdd from=$&mid to=$&to
-meas tran ones_ctrl avg i_ctrl from=$&from to=$&to
-meas tran ones_rowdec avg i_rowdec from=$&from to=$&to
-meas tran ones_rowsw avg i_rowsw from=$&from to=$&to
-meas tran ones_rows avg i_vddc from=$&from to=$&to
-meas tran ones_dout avg i_dout from=$&from to=$&to
-meas tran ones_bitlines avg i_bitlines from=$&from to=$&to
-meas tran ones_sense avg i_sense from=$&from to=$&to
-
-* all zeros, the last 50 ns of the run
-let to = t0 + (32 + 2*idle)*tc
-let mid = to - 25e-9
-let from = to - 50e-9
-meas tran zeros_vdd avg ivdd from=$&from to=$&to
-meas tran zeros_vddl avg ivddl from=$&from to=$&to
-meas tran zeros_early avg ivdd from=$&from to=$&mid
-meas tran zeros_late avg ivdd from=$&mid to=$&to
-meas tran zeros_ctrl avg i_ctrl from=$&from to=$&to
-meas tran zeros_rowdec avg i_rowdec from=$&from to=$&to
-meas tran zeros_rowsw avg i_rowsw from=$&from to=$&to
-meas tran zeros_rows avg i_vddc from=$&from to=$&to
-meas tran zeros_dout avg i_dout from=$&from to=$&to
-meas tran zeros_bitlines avg i_bitlines from=$&from to=$&to
-meas tran zeros_sense avg i_sense from=$&from to=$&to
-
-* each rail clamped at zero, so VDDL sinking what leaks from VDDC earns no credit
-let ones_paid = ones_vdd
-let zeros_paid = zeros_vdd
-if ones_paid < 0
-  let ones_paid = 0
-end
-if zeros_paid < 0
-  let zeros_paid = 0
-end
-if ones_vddl > 0
-  let ones_paid = ones_paid + ones_vddl
-end
-if zeros_vddl > 0
-  let zeros_paid = zeros_paid + zeros_vddl
-end
-let ones_ua = ones_paid*1e6
-let zeros_ua = zeros_paid*1e6
-let standby_ua = ones_ua
-if zeros_ua > ones_ua
-  let standby_ua = zeros_ua
-end
-echo "standby_ua = $&standby_ua"
-echo "ones_ua = $&ones_ua"
-echo "zeros_ua = $&zeros_ua"
-
-* Standby is settled when the two halves of each window agree.
-let ones_settle = 100*abs(ones_late - ones_early)/abs(ones_late)
-let zeros_settle = 100*abs(zeros_late - zeros_early)/abs(zeros_late)
-let settle_pct = ones_settle
-if zeros_settle > ones_settle
-  let settle_pct = zeros_settle
-end
-echo "settle_pct = $&settle_pct"
-
-* breakdown from the probes: rows is what the restore switches pass to VDDC (cells, row wells
-* and the collapse switches' leak into VDDL), column the rest of VDD beyond the probed blocks
-let ones_vdd_ua = ones_vdd*1e6
-let ones_vddl_ua = ones_vddl*1e6
-let zeros_vdd_ua = zeros_vdd*1e6
-let zeros_vddl_ua = zeros_vddl*1e6
-echo "ones_vdd_ua = $&ones_vdd_ua"
-echo "ones_vddl_ua = $&ones_vddl_ua"
-echo "zeros_vdd_ua = $&zeros_vdd_ua"
-echo "zeros_vddl_ua = $&zeros_vddl_ua"
-let ones_rows_ua = ones_rows*1e6
-let ones_rowsw_ua = ones_rowsw*1e6
-let ones_rowdec_ua = ones_rowdec*1e6
-let ones_ctrl_ua = ones_ctrl*1e6
-let ones_dout_ua = ones_dout*1e6
-let ones_column = ones_vdd - ones_rows - ones_rowsw - ones_rowdec - ones_ctrl - ones_dout
-let ones_column_ua = ones_column*1e6
-let zeros_rows_ua = zeros_rows*1e6
-let zeros_rowsw_ua = zeros_rowsw*1e6
-let zeros_rowdec_ua = zeros_rowdec*1e6
-let zeros_ctrl_ua = zeros_ctrl*1e6
-let zeros_dout_ua = zeros_dout*1e6
-let zeros_column = zeros_vdd - zeros_rows - zeros_rowsw - zeros_rowdec - zeros_ctrl - zeros_dout
-let zeros_column_ua = zeros_column*1e6
-echo "ones_rows_ua = $&ones_rows_ua"
-echo "ones_rowsw_ua = $&ones_rowsw_ua"
-echo "ones_rowdec_ua = $&ones_rowdec_ua"
-echo "ones_ctrl_ua = $&ones_ctrl_ua"
-echo "ones_dout_ua = $&ones_dout_ua"
-echo "ones_column_remainder_ua = $&ones_column_ua"
-echo "zeros_rows_ua = $&zeros_rows_ua"
-echo "zeros_rowsw_ua = $&zeros_rowsw_ua"
-echo "zeros_rowdec_ua = $&zeros_rowdec_ua"
-echo "zeros_ctrl_ua = $&zeros_ctrl_ua"
-echo "zeros_dout_ua = $&zeros_dout_ua"
-echo "zeros_column_remainder_ua = $&zeros_column_ua"
-if $column_schematic = 1
-  let ones_bitlines_ua = ones_bitlines*1e6
-  let ones_sense_ua = ones_sense*1e6
-  let zeros_bitlines_ua = zeros_bitlines*1e6
-  let zeros_sense_ua = zeros_sense*1e6
-  echo "ones_bitlines_ua = $&ones_bitlines_ua"
-  echo "ones_sense_ua = $&ones_sense_ua"
-  echo "zeros_bitlines_ua = $&zeros_bitlines_ua"
-  echo "zeros_sense_ua = $&zeros_sense_ua"
-end
+.include $ROOT/benches/measure/leakage.sp
 .endc
 .end

@@ -27,6 +27,19 @@ HIGH_HIGH_NS = 5.0
 HIGH_STEP_NS = 0.05
 HIGH_STEPS = 7
 
+# the read slice's phase searches: (lowest, highest, step) in ns
+# A read high phase under 1.2 ns would end RD_I before it rises.
+READ_HIGH_GRID = (1.2, 5.0, 0.1)
+LOW_GRID = (0.2, 3.0, 0.2)
+PERIOD_GRID = (3.0, 10.0, 0.2)
+# phases that the searches hold while they vary another, in ns
+FULL_HIGH_NS = 5.0
+FULL_LOW_NS = 5.0
+FULL_PERIOD_NS = 10.0
+READ_AFTER_NS = 3.0
+CHECK_HIGH_NS = 4.0
+CHECK_LOW_NS = 1.0
+
 # every run as the sign-off runs its decks
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -36,7 +49,9 @@ set ngbehavior=hsa
 """
 
 PARAMETERS = ("clk_len_ns", "clk_wl_ns", "wl_so_ns", "dout_rise_ns", "dout_fall_ns", "write_ns",
-              "vddl_max_v")
+              "read_high_ns", "low_ns", "period_ns", "vddl_max_v")
+LIMITS = {"write_ns": "write_high_limit_ns", "read_high_ns": "read_high_limit_ns",
+          "low_ns": "low_limit_ns", "period_ns": "period_limit_ns"}
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*(\S.*?)\s*$")
@@ -93,8 +108,8 @@ def read_figures(text, names):
 # block terms
 
 def read_path_terms(figures):
-    """CLK to LEN and CLK to the read wordline, the slower of the two reads, and WL to SO in
-    the read of 0, in ns."""
+    """CLK to LEN and CLK to the read wordline, the slower of the read of 0 and the read of 1,
+    and WL to SO in the read of 0, in ns."""
     if figures["read1_so_v"] > 0.5 * figures["vdd_v"]:
         raise BenchError("the read path's sense output rose in the read of 1")
     clk_len = max(figures["read1_len_s"] - figures["read1_clk_s"],
@@ -111,9 +126,10 @@ def read_path_terms(figures):
 
 def dout_terms(figures):
     """LEN, or SO if later, to DOUT for a rising DOUT (read of 1) and a falling one (read of
-    0), in ns. The read of 1 leaves SO low, so its DOUT follows LEN."""
+    0), in ns, on column 0 and its latch. The read of 1 leaves SO low, so its DOUT follows
+    LEN."""
     if figures["read1_so_v"] > 0.5 * figures["vdd_v"]:
-        raise BenchError("the latch block's sense output rose in the read of 1")
+        raise BenchError("the read path's sense output rose in the read of 1")
     rise = figures["read1_dout_s"] - figures["read1_len_s"]
     fall = figures["read0_dout_s"] - max(figures["read0_len_s"], figures["read0_so_s"])
     terms = {"dout_rise_ns": rise * 1e9, "dout_fall_ns": fall * 1e9}
@@ -184,10 +200,42 @@ def model_access_ns(parameters):
     return start + max(parameters["dout_rise_ns"], parameters["dout_fall_ns"])
 
 
+def check_limits(parameters, model):
+    """The model must enforce each clock limit with a guard band of zero or more."""
+    for name, limit in LIMITS.items():
+        if model[limit] < parameters[name] - 0.0005:
+            raise BenchError(f"the model enforces {limit} {model[limit]} ns, under its "
+                             f"parameter {name} {parameters[name]} ns")
+
+
 def access_error_pct(model_ns, transistor_ns):
     if transistor_ns <= 0:
         raise BenchError(f"the transistors' access is {transistor_ns} ns")
     return 100 * abs(model_ns - transistor_ns) / transistor_ns
+
+
+def grid_steps(grid):
+    return search_steps(*grid)
+
+
+def trials_text(trials, passed_word, failed_word, unit="ns"):
+    return ", ".join(f"{value:.2f} {unit} {passed_word if passed else failed_word}"
+                     for value, passed in trials)
+
+
+def phase_comments(searches):
+    """The parameter file's lines on the read slice's searches, each (name, what, grid,
+    found, trials)."""
+    lines = []
+    for name, what, grid, found, trials in searches:
+        low, high, step = grid
+        line = (f"{name}, {what}, by bisection from {low:.2f} to {high:.2f} ns in "
+                f"{step * 1000:.0f} ps, {high:.2f} ns passes: "
+                f"{trials_text(trials, 'passes', 'fails') or 'no trials'}")
+        lines.append(line)
+        if math.isclose(found, low):
+            lines.append(f"{name} {low:.2f} is the grid's floor, and the slice passes there")
+    return lines
 
 
 def write_comments(vddl, write_ns, high_trials, vddl_trials):
@@ -301,14 +349,14 @@ class Runs:
             raise BenchError(f"{name}: {error}; see {log}") from None
 
 
-READ_PATH_NAMES = ("read1_clk_s", "read1_wl_s", "read1_len_s", "read1_so_v", "read0_clk_s",
-                   "read0_wl_s", "read0_len_s", "read0_so_s", "vdd_v")
-DOUT_NAMES = ("read1_len_s", "read1_so_v", "read1_dout_s", "read0_len_s", "read0_so_s",
-              "read0_dout_s", "vdd_v")
+SLICE_NAMES = ("errors", "high1_s", "low1_s")
+READ_PATH_NAMES = ("read1_clk_s", "read1_wl_s", "read1_len_s", "read1_so_v", "read1_dout_s",
+                   "read0_clk_s", "read0_wl_s", "read0_len_s", "read0_so_s", "read0_dout_s",
+                   "vdd_v")
 WRITE_NAMES = ("write1_high_s", "write1_wl_s", "write1_q_s", "write0_high_s", "write0_wl_s",
                "write0_q_s", "held", "vddl_v")
 READ_NAMES = ("access_ns", "rise_ns", "fall_ns", "read_errors", "k4", "lenon")
-MODEL_NAMES = ("access_ns", "rise_ns", "fall_ns", "read_errors")
+MODEL_NAMES = ("access_ns", "rise_ns", "fall_ns", "read_errors", *LIMITS.values())
 
 
 def write_run(runs, vddl, high_ns):
@@ -337,6 +385,79 @@ def shortest_high_phase(runs, vddl):
     shortest, trials = lowest_passing(lambda value: writes_within(write_run(runs, vddl, value)),
                                       HIGH_LOW_NS, HIGH_HIGH_NS, HIGH_STEP_NS, HIGH_STEPS)
     return shortest, top, trials
+
+
+def slice_run(runs, name, high1_ns, low1_ns, write1=False, cycles=2, timing=False):
+    """The read slice with cycle 1 (a read of row 3, or a write of it) at the given phases and
+    cycle 2 reading row 12; its figures, checked to have run at those phases."""
+    overrides = {"thigh1": round(high1_ns * 1e-9, 15), "tlow1": round(low1_ns * 1e-9, 15),
+                 "thigh2": round(CHECK_HIGH_NS * 1e-9, 15), "tlow2": round(CHECK_LOW_NS * 1e-9, 15),
+                 "write1": int(write1), "cycles": cycles, "timing": int(timing)}
+    names = SLICE_NAMES + (READ_PATH_NAMES if timing else ())
+    figures = runs.spice(name, BLOCKS / "read_path.sp", names, overrides=overrides)
+    for figure, wanted in (("high1_s", high1_ns), ("low1_s", low1_ns)):
+        if abs(figures[figure] * 1e9 - wanted) > 0.001:
+            raise BenchError(f"{name}: {figure} was {figures[figure] * 1e9:.4f} ns, "
+                             f"not {wanted:.2f} ns")
+    errors = figures["errors"]
+    if errors < 0 or errors != round(errors):
+        raise BenchError(f"{name}: {errors} is not a count of errors")
+    return figures
+
+
+def slice_passes(runs, name, high1_ns, low1_ns, **options):
+    return slice_run(runs, name, high1_ns, low1_ns, **options)["errors"] == 0
+
+
+def read_high_search(runs):
+    """The shortest CLK high phase on the grid at which a read of row 3 leaves every DOUT bit
+    right just before the next rise; the full phase is known to pass from the access run."""
+    return lowest_passing(
+        lambda high: slice_passes(runs, f"read_high_{high:.2f}ns", high, READ_AFTER_NS,
+                                  cycles=1),
+        *READ_HIGH_GRID, grid_steps(READ_HIGH_GRID))
+
+
+def low_search(runs):
+    """The shortest CLK low phase on the grid after a write of row 3 (in a 10 ns cycle) at
+    which the read of row 12 after it is right and both rows hold. A read after a write needs
+    more low phase than a read after a read of 0, whose read of 1 helps lift the bitline. The
+    grid's top must pass."""
+    def passes(low):
+        return slice_passes(runs, f"low_{low:.2f}ns", round(FULL_PERIOD_NS - low, 6), low,
+                            write1=True)
+
+    if not passes(LOW_GRID[1]):
+        raise BenchError(f"the read after a write fails with CLK low for {LOW_GRID[1]:.2f} ns")
+    return lowest_passing(passes, *LOW_GRID, grid_steps(LOW_GRID))
+
+
+def check_read_after_read(runs, low_ns):
+    """A read after a read of 0 must also pass with CLK low for low_ns."""
+    if not slice_passes(runs, f"low_after_read_{low_ns:.2f}ns", FULL_HIGH_NS, low_ns):
+        raise BenchError(f"the read after a read fails with CLK low for {low_ns:.2f} ns, "
+                         "which a read after a write passes")
+
+
+def period_search(runs, low_ns, write_ns):
+    """The shortest period on the grid of a write of row 3, low for low_ns at its end, after
+    which the read of row 12 is right and both rows hold their words. The grid starts no lower
+    than write_ns plus low_ns, since the model spoils a shorter write for its high phase, and
+    its top, 10 ns, passed in the low phase search. Returns the period, the grid searched and
+    the trials."""
+    low, high, step = PERIOD_GRID
+    floor = round(low + step * max(0, math.ceil((write_ns + low_ns - low) / step - 1e-6)), 6)
+    if floor >= high:
+        raise BenchError(f"write_ns {write_ns:.2f} ns and low_ns {low_ns:.2f} ns leave no "
+                         f"period under {high:.2f} ns")
+    grid = (floor, high, step)
+
+    def passes(period):
+        return slice_passes(runs, f"period_{period:.2f}ns", round(period - low_ns, 6), low_ns,
+                            write1=True)
+
+    found, trials = lowest_passing(passes, *grid, grid_steps(grid))
+    return found, grid, trials
 
 
 def run_model(folder, parameter_file, vdd, vddl):
@@ -388,10 +509,22 @@ def main():
     corner, vdd, vddl, header, netlist, folder = environment()
     runs = Runs(folder, header, netlist)
 
-    # block runs
-    parameters = read_path_terms(runs.spice("read_path", BLOCKS / "read_path.sp", READ_PATH_NAMES))
-    parameters.update(dout_terms(runs.spice("dout", BLOCKS / "dout.sp", DOUT_NAMES)))
+    # read path at full phases: the access terms, and the top of the read searches
+    access = slice_run(runs, "read_path", FULL_HIGH_NS, FULL_LOW_NS, timing=True)
+    if access["errors"] != 0:
+        raise BenchError(f"the read path at full phases got {access['errors']:g} errors")
+    parameters = read_path_terms(access)
+    parameters.update(dout_terms(access))
+
+    # write high phase
     parameters["write_ns"], at_corner, high_trials = shortest_high_phase(runs, vddl)
+
+    # read high phase, low phase and period
+    parameters["read_high_ns"], read_trials = read_high_search(runs)
+    parameters["low_ns"], low_trials = low_search(runs)
+    check_read_after_read(runs, parameters["low_ns"])
+    parameters["period_ns"], period_grid, period_trials = period_search(
+        runs, parameters["low_ns"], parameters["write_ns"])
 
     # highest writing VDDL, with CLK high for the 100 MHz half period
     if math.isclose(vddl, SEARCH_LOW_V):
@@ -407,9 +540,22 @@ def main():
 
     # parameter file
     comments = [
-        f"Generated by benches/model.py at {corner} from its runs of benches/model/read_path.sp, "
-        "dout.sp and write_row.sp (nominal devices, extracted column)",
+        f"Generated by benches/model.py at {corner} from its runs of benches/model/read_path.sp "
+        "and write_row.sp (nominal devices, extracted column)",
         *write_comments(vddl, parameters["write_ns"], high_trials, vddl_trials),
+        *phase_comments([
+            ("read_high_ns", f"the shortest CLK high phase at which a read of row 3 (CLK low "
+             f"for {READ_AFTER_NS:.2f} ns after it) leaves every DOUT bit right",
+             READ_HIGH_GRID, parameters["read_high_ns"], read_trials),
+            ("low_ns", f"the shortest CLK low phase after a write of row 3 (in a "
+             f"{FULL_PERIOD_NS:.2f} ns cycle) at which the read of row 12 after it is right and "
+             "both rows hold, and a read after a read passes there too", LOW_GRID,
+             parameters["low_ns"], low_trials),
+            ("period_ns", f"the shortest period of a write of row 3, low for "
+             f"{parameters['low_ns']:.2f} ns at its end, after which the read of row 12 is "
+             "right and both rows hold, on a grid from write_ns plus low_ns", period_grid,
+             parameters["period_ns"], period_trials),
+        ]),
     ]
     text = format_parameters(corner, vdd, parameters, comments)
     target = ROOT / "build" / "model" / f"{corner}.params"
@@ -428,6 +574,7 @@ def main():
     if abs(model["access_ns"] - expected) > 0.005:
         raise BenchError(f"the model's access {model['access_ns']} ns is not its parameters' "
                          f"{expected:.3f} ns")
+    check_limits(rounded(parameters), model)
 
     figures = {
         "access_err_pct": access_error_pct(model["access_ns"], read["access_ns"]),
@@ -436,6 +583,7 @@ def main():
         "read_len_ns": (read["lenon"] - read["k4"]) * 1e9,
     }
     figures.update(rounded(parameters))
+    figures.update({name: model[name] for name in LIMITS.values()})
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 

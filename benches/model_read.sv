@@ -103,6 +103,10 @@ module model_read;
     $display("access_ns = %.3f", access);
     $display("rise_ns = %.3f", rising);
     $display("fall_ns = %.3f", falling);
+    $display("write_high_limit_ns = %.3f", dut.write_high_limit_ns);
+    $display("read_high_limit_ns = %.3f", dut.read_high_limit_ns);
+    $display("low_limit_ns = %.3f", dut.low_limit_ns);
+    $display("period_limit_ns = %.3f", dut.period_limit_ns);
     $finish;
   end
 endmodule

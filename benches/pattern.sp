@@ -26,81 +26,6 @@ vclk clk_s 0 pulse(0 {vdd} {tstart - tedge/2} {tedge} {tedge} {tclk/2 - tedge} {
 * doubles this run. We keep the analog default of 7, which moves the read edges by about 3%.
 set xtrtol=7
 run
-meas tran tc find v(kclk) at=1n
-meas tran t0 find v(kstart) at=1n
-meas tran vd find v(kvdd) at=1n
-
-* read checks: DOUT just before the next rising edge, against the written pattern
-let errors = 0
-let checked = 0
-let changes = 0
-let n = 16
-while n lt 112
-  let p = floor(n/16)
-  let w = n - 16*p
-  if p ne 2 and p ne 4
-    let t = t0 + (n + 1)*tc - 0.15n
-    let b = 0
-    while b lt 16
-      meas tran sample find v(dout$&b) at=$&t
-      let got = sample gt 0.5*vd
-      let cb = (w + b) - 2*floor((w + b)/2)
-      let expect = (p lt 2)*cb + (p eq 3)*(1 - cb) + (p gt 4)*(abs(w - b) lt 0.5)
-      let errors = errors + (got ne expect)
-      let checked = checked + 1
-      let b = b + 1
-    end
-  end
-  let n = n + 1
-end
-
-* glitches: DOUT crossings beyond one a changed read, from the first read to the end
-let tstop = t0 + 112*tc
-let window = (time gt t0 + 16*tc) * (time lt tstop)
-let glitches = 0
-let b = 0
-while b lt 16
-  let level = (v(dout$&b) gt 0.5*vd) * 1
-  let last = length(level) - 1
-  let steps = abs(level[1,last] - level[0,last - 1]) * window[1,last]
-  let crossings = floor(mean(steps)*length(steps) + 0.5)
-  let before = t0 + 16*tc + 0.5n
-  meas tran sample find v(dout$&b) at=$&before
-  let previous = sample gt 0.5*vd
-  let seen = 0
-  let n = 16
-  while n lt 112
-    let p = floor(n/16)
-    if p ne 2 and p ne 4
-      let t = t0 + (n + 1)*tc - 0.15n
-      meas tran sample find v(dout$&b) at=$&t
-      let now = sample gt 0.5*vd
-      let seen = seen + (now ne previous)
-      let previous = now
-    end
-    let n = n + 1
-  end
-  let glitches = glitches + crossings - seen
-  let b = b + 1
-end
-
-* highest voltage on a wordline whose row is not addressed in that cycle
-let cycle = floor((time - t0)/tc)
-let addressed = cycle - 16*floor(cycle/16)
-let unselected_wl_max = 0
-let r = 0
-while r lt 16
-  let other = (addressed ne r) * (time gt t0)
-  let peak = vecmax(v(xmac.wl$&r) * other)
-  if peak gt unselected_wl_max
-    let unselected_wl_max = peak
-  end
-  let r = r + 1
-end
-
-echo "errors = $&errors"
-echo "bits_checked = $&checked"
-echo "glitches = $&glitches"
-echo "unselected_wl_max_v = $&unselected_wl_max"
+.include $ROOT/benches/measure/pattern.sp
 .endc
 .end

@@ -41,59 +41,6 @@ rd15 din_s d15_s 1
 
 .control
 run
-meas tran tc find v(kclk) at=1n
-meas tran t0 find v(kstart) at=1n
-meas tran vd find v(kvdd) at=1n
-let half = 0.5*vd
-
-* cycle 3 reads ffff after 0000, cycle 4 reads 0000 after ffff
-let c3 = t0 + 3*tc
-let c4 = t0 + 4*tc
-let c5 = t0 + 5*tc
-let c3m = c3 - 0.5n
-let c4m = c4 - 0.5n
-meas tran k3 when v(clk)=$&half rise=1 from=$&c3m to=$&c4
-meas tran k4 when v(clk)=$&half rise=1 from=$&c4m to=$&c5
-let rising = 0
-let falling = 0
-let slowest_so = 0
-let read_errors = 0
-let b = 0
-while b lt 16
-  meas tran up when v(dout$&b)=$&half rise=1 from=$&k3 to=$&c4
-  meas tran down when v(dout$&b)=$&half fall=1 from=$&k4 to=$&c5
-  if up - k3 gt rising
-    let rising = up - k3
-  end
-  if down - k4 gt falling
-    let falling = down - k4
-  end
-  meas tran so when v(xmac.so$&b)=$&half rise=1 from=$&k4 to=$&c5
-  if so gt slowest_so
-    let slowest_so = so
-  end
-  let e2 = c3 - 0.15n
-  let e3 = c4 - 0.15n
-  let e4 = c5 - 0.15n
-  meas tran s2 find v(dout$&b) at=$&e2
-  meas tran s3 find v(dout$&b) at=$&e3
-  meas tran s4 find v(dout$&b) at=$&e4
-  let read_errors = read_errors + (s2 gt half) + (s3 lt half) + (s4 gt half)
-  let b = b + 1
-end
-let rise_ns = rising*1e9
-let fall_ns = falling*1e9
-let access = rise_ns
-if fall_ns gt rise_ns
-  let access = fall_ns
-end
-* LEN must open after the slowest sense output of a read of 0
-meas tran lenon when v(xmac.len)=$&half rise=1 from=$&k4 to=$&c5
-let len_margin = (lenon - slowest_so)*1e9
-echo "access_ns = $&access"
-echo "rise_ns = $&rise_ns"
-echo "fall_ns = $&fall_ns"
-echo "read_errors = $&read_errors"
-echo "len_margin_ns = $&len_margin"
+.include $ROOT/benches/measure/read.sp
 .endc
 .end

@@ -68,30 +68,6 @@ vkhold khold 0 {thold}
 * doubles this run. We keep the analog default of 7.
 set xtrtol=7
 run
-meas tran tc find v(kclk) at=1n
-meas tran t0 find v(kstart) at=1n
-meas tran vd find v(kvdd) at=1n
-meas tran th find v(khold) at=1n
-let half = 0.5*vd
-
-* DOUT must rise once in the read and then stay at 1 until CLK falls
-let tread = t0 + 16*tc
-let settled = tread + 0.5*tc
-let tend = tread + th
-let window = (time gt settled) * (time lt tend)
-let errors = 0
-let b = 0
-while b lt 16
-  let level = (v(dout$&b) gt half) * 1
-  let last = length(level) - 1
-  let steps = abs(level[1,last] - level[0,last - 1]) * window[1,last]
-  let errors = errors + floor(mean(steps)*length(steps) + 0.5)
-  meas tran final find v(dout$&b) at=$&tend
-  let errors = errors + (final lt half)
-  let b = b + 1
-end
-meas tran blend find v(xmac.xcol0.bl) at=$&tend
-echo "errors = $&errors"
-echo "bitline_end_v = $&blend"
+.include $ROOT/benches/measure/read_hold.sp
 .endc
 .end

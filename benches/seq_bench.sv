@@ -35,40 +35,47 @@ module seq_bench;
   logic [3:0]  cycle_row;
   logic [15:0] cycle_data;
   real         cycle_high;
+  real         cycle_period;
   real         cycle_vdd;
   real         cycle_vddl;
+  real         next_wait = tclk;
 
-  // One cycle from the previous rise: inputs at input_at, supplies supply_lead before the rise.
+  // One cycle from the previous rise, which is next_wait earlier: inputs at input_at, supplies
+  // supply_lead before the rise. The cycle's own period sets when the next one starts.
   task automatic run_cycle(input logic write, input logic [3:0] row, input logic [15:0] data,
                            input real input_at = tskew, input real high = tclk / 2,
                            input real vddl_level = vddl_nominal,
-                           input real vdd_level = vdd_nominal);
-    if (input_at <= tclk - supply_lead) begin
+                           input real vdd_level = vdd_nominal, input real period = tclk);
+    real length;
+    length = next_wait;
+    if (input_at <= length - supply_lead) begin
       #(input_at);
       we = write;
       a = row;
       din = data;
-      #(tclk - supply_lead - input_at);
+      #(length - supply_lead - input_at);
       vdd = vdd_level;
       vddl = vddl_level;
       #(supply_lead);
     end else begin
-      #(tclk - supply_lead);
+      #(length - supply_lead);
       vdd = vdd_level;
       vddl = vddl_level;
-      #(input_at - tclk + supply_lead);
+      #(input_at - length + supply_lead);
       we = write;
       a = row;
       din = data;
-      #(tclk - input_at);
+      #(length - input_at);
     end
 
     cycle_write = write;
     cycle_row = row;
     cycle_data = data;
     cycle_high = high;
+    cycle_period = period;
     cycle_vdd = vdd_level;
     cycle_vddl = vddl_level;
+    next_wait = period;
     clk = 1;
   endtask
 
@@ -123,6 +130,14 @@ module seq_bench;
     if (moment > $realtime) #(moment - $realtime);
   endtask
 
+  // clock history
+  real         last_rise = -1.0;
+  real         last_fall = -1.0;
+  logic        last_write = 0;
+  logic [3:0]  last_row;
+
+  always @(negedge clk) last_fall = $realtime;
+
   // checks of one cycle, from its CLK rise to just before the next
   task automatic check_cycle();
     logic        write;
@@ -131,27 +146,39 @@ module seq_bench;
     logic [15:0] old_word;
     logic [15:0] new_word;
     real         high;
+    real         period;
     real         rise;
     real         times [4];
     bit          supply_ok;
+    bit          early;
+    bit          spoilt;
 
     write = cycle_write;
     row = cycle_row;
     data = cycle_data;
     high = cycle_high;
+    period = cycle_period;
     rise = $realtime;
     supply_ok = in_range(cycle_vdd);
     old_word = expected_dout;
     foreach (changes[b]) changes[b] = 0;
 
+    // A cycle that starts too soon after the last rise or fall spoils itself and the write
+    // before it.
+    early = last_rise >= 0 && (rise - last_rise < dut.period_limit_ns
+                               || rise - last_fall < dut.low_limit_ns);
+    if (early && last_write) expected[last_row] = 'x;
+    last_rise = rise;
+    last_write = write;
+    last_row = row;
+
     if (write) begin
-      if (high >= dut.write_ns && cycle_vddl <= dut.vddl_max_v && supply_ok)
-        expected[row] = data;
-      else
-        expected[row] = 'x;
+      spoilt = early || high < dut.write_high_limit_ns || !(cycle_vddl <= dut.vddl_max_v);
+      expected[row] = supply_ok && !spoilt ? data : 'x;
       new_word = supply_ok ? old_word : 'x;
     end else begin
-      new_word = supply_ok ? expected[row] : 'x;
+      spoilt = early || high < dut.read_high_limit_ns;
+      new_word = supply_ok && !spoilt ? expected[row] : 'x;
     end
 
     // sequencer outputs in the high phase
@@ -164,7 +191,7 @@ module seq_bench;
     check("DQ", dut.DQ, data);
 
     // DOUT just before and after each edge's access time
-    if (!write && supply_ok) begin
+    if (!write && supply_ok && !spoilt) begin
       times = '{access_fall_ns - margin, access_fall_ns + margin,
                 access_rise_ns - margin, access_rise_ns + margin};
       if (access_rise_ns < access_fall_ns)
@@ -177,25 +204,29 @@ module seq_bench;
       end
     end else begin
       wait_until(rise + access_rise_ns + margin);
-      check(write ? "DOUT held through a write" : "DOUT with VDD out of range", dout, new_word);
+      if (write || !supply_ok)
+        check(write ? "DOUT held through a write" : "DOUT with VDD out of range", dout, new_word);
     end
 
     // held through the high phase, then the low phase
     wait_until(rise + high - 0.1);
     check("AQ before CLK falls", dut.AQ, row);
     check("DQ before CLK falls", dut.DQ, data);
-    wait_until(rise + high + 0.5);
-    check("WR_I while CLK low", dut.WR_I, 0);
-    check("RD_I while CLK low", dut.RD_I, 0);
-    check("PRE_I while CLK low", dut.PRE_I, 1);
-    check("WLEN_I while CLK low", dut.WLEN_I, 0);
+    if (high + 0.5 < period - supply_lead - 0.1) begin
+      wait_until(rise + high + 0.5);
+      check("WR_I while CLK low", dut.WR_I, 0);
+      check("RD_I while CLK low", dut.RD_I, 0);
+      check("PRE_I while CLK low", dut.PRE_I, 1);
+      check("WLEN_I while CLK low", dut.WLEN_I, 0);
+    end
 
-    // at most one DOUT change a read, none in a write; the next cycle may move VDD from here on
-    wait_until(rise + tclk - supply_lead - 0.1);
+    // At most one DOUT change a read, none in a write, and a spoilt read may show the word
+    // before CLK falls. The next cycle may move VDD from here on.
+    wait_until(rise + period - supply_lead - 0.1);
     check("DOUT at the end of the cycle", dout, new_word);
     foreach (changes[b]) begin
       checks++;
-      if (changes[b] > (write ? 0 : 1)) begin
+      if (changes[b] > (write ? 0 : spoilt ? 2 : 1)) begin
         failures++;
         if (failures <= 20)
           $display("fail at %.3f ns: DOUT%0d changed %0d times in a %s", $realtime, b,
@@ -272,11 +303,41 @@ module seq_bench;
     run_cycle(1, 7, 16'h8181, tskew, tclk / 2, dut.vddl_max_v);
     read_word(7);
 
-    // a high phase shorter than the write time spoils the word
-    run_cycle(1, 11, 16'hc3c3, tskew, dut.write_ns - 0.1);
+    // a write high phase under its limit spoils the word, one over it writes
+    run_cycle(1, 11, 16'hc3c3, tskew, dut.write_high_limit_ns - 0.1);
     read_word(11);
-    run_cycle(1, 11, 16'hc3c3, tskew, dut.write_ns + 0.1);
+    run_cycle(1, 11, 16'hc3c3, tskew, dut.write_high_limit_ns + 0.1);
     read_word(11);
+
+    // a read high phase under its limit leaves DOUT unknown, one over it reads
+    write_word(13, 16'h9669);
+    read_word(11);
+    run_cycle(0, 13, 16'h0000, tskew, dut.read_high_limit_ns - 0.1);
+    read_word(11);
+    run_cycle(0, 13, 16'h0000, tskew, dut.read_high_limit_ns + 0.1);
+
+    // a low phase under its limit spoils the read or the write after it
+    run_cycle(0, 11, 16'h0000, tskew, tclk - dut.low_limit_ns + 0.1);
+    read_word(13);
+    run_cycle(0, 11, 16'h0000, tskew, tclk - dut.low_limit_ns - 0.1);
+    read_word(13);
+    run_cycle(0, 11, 16'h0000, tskew, tclk - dut.low_limit_ns + 0.1);
+    write_word(13, 16'h1ee7);
+    read_word(13);
+    write_word(13, 16'h1ee7);
+    run_cycle(0, 11, 16'h0000, tskew, tclk - dut.low_limit_ns - 0.1);
+    write_word(13, 16'he11e);
+    read_word(13);
+
+    // a period under its limit spoils the write that starts it and the access that ends it
+    run_cycle(1, 12, 16'h5aa5, tskew, dut.period_limit_ns - dut.low_limit_ns - 0.3,
+              vddl_nominal, vdd_nominal, dut.period_limit_ns - 0.1);
+    read_word(13);
+    read_word(12);
+    run_cycle(1, 12, 16'h5aa5, tskew, dut.period_limit_ns - dut.low_limit_ns - 0.1,
+              vddl_nominal, vdd_nominal, dut.period_limit_ns + 0.1);
+    read_word(13);
+    read_word(12);
 
     // VDD out of range
     run_cycle(0, 7, 16'h0000, tskew, tclk / 2, vddl_nominal, 1.5);

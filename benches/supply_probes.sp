@@ -3,27 +3,41 @@
 * Each word names a kit device with its source on VDD, from xmac down to its inner model. The
 * model name carries the flavour, so a device or flavour changed in a cell must change here.
 
-* ctrl
+* ctrl, with the sense header
 set probes_ctrl = ( )
-foreach stage xda1 xda2 xda3 xda4 xdc1 xdc2 xdc3 xdc4 xdc5 xdc6 xdc7 xdr1 xdr2 xdw3 xdw4
+foreach stage xdc1 xdc2 xdc3 xdc4 xdc5 xdc6 xdc7 xdr1 xdr2 xdr3 xdr4 xdr5 xdr6
   set probes_ctrl = ( $probes_ctrl xctrl.$stage[1].xp.msky130_fd_pr__pfet_01v8 )
 end
-foreach stage xdr3 xdr4 xdr5 xdr6 xdw1 xdw2 xdl1 xdl2 xdl3 xdp1 xdp2 xdp3 xdp4 xdp5 xdt1
+foreach stage xdw1 xdw2 xdw3 xdw4 xlp1 xlp2 xlp3 xlp4 xlp5 xdt1 xdt2
   set probes_ctrl = ( $probes_ctrl xctrl.$stage[1].xp.msky130_fd_pr__pfet_01v8 )
 end
-foreach stage xdt2 xwlb1 xwlb2 xclb xwri
+foreach stage xwri xrecwi xweb1 xpb1 xhdr xwlb xclb xleb
   set probes_ctrl = ( $probes_ctrl xctrl.$stage[1].xp.msky130_fd_pr__pfet_01v8 )
 end
-foreach stage xrecwi xweb1 xweb2 xloi xleb xpb1 xpb2
-  set probes_ctrl = ( $probes_ctrl xctrl.$stage[1].xp.msky130_fd_pr__pfet_01v8 )
+foreach stage xwlwi xrwlb xweb2 xpb2
+  set probes_ctrl = ( $probes_ctrl xctrl.$stage[1].xp.msky130_fd_pr__pfet_01v8_hvt )
 end
-foreach gate xwlr xclp xrec xrecw xwlw xwl xwen xlo xlen xpre
+foreach gate xclp xwlw xrwl
   set probes_ctrl = ( $probes_ctrl xctrl.$gate[1].xpa.msky130_fd_pr__pfet_01v8 )
   set probes_ctrl = ( $probes_ctrl xctrl.$gate[1].xpb.msky130_fd_pr__pfet_01v8 )
 end
-set probes_ctrl = ( $probes_ctrl xctrl.xpre.xpc.msky130_fd_pr__pfet_01v8 )
-set probes_ctrl = ( $probes_ctrl xctrl.xfa.xpa.msky130_fd_pr__pfet_01v8 )
-set probes_ctrl = ( $probes_ctrl xctrl.xfb.xpa.msky130_fd_pr__pfet_01v8 )
+foreach gate xrec xrecw xwen xlen xpre
+  set probes_ctrl = ( $probes_ctrl xctrl.$gate[1].xpa.msky130_fd_pr__pfet_01v8_hvt )
+  set probes_ctrl = ( $probes_ctrl xctrl.$gate[1].xpb.msky130_fd_pr__pfet_01v8_hvt )
+end
+set probes_ctrl = ( $probes_ctrl xctrl.xlen.xpc.msky130_fd_pr__pfet_01v8_hvt )
+set probes_ctrl = ( $probes_ctrl xctrl.xpre.xpc.msky130_fd_pr__pfet_01v8_hvt )
+foreach gate xfa xfb
+  set probes_ctrl = ( $probes_ctrl xctrl.$gate[1].xpa.msky130_fd_pr__pfet_01v8 )
+end
+set probes_ctrl = ( $probes_ctrl xctrl.xwl.xpa.msky130_fd_pr__pfet_01v8 xctrl.xwl.xpb.msky130_fd_pr__pfet_01v8 )
+
+* The header passes the 16 senses' and the replica's current, which the column's share would
+* otherwise hold; it is kept apart as probes_header.
+set probes_header = ( )
+foreach device xph1 xph2 xph3 xph4
+  set probes_header = ( $probes_header xctrl.$device[1].msky130_fd_pr__pfet_01v8_hvt )
+end
 
 * rowdec: predecode, then the row gates and drivers
 set probes_rowdec = ( )
@@ -61,7 +75,9 @@ end
 * output latches and DOUT drivers
 set probes_dout = ( )
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  set probes_dout = ( $probes_dout xdout$bit[1].xp1.msky130_fd_pr__pfet_01v8 )
+  foreach device xp1
+    set probes_dout = ( $probes_dout xdout$bit[1].$device[1].msky130_fd_pr__pfet_01v8 )
+  end
   foreach device xp2 xp4 xp5 xp7
     set probes_dout = ( $probes_dout xdout$bit[1].$device[1].msky130_fd_pr__pfet_01v8_hvt )
   end
@@ -69,20 +85,18 @@ end
 
 * column devices, by these names only while the column is schematic
 set probes_bitlines = ( )
-set probes_sense = ( )
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   set probes_bitlines = ( $probes_bitlines xcol$bit[1].xpre.xp1.msky130_fd_pr__pfet_01v8 )
   foreach device xp1 xp2 xp3 xp6
     set probes_bitlines = ( $probes_bitlines xcol$bit[1].xwrite.$device[1].msky130_fd_pr__pfet_01v8 )
   end
   set probes_bitlines = ( $probes_bitlines xcol$bit[1].xwrite.xp4.msky130_fd_pr__pfet_01v8_hvt )
-  set probes_sense = ( $probes_sense xcol$bit[1].xsense.xp1.msky130_fd_pr__pfet_01v8_lvt )
 end
 
-foreach probe $probes_ctrl $probes_rowdec $probes_rowsw $probes_vddc $probes_dout
+foreach probe $probes_ctrl $probes_header $probes_rowdec $probes_rowsw $probes_vddc $probes_dout
   save @m.xmac.$probe[1][id] @m.xmac.$probe[1][vds]
 end
-foreach probe $probes_bitlines $probes_sense
+foreach probe $probes_bitlines
   save @m.xmac.$probe[1][id] @m.xmac.$probe[1][vds]
 end
 save v(xmac.xcol0.xwrite.pub)

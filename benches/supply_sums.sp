@@ -11,6 +11,11 @@ foreach probe $probes_ctrl
   let i_ctrl = i_ctrl + @m.xmac.$probe[1][id]*((@m.xmac.$probe[1][vds] gt 0) - (@m.xmac.$probe[1][vds] lt 0))
 end
 
+let i_header = 0*time
+foreach probe $probes_header
+  let i_header = i_header + @m.xmac.$probe[1][id]*((@m.xmac.$probe[1][vds] gt 0) - (@m.xmac.$probe[1][vds] lt 0))
+end
+
 let i_rowdec = 0*time
 foreach probe $probes_rowdec
   let i_rowdec = i_rowdec + @m.xmac.$probe[1][id]*((@m.xmac.$probe[1][vds] gt 0) - (@m.xmac.$probe[1][vds] lt 0))
@@ -36,12 +41,8 @@ end
 * the remainder of VDD.
 set column_schematic = "$?&v(xmac.xcol0.xwrite.pub)"
 let i_bitlines = 0*time
-let i_sense = 0*time
 if $column_schematic = 1
   foreach probe $probes_bitlines
     let i_bitlines = i_bitlines + @m.xmac.$probe[1][id]*((@m.xmac.$probe[1][vds] gt 0) - (@m.xmac.$probe[1][vds] lt 0))
-  end
-  foreach probe $probes_sense
-    let i_sense = i_sense + @m.xmac.$probe[1][id]*((@m.xmac.$probe[1][vds] gt 0) - (@m.xmac.$probe[1][vds] lt 0))
   end
 end

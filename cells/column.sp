@@ -1,7 +1,7 @@
 * column: sixteen 5T cells on one bitline with precharge, write driver and sense
 .subckt column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + VDDC0 VDDC1 VDDC2 VDDC3 VDDC4 VDDC5 VDDC6 VDDC7 VDDC8 VDDC9 VDDC10 VDDC11 VDDC12 VDDC13 VDDC14 VDDC15
-+ PRE_N WEN D SO VDD VSS
++ PRE_N WEN D SO VSENSE VDD VSS
 
 * cells
 xcell0 BL WL0 VDDC0 VSS bitcell5t
@@ -24,6 +24,6 @@ xcell15 BL WL15 VDDC15 VSS bitcell5t
 * bitline periphery
 xpre BL PRE_N VDD precharge
 xwrite D WEN BL VDD VSS wrdriver
-xsense BL SO VDD VSS sense
+xsense BL SO VSENSE VDD VSS sense
 
 .ends column

@@ -93,21 +93,4 @@ xrow13 WLEN CLP PL1 PH3 WL13 WSEL13 VDD VSS rowdrv
 xrow14 WLEN CLP PL2 PH3 WL14 WSEL14 VDD VSS rowdrv
 xrow15 WLEN CLP PL3 PH3 WL15 WSEL15 VDD VSS rowdrv
 
-* wordline wire across the 16 cells of a row, about 55 um
-CWL0 WL0 VSS 11f
-CWL1 WL1 VSS 11f
-CWL2 WL2 VSS 11f
-CWL3 WL3 VSS 11f
-CWL4 WL4 VSS 11f
-CWL5 WL5 VSS 11f
-CWL6 WL6 VSS 11f
-CWL7 WL7 VSS 11f
-CWL8 WL8 VSS 11f
-CWL9 WL9 VSS 11f
-CWL10 WL10 VSS 11f
-CWL11 WL11 VSS 11f
-CWL12 WL12 VSS 11f
-CWL13 WL13 VSS 11f
-CWL14 WL14 VSS 11f
-CWL15 WL15 VSS 11f
 .ends rowdec

@@ -30,6 +30,4 @@ XN15 VDDC GN VDDL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=
 * restore switch to VDD
 XP10 VDDC GP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ restores 50 fF above 95% of VDD in 0.25 ns at ss once GP falls
 
-* VDDC wire along the row, about 55 um
-CVDDC VDDC VSS 11f
 .ends rowsw

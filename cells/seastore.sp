@@ -7,7 +7,10 @@
 + VDD VSS VDDL
 
 * timing lines
-xctrl PRE_I WLEN_I WR_I RD_I PRE_N WLEN CLP WEN LEN VDD VSS ctrl
+xctrl PRE_I WLEN_I WR_I RD_I RSO PRE_N WLEN CLP WEN LEN RWLEN VSENSE VDD VSS ctrl
+
+* latch timing
+xreplica RWLEN PRE_N RSO VSENSE VDD VSS replica
 
 * row decoder
 xrowdec AQ0 AQ1 AQ2 AQ3 WLEN CLP WL0 WL1
@@ -56,82 +59,82 @@ xcol0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7
 + WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + VDDC0 VDDC1 VDDC2 VDDC3 VDDC4 VDDC5 VDDC6 VDDC7
 + VDDC8 VDDC9 VDDC10 VDDC11 VDDC12 VDDC13 VDDC14 VDDC15
-+ PRE_N WEN DQ0 SO0 VDD VSS column
++ PRE_N WEN DQ0 SO0 VSENSE VDD VSS column
 xcol1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7
 + WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + VDDC0 VDDC1 VDDC2 VDDC3 VDDC4 VDDC5 VDDC6 VDDC7
 + VDDC8 VDDC9 VDDC10 VDDC11 VDDC12 VDDC13 VDDC14 VDDC15
-+ PRE_N WEN DQ1 SO1 VDD VSS column
++ PRE_N WEN DQ1 SO1 VSENSE VDD VSS column
 xcol2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7
 + WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + VDDC0 VDDC1 VDDC2 VDDC3 VDDC4 VDDC5 VDDC6 VDDC7
 + VDDC8 VDDC9 VDDC10 VDDC11 VDDC12 VDDC13 VDDC14 VDDC15
-+ PRE_N WEN DQ2 SO2 VDD VSS column
++ PRE_N WEN DQ2 SO2 VSENSE VDD VSS column
 xcol3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7
 + WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + VDDC0 VDDC1 VDDC2 VDDC3 VDDC4 VDDC5 VDDC6 VDDC7
 + VDDC8 VDDC9 VDDC10 VDDC11 VDDC12 VDDC13 VDDC14 VDDC15
-+ PRE_N WEN DQ3 SO3 VDD VSS column
++ PRE_N WEN DQ3 SO3 VSENSE VDD VSS column
 xcol4 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7
 + WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + VDDC0 VDDC1 VDDC2 VDDC3 VDDC4 VDDC5 VDDC6 VDDC7
 + VDDC8 VDDC9 VDDC10 VDDC11 VDDC12 VDDC13 VDDC14 VDDC15
-+ PRE_N WEN DQ4 SO4 VDD VSS column
++ PRE_N WEN DQ4 SO4 VSENSE VDD VSS column
 xcol5 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7
 + WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + VDDC0 VDDC1 VDDC2 VDDC3 VDDC4 VDDC5 VDDC6 VDDC7
 + VDDC8 VDDC9 VDDC10 VDDC11 VDDC12 VDDC13 VDDC14 VDDC15
-+ PRE_N WEN DQ5 SO5 VDD VSS column
++ PRE_N WEN DQ5 SO5 VSENSE VDD VSS column
 xcol6 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7
 + WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + VDDC0 VDDC1 VDDC2 VDDC3 VDDC4 VDDC5 VDDC6 VDDC7
 + VDDC8 VDDC9 VDDC10 VDDC11 VDDC12 VDDC13 VDDC14 VDDC15
-+ PRE_N WEN DQ6 SO6 VDD VSS column
++ PRE_N WEN DQ6 SO6 VSENSE VDD VSS column
 xcol7 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7
 + WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + VDDC0 VDDC1 VDDC2 VDDC3 VDDC4 VDDC5 VDDC6 VDDC7
 + VDDC8 VDDC9 VDDC10 VDDC11 VDDC12 VDDC13 VDDC14 VDDC15
-+ PRE_N WEN DQ7 SO7 VDD VSS column
++ PRE_N WEN DQ7 SO7 VSENSE VDD VSS column
 xcol8 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7
 + WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + VDDC0 VDDC1 VDDC2 VDDC3 VDDC4 VDDC5 VDDC6 VDDC7
 + VDDC8 VDDC9 VDDC10 VDDC11 VDDC12 VDDC13 VDDC14 VDDC15
-+ PRE_N WEN DQ8 SO8 VDD VSS column
++ PRE_N WEN DQ8 SO8 VSENSE VDD VSS column
 xcol9 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7
 + WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + VDDC0 VDDC1 VDDC2 VDDC3 VDDC4 VDDC5 VDDC6 VDDC7
 + VDDC8 VDDC9 VDDC10 VDDC11 VDDC12 VDDC13 VDDC14 VDDC15
-+ PRE_N WEN DQ9 SO9 VDD VSS column
++ PRE_N WEN DQ9 SO9 VSENSE VDD VSS column
 xcol10 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7
 + WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + VDDC0 VDDC1 VDDC2 VDDC3 VDDC4 VDDC5 VDDC6 VDDC7
 + VDDC8 VDDC9 VDDC10 VDDC11 VDDC12 VDDC13 VDDC14 VDDC15
-+ PRE_N WEN DQ10 SO10 VDD VSS column
++ PRE_N WEN DQ10 SO10 VSENSE VDD VSS column
 xcol11 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7
 + WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + VDDC0 VDDC1 VDDC2 VDDC3 VDDC4 VDDC5 VDDC6 VDDC7
 + VDDC8 VDDC9 VDDC10 VDDC11 VDDC12 VDDC13 VDDC14 VDDC15
-+ PRE_N WEN DQ11 SO11 VDD VSS column
++ PRE_N WEN DQ11 SO11 VSENSE VDD VSS column
 xcol12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7
 + WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + VDDC0 VDDC1 VDDC2 VDDC3 VDDC4 VDDC5 VDDC6 VDDC7
 + VDDC8 VDDC9 VDDC10 VDDC11 VDDC12 VDDC13 VDDC14 VDDC15
-+ PRE_N WEN DQ12 SO12 VDD VSS column
++ PRE_N WEN DQ12 SO12 VSENSE VDD VSS column
 xcol13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7
 + WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + VDDC0 VDDC1 VDDC2 VDDC3 VDDC4 VDDC5 VDDC6 VDDC7
 + VDDC8 VDDC9 VDDC10 VDDC11 VDDC12 VDDC13 VDDC14 VDDC15
-+ PRE_N WEN DQ13 SO13 VDD VSS column
++ PRE_N WEN DQ13 SO13 VSENSE VDD VSS column
 xcol14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7
 + WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + VDDC0 VDDC1 VDDC2 VDDC3 VDDC4 VDDC5 VDDC6 VDDC7
 + VDDC8 VDDC9 VDDC10 VDDC11 VDDC12 VDDC13 VDDC14 VDDC15
-+ PRE_N WEN DQ14 SO14 VDD VSS column
++ PRE_N WEN DQ14 SO14 VSENSE VDD VSS column
 xcol15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7
 + WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + VDDC0 VDDC1 VDDC2 VDDC3 VDDC4 VDDC5 VDDC6 VDDC7
 + VDDC8 VDDC9 VDDC10 VDDC11 VDDC12 VDDC13 VDDC14 VDDC15
-+ PRE_N WEN DQ15 SO15 VDD VSS column
++ PRE_N WEN DQ15 SO15 VSENSE VDD VSS column
 
 * output latches
 xdout0 SO0 LEN DOUT0 VDD VSS doutlatch

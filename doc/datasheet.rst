@@ -73,15 +73,15 @@ Timing
      - value
      - run
    * - read access, CLK rise to DOUT (50%), ss, 1.62 V
-     - 3.384 ns at -40 C, 3.289 ns at 85 C (limit 3.5 ns)
+     - 3.062 ns at -40 C, 3.056 ns at 85 C (limit 3.5 ns)
      - read bench at ss, nominal, extracted column
    * - read access at the other corners
-     - 2.718 ns at tt; the other corners were not run on this timing outside CI
-     - the model bench's whole-macro read at tt, nominal, extracted column
-   * - write, WL rise to the storage node at 90% (1) or 10% (0) of VDDC
-     - 2.538 ns at ss, nominal; 2.765 ns, the worst of 30 samples at five corners (limit 3 ns)
-     - write bench at ss, and its 150 runs in the CI run begun on commit e258bcd, extracted
-       column
+     - not run on this timing outside CI
+     - 
+   * - write, WL rise to the storage node at 90% (1) or 10% (0) of VDDC, slowest of the
+       row's 16 cells
+     - 2.750 ns, the worst of 30 samples at ss (limit 3 ns)
+     - write bench at ss, 30 samples, row slice with the extracted column
    * - shortest CLK high phase for a write (the model's write_ns)
      - 2.10 ns at tt, 3.25 ns at ss
      - model bench at tt and ss, nominal, extracted column
@@ -141,10 +141,10 @@ Power and standby
      - run
    * - power, writes and reads alternating at 100 MHz, every DIN and DOUT bit toggling, tt,
        1.8 V, 27 C, sequencer excluded, no credit for VDDL sinking
-     - 393.8 uW (limit 400 uW)
+     - 397.5 uW (limit 400 uW)
      - power bench at tt, extracted column
    * - standby, CLK stopped low, worse of all ones and all zeros, ff, 85 C
-     - 8.29 uA (stretch limit 1 uA, missed)
+     - 0.548 uA (stretch limit 1 uA, met)
      - leakage bench at ff, 85 C, extracted column
 
 Area

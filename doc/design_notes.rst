@@ -21,8 +21,8 @@ therefore follows the process like the gates of the array, not like a fixed time
      - rises
      - falls
    * - WLEN (read)
-     - RD_I and WLEN_I after 4 stages
      - RD_I
+     - RD_I, or 1 stage after the replica's sense fires
    * - CLP
      - WR_I
      - 5 long and 2 short stages after WR_I (3.8 ns at ss, 1.7 ns after the write wordline)
@@ -33,15 +33,19 @@ therefore follows the process like the gates of the array, not like a fixed time
      - WR_I
      - WR_I, or 6 stages after CLP ends if later
    * - LEN
-     - 3 stages after the read wordline enable
-     - 5 stages later, or RD_I
+     - the replica's sense output (RSO), in a read
+     - 5 stages after RSO, or RD_I
+   * - VSENSE (sense header on)
+     - RD_I
+     - RD_I
    * - PRE_N (precharge off)
      - PRE_I falls
      - PRE_I, once WLEN (with a 2-stage tail), WEN and LEN are all low
 
 The write wordline is self-timed from the collapse pulse, so the wordline always falls after
-VDDC has recovered, whatever the clock rate. The read wordline and LEN follow RD_I. LEN closes
-after a fixed width so that a floating bitline read as 1 is never sampled late.
+VDDC has recovered, whatever the clock rate. The read wordline follows RD_I, and LEN follows the
+replica bitline (see "Read path with a replica bitline"). LEN closes after a fixed width so
+that a floating bitline read as 1 is never sampled late.
 
 Failures met in the first cut
 -----------------------------
@@ -268,8 +272,8 @@ place of 4.5 um, a slip in a block that stays schematic. On a patched copy,
 bench would take the slower rising DOUT into its dout_rise_ns, so model_access itself cannot
 see the fault, which is why it aims at read_access.
 
-Power and standby
------------------
+Power and standby of the landed design
+--------------------------------------
 
 Power is taken with writes and reads alternating at 100 MHz and every DIN and DOUT bit toggling.
 Each supply's mean is clamped at zero, so VDDL, which sinks about 11 uW while a collapsed row
@@ -311,6 +315,241 @@ leakage bench, before the last ctrl driver change). The lvt PMOS of the 16 sense
 about 6.7 uA of it, ctrl's standard-Vt line driver PMOS 1.2 uA, and the 256 cells 0.46 uA
 holding ones. A standard sense PMOS would leak almost nothing, but its trip at ss and -40 C
 falls from 0.91 V to about 0.66 V, and LEN would need about 0.4 ns more.
+
+Read path with a replica bitline
+--------------------------------
+
+The read wordline now opens on RD_I alone. The sequencer raises RD_I from a delayed clock that
+outlasts its flops, so the address copy and its predecode have settled by then (0.49 ns ahead
+of RD_I at ss in the read bench), and the four-stage address chain that ctrl used to add only
+cost delay and power. RD_I drives WLEN through one AOI gate and one inverter, where it used to
+take a NAND, a second NAND and two inverters.
+
+LEN is timed by a replica bitline (``cells/replica.sp``). It carries a column's bitline load
+(15 idle access drains, the precharge, the write driver's output pair, the sense and the drawn
+bitline's 14 fF of wire) and one cell that always holds 0, on a replica wordline that a row
+driver with its address tied selected drives, loaded by a row's 16 access gates. ctrl raises
+LEN when the replica's sense fires and closes it five short stages later or with RD_I. The
+read wordlines, the replica's too, close one stage after the replica has fired, so a bitline
+read as 0 stops discharging once every sense output has settled.
+
+Read access at ss, 1.62 V and -40 C, step by step from CLK rise at 50% (read bench, nominal,
+extracted column; the last column is the landed design's run of the same bench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - now (ns)
+     - landed (ns)
+   * - RD_I at ctrl (sequencer's bridge and output cell)
+     - 1.706
+     - 1.700
+   * - predecoded address at the row gates (PL3)
+     - 1.215
+     - 1.243
+   * - WLEN
+     - 1.878
+     - 2.007
+   * - WL3
+     - 2.098
+     - 2.261
+   * - slowest SO of the read of 0
+     - 2.444
+     - 2.593
+   * - replica sense output
+     - 2.427
+     -
+   * - LEN
+     - 2.689
+     - 2.962
+   * - slowest DOUT (a rising one)
+     - 3.062
+     - 3.384
+
+The wordline gains 0.16 ns, most of it from the shorter WLEN path and from rowdec's wordline
+capacitor, which counted the drawn wordline twice. The sense header costs about 20 ps of SO
+(below). The replica then opens LEN 0.245 ns after the slowest SO, where the chain left
+0.37 ns. The read misses the 3.0 ns target by 62 ps. At 85 C the same run reads 3.056 ns.
+
+The replica takes its margin from its own bitline, so it tracks the corner. On the read slice,
+LEN opens 0.245 ns after the slowest SO at ss and 0.103 ns at ff, 1.98 V and -40 C (nominal),
+where the chain gave 0.37 and 0.093 ns. Every delay in the path scales with the corner, so the
+margin at ff is about 0.4 of the margin at ss, and the 0.1 ns that ff needs sets LEN at ss.
+With the replica cell's pull-down as wide as the cell's own, the read was 2.991 ns at ss, but
+LEN led the slowest SO at ff by only 0.074 ns. The replica's pull-down is therefore narrower
+(0.64 um). Over 30 samples at ss, both temperatures, the least margin is 0.209 ns and every
+DOUT bit reads right (read slice, the sign-off's fixed seeds); with the wider pull-down it was
+0.135 ns, 32 ps under its nominal figure.
+
+The DOUT latch is the landed one. The 3.0 ns target is missed after three attempts, each a
+read bench run at ss, -40 C, nominal, extracted column:
+
+* a replica of two or three cells on two columns' load with the landed latch widened (LENB,
+  the pull-up path and the pin driver's gate driver): 3.03 to 3.12 ns, and 411.8 uW at tt;
+* a latch whose pass gate puts two stages between LEN and the pin: 2.95 ns, but 416 to
+  466 uW at tt, over the power limit (see "Power");
+* the landed latch and a one-cell replica: 2.991 ns at -40 C and 2.987 ns at 85 C at 397.5 uW,
+  but LEN then led the slowest SO at ff by only 0.074 ns, so the replica's pull-down was
+  narrowed, which gives 3.062 ns.
+
+The row ``read_access_margin`` stays listed in ``signoff/pending`` with that figure.
+
+Sense supply and standby
+------------------------
+
+The 16 sense inverters and the replica's draw from VSENSE, which an hvt header in ctrl (four
+8 um devices) connects to VDD only while RD_I is high. The column's drawn VSENSE line runs
+across the column like PRE_N, and 16 abutted columns join it. With a 2 um share a column the
+header lets VSENSE sag about 0.18 V under 16 SO edges at ss and slows SO by 42 ps
+(column_read with its share of the header, extracted); 4 um a column keeps it near 0.1 V.
+
+A standard PMOS at L 0.15 leaks about 80 nA/um at ff, 85 C and 1.98 V, against 5.4 nA/um at
+L 0.18, 0.38 nA/um for pfet_01v8_hvt and 0.07 nA/um for a standard NMOS (a DC run of single
+devices, ``sky130.lib.spice`` at ff). Every ctrl gate whose output is low in standby has an hvt
+pull-up, except the CLP, WLEN and LEN drivers, which take a standard PMOS at L 0.18: at ss and
+-40 C it drives harder than hvt, and an hvt CLP driver lost the write of 1 in one of 30
+samples.
+
+Standby at ff and 85 C, CLK stopped low after every row is written (leakage bench, nominal,
+extracted column):
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - all ones (uA)
+     - all zeros (uA)
+   * - rows (cells, row wells, collapse switches), through the restore switches
+     - 0.458
+     - 0.376
+   * - rowsw gates
+     - 0.018
+     - 0.018
+   * - rowdec
+     - 0.003
+     - 0.003
+   * - ctrl, its three L 0.18 drivers included
+     - 0.004
+     - 0.004
+   * - DOUT latches and drivers
+     - 0.003
+     - 0.003
+   * - rest of VDD (columns, sense header, replica)
+     - 0.062
+     - 0.144
+   * - total, from VDD and VDDL
+     - 0.548
+     - 0.548
+
+The landed macro drew 8.29 uA, 6.7 uA of it in the sense PMOS. Nothing in the periphery is on
+with VDD across it in standby. The largest share is the cells' own leakage: P2 of a cell
+holding 1 and N2 of a cell holding 0.
+
+Power
+-----
+
+Power at tt, 1.8 V, 27 C, writes and reads alternating at 100 MHz, every DIN and DOUT bit
+toggling (power bench, nominal, extracted column):
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - landed (uW)
+     - now (uW)
+   * - ctrl lines and chains (the sense header's gate included)
+     - 111.6
+     - 113.4
+   * - column bitlines, sense (through the header) and replica
+     - 140.9
+     - 147.4
+   * - DOUT pins and latches
+     - 58.9
+     - 59.0
+   * - rowdec and wordlines
+     - 45.2
+     - 41.6
+   * - rowsw and VDDC
+     - 37.0
+     - 36.1
+   * - total (limit 400 uW, target 320 uW)
+     - 393.8
+     - 397.5
+
+The address chain (about 5 uW) and the double-counted wordline and VDDC wire (about 4.6 uW) are
+gone, but the replica bitline and wordline (about 10 uW), the header's gate (5.7 uW) and the
+wider LEN driver cost more. The inherent part is large: about 74 uW for the bitlines, which
+swing fully in every write of 0 and read of 0, 26 uW for the DOUT pins, 60 uW for the five
+array-wide lines and 13 uW for the wordline. The 320 uW target is missed after three attempts:
+
+* the replica with two or three cells on two columns' load, the header at 4 um a sense and a
+  DOUT latch whose pass gate opens LEN's path to the pin in two stages (2.95 ns at ss):
+  466 uW, because the latch's buffered SO drew crowbar current whenever a write left SO part
+  way up with the header off;
+* the same latch with an hvt SO buffer, half the header, and the read wordlines closed after
+  the replica fires: 416 to 422 uW (closing the wordline one stage or three stages after the
+  replica made no difference, since the bitline read as 0 has already reached 0 by then);
+* the landed latch, a one-cell replica on one column's load, and standby-safe drivers:
+  397.5 uW and 2.991 ns.
+
+The clocked latch with wider devices (LENB and the pull-up path) read 3.03 ns at 411.8 uW.
+The power row and the margin row ``power_margin`` stay listed in ``signoff/pending``.
+
+Slices and measurements
+-----------------------
+
+A slice's row is honest only if each judged net is as heavy as in the macro. On the row and
+read slices each line that crosses the array carries 15 times the extracted column's wire, for
+the 15 schematic columns: WL 0.79, VDDC 1.10 (beside the well's area), PRE_N 0.82, WEN 2.70 and
+VSENSE 0.84 fF a column. Each schematic column's D and SO lines carry one column's 2.71 and
+2.88 fF. An idle bitline carries the extracted 14.0 fF of wire and its idle cells' access
+devices as one off lvt device of their summed width and drain area. Every row well in a slice
+takes the 15 schematic cells' well area (83.4 um2) with the strip's 99.1 um edge; in the macro
+it keeps a token area, because Magic gives each drawn cell's well its area capacitance. The
+row slice's other 15 rows have their row switches as transistors, where 100 Ohm resistors
+stood. rowdec's 11 fF a wordline and rowsw's 11 fF a VDDC are gone, because the extracted
+columns carry that metal. The write bench now times all 16 cells of the row for both values.
+
+The read slice runs at the solver's default step control. Against xtrtol 7 with bypass,
+len_margin moved by up to 24 ps (ss at -40 C: 0.1760 against 0.2004 ns; ff at -40 C: 0.1741
+against 0.1943 ns), more than the 10 ps allowed, so the slice takes the slower run (77 s against
+36 s at ss for both temperatures).
+
+Each deck's measurement lives in ``benches/measure/`` and runs unchanged on stand-in decks in
+``tests/cases/`` (``tests/test_measurements.py``). A failed ngspice measure keeps its old value,
+so every measure first takes a value that fails its figure. A DOUT bit that never moves now
+reads 1000 ns, where it used to keep the previous bit's time.
+
+Failures met in the margin work
+-------------------------------
+
+**A one-cell replica fired early.** With a replica wordline that carried only its own cell, LEN
+opened 0.058 ns after the slowest SO at ss. The replica wordline now carries a row's 16 access
+gates, so it rises as a real wordline does.
+
+**The buffered latch drew crowbar current in writes.** The pass-gate latch buffered SO with a
+plain inverter. In a write the header is off, SO of a column written with 0 rises part way on
+the charge left on VSENSE, and the buffer conducted for the rest of the cycle. DOUT power rose
+from 59 to 76 uW. An hvt pull-up cut it to 70 uW, still too much for the power limit, so the
+landed latch stays.
+
+**An hvt CLP driver lost the write of 1.** With every ctrl driver that is low in standby on
+hvt, sample 23 of 30 at ss did not write its 1 on the write bench: Q passed 90% of VDDC and
+fell back once VDDC returned. With a standard PMOS at L 0.18 it wrote in 2.76 ns.
+
+**A faster write wordline lost the write of 1 too.** The new WLEN driver speeds the read, but
+it also brought the write wordline about 0.2 ns earlier, before QB of the weakest sample had
+followed VDDC down, and sample 23 wrote in 3.16 ns, over the 3 ns limit. The write term of
+WLEN now goes through minimum gates, and the worst of 30 samples at ss writes in 2.75 ns.
+
+**LEN was too early at ff.** With the replica cell's pull-down as wide as the cell's, LEN led
+the slowest SO by 0.165 ns at ss but by 0.074 ns at ff, 1.98 V and -40 C, under the 0.1 ns that
+len_margin asks. The pull-down is now 0.64 um, which gives 0.103 ns at ff and 0.245 ns at ss.
+
+**The sense header sagged VSENSE.** A 2 um share a column let VSENSE fall 0.18 V under the SO
+edges and slowed SO by 42 ps at ss. The header is 2 um a column. Its droop is in the budget
+above, and the replica sees the same supply.
 
 Crossings
 ---------

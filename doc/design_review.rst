@@ -268,3 +268,72 @@ the drawn column.
        model bench at its measured cost, about 40 core-minutes (8 minutes a corner with its
        high-phase and VDDL searches), over the 25 planned.
      - the CPU table in the design notes
+   * - 35
+     - The model accepted clock periods and phases that the transistors fail. Its write_ns came
+       from nominal devices at a 10 ns period, and nothing limited the period, the low phase or a
+       read's high phase, so a chip simulation at 150 MHz at ss passed where the pattern failed.
+     - serious
+     - The model carries the shortest period, low phase and read and write high phases that
+       the model bench finds at nominal devices, each with a guard band typed into the model,
+       and spoils an access that breaks one. The write and read slice benches print each
+       sample's need.
+     - seq_bench's cases with too short a phase; the model bench. The rows that hold the guard
+       band against the slowest sample are not yet in ``signoff/seastore.toml`` (listed in
+       ``signoff/pending``)
+   * - 36
+     - The read slice ran with xtrtol 7 and bypass, which move edges by about 3%, and the
+       len_margin, read_slice and read_rd_late rows (a 0.1 ns bound) came from it.
+     - serious
+     - The read slice runs at the solver's default step control.
+     - len_margin at ss and len_margin_ff at ff
+   * - 37
+     - The slices were lighter than the macro: a row's VDDC missed the well area of its 15
+       schematic cells, and the idle bitlines carried a 15 fF estimate.
+     - serious
+     - rowwell takes the well area as a parameter and the slices pass the 15 schematic cells'
+       area. Idle bitlines carry the extracted bitline's wire and their idle cells' access
+       junctions as kit devices.
+     - write_assist, len_margin
+   * - 38
+     - No test covered the measurement code in the decks' control sections. Flipping the
+       worst-of comparison in the write bench would have reported the faster write.
+     - serious
+     - Each deck's measurement is an include file under ``benches/measure/``, run by the deck and
+       by its tests on stand-in decks in ``tests/cases/``: a signal with a known answer,
+       unequal values in both orders where a worst is picked, and a missing crossing or a
+       garbled input that must fail.
+     - ``tests/test_measurements.py``
+   * - 39
+     - The write bench timed one of the row's 16 cells, so a cell crossing 3.5 ns after the
+       wordline passed write_assist.
+     - serious
+     - The write bench times the crossing of every cell of the row, for both values, and
+       reports the slowest.
+     - write_assist
+   * - 40
+     - A PWL source drove the sense inputs in the model's DOUT block, and 100 Ohm resistors stood
+       for 15 rowsw blocks in the row slice.
+     - moderate
+     - The model's DOUT term is measured on the real column, sense and latch, and the row slice
+       carries all 16 rowsw as transistors.
+     - model_access; write_assist
+   * - 41
+     - Every whole-macro bench counted the wordline and VDDC wire twice: rowdec added 11 fF a
+       wordline and rowsw 11 fF a VDDC on top of the extracted columns' metal.
+     - moderate
+     - The two wire capacitors are gone from rowdec and rowsw. The slices, where 15 columns
+       stay schematic, carry those columns' share of the wire as bench loads.
+     - power; read_access
+   * - 42
+     - A failed crossing in the read bench left the previous bit's time in place, so a DOUT
+       bit that never moved did not fail read_access.
+     - moderate
+     - Every measure in a loop starts from a failing value, so a missing crossing makes the
+       access figure fail.
+     - the read bench's tests in ``tests/test_measurements.py``
+   * - 44
+     - Two open items were stale: the 150 MHz pattern read 278 errors, not 196, and CI took
+       1,937 s, not 3,454 s.
+     - minor
+     - ``signoff/pending`` carries the figures of the latest CI run on a clean clone.
+     - ``signoff/pending`` at each landing

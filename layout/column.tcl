@@ -390,7 +390,7 @@ set sense_devices [read_devices [file join $root cells sense.sp]]
 set write_devices [read_devices [file join $root cells wrdriver.sp]]
 
 set PRE [expect $pre_devices P1 PRE_N {BL VDD} VDD]
-set SP [expect $sense_devices P1 BL {SO VDD} VDD]
+set SP [expect $sense_devices P1 BL {SO VSENSE} VDD]
 set SN [expect $sense_devices N1 BL {SO VSS} VSS]
 set WP1 [expect $write_devices P1 WEN {WENB VDD} VDD]
 set WN1 [expect $write_devices N1 WEN {WENB VSS} VSS]
@@ -659,7 +659,7 @@ proc row_driver {y0} {
     return $height
 }
 
-# Row A: precharge and sense, with the PRE_N port line
+# Row A: precharge and sense, with the PRE_N and VSENSE port lines
 proc row_sense {y0} {
     global PRE SP SN track width
     set frame [row_frame $y0 [w $SN] [expr {max([w $PRE], [w $SP])}] 2]
@@ -678,8 +678,19 @@ proc row_sense {y0} {
     gate_link $x_s $SN $y_n $SP $y_p $y_m1
 
     to_rail [expr {$x_pre + [contact_offset $PRE]}] $y_p $y_nt
-    to_rail [expr {$x_s - [contact_offset $SP]}] $y_p $y_nt
     to_rail [expr {$x_s - [contact_offset $SN]}] $y_n $y_pt
+
+    # VSENSE: the sense PMOS source on its own metal1 line between the PMOS band and the VDD
+    # rail, clear of the bitline stub at the precharge drain. The n-well stays on VDD.
+    set y_vs [r5 [expr {($y_p + 0.13 + $y_nt - 0.145) / 2.0}]]
+    if {$y_vs - 0.115 - 0.14 < $y_p + 0.13 - 1e-6 || $y_vs + 0.115 + 0.14 > $y_nt - 0.145 + 1e-6} {
+        error "row A: no room for the VSENSE line below the VDD rail"
+    }
+    set x_vs [expr {$x_s - [contact_offset $SP]}]
+    li_vertical $x_vs $y_p [expr {$y_vs + 0.085}]
+    rect m1 0 [expr {$y_vs - 0.115}] $width [expr {$y_vs + 0.115}]
+    mcon $x_vs $y_vs
+    set ::port_at(VSENSE) [list m1 $y_vs]
 
     # SO, out on metal3 beside the column
     set x_on [expr {$x_s + [contact_offset $SN]}]
@@ -784,6 +795,9 @@ foreach name {PRE_N WEN} {
 port_label D m3 [expr {$track(D) - 0.1}] 0 [expr {$track(D) + 0.1}] 0.2 $index
 incr index
 port_label SO m3 [expr {$track(SO) - 0.1}] 0 [expr {$track(SO) + 0.1}] 0.2 $index
+incr index
+lassign $port_at(VSENSE) layer y_port
+port_label VSENSE $layer 0 [expr {$y_port - 0.1}] 0.2 [expr {$y_port + 0.1}] $index
 incr index
 set y_vdd [lindex [lsort -real $vias(VDD)] 0]
 port_label VDD m2 [expr {$track(VDD) - 0.1}] [expr {$y_vdd - 0.1}] [expr {$track(VDD) + 0.1}] [expr {$y_vdd + 0.1}] $index

@@ -2,7 +2,9 @@
 // Timed real-number model of the seastore macro for chip simulation. The sequencer's RTL drives
 // an array that follows the macro's timing equations, with the figures of one corner read from
 // a parameter file named by +params=FILE. A read puts the addressed word on DOUT an access time
-// after CLK rises, and a write that is too short or made with VDDL too high spoils its word.
+// after CLK rises. A cycle that breaks the clock limits (the corner's shortest high phase, low
+// phase and period, each with a guard band), or a write made with VDDL too high, is spoilt: a
+// read leaves DOUT unknown and a write leaves its word unknown.
 module seastore (
   input  wire         CLK,
   input  wire         WE,
@@ -16,6 +18,15 @@ module seastore (
   localparam real VDD_MIN = 1.62;
   localparam real VDD_MAX = 1.98;
 
+  // Guard bands on the clock limits, which the model bench finds on nominal devices. They cover
+  // the slowest of the write and read slices' 30 mismatch samples at every corner they run. The
+  // write's is a share of write_ns, since its spread grows with the collapsed cell's flip time
+  // (under 0.1 ns at tt, 1.2 ns at ss).
+  localparam real GUARD_WRITE_HIGH_SHARE = 0.4;
+  localparam real GUARD_READ_HIGH_NS  = 0.4;
+  localparam real GUARD_LOW_NS        = 0.3;
+  localparam real GUARD_PERIOD_NS     = 0.5;
+
   // corner figures
   string corner;
   real   vdd_v;
@@ -25,9 +36,18 @@ module seastore (
   real   dout_rise_ns;
   real   dout_fall_ns;
   real   write_ns;
+  real   read_high_ns;
+  real   low_ns;
+  real   period_ns;
   real   vddl_max_v;
   real   access_rise_ns;
   real   access_fall_ns;
+
+  // clock limits as enforced
+  real   write_high_limit_ns;
+  real   read_high_limit_ns;
+  real   low_limit_ns;
+  real   period_limit_ns;
   bit    loaded = 0;
 
   function automatic bit is_digit(byte character);
@@ -78,11 +98,11 @@ module seastore (
     int      line_number;
     int      slot;
     real     number;
-    bit [8:0] seen;
-    string   names [9];
+    bit [11:0] seen;
+    string   names [12];
 
     names = '{"corner", "vdd_v", "clk_len_ns", "clk_wl_ns", "wl_so_ns", "dout_rise_ns",
-              "dout_fall_ns", "write_ns", "vddl_max_v"};
+              "dout_fall_ns", "write_ns", "read_high_ns", "low_ns", "period_ns", "vddl_max_v"};
     seen = 0;
     line_number = 0;
     if (!$value$plusargs("params=%s", path))
@@ -123,6 +143,9 @@ module seastore (
       else if (name == "dout_rise_ns") dout_rise_ns = number;
       else if (name == "dout_fall_ns") dout_fall_ns = number;
       else if (name == "write_ns") write_ns = number;
+      else if (name == "read_high_ns") read_high_ns = number;
+      else if (name == "low_ns") low_ns = number;
+      else if (name == "period_ns") period_ns = number;
       else vddl_max_v = number;
     end
     $fclose(file);
@@ -138,6 +161,10 @@ module seastore (
                      + dout_rise_ns;
     access_fall_ns = (clk_len_ns > clk_wl_ns + wl_so_ns ? clk_len_ns : clk_wl_ns + wl_so_ns)
                      + dout_fall_ns;
+    write_high_limit_ns = write_ns * (1.0 + GUARD_WRITE_HIGH_SHARE);
+    read_high_limit_ns = read_high_ns + GUARD_READ_HIGH_NS;
+    low_limit_ns = low_ns + GUARD_LOW_NS;
+    period_limit_ns = period_ns + GUARD_PERIOD_NS;
     loaded = 1;
   end
 
@@ -171,17 +198,59 @@ module seastore (
   logic [15:0] dout_q = 'x;
   assign DOUT = supply_ok ? dout_q : 'x;
 
+  // DOUT bits change when their update arrives, tagged with the read that sent it. Spoiling
+  // DOUT moves read_serial on, so updates still in flight are dropped.
+  int unsigned read_serial = 0;
+  logic [32:0] arrival [16];
+
+  task automatic spoil_dout();
+    read_serial++;
+    dout_q = 'x;
+  endtask
+
+  for (genvar b = 0; b < 16; b++) begin : pins
+    always @(arrival[b]) if (arrival[b][32:1] == read_serial) dout_q[b] = arrival[b][0];
+  end
+
   // The latches are not trusted once VDD has left its range, so DOUT stays unknown until the
   // next read.
-  always @(negedge supply_ok) dout_q <= 'x;
+  always @(negedge supply_ok) spoil_dout();
 
   // array
   logic [15:0] memory [16];
   real         clk_rise_ns = 0.0;
-
   initial foreach (memory[i]) memory[i] = 'x;
 
-  always @(posedge CLK) clk_rise_ns = $realtime;
+  // clock limits
+  // A cycle whose preceding low phase or period is short starts before the array is free: the
+  // previous write may not have landed and this access is spoilt. The first cycle after
+  // power-up has nothing before it.
+  bit          clocked = 0;
+  real         clk_fall_ns = 0.0;
+  bit          cycle_spoilt = 0;
+  bit          cycle_read = 0;
+  bit          last_write = 0;
+  logic [3:0]  last_row;
+
+  always @(posedge CLK) begin
+    cycle_spoilt = clocked && ($realtime - clk_rise_ns < period_limit_ns
+                               || $realtime - clk_fall_ns < low_limit_ns);
+    if (cycle_spoilt && last_write) begin
+      if ($isunknown(last_row))
+        foreach (memory[i]) memory[i] = 'x;
+      else
+        memory[last_row] = 'x;
+    end
+    last_write = 0;
+    cycle_read = 0;
+    clocked = 1;
+    clk_rise_ns = $realtime;
+  end
+
+  always @(negedge CLK) begin
+    clk_fall_ns = $realtime;
+    if (cycle_read && $realtime - clk_rise_ns < read_high_limit_ns) spoil_dout();
+  end
 
   // In RTL simulation RD_I and WR_I pulse for zero time at CLK rise while the WE flop takes its
   // new value, where silicon has the delay cell. We take an enable once it has held for 1 ps.
@@ -194,7 +263,9 @@ module seastore (
     logic [15:0] word;
     real         delay;
 
-    if (RD_I === 1'b1 && in_range(VDD) && !$isunknown(AQ))
+    cycle_read = 1;
+    read_serial++;
+    if (RD_I === 1'b1 && in_range(VDD) && !$isunknown(AQ) && !cycle_spoilt)
       word = memory[AQ];
     else
       word = 'x;
@@ -206,7 +277,7 @@ module seastore (
           delay = access_fall_ns;
         else
           delay = access_rise_ns < access_fall_ns ? access_rise_ns : access_fall_ns;
-        dout_q[b] <= #(clk_rise_ns + delay - $realtime) word[b];
+        arrival[b] <= #(clk_rise_ns + delay - $realtime) {read_serial[31:0], word[b]};
       end
     end
   endtask
@@ -223,7 +294,7 @@ module seastore (
       writing = 1;
       write_row = AQ;
       write_data = DQ;
-      write_spoilt = WR_I !== 1'b1 || !in_range(VDD) || !(VDDL <= vddl_max_v);
+      write_spoilt = WR_I !== 1'b1 || !in_range(VDD) || !(VDDL <= vddl_max_v) || cycle_spoilt;
     end
   end
 
@@ -241,11 +312,13 @@ module seastore (
 
   always @(negedge WR_I) begin
     if (writing) begin
-      if ($realtime - clk_rise_ns < write_ns) write_spoilt = 1;
+      if ($realtime - clk_rise_ns < write_high_limit_ns) write_spoilt = 1;
       if ($isunknown(write_row))
         foreach (memory[i]) memory[i] = 'x;
       else
         memory[write_row] = write_spoilt ? 'x : write_data;
+      last_write = 1;
+      last_row = write_row;
       writing = 0;
     end
   end

@@ -1,5 +1,6 @@
-"""The model bench's log reading, block terms, VDDL search and parameter file."""
+"""The model bench's log reading, block terms, searches and parameter file."""
 import pathlib
+import subprocess
 import sys
 
 import pytest
@@ -23,17 +24,22 @@ def figures_of(name, names):
 
 # log reading
 
+# a read path run at ss with both phases of cycle 1 at 5 ns
+
 def test_read_path_log_gives_its_terms():
-    terms = model.read_path_terms(figures_of("model_read_path.txt", model.READ_PATH_NAMES))
-    assert terms["clk_len_ns"] == pytest.approx(2.176, abs=1e-6)
-    assert terms["clk_wl_ns"] == pytest.approx(1.726, abs=1e-6)
-    assert terms["wl_so_ns"] == pytest.approx(0.220, abs=1e-6)
+    figures = figures_of("model_read_path.txt", model.READ_PATH_NAMES)
+    terms = model.read_path_terms(figures)
+    assert terms["clk_len_ns"] == pytest.approx(2.6176, abs=1e-6)
+    assert terms["clk_wl_ns"] == pytest.approx(2.09341, abs=1e-6)
+    assert terms["wl_so_ns"] == pytest.approx(0.3156, abs=1e-6)
+    terms = model.dout_terms(figures)
+    assert terms["dout_rise_ns"] == pytest.approx(0.2772, abs=1e-6)
+    assert terms["dout_fall_ns"] == pytest.approx(0.32574, abs=1e-6)
 
 
-def test_dout_log_gives_its_terms():
-    terms = model.dout_terms(figures_of("model_dout.txt", model.DOUT_NAMES))
-    assert terms["dout_rise_ns"] == pytest.approx(0.257, abs=1e-6)
-    assert terms["dout_fall_ns"] == pytest.approx(0.236, abs=1e-6)
+def test_read_path_log_gives_its_errors_and_phases():
+    figures = figures_of("model_read_path.txt", model.SLICE_NAMES)
+    assert figures == {"errors": 0, "high1_s": 5e-9, "low1_s": 5e-9}
 
 
 # a row slice run at tt with CLK high for 2.10 ns
@@ -77,12 +83,12 @@ def test_a_name_printed_twice_with_two_values_fails():
 
 
 def test_garbled_value_fails():
-    with pytest.raises(model.BenchError, match="not a number"):
+    with pytest.raises(model.BenchError, match="read0_dout_s = 3.9.4332E-09. is not a number"):
         model.read_figures(case("model_read_path_garbled.txt"), model.READ_PATH_NAMES)
 
 
 def test_missing_line_fails():
-    with pytest.raises(model.BenchError, match="read0_wl_s"):
+    with pytest.raises(model.BenchError, match="read1_wl_s"):
         model.read_figures(case("model_read_path_short.txt"), model.READ_PATH_NAMES)
 
 
@@ -90,21 +96,22 @@ def test_aborted_run_fails():
     text = case("model_read_path_aborted.txt")
     failures = model.log_failures(text)
     assert any("Timestep too small" in line for line in failures)
-    assert any("tlen0" in line for line in failures)
+    assert any("len1" in line for line in failures)
     with pytest.raises(model.BenchError):
         model.read_figures(text, model.READ_PATH_NAMES)
 
 
 def test_empty_log_fails():
     with pytest.raises(model.BenchError):
-        model.read_figures("", model.DOUT_NAMES)
+        model.read_figures("", model.SLICE_NAMES)
 
 
 # worst cases, each in both orders
 
 READ_PATH = {"read1_clk_s": 15e-9, "read1_wl_s": 16.7e-9, "read1_len_s": 17.1e-9,
-             "read1_so_v": 0.0, "read0_clk_s": 25e-9, "read0_wl_s": 26.7e-9,
-             "read0_len_s": 27.1e-9, "read0_so_s": 26.9e-9, "vdd_v": 1.8}
+             "read1_so_v": 0.0, "read1_dout_s": 17.4e-9, "read0_clk_s": 25e-9,
+             "read0_wl_s": 26.7e-9, "read0_len_s": 27.1e-9, "read0_so_s": 26.9e-9,
+             "read0_dout_s": 27.35e-9, "vdd_v": 1.8}
 
 
 @pytest.mark.parametrize("late", ["read1", "read0"])
@@ -172,7 +179,8 @@ def test_write_not_held_fails_the_search():
 
 
 PARAMETERS = {"clk_len_ns": 2.0, "clk_wl_ns": 1.7, "wl_so_ns": 0.2, "dout_rise_ns": 0.3,
-              "dout_fall_ns": 0.25, "write_ns": 3.0, "vddl_max_v": 1.0}
+              "dout_fall_ns": 0.25, "write_ns": 3.0, "read_high_ns": 2.4, "low_ns": 0.6,
+              "period_ns": 7.2, "vddl_max_v": 1.0}
 
 
 @pytest.mark.parametrize("later", ["len", "so"])
@@ -367,15 +375,37 @@ def test_parameter_file_format():
         "dout_rise_ns 0.300",
         "dout_fall_ns 0.250",
         "write_ns 3.000",
+        "read_high_ns 2.400",
+        "low_ns 0.600",
+        "period_ns 7.200",
         "vddl_max_v 1.00",
     ]
 
 
-def test_parameter_file_without_a_term_fails():
+@pytest.mark.parametrize("name", ["wl_so_ns", "low_ns", "period_ns"])
+def test_parameter_file_without_a_term_fails(name):
     parameters = dict(PARAMETERS)
-    del parameters["wl_so_ns"]
-    with pytest.raises(model.BenchError):
+    del parameters[name]
+    with pytest.raises(model.BenchError, match=name):
         model.format_parameters("tt", 1.8, parameters, ["comment"])
+
+
+# the model's enforced limits
+
+LIMITS = {"write_high_limit_ns": 3.5, "read_high_limit_ns": 2.8, "low_limit_ns": 0.9,
+          "period_limit_ns": 7.7}
+
+
+def test_limits_at_or_above_their_parameters_pass():
+    model.check_limits(PARAMETERS, LIMITS)
+    model.check_limits(PARAMETERS, {"write_high_limit_ns": 3.0, "read_high_limit_ns": 2.4,
+                                    "low_limit_ns": 0.6, "period_limit_ns": 7.2})
+
+
+@pytest.mark.parametrize("limit", sorted(LIMITS))
+def test_a_limit_under_its_parameter_fails(limit):
+    with pytest.raises(model.BenchError, match=limit):
+        model.check_limits(PARAMETERS, dict(LIMITS, **{limit: 0.5}))
 
 
 # decks
@@ -420,3 +450,268 @@ def test_read_deck_is_inlined_with_the_root_put_in():
     assert ".subckt seastore " in text
     assert ".subckt seqio " in text
     assert text.splitlines()[0].startswith("seastore read")
+
+
+# the read slice's runs and searches
+
+class ReadSlice:
+    """Runs of the read path that pass when cycle 1 reaches known limits: its high phase for a
+    read alone, its low phase after a read or a write, and its period for a write. Phases are
+    printed in seconds as ngspice does."""
+
+    def __init__(self, high=2.3, low=0.8, period=7.4, read_low=0.4, printed_high=None,
+                 errors=0.0):
+        self.limits = {"high": high, "low": low, "period": period, "read_low": read_low}
+        self.printed_high = printed_high
+        self.errors = errors
+        self.runs = []
+
+    def spice(self, name, deck, names, overrides=None, may_fail=()):
+        assert deck.name == "read_path.sp"
+        high = overrides["thigh1"] * 1e9
+        low = overrides["tlow1"] * 1e9
+        write = overrides["write1"] == 1
+        self.runs.append((name, round(high, 6), round(low, 6), write, overrides["cycles"]))
+        if write:
+            passed = (low >= self.limits["low"] - 1e-9
+                      and high + low >= self.limits["period"] - 1e-9)
+        elif overrides["cycles"] == 1:
+            passed = high >= self.limits["high"] - 1e-9
+        else:
+            passed = low >= self.limits["read_low"] - 1e-9
+        figures = {"errors": self.errors if passed else 5.0, "high1_s": overrides["thigh1"],
+                   "low1_s": overrides["tlow1"]}
+        if self.printed_high is not None:
+            figures["high1_s"] = self.printed_high * 1e-9
+        return figures
+
+
+def test_grids_take_their_step_counts():
+    assert model.grid_steps(model.READ_HIGH_GRID) == 6
+    assert model.grid_steps(model.LOW_GRID) == 4
+    assert model.grid_steps(model.PERIOD_GRID) == 6
+
+
+@pytest.mark.parametrize("high", [1.2, 1.9, 2.3, 3.7, 5.0])
+def test_read_high_search_finds_a_known_limit(high):
+    runs = ReadSlice(high=high)
+    found, trials = model.read_high_search(runs)
+    assert found == pytest.approx(high)
+    assert len(runs.runs) == len(trials) <= 6
+    assert all(cycles == 1 and not write and low == model.READ_AFTER_NS
+               for _, _, low, write, cycles in runs.runs)
+
+
+@pytest.mark.parametrize("low", [0.2, 0.6, 1.4, 3.0])
+def test_low_search_finds_a_known_limit_after_a_write(low):
+    runs = ReadSlice(low=low)
+    found, trials = model.low_search(runs)
+    assert found == pytest.approx(low)
+    assert len(runs.runs) == 1 + len(trials) <= 1 + 4
+    assert runs.runs[0][1:4] == (pytest.approx(7.0), 3.0, True)
+    assert all(write and high + low == pytest.approx(10.0)
+               for _, high, low, write, _ in runs.runs)
+
+
+def test_low_search_between_grid_points_keeps_the_higher():
+    found, _ = model.low_search(ReadSlice(low=0.71))
+    assert found == pytest.approx(0.8)
+
+
+def test_low_search_fails_when_the_grid_top_fails():
+    runs = ReadSlice(low=3.1)
+    with pytest.raises(model.BenchError, match="low for 3.00 ns"):
+        model.low_search(runs)
+    assert len(runs.runs) == 1
+
+
+def test_a_read_after_a_read_that_needs_more_low_phase_fails():
+    model.check_read_after_read(ReadSlice(read_low=0.8), 0.8)
+    with pytest.raises(model.BenchError, match="after a read fails"):
+        model.check_read_after_read(ReadSlice(read_low=1.0), 0.8)
+
+
+@pytest.mark.parametrize("period", [5.0, 7.4, 9.8])
+def test_period_search_finds_a_known_limit_with_the_low_phase_held(period):
+    runs = ReadSlice(period=period)
+    found, grid, trials = model.period_search(runs, 0.8, 2.6)
+    assert found == pytest.approx(period)
+    assert grid == (pytest.approx(3.4), 10.0, 0.2)
+    assert len(runs.runs) == len(trials) <= model.grid_steps(grid) == 6
+    assert all(write and low == 0.8 for _, _, low, write, _ in runs.runs)
+
+
+def test_period_search_starts_no_lower_than_the_write_and_low_phase():
+    # 2.6 ns of write and 1.5 ns of low phase put the grid's floor at 4.2 ns
+    runs = ReadSlice(period=3.0, low=1.5)
+    found, grid, trials = model.period_search(runs, 1.5, 2.6)
+    assert grid[0] == pytest.approx(4.2)
+    assert found == pytest.approx(4.2)
+    assert all(high >= 2.6 - 1e-9 for _, high, _, _, _ in runs.runs)
+
+
+def test_period_search_without_room_for_the_write_fails():
+    with pytest.raises(model.BenchError, match="leave no period"):
+        model.period_search(ReadSlice(), 3.0, 7.0)
+
+
+def test_a_slice_run_at_another_phase_fails():
+    with pytest.raises(model.BenchError, match="high1_s was 3.0000 ns"):
+        model.slice_run(ReadSlice(printed_high=3.0), "read", 5.0, 5.0)
+
+
+@pytest.mark.parametrize("errors", [-1.0, 0.5])
+def test_a_slice_run_whose_errors_are_no_count_fails(errors):
+    with pytest.raises(model.BenchError, match="not a count"):
+        model.slice_run(ReadSlice(errors=errors), "read", 5.0, 5.0)
+
+
+def test_a_slice_log_printed_at_another_phase_fails():
+    figures = figures_of("model_read_path_phases.txt", model.SLICE_NAMES)
+    assert figures["high1_s"] == pytest.approx(3e-9)
+
+    class Logged(ReadSlice):
+        def spice(self, name, deck, names, overrides=None, may_fail=()):
+            return figures
+
+    with pytest.raises(model.BenchError, match="not 5.00 ns"):
+        model.slice_run(Logged(), "read", 5.0, 5.0)
+
+
+def test_phase_comments_name_the_floor_only_there():
+    lines = model.phase_comments([
+        ("low_ns", "the low phase", model.LOW_GRID, 0.2, [(2.6, True), (0.2, True)]),
+        ("read_high_ns", "the high phase", model.READ_HIGH_GRID, 2.3, [(3.1, True), (2.2, False)]),
+    ])
+    assert "2.60 ns passes, 0.20 ns passes" in lines[0]
+    assert lines[1].startswith("low_ns 0.20 is the grid's floor")
+    assert "2.20 ns fails" in lines[2]
+    assert not any("read_high_ns 1.20" in line for line in lines)
+
+
+def test_the_model_bench_alone_sets_the_phases_of_its_read_path():
+    text = model.expand(model.BLOCKS / "read_path.sp")
+    names = ("thigh1", "tlow1", "thigh2", "tlow2", "write1", "cycles", "timing")
+    for line in text.splitlines():
+        if line.lower().startswith(".param"):
+            assert not any(f"{name}=" in line.replace(" ", "") for name in names), line
+
+
+# the write and read slices' phase needs, on stand-in decks of PWL sources
+
+def stand_in(tmp_path, name, **params):
+    """The figures and failed measures of a stand-in deck with its include inlined and each
+    parameter set by a later .param line."""
+    text = model.expand(CASES / name)
+    lines = "".join(f".param {key}={value}\n" for key, value in params.items())
+    text = text.replace("\n.control\n", f"\n{lines}.control\n", 1)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    (tmp_path / "run.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=120, stdin=subprocess.DEVNULL)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log
+    names = ("write_high_need_ns", "write_cycle_need_ns", "read_high_need_ns", "read_low_need_ns")
+    figures = {}
+    for line in log.splitlines():
+        match = model.FIGURE.match(line)
+        if match and match.group(1) in names:
+            figures[match.group(1)] = float(match.group(2))
+    return figures, model.log_failures(log)
+
+
+def test_write_phase_known_answer(tmp_path):
+    figures, failures = stand_in(tmp_path, "model_write_phase.sp")
+    assert failures == []
+    # 4.0 ns to the flip less 0.5 ns to WR_I, 0.3 ns to CLP and 0.4 ns to VDDC halfway back
+    assert figures["write_high_need_ns"] == pytest.approx(2.8, abs=0.002)
+    # cycle 2's bitlines back 7.5 ns after CLK, less 0.5 ns to the end of precharge
+    assert figures["write_cycle_need_ns"] == pytest.approx(7.0, abs=0.002)
+
+
+@pytest.mark.parametrize("cell", [0, 15])
+def test_write_phase_takes_the_last_cell_to_flip(tmp_path, cell):
+    figures, _ = stand_in(tmp_path, "model_write_phase.sp", **{f"flip1_{cell}": "19.3n"})
+    assert figures["write_high_need_ns"] == pytest.approx(3.1, abs=0.002)
+
+
+# A written 0 counts from Q under 10% of the collapsed VDDC (0.08 V), 45.6 ps into its ramp.
+@pytest.mark.parametrize("late, expected", [("flip1_4=19.6n", 3.4), ("flip2_4=29.5n", 3.346)])
+def test_write_phase_takes_the_slower_write(tmp_path, late, expected):
+    name, value = late.split("=")
+    figures, _ = stand_in(tmp_path, "model_write_phase.sp", **{name: value})
+    assert figures["write_high_need_ns"] == pytest.approx(expected, abs=0.002)
+
+
+def test_write_phase_counts_a_later_restore_against_the_need(tmp_path):
+    figures, _ = stand_in(tmp_path, "model_write_phase.sp", rest=0.8)
+    assert figures["write_high_need_ns"] == pytest.approx(2.4, abs=0.002)
+
+
+@pytest.mark.parametrize("line", [0, 9])
+def test_write_phase_takes_the_last_bitline_back(tmp_path, line):
+    figures, _ = stand_in(tmp_path, "model_write_phase.sp", **{f"back{line}": "33.5n"})
+    assert figures["write_cycle_need_ns"] == pytest.approx(8.0, abs=0.002)
+
+
+def test_write_phase_takes_the_later_precharge_end(tmp_path):
+    figures, _ = stand_in(tmp_path, "model_write_phase.sp", preoff="25.8n")
+    assert figures["write_cycle_need_ns"] == pytest.approx(6.7, abs=0.002)
+
+
+@pytest.mark.parametrize("params, figure", [
+    ({"flip1_7": "50n"}, "write_high_need_ns"),
+    ({"rest": "20"}, "write_high_need_ns"),
+    ({"back3": "60n"}, "write_cycle_need_ns"),
+    ({"preoff": "50n"}, "write_cycle_need_ns"),
+])
+def test_write_phase_missing_crossing_fails(tmp_path, params, figure):
+    figures, failures = stand_in(tmp_path, "model_write_phase.sp", **params)
+    assert figures[figure] == 1000
+    assert failures
+
+
+def test_read_phase_known_answer(tmp_path):
+    figures, failures = stand_in(tmp_path, "model_read_phase.sp")
+    assert failures == []
+    # the read of 0: 2.8 ns to DOUT less 0.5 ns to RD_I and 0.2 ns from RSO to LEN
+    assert figures["read_high_need_ns"] == pytest.approx(2.1, abs=0.002)
+    # the bitlines back 1.8 ns after CLK falls, less 0.4 ns to the end of precharge
+    assert figures["read_low_need_ns"] == pytest.approx(1.4, abs=0.002)
+
+
+@pytest.mark.parametrize("late, expected", [("rise7=28.9n", 3.2), ("fall0=38.6n", 2.9)])
+def test_read_phase_takes_the_slower_read_and_bit(tmp_path, late, expected):
+    name, value = late.split("=")
+    figures, _ = stand_in(tmp_path, "model_read_phase.sp", **{name: value})
+    assert figures["read_high_need_ns"] == pytest.approx(expected, abs=0.002)
+
+
+def test_read_phase_skips_a_bit_that_starts_high_in_the_read_of_1(tmp_path):
+    figures, failures = stand_in(tmp_path, "model_read_phase.sp", start7=1, rise7="28.9n")
+    assert failures == []
+    assert figures["read_high_need_ns"] == pytest.approx(2.1, abs=0.002)
+
+
+def test_read_phase_times_dout_not_len(tmp_path):
+    # RSO and LEN 0.4 ns later with DOUT where it was leave the need where it was
+    figures, _ = stand_in(tmp_path, "model_read_phase.sp", rsoup="2.4n")
+    assert figures["read_high_need_ns"] == pytest.approx(2.1, abs=0.002)
+
+
+@pytest.mark.parametrize("line", [0, 12])
+def test_read_phase_takes_the_last_bitline_back(tmp_path, line):
+    figures, _ = stand_in(tmp_path, "model_read_phase.sp", **{f"back{line}": "42.6n"})
+    assert figures["read_low_need_ns"] == pytest.approx(2.2, abs=0.002)
+
+
+@pytest.mark.parametrize("params, figure", [
+    ({"fall5": "50n"}, "read_high_need_ns"),
+    ({"rise2": "50n"}, "read_high_need_ns"),
+    ({"rsoup": "20n"}, "read_high_need_ns"),
+    ({"back11": "60n"}, "read_low_need_ns"),
+])
+def test_read_phase_missing_crossing_fails(tmp_path, params, figure):
+    figures, failures = stand_in(tmp_path, "model_read_phase.sp", **params)
+    assert figures[figure] == 1000
+    assert failures

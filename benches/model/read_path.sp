@@ -1,13 +1,15 @@
-seastore model block: CLK to LEN, CLK to the read wordline and WL to SO on a read slice
-.include $ROOT/benches/seqio.sp
+seastore model block: reads and a write on a read slice driven by sources timed as the sequencer
+.include $ROOT/benches/seqout.sp
 
-.param tclk=10n
-.param tstart=5n
-.param tskew=0.3n
-.param tedge=0.1n
+* Two cycles: cycle 1 reads row 3 (or writes it when write1 is 1), cycle 2 reads row 12. The
+* model bench gives every phase (thigh1, tlow1, thigh2, tlow2), write1, cycles and timing, and
+* sets cycles to 1 to stop the run after cycle 1 when only its read is judged. The run ends
+* 0.2 ns after the last cycle, so that the CLK edge that ends it is inside the run.
+.param tstart=1n
+.param tstop={tstart + thigh1 + tlow1 + (cycles - 1)*(thigh2 + tlow2) + 0.2n}
 
-* The supplies are up from the start and rows 3 and 12 hold 0 and 1 by .ic, so the run
-* starts with the reads, in the order of the whole-macro read.
+* The supplies are up from the start, and the cells and latches start by .ic: row 3 holds aaaa
+* (or 5555 to be overwritten), row 12 holds 5555, and DOUT holds what the first read must change.
 vsup vdd_s 0 {vdd}
 rsup vdd_s vdd 0.5
 cdec vdd 0 20p
@@ -16,192 +18,221 @@ rlow vddl_s vddl 2
 cdecl vddl 0 10p
 vseqs vdds 0 {vdd}
 
-* clock, starting low
-vclk clk_s 0 pulse(0 {vdd} {tstart - tedge/2} {tedge} {tedge} {tclk/2 - tedge} {tclk})
-rclk clk_s clk 200
-cclk clk 0 10f
+* The sequencer's outputs, timed as in the row slice: a phase enable follows CLK by tphase, the
+* captured address by tflop, and RD_I or WR_I rises tenable after CLK rises and falls
+* tenable_fall after it falls. Each ramp takes td.
+.param tphase=0.354n tflop=0.804n tenable=1.504n tenable_fall=0.454n
+.param td=100p
+.param r1={tstart} f1={tstart + thigh1} r2={tstart + thigh1 + tlow1} f2={tstart + thigh1 + tlow1 + thigh2}
+vpre n_pre_i 0 pwl(0 {vdd} {r1 + tphase} {vdd} {r1 + tphase + td} 0 {f1 + tphase} 0 {f1 + tphase + td} {vdd}
++ {r2 + tphase} {vdd} {r2 + tphase + td} 0 {f2 + tphase} 0 {f2 + tphase + td} {vdd})
+vwlen n_wlen_i 0 pwl(0 0 {r1 + tphase} 0 {r1 + tphase + td} {vdd} {f1 + tphase} {vdd} {f1 + tphase + td} 0
++ {r2 + tphase} 0 {r2 + tphase + td} {vdd} {f2 + tphase} {vdd} {f2 + tphase + td} 0)
+vrd n_rd_i 0 pwl(0 0 {r1 + tenable} 0 {r1 + tenable + td} {vdd*(1 - write1)} {f1 + tenable_fall} {vdd*(1 - write1)}
++ {f1 + tenable_fall + td} 0 {r2 + tenable} 0 {r2 + tenable + td} {vdd} {f2 + tenable_fall} {vdd}
++ {f2 + tenable_fall + td} 0)
+vwr n_wr_i 0 pwl(0 0 {r1 + tenable} 0 {r1 + tenable + td} {vdd*write1} {f1 + tenable_fall} {vdd*write1}
++ {f1 + tenable_fall + td} 0)
+* row 3 (A1 and A0 high) in cycle 1, row 12 (A3 and A2 high) from cycle 2's flops on
+vadrlo n_adrlo 0 pwl(0 {vdd} {r2 + tflop} {vdd} {r2 + tflop + td} 0)
+vadrhi n_adrhi 0 pwl(0 0 {r2 + tflop} 0 {r2 + tflop + td} {vdd})
+* DQ holds aaaa throughout, so a write lands aaaa in row 3 and a stray write into row 12 shows
+vdodd n_dodd 0 {vdd}
 
-* cycles: read row 3, row 12, row 3
-* A1 and A0 are high for row 3, A3 and A2 for row 12.
-vadrlo adrlo_s 0 pulse({vdd} 0 {tstart + tskew} {tedge} {tedge} {tclk - tedge} {2*tclk})
-vadrhi adrhi_s 0 pulse(0 {vdd} {tstart + tskew} {tedge} {tedge} {tclk - tedge} {2*tclk})
-radr0 adrlo_s a0 5k
-radr1 adrlo_s a1 5k
-radr2 adrhi_s a2 5k
-radr3 adrhi_s a3 5k
-cadr0 a0 0 10f
-cadr1 a1 0 10f
-cadr2 a2 0 10f
-cadr3 a3 0 10f
-* reads only, and DIN stays low
-vwe we 0 0
-vdin din 0 0
-
-* sequencer
-xseq clk we a0 a1 a2 a3
-+ din din din din din din din din din din din din din din din din
+* the sequencer's output cells on its own supply
+xout n_pre_i n_wlen_i n_wr_i n_rd_i n_adrlo n_adrlo n_adrhi n_adrhi
++ 0 n_dodd 0 n_dodd 0 n_dodd 0 n_dodd 0 n_dodd 0 n_dodd 0 n_dodd 0 n_dodd
 + pre_i wlen_i wr_i rd_i aq0 aq1 aq2 aq3
-+ dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
-+ vdds 0 seqio
++ dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15 vdds 0 seqout
 
-* timing lines and row decoder
-xctrl pre_i wlen_i wr_i rd_i pre_n wlen clp wen len vdd 0 ctrl
+* CLK at the pins, for reference only
+vclk clk 0 pwl(0 0 {r1 - td/2} 0 {r1 + td/2} {vdd} {f1 - td/2} {vdd} {f1 + td/2} 0
++ {r2 - td/2} 0 {r2 + td/2} {vdd} {f2 - td/2} {vdd} {f2 + td/2} 0)
+
+* timing lines, replica and row decoder
+xctrl pre_i wlen_i wr_i rd_i rso pre_n wlen clp wen len rwlen vsense vdd 0 ctrl
+xreplica rwlen pre_n rso vsense vdd 0 replica
 xrowdec aq0 aq1 aq2 aq3 wlen clp
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15
 + vdd 0 rowdec
 
 * row supply switches and row wells
+* Column 0 is extracted, and Magic gives its cell's well the area capacitance, so each row well
+* carries the area of the 15 schematic columns' cells (83.4 um2) with the whole strip's edge.
 xrowsw0 wsel0 vddc0 vdd vddl 0 rowsw
-xrowwell0 vddc0 0 rowwell
+xrowwell0 vddc0 0 rowwell area=83.4
 xrowsw1 wsel1 vddc1 vdd vddl 0 rowsw
-xrowwell1 vddc1 0 rowwell
+xrowwell1 vddc1 0 rowwell area=83.4
 xrowsw2 wsel2 vddc2 vdd vddl 0 rowsw
-xrowwell2 vddc2 0 rowwell
+xrowwell2 vddc2 0 rowwell area=83.4
 xrowsw3 wsel3 vddc3 vdd vddl 0 rowsw
-xrowwell3 vddc3 0 rowwell
+xrowwell3 vddc3 0 rowwell area=83.4
 xrowsw4 wsel4 vddc4 vdd vddl 0 rowsw
-xrowwell4 vddc4 0 rowwell
+xrowwell4 vddc4 0 rowwell area=83.4
 xrowsw5 wsel5 vddc5 vdd vddl 0 rowsw
-xrowwell5 vddc5 0 rowwell
+xrowwell5 vddc5 0 rowwell area=83.4
 xrowsw6 wsel6 vddc6 vdd vddl 0 rowsw
-xrowwell6 vddc6 0 rowwell
+xrowwell6 vddc6 0 rowwell area=83.4
 xrowsw7 wsel7 vddc7 vdd vddl 0 rowsw
-xrowwell7 vddc7 0 rowwell
+xrowwell7 vddc7 0 rowwell area=83.4
 xrowsw8 wsel8 vddc8 vdd vddl 0 rowsw
-xrowwell8 vddc8 0 rowwell
+xrowwell8 vddc8 0 rowwell area=83.4
 xrowsw9 wsel9 vddc9 vdd vddl 0 rowsw
-xrowwell9 vddc9 0 rowwell
+xrowwell9 vddc9 0 rowwell area=83.4
 xrowsw10 wsel10 vddc10 vdd vddl 0 rowsw
-xrowwell10 vddc10 0 rowwell
+xrowwell10 vddc10 0 rowwell area=83.4
 xrowsw11 wsel11 vddc11 vdd vddl 0 rowsw
-xrowwell11 vddc11 0 rowwell
+xrowwell11 vddc11 0 rowwell area=83.4
 xrowsw12 wsel12 vddc12 vdd vddl 0 rowsw
-xrowwell12 vddc12 0 rowwell
+xrowwell12 vddc12 0 rowwell area=83.4
 xrowsw13 wsel13 vddc13 vdd vddl 0 rowsw
-xrowwell13 vddc13 0 rowwell
+xrowwell13 vddc13 0 rowwell area=83.4
 xrowsw14 wsel14 vddc14 vdd vddl 0 rowsw
-xrowwell14 vddc14 0 rowwell
+xrowwell14 vddc14 0 rowwell area=83.4
 xrowsw15 wsel15 vddc15 vdd vddl 0 rowsw
-xrowwell15 vddc15 0 rowwell
+xrowwell15 vddc15 0 rowwell area=83.4
+
+* Wordline and VDDC wire of rows 3 and 12 across the 15 schematic columns, 15 times the
+* extracted column's: 0.79 fF of WL and 1.10 fF of VDDC beside its well's area capacitance.
+cwl3 wl3 0 11.9f
+cvddc3 vddc3 0 16.4f
+cwl12 wl12 0 11.9f
+cvddc12 vddc12 0 16.4f
 
 * column 0 holds the cells read, xcol.xcell3 and xcol.xcell12
 xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + vddc0 vddc1 vddc2 vddc3 vddc4 vddc5 vddc6 vddc7 vddc8 vddc9 vddc10 vddc11 vddc12 vddc13 vddc14 vddc15
-+ pre_n wen dq0 so0 vdd 0 column
++ pre_n wen dq0 so0 vsense vdd 0 column
 
 * the other 15 cells of rows 3 and 12, two on each bitline with its own periphery
-* 14 idle cells' junctions and 60 um of wire on each of these bitlines
+* Each bitline carries the extracted column's bitline wire (14.0 fF) and its 14 idle cells'
+* access devices as one device of their summed width and drain, gate and source low.
 xrow3c1 bl1 wl3 vddc3 0 bitcell5t
 xrow12c1 bl1 wl12 vddc12 0 bitcell5t
 xpre1 bl1 pre_n vdd precharge
 xwd1 dq1 wen bl1 vdd 0 wrdriver
-xsen1 bl1 so1 vdd 0 sense
-cbl1 bl1 0 15f
+xsen1 bl1 so1 vsense vdd 0 sense
+xidle1 bl1 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
+cbl1 bl1 0 14.0f
 xrow3c2 bl2 wl3 vddc3 0 bitcell5t
 xrow12c2 bl2 wl12 vddc12 0 bitcell5t
 xpre2 bl2 pre_n vdd precharge
 xwd2 dq2 wen bl2 vdd 0 wrdriver
-xsen2 bl2 so2 vdd 0 sense
-cbl2 bl2 0 15f
+xsen2 bl2 so2 vsense vdd 0 sense
+xidle2 bl2 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
+cbl2 bl2 0 14.0f
 xrow3c3 bl3 wl3 vddc3 0 bitcell5t
 xrow12c3 bl3 wl12 vddc12 0 bitcell5t
 xpre3 bl3 pre_n vdd precharge
 xwd3 dq3 wen bl3 vdd 0 wrdriver
-xsen3 bl3 so3 vdd 0 sense
-cbl3 bl3 0 15f
+xsen3 bl3 so3 vsense vdd 0 sense
+xidle3 bl3 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
+cbl3 bl3 0 14.0f
 xrow3c4 bl4 wl3 vddc3 0 bitcell5t
 xrow12c4 bl4 wl12 vddc12 0 bitcell5t
 xpre4 bl4 pre_n vdd precharge
 xwd4 dq4 wen bl4 vdd 0 wrdriver
-xsen4 bl4 so4 vdd 0 sense
-cbl4 bl4 0 15f
+xsen4 bl4 so4 vsense vdd 0 sense
+xidle4 bl4 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
+cbl4 bl4 0 14.0f
 xrow3c5 bl5 wl3 vddc3 0 bitcell5t
 xrow12c5 bl5 wl12 vddc12 0 bitcell5t
 xpre5 bl5 pre_n vdd precharge
 xwd5 dq5 wen bl5 vdd 0 wrdriver
-xsen5 bl5 so5 vdd 0 sense
-cbl5 bl5 0 15f
+xsen5 bl5 so5 vsense vdd 0 sense
+xidle5 bl5 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
+cbl5 bl5 0 14.0f
 xrow3c6 bl6 wl3 vddc3 0 bitcell5t
 xrow12c6 bl6 wl12 vddc12 0 bitcell5t
 xpre6 bl6 pre_n vdd precharge
 xwd6 dq6 wen bl6 vdd 0 wrdriver
-xsen6 bl6 so6 vdd 0 sense
-cbl6 bl6 0 15f
+xsen6 bl6 so6 vsense vdd 0 sense
+xidle6 bl6 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
+cbl6 bl6 0 14.0f
 xrow3c7 bl7 wl3 vddc3 0 bitcell5t
 xrow12c7 bl7 wl12 vddc12 0 bitcell5t
 xpre7 bl7 pre_n vdd precharge
 xwd7 dq7 wen bl7 vdd 0 wrdriver
-xsen7 bl7 so7 vdd 0 sense
-cbl7 bl7 0 15f
+xsen7 bl7 so7 vsense vdd 0 sense
+xidle7 bl7 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
+cbl7 bl7 0 14.0f
 xrow3c8 bl8 wl3 vddc3 0 bitcell5t
 xrow12c8 bl8 wl12 vddc12 0 bitcell5t
 xpre8 bl8 pre_n vdd precharge
 xwd8 dq8 wen bl8 vdd 0 wrdriver
-xsen8 bl8 so8 vdd 0 sense
-cbl8 bl8 0 15f
+xsen8 bl8 so8 vsense vdd 0 sense
+xidle8 bl8 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
+cbl8 bl8 0 14.0f
 xrow3c9 bl9 wl3 vddc3 0 bitcell5t
 xrow12c9 bl9 wl12 vddc12 0 bitcell5t
 xpre9 bl9 pre_n vdd precharge
 xwd9 dq9 wen bl9 vdd 0 wrdriver
-xsen9 bl9 so9 vdd 0 sense
-cbl9 bl9 0 15f
+xsen9 bl9 so9 vsense vdd 0 sense
+xidle9 bl9 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
+cbl9 bl9 0 14.0f
 xrow3c10 bl10 wl3 vddc3 0 bitcell5t
 xrow12c10 bl10 wl12 vddc12 0 bitcell5t
 xpre10 bl10 pre_n vdd precharge
 xwd10 dq10 wen bl10 vdd 0 wrdriver
-xsen10 bl10 so10 vdd 0 sense
-cbl10 bl10 0 15f
+xsen10 bl10 so10 vsense vdd 0 sense
+xidle10 bl10 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
+cbl10 bl10 0 14.0f
 xrow3c11 bl11 wl3 vddc3 0 bitcell5t
 xrow12c11 bl11 wl12 vddc12 0 bitcell5t
 xpre11 bl11 pre_n vdd precharge
 xwd11 dq11 wen bl11 vdd 0 wrdriver
-xsen11 bl11 so11 vdd 0 sense
-cbl11 bl11 0 15f
+xsen11 bl11 so11 vsense vdd 0 sense
+xidle11 bl11 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
+cbl11 bl11 0 14.0f
 xrow3c12 bl12 wl3 vddc3 0 bitcell5t
 xrow12c12 bl12 wl12 vddc12 0 bitcell5t
 xpre12 bl12 pre_n vdd precharge
 xwd12 dq12 wen bl12 vdd 0 wrdriver
-xsen12 bl12 so12 vdd 0 sense
-cbl12 bl12 0 15f
+xsen12 bl12 so12 vsense vdd 0 sense
+xidle12 bl12 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
+cbl12 bl12 0 14.0f
 xrow3c13 bl13 wl3 vddc3 0 bitcell5t
 xrow12c13 bl13 wl12 vddc12 0 bitcell5t
 xpre13 bl13 pre_n vdd precharge
 xwd13 dq13 wen bl13 vdd 0 wrdriver
-xsen13 bl13 so13 vdd 0 sense
-cbl13 bl13 0 15f
+xsen13 bl13 so13 vsense vdd 0 sense
+xidle13 bl13 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
+cbl13 bl13 0 14.0f
 xrow3c14 bl14 wl3 vddc3 0 bitcell5t
 xrow12c14 bl14 wl12 vddc12 0 bitcell5t
 xpre14 bl14 pre_n vdd precharge
 xwd14 dq14 wen bl14 vdd 0 wrdriver
-xsen14 bl14 so14 vdd 0 sense
-cbl14 bl14 0 15f
+xsen14 bl14 so14 vsense vdd 0 sense
+xidle14 bl14 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
+cbl14 bl14 0 14.0f
 xrow3c15 bl15 wl3 vddc3 0 bitcell5t
 xrow12c15 bl15 wl12 vddc12 0 bitcell5t
 xpre15 bl15 pre_n vdd precharge
 xwd15 dq15 wen bl15 vdd 0 wrdriver
-xsen15 bl15 so15 vdd 0 sense
-cbl15 bl15 0 15f
+xsen15 bl15 so15 vsense vdd 0 sense
+xidle15 bl15 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
+cbl15 bl15 0 14.0f
 
-* row 3 holds 0 and row 12 holds 1
-.ic v(xcol.xcell3.q)=0 v(xcol.xcell3.qb)={vdd} v(xcol.xcell12.q)={vdd} v(xcol.xcell12.qb)=0
-.ic v(xrow3c1.q)=0 v(xrow3c1.qb)={vdd} v(xrow12c1.q)={vdd} v(xrow12c1.qb)=0
-.ic v(xrow3c2.q)=0 v(xrow3c2.qb)={vdd} v(xrow12c2.q)={vdd} v(xrow12c2.qb)=0
-.ic v(xrow3c3.q)=0 v(xrow3c3.qb)={vdd} v(xrow12c3.q)={vdd} v(xrow12c3.qb)=0
-.ic v(xrow3c4.q)=0 v(xrow3c4.qb)={vdd} v(xrow12c4.q)={vdd} v(xrow12c4.qb)=0
-.ic v(xrow3c5.q)=0 v(xrow3c5.qb)={vdd} v(xrow12c5.q)={vdd} v(xrow12c5.qb)=0
-.ic v(xrow3c6.q)=0 v(xrow3c6.qb)={vdd} v(xrow12c6.q)={vdd} v(xrow12c6.qb)=0
-.ic v(xrow3c7.q)=0 v(xrow3c7.qb)={vdd} v(xrow12c7.q)={vdd} v(xrow12c7.qb)=0
-.ic v(xrow3c8.q)=0 v(xrow3c8.qb)={vdd} v(xrow12c8.q)={vdd} v(xrow12c8.qb)=0
-.ic v(xrow3c9.q)=0 v(xrow3c9.qb)={vdd} v(xrow12c9.q)={vdd} v(xrow12c9.qb)=0
-.ic v(xrow3c10.q)=0 v(xrow3c10.qb)={vdd} v(xrow12c10.q)={vdd} v(xrow12c10.qb)=0
-.ic v(xrow3c11.q)=0 v(xrow3c11.qb)={vdd} v(xrow12c11.q)={vdd} v(xrow12c11.qb)=0
-.ic v(xrow3c12.q)=0 v(xrow3c12.qb)={vdd} v(xrow12c12.q)={vdd} v(xrow12c12.qb)=0
-.ic v(xrow3c13.q)=0 v(xrow3c13.qb)={vdd} v(xrow12c13.q)={vdd} v(xrow12c13.qb)=0
-.ic v(xrow3c14.q)=0 v(xrow3c14.qb)={vdd} v(xrow12c14.q)={vdd} v(xrow12c14.qb)=0
-.ic v(xrow3c15.q)=0 v(xrow3c15.qb)={vdd} v(xrow12c15.q)={vdd} v(xrow12c15.qb)=0
+* row 3 holds aaaa, or 5555 before a write; row 12 holds 5555
+.ic v(xcol.xcell3.q)={vdd*write1} v(xcol.xcell3.qb)={vdd*(1 - write1)} v(xcol.xcell12.q)={vdd} v(xcol.xcell12.qb)=0
+.ic v(xrow3c1.q)={vdd*(1 - write1)} v(xrow3c1.qb)={vdd*write1} v(xrow12c1.q)=0 v(xrow12c1.qb)={vdd}
+.ic v(xrow3c2.q)={vdd*write1} v(xrow3c2.qb)={vdd*(1 - write1)} v(xrow12c2.q)={vdd} v(xrow12c2.qb)=0
+.ic v(xrow3c3.q)={vdd*(1 - write1)} v(xrow3c3.qb)={vdd*write1} v(xrow12c3.q)=0 v(xrow12c3.qb)={vdd}
+.ic v(xrow3c4.q)={vdd*write1} v(xrow3c4.qb)={vdd*(1 - write1)} v(xrow12c4.q)={vdd} v(xrow12c4.qb)=0
+.ic v(xrow3c5.q)={vdd*(1 - write1)} v(xrow3c5.qb)={vdd*write1} v(xrow12c5.q)=0 v(xrow12c5.qb)={vdd}
+.ic v(xrow3c6.q)={vdd*write1} v(xrow3c6.qb)={vdd*(1 - write1)} v(xrow12c6.q)={vdd} v(xrow12c6.qb)=0
+.ic v(xrow3c7.q)={vdd*(1 - write1)} v(xrow3c7.qb)={vdd*write1} v(xrow12c7.q)=0 v(xrow12c7.qb)={vdd}
+.ic v(xrow3c8.q)={vdd*write1} v(xrow3c8.qb)={vdd*(1 - write1)} v(xrow12c8.q)={vdd} v(xrow12c8.qb)=0
+.ic v(xrow3c9.q)={vdd*(1 - write1)} v(xrow3c9.qb)={vdd*write1} v(xrow12c9.q)=0 v(xrow12c9.qb)={vdd}
+.ic v(xrow3c10.q)={vdd*write1} v(xrow3c10.qb)={vdd*(1 - write1)} v(xrow12c10.q)={vdd} v(xrow12c10.qb)=0
+.ic v(xrow3c11.q)={vdd*(1 - write1)} v(xrow3c11.qb)={vdd*write1} v(xrow12c11.q)=0 v(xrow12c11.qb)={vdd}
+.ic v(xrow3c12.q)={vdd*write1} v(xrow3c12.qb)={vdd*(1 - write1)} v(xrow12c12.q)={vdd} v(xrow12c12.qb)=0
+.ic v(xrow3c13.q)={vdd*(1 - write1)} v(xrow3c13.qb)={vdd*write1} v(xrow12c13.q)=0 v(xrow12c13.qb)={vdd}
+.ic v(xrow3c14.q)={vdd*write1} v(xrow3c14.qb)={vdd*(1 - write1)} v(xrow12c14.q)={vdd} v(xrow12c14.qb)=0
+.ic v(xrow3c15.q)={vdd*(1 - write1)} v(xrow3c15.qb)={vdd*write1} v(xrow12c15.q)=0 v(xrow12c15.qb)={vdd}
 
-* output latches and pins, the LEN load
+* output latches and pins, the LEN load; DOUT starts at 5555, or at aaaa before a write
 xlat0 so0 len dout0 vdd 0 doutlatch
 cout0 dout0 0 20f
 xlat1 so1 len dout1 vdd 0 doutlatch
@@ -234,50 +265,201 @@ xlat14 so14 len dout14 vdd 0 doutlatch
 cout14 dout14 0 20f
 xlat15 so15 len dout15 vdd 0 doutlatch
 cout15 dout15 0 20f
+.ic v(dout0)={vdd*(1 - write1)} v(xlat0.m)={vdd*write1}
+.ic v(dout1)={vdd*write1} v(xlat1.m)={vdd*(1 - write1)}
+.ic v(dout2)={vdd*(1 - write1)} v(xlat2.m)={vdd*write1}
+.ic v(dout3)={vdd*write1} v(xlat3.m)={vdd*(1 - write1)}
+.ic v(dout4)={vdd*(1 - write1)} v(xlat4.m)={vdd*write1}
+.ic v(dout5)={vdd*write1} v(xlat5.m)={vdd*(1 - write1)}
+.ic v(dout6)={vdd*(1 - write1)} v(xlat6.m)={vdd*write1}
+.ic v(dout7)={vdd*write1} v(xlat7.m)={vdd*(1 - write1)}
+.ic v(dout8)={vdd*(1 - write1)} v(xlat8.m)={vdd*write1}
+.ic v(dout9)={vdd*write1} v(xlat9.m)={vdd*(1 - write1)}
+.ic v(dout10)={vdd*(1 - write1)} v(xlat10.m)={vdd*write1}
+.ic v(dout11)={vdd*write1} v(xlat11.m)={vdd*(1 - write1)}
+.ic v(dout12)={vdd*(1 - write1)} v(xlat12.m)={vdd*write1}
+.ic v(dout13)={vdd*write1} v(xlat13.m)={vdd*(1 - write1)}
+.ic v(dout14)={vdd*(1 - write1)} v(xlat14.m)={vdd*write1}
+.ic v(dout15)={vdd*write1} v(xlat15.m)={vdd*(1 - write1)}
 
 * bench constants read back in the control section
-vkclk kclk 0 {tclk}
-vkstart kstart 0 {tstart}
 vkvdd kvdd 0 {vdd}
+vkstop kstop 0 {tstop}
+vkcycles kcycles 0 {cycles}
+vktiming ktiming 0 {timing}
 
-.save v(kclk) v(kstart) v(kvdd) v(clk) v(len) v(wl3) v(wl12) v(so0)
+.save v(kvdd) v(kstop) v(kcycles) v(ktiming) v(clk) v(len) v(wl3) v(wl12) v(so0)
+.save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+.save v(xcol.xcell3.q) v(xrow3c1.q) v(xrow3c2.q) v(xrow3c3.q) v(xrow3c4.q) v(xrow3c5.q) v(xrow3c6.q) v(xrow3c7.q) v(xrow3c8.q) v(xrow3c9.q) v(xrow3c10.q) v(xrow3c11.q) v(xrow3c12.q) v(xrow3c13.q) v(xrow3c14.q) v(xrow3c15.q)
+.save v(xcol.xcell12.q) v(xrow12c1.q) v(xrow12c2.q) v(xrow12c3.q) v(xrow12c4.q) v(xrow12c5.q) v(xrow12c6.q) v(xrow12c7.q) v(xrow12c8.q) v(xrow12c9.q) v(xrow12c10.q) v(xrow12c11.q) v(xrow12c12.q) v(xrow12c13.q) v(xrow12c14.q) v(xrow12c15.q)
 
-* The sequencer's XSPICE devices hold trtol at 1, as in the whole-macro read.
-.tran 50p {tstart + 3*tclk} 0 0.5n
+* trtol 1 as in the whole-macro read, whose sequencer holds it there
+.options trtol=1 bypass=1
+.tran 20p {tstop} 0 0.5n
 
 .control
 run
-meas tran tc find v(kclk) at=1n
-meas tran t0 find v(kstart) at=1n
-meas tran vd find v(kvdd) at=1n
+meas tran vd find v(kvdd) at=0.5n
+meas tran tend find v(kstop) at=0.5n
+meas tran ncyc find v(kcycles) at=0.5n
+meas tran timed find v(ktiming) at=0.5n
 let half = 0.5*vd
 
-* cycle 1 reads 1 from row 12 after a read of 0, cycle 2 reads 0 from row 3 after it
-let c1 = t0 + tc
-let c2 = t0 + 2*tc
-let c3 = t0 + 3*tc
-let c1m = c1 - 0.5n
-let c2m = c2 - 0.5n
-meas tran tclk1 when v(clk)=$&half rise=1 from=$&c1m to=$&c2
-meas tran tclk0 when v(clk)=$&half rise=1 from=$&c2m to=$&c3
-meas tran twl1 when v(wl12)=$&half rise=1 from=$&tclk1 to=$&c2
-meas tran twl0 when v(wl3)=$&half rise=1 from=$&tclk0 to=$&c3
-meas tran tlen1 when v(len)=$&half rise=1 from=$&tclk1 to=$&c2
-meas tran tlen0 when v(len)=$&half rise=1 from=$&tclk0 to=$&c3
-meas tran tso0 when v(so0)=$&half rise=1 from=$&tclk0 to=$&c3
+* CLK edges
+meas tran r1 when v(clk)=$&half rise=1
+meas tran f1 when v(clk)=$&half fall=1
+meas tran r2 when v(clk)=$&half rise=2
+let high1 = f1 - r1
+let low1 = r2 - f1
+echo "high1_s = $&high1"
+echo "low1_s = $&low1"
+let e1 = r2 - 0.15n
+let e2 = tend - 0.35n
 
-* the read of 1 must leave the sense output low
-let e1 = c2 - 0.15n
-meas tran tso1 find v(so0) at=$&e1
+* DOUT just before cycle 2 holds aaaa, after a read of row 3 or through the write
+let errors = 0
+meas tran d1 find v(dout0) at=$&e1
+let errors = errors + (d1 gt half)
+meas tran d1 find v(dout1) at=$&e1
+let errors = errors + (d1 lt half)
+meas tran d1 find v(dout2) at=$&e1
+let errors = errors + (d1 gt half)
+meas tran d1 find v(dout3) at=$&e1
+let errors = errors + (d1 lt half)
+meas tran d1 find v(dout4) at=$&e1
+let errors = errors + (d1 gt half)
+meas tran d1 find v(dout5) at=$&e1
+let errors = errors + (d1 lt half)
+meas tran d1 find v(dout6) at=$&e1
+let errors = errors + (d1 gt half)
+meas tran d1 find v(dout7) at=$&e1
+let errors = errors + (d1 lt half)
+meas tran d1 find v(dout8) at=$&e1
+let errors = errors + (d1 gt half)
+meas tran d1 find v(dout9) at=$&e1
+let errors = errors + (d1 lt half)
+meas tran d1 find v(dout10) at=$&e1
+let errors = errors + (d1 gt half)
+meas tran d1 find v(dout11) at=$&e1
+let errors = errors + (d1 lt half)
+meas tran d1 find v(dout12) at=$&e1
+let errors = errors + (d1 gt half)
+meas tran d1 find v(dout13) at=$&e1
+let errors = errors + (d1 lt half)
+meas tran d1 find v(dout14) at=$&e1
+let errors = errors + (d1 gt half)
+meas tran d1 find v(dout15) at=$&e1
+let errors = errors + (d1 lt half)
 
-echo "read1_clk_s = $&tclk1"
-echo "read1_wl_s = $&twl1"
-echo "read1_len_s = $&tlen1"
-echo "read1_so_v = $&tso1"
-echo "read0_clk_s = $&tclk0"
-echo "read0_wl_s = $&twl0"
-echo "read0_len_s = $&tlen0"
-echo "read0_so_s = $&tso0"
-echo "vdd_v = $&vd"
+* DOUT just before the end holds 5555 after the read of row 12
+if ncyc gt 1.5
+  meas tran d2 find v(dout0) at=$&e2
+  let errors = errors + (d2 lt half)
+  meas tran d2 find v(dout1) at=$&e2
+  let errors = errors + (d2 gt half)
+  meas tran d2 find v(dout2) at=$&e2
+  let errors = errors + (d2 lt half)
+  meas tran d2 find v(dout3) at=$&e2
+  let errors = errors + (d2 gt half)
+  meas tran d2 find v(dout4) at=$&e2
+  let errors = errors + (d2 lt half)
+  meas tran d2 find v(dout5) at=$&e2
+  let errors = errors + (d2 gt half)
+  meas tran d2 find v(dout6) at=$&e2
+  let errors = errors + (d2 lt half)
+  meas tran d2 find v(dout7) at=$&e2
+  let errors = errors + (d2 gt half)
+  meas tran d2 find v(dout8) at=$&e2
+  let errors = errors + (d2 lt half)
+  meas tran d2 find v(dout9) at=$&e2
+  let errors = errors + (d2 gt half)
+  meas tran d2 find v(dout10) at=$&e2
+  let errors = errors + (d2 lt half)
+  meas tran d2 find v(dout11) at=$&e2
+  let errors = errors + (d2 gt half)
+  meas tran d2 find v(dout12) at=$&e2
+  let errors = errors + (d2 lt half)
+  meas tran d2 find v(dout13) at=$&e2
+  let errors = errors + (d2 gt half)
+  meas tran d2 find v(dout14) at=$&e2
+  let errors = errors + (d2 lt half)
+  meas tran d2 find v(dout15) at=$&e2
+  let errors = errors + (d2 gt half)
+end
+
+* every cell of rows 3 and 12 holds its word at the end
+meas tran c3 find v(xcol.xcell3.q) at=$&e2
+meas tran c12 find v(xcol.xcell12.q) at=$&e2
+let errors = errors + (c3 gt half) + (c12 lt half)
+meas tran c3 find v(xrow3c1.q) at=$&e2
+meas tran c12 find v(xrow12c1.q) at=$&e2
+let errors = errors + (c3 lt half) + (c12 gt half)
+meas tran c3 find v(xrow3c2.q) at=$&e2
+meas tran c12 find v(xrow12c2.q) at=$&e2
+let errors = errors + (c3 gt half) + (c12 lt half)
+meas tran c3 find v(xrow3c3.q) at=$&e2
+meas tran c12 find v(xrow12c3.q) at=$&e2
+let errors = errors + (c3 lt half) + (c12 gt half)
+meas tran c3 find v(xrow3c4.q) at=$&e2
+meas tran c12 find v(xrow12c4.q) at=$&e2
+let errors = errors + (c3 gt half) + (c12 lt half)
+meas tran c3 find v(xrow3c5.q) at=$&e2
+meas tran c12 find v(xrow12c5.q) at=$&e2
+let errors = errors + (c3 lt half) + (c12 gt half)
+meas tran c3 find v(xrow3c6.q) at=$&e2
+meas tran c12 find v(xrow12c6.q) at=$&e2
+let errors = errors + (c3 gt half) + (c12 lt half)
+meas tran c3 find v(xrow3c7.q) at=$&e2
+meas tran c12 find v(xrow12c7.q) at=$&e2
+let errors = errors + (c3 lt half) + (c12 gt half)
+meas tran c3 find v(xrow3c8.q) at=$&e2
+meas tran c12 find v(xrow12c8.q) at=$&e2
+let errors = errors + (c3 gt half) + (c12 lt half)
+meas tran c3 find v(xrow3c9.q) at=$&e2
+meas tran c12 find v(xrow12c9.q) at=$&e2
+let errors = errors + (c3 lt half) + (c12 gt half)
+meas tran c3 find v(xrow3c10.q) at=$&e2
+meas tran c12 find v(xrow12c10.q) at=$&e2
+let errors = errors + (c3 gt half) + (c12 lt half)
+meas tran c3 find v(xrow3c11.q) at=$&e2
+meas tran c12 find v(xrow12c11.q) at=$&e2
+let errors = errors + (c3 lt half) + (c12 gt half)
+meas tran c3 find v(xrow3c12.q) at=$&e2
+meas tran c12 find v(xrow12c12.q) at=$&e2
+let errors = errors + (c3 gt half) + (c12 lt half)
+meas tran c3 find v(xrow3c13.q) at=$&e2
+meas tran c12 find v(xrow12c13.q) at=$&e2
+let errors = errors + (c3 lt half) + (c12 gt half)
+meas tran c3 find v(xrow3c14.q) at=$&e2
+meas tran c12 find v(xrow12c14.q) at=$&e2
+let errors = errors + (c3 gt half) + (c12 lt half)
+meas tran c3 find v(xrow3c15.q) at=$&e2
+meas tran c12 find v(xrow12c15.q) at=$&e2
+let errors = errors + (c3 lt half) + (c12 gt half)
+echo "errors = $&errors"
+
+* The access terms come from the run at full phases: the read of row 3 reads 0 on column 0, its
+* SO rising and DOUT falling, and the read of row 12 reads 1, SO staying low and DOUT rising.
+if timed gt 0.5
+  meas tran wl0t when v(wl3)=$&half rise=1 from=$&r1 to=$&r2
+  meas tran len0 when v(len)=$&half rise=1 from=$&r1 to=$&r2
+  meas tran so0t when v(so0)=$&half rise=1 from=$&r1 to=$&r2
+  meas tran dout0t when v(dout0)=$&half fall=1 from=$&r1 to=$&r2
+  meas tran wl1t when v(wl12)=$&half rise=1 from=$&r2 to=$&tend
+  meas tran len1 when v(len)=$&half rise=1 from=$&r2 to=$&tend
+  meas tran dout1t when v(dout0)=$&half rise=1 from=$&r2 to=$&tend
+  meas tran so1v find v(so0) at=$&e2
+  echo "read0_clk_s = $&r1"
+  echo "read0_wl_s = $&wl0t"
+  echo "read0_len_s = $&len0"
+  echo "read0_so_s = $&so0t"
+  echo "read0_dout_s = $&dout0t"
+  echo "read1_clk_s = $&r2"
+  echo "read1_wl_s = $&wl1t"
+  echo "read1_len_s = $&len1"
+  echo "read1_so_v = $&so1v"
+  echo "read1_dout_s = $&dout1t"
+  echo "vdd_v = $&vd"
+end
 .endc
 .end
