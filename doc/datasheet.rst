@@ -82,9 +82,13 @@ Timing
        row's 16 cells
      - 2.750 ns, the worst of 30 samples at ss (limit 3 ns)
      - write bench at ss, 30 samples, row slice with the extracted column
-   * - shortest CLK high phase for a write (the model's write_ns)
-     - 2.10 ns at tt, 3.25 ns at ss
+   * - shortest write high phase, read high phase, low phase and period at which the
+       transistors still work (nominal), before the model's guard bands
+     - tt: 2.20, 1.6, 0.8 and 5.6 ns; ss: 3.40, 1.8, 1.0 and 7.6 ns
      - model bench at tt and ss, nominal, extracted column
+   * - the same limits as the model enforces them, guard bands included
+     - tt: 3.08, 2.0, 1.1 and 6.1 ns; ss: 4.76, 2.2, 1.3 and 8.1 ns
+     - the model on those parameter files (``doc/model_bench.rst``)
    * - setup of A, WE, DIN to CLK rise
      - 0.796 ns (A 0.780, WE 0.764, DIN 0.796)
      - seq_flow, routed sequencer, slow and fast corners, 5% derate
@@ -171,11 +175,14 @@ Model
 ``model/seastore.sv`` is a timed real-number SystemVerilog model of the macro for chip
 simulation, with the macro's pins (VDD and VDDL as real). It holds the sequencer's RTL and
 models the array by the access equation max(CLK to LEN, CLK to WL plus WL to SO) plus LEN or SO
-to DOUT. A write lands only when VDDL is at most the highest writing VDDL and the high phase
-lasts at least write_ns; otherwise it leaves the word unknown. It reads its parameters from a
+to DOUT. It also carries the shortest write and read high phases, low phase and period at
+which the transistors still work, each with a guard band typed into the model, and spoils a
+cycle that breaks one: a read leaves DOUT unknown and a write leaves its word unknown. A write
+lands only when VDDL is at most the highest writing VDDL. The model reads its parameters from a
 file given by ``+params=FILE``, which the model bench writes under ``build/model/`` for each
-corner. Its read access agrees with the whole-macro read within 0.28% at tt, 0.29% at ss, 0.56% at ff, 0.43% at sf and 0.08% at fs (model bench, nominal,
-extracted column).
+corner. Its read access agrees with the whole-macro read within 0.09% at tt and 0.19% at ss
+(model bench, nominal, extracted column); CI runs the other three corners. At 150 MHz the model
+reads every bit of the read bench's stimulus as unknown at ss, as the transistors fail there.
 
 Read margin against the 6T
 --------------------------
@@ -243,6 +250,10 @@ Plots
 added, on one thread in ``build/plots``. A plot stops with an error when its own reading of the
 waves disagrees with the figure that the bench printed. Every macro bench simulates the
 extracted column, and the rsnm bench the schematic cells.
+
+The read and write plots below were made on the circuit before the replica bitline, the sense
+header and the new slice loads, and have not been remade on this circuit. The butterfly plot
+is unchanged, since the cell is.
 
 .. figure:: butterfly.png
 

@@ -53,43 +53,41 @@ wordline falls.
 ## Results
 
 The figures below are from `signoff sim signoff/seastore.toml BENCH --corner C` runs of
-2026-12-23 on this circuit, with nominal devices unless samples are named, and from the last
-CI run on a clean clone (`bash .ci/run`, 2026-12-23, on the circuit before the sequencer's
-bridges took the routed delays) where a row takes 30 samples. Every macro bench simulates the
-extracted column; the blocks around it (ctrl, rowdec, rowsw, rowwell, doutlatch and, on the row
-slices, the row's other 15 cells and their bitline periphery) are schematics with estimated wire
-loads. The limits are the specification's. Rows not met are listed in `signoff/pending`, and
-`doc/datasheet.rst` has the macro's figures and plots.
+2026-12-23 on this circuit, nominal devices unless samples are named, and from CI on a clean
+clone of this date (`bash .ci/run`) where a row takes 30 samples or every corner. Every macro
+bench simulates the extracted column; the blocks around it (ctrl, the replica, rowdec, rowsw,
+rowwell, doutlatch and, on the slices, the 15 schematic columns) are schematics with estimated
+wire loads. The limits are the specification's. Rows not met are listed in `signoff/pending`,
+and `doc/datasheet.rst` has the macro's figures and plots.
 
 | row | figure | limit | result | run |
 |---|---|---|---|---|
-| read_access | CLK to DOUT at ss, 1.62 V | at most 3.5 ns | 3.384 ns at -40 C, 3.289 ns at 85 C | read, ss, extracted column |
+| read_access | CLK to DOUT at ss, 1.62 V | at most 3.5 ns | 3.062 ns at -40 C, 3.056 ns at 85 C | read, ss, nominal, extracted column |
+| read_access_margin (project) | the same | at most 3.0 ns | missed by 62 ps, three attempts in the design notes | the same |
 | rsnm | mean - 3 sigma of 30 samples | at least 150 mV | 161.0 mV, worst at sf (met) | rsnm, five corners, schematic cell |
-| write_assist | WL to 90% / 10% of VDDC, all 16 cells held | at most 3 ns | 2.765 ns, worst of 30 samples at five corners, all held (met) | write runs of the CI run begun on commit e258bcd, extracted column |
-| pattern | pattern errors | 0 | 0 at ff (this timing); 0 at all five corners in the last CI | pattern, extracted column |
-| function_tt | pattern errors at tt | 0 | 0 in the last CI | pattern, tt, extracted column |
-| power | mean power, no credit for a sinking rail | at most 400 uW | 393.8 uW (met; 320 uW target not reached) | power, tt, extracted column |
-| model_access | model's read access against the transistors' | at most 10% | 0.28% tt, 0.29% ss, 0.56% ff, 0.43% sf, 0.08% fs | model, extracted column |
-| leakage (stretch) | standby, worse of all ones and all zeros, ff, 85 C | at most 1 uA | 8.29 uA (missed, stretch) | leakage, ff, extracted column |
-| pattern_150mhz (stretch) | pattern errors at ss, 6.667 ns clock | 0 | 196 in the last CI (missed, stretch) | pattern, ss, extracted column |
-| logic_bench | failed checks of seq_bench | 0 | 0 of 14,214 | seq_bench, Icarus |
+| write_assist | WL to 90% / 10% of VDDC, slowest of the row's 16 cells | at most 3 ns | 2.750 ns, worst of 30 samples at ss | write, ss, 30 samples, extracted column |
+| pattern, function_tt | pattern errors | 0 | 0 at tt | pattern, tt, extracted column |
+| power | mean power, no credit for a sinking rail | at most 400 uW | 397.4 uW | power, tt, extracted column |
+| power_margin (project) | the same | at most 320 uW | missed, three attempts in the design notes | the same |
+| model_access | model's read access against the transistors' | at most 10% | 0.09% at tt, 0.19% at ss | model, nominal, extracted column |
+| leakage (stretch), standby_margin (project) | standby, worse of all ones and all zeros, ff, 85 C | at most 1 uA | 0.548 uA (met) | leakage, ff, 85 C, extracted column |
+| pattern_150mhz (stretch) | pattern errors at ss, 6.667 ns clock | 0 | 278 in the last CI before this work (missed, stretch) | pattern, ss, extracted column |
+| logic_bench | failed checks of seq_bench | 0 | 0, with cases that break each clock limit | seq_bench, Icarus |
 | logic_reset | unknown sequencer outputs | 0 | 0 | seq_reset, Icarus |
-| logic_setup, logic_hold | worst slack, slow and fast, 5% derate | at least 0 | 0.03 ns, 0.029 ns | seq_flow, routed |
-| logic_route | route DRC markers and antenna violations | 0 | 0 | seq_flow, routed |
-| bridge_margin (project) | bridge constants over the routed delays | at least 0 | 0.03 ns | seq_flow, routed |
-| vddl_headroom (project) | highest writing VDDL | at least 0.85 V | 0.83 V at ss (not met, out of reach); 1.11 V at tt | model, extracted column |
-| read_advantage (project) | mean rsnm of the 5T less the iso-area 6T's, tt, 30 samples | at least 0 | -216.5 mV (not met: 303.6 against 520.1 mV) | rsnm, tt, schematic cells |
-| well_forward_bias (project) | storage node above its collapsed well | at most 0.5 V | 0.464 V, worst of 30 samples at five corners (met) | the same write runs |
-| read_slice, len_margin (project) | DOUT bits wrong; LEN after the slowest SO, ss, 30 samples | 0; at least 0.1 ns | 0 in 60 runs; 0.296 ns, in the last CI | read_slice, extracted column |
-| read_rd_late (project) | DOUT bits wrong with RD_I and WR_I falling 0.45 ns after CLK | 0 | 0 at ff | read_slice, ff, extracted column |
-| read_hold (project) | DOUT changes in a 10 us read of 1, ff, 85 C | 0 | 0 in the last CI | read_hold, extracted column |
-| column: drc, lvs, column_read | DRC errors, LVS, WL to SO | 0, match, at most 0.5 ns | 0, match, 0.225/0.298/0.179 ns at tt/ss/ff | signoff/column.toml |
+| logic_setup, logic_hold, logic_route, bridge_margin | routed sequencer | as locked | unchanged by this work | seq_flow, routed |
+| vddl_headroom (project) | highest writing VDDL | at least 0.85 V | 0.83 V at ss (not met, out of reach); 1.10 V at tt | model, nominal, extracted column |
+| read_advantage (project) | mean rsnm of the 5T less the iso-area 6T's, tt, 30 samples | at least 0 | -216.5 mV (not met) | rsnm, tt, schematic cells |
+| well_forward_bias (project) | storage node above its collapsed well | at most 0.5 V | 0.241 V, worst of 30 samples at ss | write, ss, 30 samples |
+| read_slice, len_margin (project) | DOUT bits wrong; LEN after the slowest SO, ss, 30 samples, both temperatures | 0; at least 0.1 ns | 0 in 60 runs; 0.209 ns | read_slice, ss, 30 samples, extracted column |
+| len_margin_ff (project) | LEN after the slowest SO at ff, 1.98 V, -40 C | at least 0.1 ns | 0.103 ns | read_slice, ff, nominal, extracted column |
+| read_rd_late (project) | DOUT bits wrong with RD_I and WR_I falling 0.45 ns after CLK | 0 | 0 at ss and ff | read_slice, extracted column |
+| column: drc, lvs, column_read | DRC errors, LVS, WL to SO | 0, match, at most 0.5 ns | 0, match, 0.253/0.340/0.201 ns at tt/ss/ff with its share of the sense header | signoff/column.toml |
 
 The 5T does not read better than the iso-area 6T here. Every 5T that writes a 1 with VDDL at
 0.8 V reads at most about 335 mV at tt, while the best writable 6T of the same gate area reads
-528 mV (`doc/sizing.rst`). The drawn column is 2.98 by 91.4 um (272.4 um2). The 0.8 V rail
-writes at every corner with 30 mV to spare at ss, short of the 50 mV asked (design notes). The
-crossings run (`make crossings`) is recorded in the design notes.
+528 mV (`doc/sizing.rst`). The drawn column is 2.98 by 91.4 um (272.4 um2). LEN is timed by a
+replica bitline, and the senses draw from a supply that is cut outside reads
+(`doc/design_notes.rst`). The crossings run (`make crossings`) was not rerun on this circuit.
 
 ## Use
 
@@ -128,7 +126,7 @@ configuration in `signoff/`, then prints `signoff/pending`.
 | `rtl/` | the sequencer `seq` and its d_cosim wrapper `seq_cosim` |
 | `model/` | `seastore.sv`, the timed real-number model of the macro |
 | `flow/` | `seq_flow.sh` with the sequencer's `config.mk`, SDC and timing scripts for the stock flow |
-| `benches/` | ngspice decks with the sign-off's bench names, `harness.sp` around the whole macro, `seqio.sp` for the sequencer in d_cosim, the model bench `model.py` with its block decks in `benches/model/`, and the Icarus benches `seq_reset.sv`, `seq_bench.sv` and `model_read.sv` |
+| `benches/` | ngspice decks with the sign-off's bench names, their measurements in `benches/measure/` (tested on stand-in decks in `tests/cases/`), `harness.sp` around the whole macro, `seqio.sp` for the sequencer in d_cosim, the model bench `model.py` with its block decks in `benches/model/`, and the Icarus benches `seq_reset.sv`, `seq_bench.sv` and `model_read.sv` |
 | `mk/` | make fragments for the sequencer, its flow and bench, the layout, the datasheet and the crossings run |
 | `signoff/` | the macro's and the column's configurations, the locked limits and the pending list |
 | `tests/` | tests of the measurement scripts, the sequencer and the model, and the planted faults |
