@@ -619,10 +619,9 @@ count), which the 3.5 ns limit cannot take, so the case is listed in ``signoff/p
 CI runs
 -------
 
-Every run that CI makes, from its run on a clean clone on 2026-12-23. Each ngspice run takes
-one thread, and the sign-off runs eight at once on the 8 cores. A run beside seven others takes
-longer than alone (the pattern at tt: 871 s alone, 1,240 s beside one other, 1,641 s in CI),
-so the times below are as CI ran them, from each run's deck and log file times, and the
+Every run that CI makes, from its run on a clean clone of commit 46878a6 on 2026-12-23
+(``bash .ci/run``, rc 0, 2,632 s). Each ngspice run takes one thread, and the sign-off runs
+eight at once on the 8 cores, so the times are as CI ran them, from each run's folder, and the
 core-minutes sum them. The plan's budget is the architecture's table.
 
 .. list-table::
@@ -635,100 +634,75 @@ core-minutes sum them. The plan's budget is the architecture's table.
      - plan's budget
    * - column: DRC, LVS, extraction, column_read at tt, ss, ff, the layout fault
      - 1
-     - 15 s in all
+     - about 15 s in all
      - 0.3
      - 10
    * - rsnm (5T and 6T in one deck), 30 samples at five corners
      - 150
-     - 1.1 to 1.4 s
-     - 2.9
-     - 10
-   * - write, 30 samples at five corners
+     - 1 s
+     - 2.3
+     - 5
+   * - write, 30 samples at five corners, all 16 cells timed
      - 150
-     - 29 to 54 s (34.6 s mean)
-     - 86.4
-     - 50
+     - 15 to 40 s (23 s mean)
+     - 58.5
+     - 35
    * - read, ss at -40 and 85 C
      - 2
-     - 162 and 173 s
-     - 5.6
-     - 20 with the next three
+     - 117 and 121 s
+     - 4.0
+     - 10 with power and read_hold
    * - power, tt
      - 1
-     - 410 s
-     - 6.8
-     -
-   * - leakage, ff at 85 C
-     - 1
-     - 1,414 s
-     - 23.6
-     -
+     - 236 s
+     - 3.9
+     - 
    * - read_hold, ff at 85 C
      - 1
-     - 333 s
-     - 5.6
-     -
+     - 200 s
+     - 3.3
+     - 
+   * - leakage, ff at 85 C
+     - 1
+     - 858 s
+     - 14.3
+     - 10
    * - pattern at five corners, and at ss with the 6.667 ns clock
      - 6
-     - 1,383 to 2,654 s (ff 2,654 s)
-     - 173.1
-     - 72
-   * - read_slice, 30 samples at ss, -40 and 85 C
-     - 60
-     - 33 to 63 s
-     - 45.0
-     - 15
-   * - seq_reset and the logic fault (Icarus)
-     - 2
-     - seconds
-     - 0.1
-     - 15 with the flow
-   * - fault cell_narrow_pulldown (rsnm again, 30 samples at five corners)
-     - 150
-     - 1.1 to 2.8 s
-     - 4.0
-     - 25 with the other faults
-   * - model bench, five corners (block runs, two searches, its own whole-macro read)
+     - 775 to 1,812 s (ff 1,812 s)
+     - 101.5
+     - 90
+   * - read_slice, 30 samples at ss at -40 and 85 C, nominal at ss and ff, default step control
+     - 62
+     - 40 to 63 s
+     - 52.8
+     - 30
+   * - model bench, five corners (block runs, five searches, its own whole-macro read)
      - 5
-     - 477 s at ss, 492 s at tt (outside CI, two at once)
-     - about 40
-     - 25
-   * - seq_bench and seq_flow
-     - 2
-     - 1 s and 74 to 88 s (outside CI)
-     - 1.5
-     - 15 with seq_reset
-   * - read_rd_late, read slice at ss and ff
-     - 2
-     - about 45 s (outside CI)
-     - 1.5
-     -
-   * - fault doutlatch_narrow_driver (read at ss, -40 and 85 C)
-     - 2
-     - about 170 s (outside CI)
-     - 5.7
-     - with the other faults
+     - 682 to 1,739 s (ff 1,739 s)
+     - 82.2
+     - 30
+   * - seq_reset, seq_bench, seq_flow
+     - 3
+     - 0 to 59 s
+     - 1.0
+     - 30 with the faults
+   * - faults (logic on seq_bench, cell on rsnm, doutlatch on read at ss)
+     - 3
+     - 132 s in all
+     - about 5
+     - 
    * - total
-     -
-     -
-     - about 402 (353.4 measured in CI)
-     - 242
+     - 
+     - 
+     - about 330 (2,632 s wall)
+     - 240
 
-CI took 3,454 s on 8 cores. The pattern at ff and -40 C is its longest run, and the sign-off
-queues it behind the write runs, so CI's wall time is about when the patterns start
-(723 to 750 s) plus the ff run, not the core-minutes over eight. The pattern and CI's wall time
-are on the pending list. The write runs (86.4 against 50 core-minutes), the read slice (45.0
-against 15) and the four long whole-macro runs (41.6 against 20, 23.6 of it the leakage run)
-also exceed their budgets.
-
-The last four rows were timed outside CI with ``signoff sim`` and by the flow script, and are
-added to the table from those runs. ngspice's ``skywaterpdk`` setting now saves about 130 s of
-parse in each of the 11 whole-macro runs and a few seconds in each of the 300 row-slice runs,
-about 35 core-minutes in all; the leakage run took 1,004 s outside CI with it. The sum over
-eight cores is still about 50 minutes, over CI's 40, and the pattern at ff alone (the
-``signoff sim`` run of this date took 34 minutes, with its 150 MHz variant beside it) sets the
-wall time once it starts behind the 150 write runs. CI on a clean clone of the final circuit was
-started but had not ended when these notes were written, so its wall time is not recorded here.
+CI is over both its budgets: 2,632 s against 40 minutes and about 330 against 240 core-minutes.
+The model bench's phase searches raised it from about 40 to 82 core-minutes, and its run at ff
+(29 minutes) now ends last, with the pattern at ff (30 minutes) beside it. The read slice at the
+default step control costs 53 against 21 core-minutes before. Both are listed in
+``signoff/pending``. The earlier table, for the landed design, is in this file's history.
 
 Kit facts
 ---------
