@@ -114,14 +114,14 @@ both, with CLK high for 5 ns, on a 10 mV grid (model bench, nominal devices, ext
      - highest writing VDDL
      - run
    * - tt
-     - 1.11 V
-     - model bench at tt
+     - 1.10 V
+     - model bench at tt in the same CI run
    * - ss
      - 0.83 V
-     - model bench at ss
+     - model bench at ss in the same CI run
    * - ff
      - 1.27 V
-     - model bench at ff in the CI run begun on commit e258bcd
+     - model bench at ff in CI on commit 46878a6
    * - sf
      - 0.94 V
      - model bench at sf in the same CI run
@@ -180,8 +180,9 @@ which the transistors still work, each with a guard band typed into the model, a
 cycle that breaks one: a read leaves DOUT unknown and a write leaves its word unknown. A write
 lands only when VDDL is at most the highest writing VDDL. The model reads its parameters from a
 file given by ``+params=FILE``, which the model bench writes under ``build/model/`` for each
-corner. Its read access agrees with the whole-macro read within 0.09% at tt and 0.19% at ss
-(model bench, nominal, extracted column); CI runs the other three corners. At 150 MHz the model
+corner. Its read access agrees with the whole-macro read within 0.39% at tt, 0.005% at ss,
+0.22% at ff, 0.47% at sf and 0.91% at fs (model bench in CI on a clean clone of commit
+46878a6, nominal, extracted column). At 150 MHz the model
 reads every bit of the read bench's stimulus as unknown at ss, as the transistors fail there.
 
 Read margin against the 6T

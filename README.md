@@ -65,13 +65,13 @@ and `doc/datasheet.rst` has the macro's figures and plots.
 | read_access | CLK to DOUT at ss, 1.62 V | at most 3.5 ns | 3.062 ns at -40 C, 3.056 ns at 85 C | read, ss, nominal, extracted column |
 | read_access_margin (project) | the same | at most 3.0 ns | missed by 62 ps, three attempts in the design notes | the same |
 | rsnm | mean - 3 sigma of 30 samples | at least 150 mV | 161.0 mV, worst at sf (met) | rsnm, five corners, schematic cell |
-| write_assist | WL to 90% / 10% of VDDC, slowest of the row's 16 cells | at most 3 ns | 2.750 ns, worst of 30 samples at ss | write, ss, 30 samples, extracted column |
-| pattern, function_tt | pattern errors | 0 | 0 at tt | pattern, tt, extracted column |
+| write_assist | WL to 90% / 10% of VDDC, slowest of the row's 16 cells | at most 3 ns | 2.723 ns, worst of 30 samples at five corners | write, CI of commit 46878a6, extracted column |
+| pattern, function_tt | pattern errors | 0 | 0 at all five corners | pattern, CI of commit 46878a6, extracted column |
 | power | mean power, no credit for a sinking rail | at most 400 uW | 397.4 uW | power, tt, extracted column |
 | power_margin (project) | the same | at most 320 uW | missed, three attempts in the design notes | the same |
-| model_access | model's read access against the transistors' | at most 10% | 0.09% at tt, 0.19% at ss | model, nominal, extracted column |
+| model_access | model's read access against the transistors' | at most 10% | 0.39% tt, 0.005% ss, 0.22% ff, 0.47% sf, 0.91% fs | model, CI of commit 46878a6, extracted column |
 | leakage (stretch), standby_margin (project) | standby, worse of all ones and all zeros, ff, 85 C | at most 1 uA | 0.548 uA (met) | leakage, ff, 85 C, extracted column |
-| pattern_150mhz (stretch) | pattern errors at ss, 6.667 ns clock | 0 | 278 in the last CI before this work (missed, stretch) | pattern, ss, extracted column |
+| pattern_150mhz (stretch) | pattern errors at ss, 6.667 ns clock | 0 | 268 (missed, stretch) | pattern, CI of commit 46878a6 |
 | logic_bench | failed checks of seq_bench | 0 | 0, with cases that break each clock limit | seq_bench, Icarus |
 | logic_reset | unknown sequencer outputs | 0 | 0 | seq_reset, Icarus |
 | logic_setup, logic_hold, logic_route, bridge_margin | routed sequencer | as locked | unchanged by this work | seq_flow, routed |
