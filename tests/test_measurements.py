@@ -139,12 +139,6 @@ def test_write_without_second_wordline_fails(tmp_path):
     assert run.fails("write_ns", high=3)
 
 
-def test_write_missing_cell_fails(tmp_path):
-    deck = (CASES / "measure_write.sp").read_text().replace("xrow5c11 0", "xrow5cx11 0")
-    run = simulate(tmp_path, None, deck=deck)
-    assert run.fails("write_ns", high=3)
-
-
 # read slice: DOUT bits wrong, and LEN after the slowest sense output
 
 def test_read_slice_known_answer(tmp_path):
@@ -188,12 +182,6 @@ def test_read_slice_missing_clock_edge_fails(tmp_path):
         "pulse(0 {vdd} 4.95n 100p 100p 4.9n 10n)", "pulse(0 {vdd} 4.95n 100p 100p 4.9n 10n 3)")
     run = simulate(tmp_path, None, deck=deck)
     assert run["len_margin_ns"] <= -1000
-
-
-def test_read_slice_missing_node_fails(tmp_path):
-    deck = (CASES / "measure_read_slice.sp").read_text().replace("xbit9 dout9 so9", "xbit9 dout9 sox9")
-    run = simulate(tmp_path, None, deck=deck)
-    assert run.fails("len_margin_ns", low=0.1)
 
 
 # read bench: the slower DOUT edge over 16 bits, wrong values, LEN after the slowest SO
@@ -260,12 +248,6 @@ def test_read_sense_output_never_rising_fails(tmp_path):
 def test_read_len_never_rising_fails(tmp_path):
     run = simulate(tmp_path, "measure_read.sp", lenhigh=0)
     assert run["len_margin_ns"] <= -1000
-
-
-def test_read_missing_pin_fails(tmp_path):
-    deck = (CASES / "measure_read.sp").read_text().replace("xpin13 dout13", "xpin13 doutx13")
-    run = simulate(tmp_path, None, deck=deck)
-    assert run.fails("access_ns", high=3.5)
 
 
 # pattern bench: DOUT against the written words, glitches, unselected wordlines
@@ -376,18 +358,6 @@ def test_read_hold_bit_low_at_the_end_counts(tmp_path):
     assert simulate(tmp_path, "measure_read_hold.sp", late="290n")["errors"] == 1
 
 
-def test_read_hold_short_run_fails(tmp_path):
-    deck = (CASES / "measure_read_hold.sp").read_text().replace(".tran 1n 285n", ".tran 1n 240n")
-    run = simulate(tmp_path, None, deck=deck)
-    assert run.fails("errors", high=0)
-
-
-def test_read_hold_missing_pin_fails(tmp_path):
-    deck = (CASES / "measure_read_hold.sp").read_text().replace("vdout6 dout6", "vdout6 doutx6")
-    run = simulate(tmp_path, None, deck=deck)
-    assert run.fails("errors", high=0)
-
-
 # power bench: mean supply power with no credit for a sinking rail, and the block split
 
 def test_power_known_answer(tmp_path):
@@ -425,22 +395,10 @@ def test_power_sinking_vdd_earns_no_credit(tmp_path):
     assert run["power_uw"] == pytest.approx(8.0, rel=1e-4)
 
 
-def test_power_short_run_fails(tmp_path):
-    deck = (CASES / "measure_power.sp").read_text().replace(".tran 0.5n 125n", ".tran 0.5n 100n")
-    run = simulate(tmp_path, None, deck=deck)
-    assert run.fails("power_uw", high=400)
-
-
 def test_power_missing_probe_fails(tmp_path):
     deck = (CASES / "measure_power.sp").read_text().replace("( xrowsw.mp )", "( xrowsw.mp xnone.mp )")
     run = simulate(tmp_path, None, deck=deck)
     assert run.errors
-
-
-def test_power_missing_supply_fails(tmp_path):
-    deck = (CASES / "measure_power.sp").read_text().replace("vlow vddl_s 0", "vlowx vddl_s 0")
-    run = simulate(tmp_path, None, deck=deck)
-    assert run.fails("power_uw", high=400)
 
 
 # leakage bench: the worse of all ones and all zeros, each rail clamped at zero
@@ -484,18 +442,6 @@ def test_leakage_settling(tmp_path):
     assert run["settle_pct"] == pytest.approx(100 * 0.1 / 2.15, rel=0.02)
 
 
-def test_leakage_short_run_fails(tmp_path):
-    deck = (CASES / "measure_leakage.sp").read_text().replace(".tran 1n 925n", ".tran 1n 900n")
-    run = simulate(tmp_path, None, deck=deck)
-    assert run.fails("standby_ua", high=1)
-
-
-def test_leakage_missing_constant_fails(tmp_path):
-    deck = (CASES / "measure_leakage.sp").read_text().replace("vkidle kidle", "vkidle kidlex")
-    run = simulate(tmp_path, None, deck=deck)
-    assert run.fails("standby_ua", high=1)
-
-
 # rsnm: the smaller lobe's square, 5T and 6T, and the 5T's advantage
 
 def test_rsnm_known_answer(tmp_path):
@@ -529,7 +475,24 @@ def test_rsnm_one_stable_state_reads_zero(tmp_path):
     assert run.fails("rsnm_mv", low=150)
 
 
-def test_rsnm_missing_node_fails(tmp_path):
-    deck = (CASES / "measure_rsnm.sp").read_text().replace("x61 flat", "x61x flat")
-    run = simulate(tmp_path, None, deck=deck)
-    assert run.fails("rsnm_mv", low=150)
+# A garbled stand-in (a run cut short, a node or source renamed away) must fail its figure.
+GARBLED = [
+    pytest.param("measure_write.sp", "xrow5c11 0", "xrow5cx11 0", "write_ns", {"high": 3}, id="write_missing_cell_fails"),
+    pytest.param("measure_read_slice.sp", "xbit9 dout9 so9", "xbit9 dout9 sox9", "len_margin_ns", {"low": 0.1}, id="read_slice_missing_node_fails"),
+    pytest.param("measure_read.sp", "xpin13 dout13", "xpin13 doutx13", "access_ns", {"high": 3.5}, id="read_missing_pin_fails"),
+    pytest.param("measure_read_hold.sp", ".tran 1n 285n", ".tran 1n 240n", "errors", {"high": 0}, id="read_hold_short_run_fails"),
+    pytest.param("measure_read_hold.sp", "vdout6 dout6", "vdout6 doutx6", "errors", {"high": 0}, id="read_hold_missing_pin_fails"),
+    pytest.param("measure_power.sp", ".tran 0.5n 125n", ".tran 0.5n 100n", "power_uw", {"high": 400}, id="power_short_run_fails"),
+    pytest.param("measure_power.sp", "vlow vddl_s 0", "vlowx vddl_s 0", "power_uw", {"high": 400}, id="power_missing_supply_fails"),
+    pytest.param("measure_leakage.sp", ".tran 1n 925n", ".tran 1n 900n", "standby_ua", {"high": 1}, id="leakage_short_run_fails"),
+    pytest.param("measure_leakage.sp", "vkidle kidle", "vkidle kidlex", "standby_ua", {"high": 1}, id="leakage_missing_constant_fails"),
+    pytest.param("measure_rsnm.sp", "x61 flat", "x61x flat", "rsnm_mv", {"low": 150}, id="rsnm_missing_node_fails"),
+]
+
+
+@pytest.mark.parametrize("case, old, new, figure, bound", GARBLED)
+def test_garbled_input_fails(tmp_path, case, old, new, figure, bound):
+    text = (CASES / case).read_text()
+    assert old in text
+    run = simulate(tmp_path, None, deck=text.replace(old, new))
+    assert run.fails(figure, **bound)
