@@ -395,6 +395,69 @@ read bench run at ss, -40 C, nominal, extracted column:
 
 The row ``read_access_margin`` stays listed in ``signoff/pending`` with that figure.
 
+Replica weakened by length
+--------------------------
+
+Over 30 samples at ff, 1.98 V and -40 C the narrow replica gave len_margin from 0.0912 to
+0.1090 ns, so 16 of 30 samples had LEN less than 0.1 ns after the slowest SO. A 0.64 um
+pull-down has a higher threshold than the cell's 1.05 um N1, most at the slow corner and cold,
+so the replica is relatively slow at ss and relatively fast at ff. We tried the replica's
+pull-down at the cell's width with a longer channel instead. Each figure below is a read slice
+run with nominal devices and the extracted column (``signoff sim ... read_slice --samples 0``,
+2026-12-24).
+
+.. list-table::
+   :header-rows: 1
+
+   * - replica pull-down
+     - ff, 1.98 V, -40 C
+     - ss, 1.62 V, -40 C
+     - ss, 1.62 V, 85 C
+   * - 0.64/0.15 (landed)
+     - 0.1026
+     - 0.2429
+     - 0.2651
+   * - 1.05/0.25
+     - 0.0913
+     - 0.1993
+     -
+   * - 1.05/0.30
+     - 0.0971
+     - 0.2125
+     -
+   * - 1.05/0.35
+     - 0.1037
+     - 0.2280
+     -
+   * - 1.05/0.40
+     - 0.1102
+     - 0.2398
+     - 0.2834
+   * - 1.05/0.45
+     - 0.1166
+     - 0.2503
+     -
+   * - 1.05/0.50
+     - 0.1228
+     - 0.2647
+     - 0.3214
+
+For the same margin at ff, the long device leaves about 25 ps less margin at ss and -40 C than
+the narrow one, so it tracks the cell across process better. Across temperature it does no
+better: the ratio of the margin at ss and 85 C to the one at ff is 2.6 for both, because a long
+channel loses more current when hot than the cell's short N1. Read access at ss is set at 85 C
+with the long device. With 1.05/0.50 the read bench gave 3.077 ns at -40 C and 3.121 ns at
+85 C, over the 3.10 ns that the read path must keep. With 1.05/0.45 it gives 3.070 and
+3.095 ns (read bench, ss, nominal, extracted column), and the read slice over the sign-off's
+30 samples at ff, 1.98 V and -40 C gives 0.1050 to 0.1237 ns (sample 14 least, every bit read
+right), against 0.1166 ns nominal. With 1.05/0.50 the same 30 samples gave 0.1110 to 0.1297 ns.
+The spread of the least sample under the nominal figure is 11.6 to 11.8 ps for both lengths
+and 11.4 ps for the narrow device, so it comes from the array, not from the replica.
+
+The replica's pull-down is now 1.05/0.45. The row ``len_margin_ff`` stays nominal, since 30
+samples at ff on every landing would cost about 13 core-minutes, and the tighter row
+``len_margin_ff_spread`` holds its nominal figure at 0.112 ns, 0.1 ns plus the recorded spread.
+
 Sense supply and standby
 ------------------------
 
