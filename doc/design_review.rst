@@ -337,3 +337,54 @@ the drawn column.
      - minor
      - ``signoff/pending`` carries the figures of the latest CI run on a clean clone.
      - ``signoff/pending`` at each landing
+   * - 51
+     - The model's clock limits rested on 30-sample needs taken before the last ctrl change,
+       with thin margins (write high phase 4.61 against 4.76 ns at ss), its read_path block
+       lacked the read slice's loads, and nothing in CI held a limit against a sample.
+     - serious
+     - The limits are one typed table per corner (``model/clock_limits.txt``) that the model
+       reads. The write bench and the read slice print each sample's margin to its corner's
+       typed limit, and project rows hold every margin at or above zero. read_path carries the
+       read slice's loads.
+     - write_high_margin, write_period_margin, read_high_margin, read_low_margin and their ff
+       rows; the model bench's nominal margins
+   * - 52
+     - len_margin_ff ran nominal devices only (0.1026 ns), while 16 of 30 samples at ff,
+       1.98 V and -40 C fell under 0.1 ns (0.0912 ns least).
+     - serious
+     - The replica's pull-down is the cell's width weakened by length (1.05/0.45), and a
+       tighter nominal row adds the spread of a recorded 30-sample run (11.6 ps).
+     - len_margin_ff_spread; the 30-sample run in the design notes
+   * - 53
+     - README and the datasheet gave figures that were not CI's worst (forward bias 0.241 V at
+       ss where CI read 0.467 V at ff, two write figures for one row).
+     - moderate
+     - README's table and the datasheet take each row's worst over its corners and samples from
+       CI's report and name the corner and sample.
+     - README's table against CI's report at each landing
+   * - 54
+     - Standby left out the sequencer, which sits inside the macro.
+     - serious
+     - The leakage bench runs the sequencer's gate-level netlist as the kit's transistors and
+       counts its supply.
+     - leakage; standby_margin
+   * - 55
+     - The crossings were not rerun on the replica and the gated sense supply, and the design
+       notes quoted an earlier circuit's figures.
+     - moderate
+     - ``make crossings`` is rerun after each change of the read or write path and its record
+       replaces the last one, failures included.
+     - the crossings record in the design notes
+   * - 56
+     - Power was 397.4 uW against 400 uW, with no room for the drawn periphery's wiring.
+     - serious
+     - Power is analysed against its floor and cut by changes of structure. Not yet: the power
+       work follows this one.
+     - power; power_margin (pending)
+   * - 57
+     - CI took about 339 core-minutes, which a 2-core machine cannot finish in 120 minutes.
+     - serious
+     - The model bench takes its phase needs from nominal runs in place of bisections, the
+       slices start from ``.ic`` states without warm-up cycles, and the leakage bench settles
+       only as long as its current needs.
+     - the table of CI runs in the design notes
