@@ -621,9 +621,9 @@ Crossings
 extracted column, at the crossings of the ranges: ss at 1.62 V and -40 C, ff at 1.62 V and 85 C,
 fs at 1.62 V and -40 C, sf at 1.62 V and 85 C, ff at 1.98 V and -40 C, and the passives against
 the transistors (ss with low resistance and capacitance, ff with high). VDDL is 0.8 V
-throughout. The figures below are from its run on this circuit, with the write bench as it
-was before it dropped the sequencer (the present bench reads within 0.2% of it at tt and ss,
-nominal).
+throughout. The figures below are from its run of 2026-12-24 on this circuit (the replica
+weakened by length, the gated sense supply), with the write bench as it was before it started
+from ``.ic`` states.
 
 .. list-table::
    :header-rows: 1
@@ -638,46 +638,45 @@ nominal).
    * - ss, 1.62 V, -40 C
      - 260.3
      - 512.1
-     - 2.540
-     - 0.231
-     - 3.143
-     - 0.364
+     - 2.364
+     - 0.226
+     - 3.070
+     - 0.252
    * - ff, 1.62 V, 85 C
      - 258.6
      - 458.0
-     - 0.186
-     - 0.199
-     - 2.505
-     - 0.170
+     - 0.189
+     - 0.195
+     - 2.708
+     - 0.212
    * - fs, 1.62 V, -40 C
      - 288.8
      - 539.8
-     - 1.984
-     - 0.194
-     - 2.653
-     - 0.276
+     - 1.866
+     - 0.188
+     - 2.742
+     - 0.207
    * - sf, 1.62 V, 85 C
      - 234.8
      - 425.6
-     - 0.171
-     - 0.243
-     - 2.758
-     - 0.322
+     - 0.174
+     - 0.239
+     - 2.841
+     - 0.252
    * - ff, 1.98 V, -40 C
      - 308.6
      - 565.6
-     - 0.073
-     - 0.437
-     - 2.115
-     - 0.070
+     - 0.074
+     - 0.433
+     - 2.334
+     - 0.118
 
 Every write held both values in all 16 cells of the row, and every read was right. The passive
 crossings gave exactly the figures of their base corners, because no block uses a kit resistor
-or capacitor and the extracted column's capacitors are fixed values. One case is thin: at ff,
-1.98 V and -40 C LEN opens only 0.07 ns after the slowest sense output, where the read slice
-row asks 0.1 ns at ss. The bitline speeds up with VDD more than ctrl's long-channel stages do.
-A longer LEN delay would cost about 0.4 ns of read access at ss (the chain must keep an odd
-count), which the 3.5 ns limit cannot take, so the case is listed in ``signoff/pending``.
+or capacitor and the extracted column's capacitors are fixed values. LEN opens at least
+0.118 ns after the slowest sense output, least at ff, 1.98 V and -40 C, which is also the
+corner of the len_margin_ff rows. The highest forward bias of a storage node above its collapsed
+well is 0.433 V at that crossing, under the 0.5 V of well_forward_bias. No case failed.
 
 CI runs
 -------
