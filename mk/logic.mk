@@ -2,6 +2,7 @@
 
 LOGIC_BUILD := build/logic
 MODEL_TEST_PARAMS := tests/cases/model_params_tt.txt
+MODEL_LIMITS := model/clock_limits.txt
 
 .PHONY: seq-reset seq-bench
 
@@ -13,4 +14,4 @@ seq-reset:
 seq-bench:
 	mkdir -p $(LOGIC_BUILD)
 	iverilog -g2012 -o $(LOGIC_BUILD)/seq_bench.vvp benches/seq_bench.sv model/seastore.sv rtl/seq.sv
-	vvp -n $(LOGIC_BUILD)/seq_bench.vvp +params=$(MODEL_TEST_PARAMS)
+	vvp -n $(LOGIC_BUILD)/seq_bench.vvp +params=$(MODEL_TEST_PARAMS) +limits=$(MODEL_LIMITS)

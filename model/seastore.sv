@@ -2,9 +2,10 @@
 // Timed real-number model of the seastore macro for chip simulation. The sequencer's RTL drives
 // an array that follows the macro's timing equations, with the figures of one corner read from
 // a parameter file named by +params=FILE. A read puts the addressed word on DOUT an access time
-// after CLK rises. A cycle that breaks the clock limits (the corner's shortest high phase, low
-// phase and period, each with a guard band), or a write made with VDDL too high, is spoilt: a
-// read leaves DOUT unknown and a write leaves its word unknown.
+// after CLK rises. A cycle that breaks the corner's clock limits (shortest high phase of a write
+// and of a read, shortest low phase and period), typed in a table named by +limits=FILE, or a
+// write made with VDDL too high, is spoilt: a read leaves DOUT unknown and a write leaves its
+// word unknown.
 module seastore (
   input  wire         CLK,
   input  wire         WE,
@@ -17,15 +18,6 @@ module seastore (
 
   localparam real VDD_MIN = 1.62;
   localparam real VDD_MAX = 1.98;
-
-  // Guard bands on the clock limits, which the model bench finds on nominal devices. They cover
-  // the slowest of the write and read slices' 30 mismatch samples at every corner they run. The
-  // write's is a share of write_ns, since its spread grows with the collapsed cell's flip time
-  // (under 0.1 ns at tt, 1.2 ns at ss).
-  localparam real GUARD_WRITE_HIGH_SHARE = 0.4;
-  localparam real GUARD_READ_HIGH_NS  = 0.4;
-  localparam real GUARD_LOW_NS        = 0.3;
-  localparam real GUARD_PERIOD_NS     = 0.5;
 
   // corner figures
   string corner;
@@ -43,7 +35,10 @@ module seastore (
   real   access_rise_ns;
   real   access_fall_ns;
 
-  // clock limits as enforced
+  // Clock limits of the corner, as typed in model/clock_limits.txt. The write bench's 30
+  // samples at all five corners hold the write high phase and the period, the read slice's 30
+  // samples at ss (-40 and 85 C) and its nominal run at ff hold the read high phase and the low
+  // phase, and the model bench checks its nominal needs against them at every corner.
   real   write_high_limit_ns;
   real   read_high_limit_ns;
   real   low_limit_ns;
@@ -154,6 +149,64 @@ module seastore (
       if (!seen[i]) $fatal(1, "seastore: %s gives no %s", path, names[i]);
   endtask
 
+  // clock limits table
+  task automatic limit_value(string path, int line_number, string text, output real number);
+    if (!is_number(text) || $sscanf(text, "%f", number) != 1)
+      $fatal(1, "seastore: %s line %0d: %s is not a number", path, line_number, text);
+    if (number <= 0.0)
+      $fatal(1, "seastore: %s line %0d: %s must be above zero", path, line_number, text);
+  endtask
+
+  task automatic load_limits();
+    string   path;
+    string   line;
+    string   row_corner;
+    string   write_high;
+    string   read_high;
+    string   low;
+    string   period;
+    string   extra;
+    int      file;
+    int      fields;
+    int      line_number;
+    real     numbers [4];
+    bit      found;
+
+    found = 0;
+    line_number = 0;
+    if (!$value$plusargs("limits=%s", path))
+      $fatal(1, "seastore: no clock limits table given (+limits=FILE)");
+    file = $fopen(path, "r");
+    if (file == 0)
+      $fatal(1, "seastore: cannot open the clock limits table %s", path);
+
+    // Every row is checked, not only this corner's, so a garbled table fails at any corner.
+    while ($fgets(line, file)) begin
+      line_number++;
+      row_corner = "";
+      fields = $sscanf(line, "%s %s %s %s %s %s", row_corner, write_high, read_high, low, period,
+                       extra);
+      if (fields <= 0 || row_corner.len() == 0 || row_corner[0] == "#") continue;
+      if (fields != 5)
+        $fatal(1, "seastore: %s line %0d is not a corner and four limits", path, line_number);
+      limit_value(path, line_number, write_high, numbers[0]);
+      limit_value(path, line_number, read_high, numbers[1]);
+      limit_value(path, line_number, low, numbers[2]);
+      limit_value(path, line_number, period, numbers[3]);
+      if (row_corner != corner) continue;
+      if (found)
+        $fatal(1, "seastore: %s line %0d repeats the corner %s", path, line_number, corner);
+      found = 1;
+      write_high_limit_ns = numbers[0];
+      read_high_limit_ns = numbers[1];
+      low_limit_ns = numbers[2];
+      period_limit_ns = numbers[3];
+    end
+    $fclose(file);
+
+    if (!found) $fatal(1, "seastore: %s has no row for the corner %s", path, corner);
+  endtask
+
   // access equations
   initial begin
     load_parameters();
@@ -161,10 +214,7 @@ module seastore (
                      + dout_rise_ns;
     access_fall_ns = (clk_len_ns > clk_wl_ns + wl_so_ns ? clk_len_ns : clk_wl_ns + wl_so_ns)
                      + dout_fall_ns;
-    write_high_limit_ns = write_ns * (1.0 + GUARD_WRITE_HIGH_SHARE);
-    read_high_limit_ns = read_high_ns + GUARD_READ_HIGH_NS;
-    low_limit_ns = low_ns + GUARD_LOW_NS;
-    period_limit_ns = period_ns + GUARD_PERIOD_NS;
+    load_limits();
     loaded = 1;
   end
 

@@ -70,18 +70,22 @@ def run_reset(root, work):
     return figures_of(output)
 
 
+LIMITS = ROOT / "model" / "clock_limits.txt"
+
+
 def run_seq_bench(root, work, params=CASES / "model_params_tt.txt"):
     code, output = run_bench(ROOT / "benches" / "seq_bench.sv",
                              [root / "model" / "seastore.sv", root / "rtl" / "seq.sv"], work,
-                             f"+params={params}")
+                             f"+params={params}", f"+limits={LIMITS}")
     assert code == 0, output
     return figures_of(output), output
 
 
-def run_model_read(work, params, *plusargs):
+def run_model_read(work, params, *plusargs, limits=LIMITS):
+    limits_plusargs = [f"+limits={limits}"] if limits else []
     return run_bench(ROOT / "benches" / "model_read.sv",
                      [ROOT / "model" / "seastore.sv", ROOT / "rtl" / "seq.sv"], work,
-                     f"+params={params}", *plusargs)
+                     f"+params={params}", *limits_plusargs, *plusargs)
 
 
 def test_reset_has_no_unknowns(tmp_path):
@@ -111,9 +115,9 @@ def test_model_read_example_corner(tmp_path):
     code, output = run_model_read(tmp_path, CASES / "model_params_tt.txt", "+vdd=1.8", "+vddl=0.8")
     assert code == 0, output
     figures = figures_of(output)
-    assert figures["rise_ns"] == pytest.approx(2.470 + 0.256, abs=0.002)
-    assert figures["fall_ns"] == pytest.approx(2.470 + 0.235, abs=0.002)
-    assert figures["access_ns"] == pytest.approx(2.726, abs=0.002)
+    assert figures["rise_ns"] == pytest.approx(2.302 + 0.254, abs=0.002)
+    assert figures["fall_ns"] == pytest.approx(2.302 + 0.223, abs=0.002)
+    assert figures["access_ns"] == pytest.approx(2.556, abs=0.002)
     assert figures["read_errors"] == 0
 
 
@@ -152,6 +156,33 @@ def test_model_needs_a_parameter_file(tmp_path):
                              [ROOT / "model" / "seastore.sv", ROOT / "rtl" / "seq.sv"], tmp_path)
     assert code != 0
     assert "access_ns" not in output
+
+
+def test_model_enforces_the_typed_limits_of_its_corner(tmp_path):
+    code, output = run_model_read(tmp_path, CASES / "model_params_tt.txt")
+    assert code == 0, output
+    figures = figures_of(output)
+    assert [figures[name] for name in ("write_high_limit_ns", "read_high_limit_ns",
+                                       "low_limit_ns", "period_limit_ns")] == [3.08, 2.0, 1.1, 6.1]
+
+
+@pytest.mark.parametrize("limits, message", [
+    ("clock_limits_garbled.txt", "2.O is not a number"),
+    ("clock_limits_short.txt", "line 3 is not a corner and four limits"),
+    ("clock_limits_no_tt.txt", "no row for the corner tt"),
+    ("no_such_file.txt", "cannot open"),
+])
+def test_model_rejects_a_bad_limits_table(tmp_path, limits, message):
+    code, output = run_model_read(tmp_path, CASES / "model_params_tt.txt", limits=CASES / limits)
+    assert code != 0
+    assert "FATAL" in output and message in output
+    assert "access_ns" not in output
+
+
+def test_model_needs_a_limits_table(tmp_path):
+    code, output = run_model_read(tmp_path, CASES / "model_params_tt.txt", limits=None)
+    assert code != 0
+    assert "FATAL" in output and "+limits=FILE" in output
 
 
 def test_model_read_rejects_a_garbled_supply(tmp_path):
