@@ -296,5 +296,6 @@ vkvdd kvdd 0 {vdd}
 .control
 run
 .include $ROOT/benches/measure/read_slice.sp
+.include $ROOT/benches/measure/read_phase.sp
 .endc
 .end

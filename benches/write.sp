@@ -27,5 +27,6 @@ vkvddl kvddl 0 {vddl}
 .control
 run
 .include $ROOT/benches/measure/write.sp
+.include $ROOT/benches/measure/write_phase.sp
 .endc
 .end
