@@ -9,36 +9,25 @@ import shutil
 import subprocess
 import sys
 import time
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BLOCKS = ROOT / "benches" / "model"
 READ_DECK = ROOT / "benches" / "read.sp"
+WRITE_DECK = ROOT / "benches" / "write.sp"
+SLICE_DECK = ROOT / "benches" / "read_slice.sp"
+CONFIG = ROOT / "signoff" / "seastore.toml"
+LIMITS_TABLE = ROOT / "model" / "clock_limits.txt"
 MODEL_SOURCES = ("benches/model_read.sv", "model/seastore.sv", "rtl/seq.sv")
 COSIM = ROOT / "build" / "seq" / "seq_cosim.so"
 
-# the write searches
+# the VDDL search, with CLK high for the 100 MHz half period
 WRITE_LIMIT_NS = 3.0
 SEARCH_LOW_V = 0.80
 SEARCH_HIGH_V = 1.60
 SEARCH_STEP_V = 0.01
 SEARCH_STEPS = 7
-HIGH_LOW_NS = 1.5
-HIGH_HIGH_NS = 5.0
-HIGH_STEP_NS = 0.05
-HIGH_STEPS = 7
-
-# the read slice's phase searches: (lowest, highest, step) in ns
-# A read high phase under 1.2 ns would end RD_I before it rises.
-READ_HIGH_GRID = (1.2, 5.0, 0.1)
-LOW_GRID = (0.2, 3.0, 0.2)
-PERIOD_GRID = (3.0, 10.0, 0.2)
-# phases that the searches hold while they vary another, in ns
-FULL_HIGH_NS = 5.0
-FULL_LOW_NS = 5.0
-FULL_PERIOD_NS = 10.0
-READ_AFTER_NS = 3.0
-CHECK_HIGH_NS = 4.0
-CHECK_LOW_NS = 1.0
+SEARCH_HIGH_NS = 5.0
 
 # every run as the sign-off runs its decks
 SPICEINIT = """set num_threads=1
@@ -46,12 +35,28 @@ set ng_nomodcheck
 set norefvalue
 set numdgt=10
 set ngbehavior=hsa
+set skywaterpdk
 """
 
 PARAMETERS = ("clk_len_ns", "clk_wl_ns", "wl_so_ns", "dout_rise_ns", "dout_fall_ns", "write_ns",
               "read_high_ns", "low_ns", "period_ns", "vddl_max_v")
-LIMITS = {"write_ns": "write_high_limit_ns", "read_high_ns": "read_high_limit_ns",
-          "low_ns": "low_limit_ns", "period_ns": "period_limit_ns"}
+
+# the clock limits: the table's columns, each with the nominal need that bounds it, the
+# parameter that carries the need and the name under which the model prints what it enforces
+LIMITS = ("write_high_ns", "read_high_ns", "low_ns", "period_ns")
+NEEDS = {"write_high_ns": "write_high_need_ns", "read_high_ns": "read_high_need_ns",
+         "low_ns": "read_low_need_ns", "period_ns": "write_cycle_need_ns"}
+NEED_PARAMETERS = {"write_high_ns": "write_ns", "read_high_ns": "read_high_ns",
+                   "low_ns": "low_ns", "period_ns": "period_ns"}
+ENFORCED = {"write_high_ns": "write_high_limit_ns", "read_high_ns": "read_high_limit_ns",
+            "low_ns": "low_limit_ns", "period_ns": "period_limit_ns"}
+WRITE_NEEDS = ("write_high_need_ns", "write_cycle_need_ns")
+READ_NEEDS = ("read_high_need_ns", "read_low_need_ns")
+# what the phase measures print for a crossing that never came
+NO_CROSSING = 1000
+# The row slice drives the sequencer's outputs from sources and has no CLK, which the write
+# phase measures time from, so a deck without one gets write_row.sp's reference CLK.
+CLK_REFERENCE = "vclkref clk 0 pulse(0 {vdd} {tstart - td/2} {td} {td} {thigh - td} {tclk})"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*(\S.*?)\s*$")
@@ -140,20 +145,21 @@ def dout_terms(figures):
 
 
 def write_terms(figures):
-    """The write of 1 and of 0 from WL to the storage node crossing, in ns, whether every cell
-    of the row held both values, and CLK's high phase in the two cycles."""
-    return {
-        "wl1_ns": (figures["write1_q_s"] - figures["write1_wl_s"]) * 1e9,
-        "wl0_ns": (figures["write0_q_s"] - figures["write0_wl_s"]) * 1e9,
-        "held": figures["held"] > 0.5,
-        "high1_ns": figures["write1_high_s"] * 1e9,
-        "high0_ns": figures["write0_high_s"] * 1e9,
-    }
+    """The write of 1, and of 0 where the run made it, from WL to the storage node crossing, in
+    ns, whether every cell of the row held what was written, and CLK's high phase in each
+    cycle."""
+    terms = {"wl1_ns": (figures["write1_q_s"] - figures["write1_wl_s"]) * 1e9,
+             "held": figures["held"] > 0.5,
+             "high1_ns": figures["write1_high_s"] * 1e9}
+    if "write0_q_s" in figures:
+        terms.update({"wl0_ns": (figures["write0_q_s"] - figures["write0_wl_s"]) * 1e9,
+                      "high0_ns": figures["write0_high_s"] * 1e9})
+    return terms
 
 
 def writes_within(terms, limit_ns=WRITE_LIMIT_NS):
-    """A write of 1 and of 0 both done within the limit from WL, and held."""
-    return terms["held"] and max(terms["wl1_ns"], terms["wl0_ns"]) <= limit_ns
+    """Every write of the run done within the limit from WL, and held."""
+    return terms["held"] and max(terms["wl1_ns"], terms.get("wl0_ns", 0.0)) <= limit_ns
 
 
 # the VDDL search
@@ -186,26 +192,11 @@ def highest_passing(passes, low, high, step, steps):
     return round(low + good * step, 6), trials
 
 
-def lowest_passing(passes, low, high, step, steps):
-    """Bisection for the lowest grid point from low to high at which passes() holds, given
-    that it holds at high: the highest search on the grid turned round."""
-    value, trials = highest_passing(lambda point: passes(-point), -high, -low, step, steps)
-    return -value, [(-point, passed) for point, passed in trials]
-
-
 # the model
 
 def model_access_ns(parameters):
     start = max(parameters["clk_len_ns"], parameters["clk_wl_ns"] + parameters["wl_so_ns"])
     return start + max(parameters["dout_rise_ns"], parameters["dout_fall_ns"])
-
-
-def check_limits(parameters, model):
-    """The model must enforce each clock limit with a guard band of zero or more."""
-    for name, limit in LIMITS.items():
-        if model[limit] < parameters[name] - 0.0005:
-            raise BenchError(f"the model enforces {limit} {model[limit]} ns, under its "
-                             f"parameter {name} {parameters[name]} ns")
 
 
 def access_error_pct(model_ns, transistor_ns):
@@ -214,49 +205,87 @@ def access_error_pct(model_ns, transistor_ns):
     return 100 * abs(model_ns - transistor_ns) / transistor_ns
 
 
-def grid_steps(grid):
-    return search_steps(*grid)
+# clock limits and nominal needs
+
+def read_limits(text, corner, source="the limits table"):
+    """The corner's row of the clock limits table, by column. Every row must be a corner and
+    four numbers above zero, and the corner must have exactly one row."""
+    rows = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        if len(fields) != 1 + len(LIMITS):
+            raise BenchError(f"{source} line {number} is not a corner and {len(LIMITS)} limits")
+        values = []
+        for field in fields[1:]:
+            if not re.fullmatch(NUMBER, field):
+                raise BenchError(f"{source} line {number}: {field} is not a number")
+            value = float(field)
+            if not math.isfinite(value) or value <= 0:
+                raise BenchError(f"{source} line {number}: {field} must be above zero")
+            values.append(value)
+        if fields[0] in rows:
+            raise BenchError(f"{source} line {number} repeats the corner {fields[0]}")
+        rows[fields[0]] = dict(zip(LIMITS, values))
+    if corner not in rows:
+        raise BenchError(f"{source} has no row for the corner {corner}")
+    return rows[corner]
 
 
-def trials_text(trials, passed_word, failed_word, unit="ns"):
-    return ", ".join(f"{value:.2f} {unit} {passed_word if passed else failed_word}"
-                     for value, passed in trials)
+def check_needs(needs):
+    """Each need must be a time that its measure found."""
+    for name, value in needs.items():
+        if value >= NO_CROSSING:
+            raise BenchError(f"{name} is {value:g}, so one of its crossings never came")
 
 
-def phase_comments(searches):
-    """The parameter file's lines on the read slice's searches, each (name, what, grid,
-    found, trials)."""
-    lines = []
-    for name, what, grid, found, trials in searches:
-        low, high, step = grid
-        line = (f"{name}, {what}, by bisection from {low:.2f} to {high:.2f} ns in "
-                f"{step * 1000:.0f} ps, {high:.2f} ns passes: "
-                f"{trials_text(trials, 'passes', 'fails') or 'no trials'}")
-        lines.append(line)
-        if math.isclose(found, low):
-            lines.append(f"{name} {low:.2f} is the grid's floor, and the slice passes there")
-    return lines
+def margins(limits, needs):
+    """Each typed limit less its nominal need, in ns, named after the limit."""
+    return {f"{limit[:-3]}_margin_ns": limits[limit] - needs[NEEDS[limit]] for limit in LIMITS}
 
 
-def write_comments(vddl, write_ns, high_trials, vddl_trials):
-    """The parameter file's lines on the two write searches."""
-    highs = ", ".join(f"{value:.2f} ns {'writes' if passed else 'fails'}"
-                      for value, passed in high_trials)
-    vddls = ", ".join(f"{value:.2f} V {'writes' if passed else 'fails'}"
-                      for value, passed in vddl_trials)
-    lines = [
-        f"write_ns, the shortest CLK high phase at which write_row.sp at VDDL {vddl:.2f} V writes "
-        f"a 1 and a 0 within {WRITE_LIMIT_NS:g} ns from WL and the row holds them, by bisection "
-        f"from {HIGH_LOW_NS:.2f} to {HIGH_HIGH_NS:.2f} ns in {HIGH_STEP_NS * 1000:.0f} ps, "
-        f"{HIGH_HIGH_NS:.2f} ns writes: {highs}",
+def check_margins(limits, needs):
+    short = [f"{limit} {limits[limit]:g} ns is under its nominal need {NEEDS[limit]} "
+             f"{needs[NEEDS[limit]]:.3f} ns" for limit in LIMITS
+             if limits[limit] < needs[NEEDS[limit]]]
+    if short:
+        raise BenchError("; ".join(short))
+
+
+def check_enforced(limits, model):
+    """The model must enforce exactly the typed limits."""
+    for limit in LIMITS:
+        if abs(model[ENFORCED[limit]] - limits[limit]) > 0.0005:
+            raise BenchError(f"the model enforces {ENFORCED[limit]} {model[ENFORCED[limit]]} ns, "
+                             f"not the typed {limit} {limits[limit]:g} ns")
+
+
+def need_parameters(needs):
+    return {NEED_PARAMETERS[limit]: needs[NEEDS[limit]] for limit in LIMITS}
+
+
+# the parameter file
+
+def trials_text(trials):
+    return ", ".join(f"{value:.2f} V {'writes' if passed else 'fails'}"
+                     + (" (both writes)" if cycles == 2 else "")
+                     for value, passed, cycles in trials)
+
+
+def parameter_comments(corner, vddl_trials):
+    return [
+        f"Generated by benches/model.py at {corner} from its runs of benches/model/read_path.sp "
+        "and write_row.sp, benches/write.sp and read_slice.sp (nominal devices, extracted column)",
+        "write_ns, read_high_ns, low_ns and period_ns are the nominal write_high_need_ns, "
+        "read_high_need_ns, read_low_need_ns and write_cycle_need_ns; the model enforces the "
+        "typed limits of model/clock_limits.txt",
+        f"vddl_max_v, the highest VDDL at which write_row.sp with CLK high for "
+        f"{SEARCH_HIGH_NS:.2f} ns writes a 1 and a 0 within {WRITE_LIMIT_NS:g} ns from WL and the "
+        f"row holds them, by bisection from {SEARCH_LOW_V:.2f} to {SEARCH_HIGH_V:.2f} V in "
+        f"{SEARCH_STEP_V * 1000:.0f} mV on the write of 1, then both writes: "
+        f"{trials_text(vddl_trials)}",
     ]
-    if math.isclose(write_ns, HIGH_LOW_NS):
-        lines.append(f"write_ns {HIGH_LOW_NS:.2f} is the grid's floor, and the row writes there")
-    lines.append(
-        f"vddl_max_v by bisection from {SEARCH_LOW_V:.2f} to {SEARCH_HIGH_V:.2f} V in "
-        f"{SEARCH_STEP_V * 1000:.0f} mV with CLK high for {HIGH_HIGH_NS:.2f} ns, the same test: "
-        f"{vddls}")
-    return lines
 
 
 def format_parameters(corner, vdd, parameters, comments):
@@ -305,12 +334,50 @@ def schematic_probes(text, netlist):
     return re.sub(r"\b(xcol)\.(xcell\d+)\.(\w+)\b", rename, text)
 
 
-def compose(deck, header, netlist, overrides=None):
+def control_probes(text):
+    """The node voltages that a deck's control section reads. A probe built in a loop over the
+    16 columns (v(dout$&rph_b)) stands for all 16."""
+    control = text[text.lower().find("\n.control"):] if "\n.control" in text.lower() else ""
+    probes = set()
+    for node in re.findall(r"\bv\(([^()\s]+)\)", control):
+        template = re.fullmatch(r"([\w.]+)\$&\w+", node)
+        if template:
+            probes.update(f"{template.group(1)}{column}" for column in range(16))
+        elif "$" not in node:
+            probes.add(node.lower())
+    return sorted(probes)
+
+
+def has_node(text, node):
+    """Whether an element of the deck's netlist connects to the node."""
+    netlist = text.split("\n.control", 1)[0]
+    return any(node in line.lower().split()[1:] for line in netlist.splitlines()
+               if line[:1] not in ("*", ".", "+", ""))
+
+
+def compose(deck, header, netlist, overrides=None, save_control_probes=False, extra=()):
+    """A deck with the sign-off's header and netlist, and the extra lines. With
+    save_control_probes, a deck that saves only some nodes also saves every node that its
+    control section reads."""
     title, _, body = expand(deck).partition("\n")
     lines = [title, f".include {header}", f".include {netlist}"]
     for name, value in (overrides or {}).items():
         lines.append(f".param {name}={value!r}")
-    return "\n".join(lines) + "\n" + schematic_probes(body, pathlib.Path(netlist).read_text()) + "\n"
+    lines.extend(extra)
+    if save_control_probes and re.search(r"^\s*\.save\b", body, re.I | re.M):
+        lines.append(".save " + " ".join(f"v({node})" for node in control_probes(body)))
+    text = "\n".join(lines) + "\n" + body + "\n"
+    return schematic_probes(text, pathlib.Path(netlist).read_text())
+
+
+def may_fail(bench, config=CONFIG):
+    """The measures that the sign-off lets a bench's deck fail."""
+    with open(config, "rb") as handle:
+        benches = tomllib.load(handle).get("bench", [])
+    for entry in benches:
+        if entry.get("name") == bench:
+            return tuple(entry.get("may_fail", ()))
+    raise BenchError(f"{config.name} has no bench {bench}")
 
 
 class Runs:
@@ -322,11 +389,13 @@ class Runs:
         self.netlist = netlist
         self.times = []
 
-    def spice(self, name, deck, names, overrides=None, may_fail=()):
+    def spice(self, name, deck, names, overrides=None, may_fail=(), save_control_probes=False,
+              extra=()):
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(SPICEINIT)
-        (folder / "run.sp").write_text(compose(deck, self.header, self.netlist, overrides))
+        (folder / "run.sp").write_text(compose(deck, self.header, self.netlist, overrides,
+                                               save_control_probes, extra))
         log = folder / "run.log"
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         start = time.perf_counter()
@@ -349,118 +418,85 @@ class Runs:
             raise BenchError(f"{name}: {error}; see {log}") from None
 
 
-SLICE_NAMES = ("errors", "high1_s", "low1_s")
-READ_PATH_NAMES = ("read1_clk_s", "read1_wl_s", "read1_len_s", "read1_so_v", "read1_dout_s",
-                   "read0_clk_s", "read0_wl_s", "read0_len_s", "read0_so_s", "read0_dout_s",
-                   "vdd_v")
-WRITE_NAMES = ("write1_high_s", "write1_wl_s", "write1_q_s", "write0_high_s", "write0_wl_s",
-               "write0_q_s", "held", "vddl_v")
+READ_PATH_NAMES = ("errors", "read1_clk_s", "read1_wl_s", "read1_len_s", "read1_so_v",
+                   "read1_dout_s", "read0_clk_s", "read0_wl_s", "read0_len_s", "read0_so_s",
+                   "read0_dout_s", "vdd_v")
+WRITE_ONE_NAMES = ("write1_high_s", "write1_wl_s", "write1_q_s", "held", "vddl_v")
+WRITE_NAMES = WRITE_ONE_NAMES + ("write0_high_s", "write0_wl_s", "write0_q_s")
 READ_NAMES = ("access_ns", "rise_ns", "fall_ns", "read_errors", "k4", "lenon")
-MODEL_NAMES = ("access_ns", "rise_ns", "fall_ns", "read_errors", *LIMITS.values())
+MODEL_NAMES = ("access_ns", "rise_ns", "fall_ns", "read_errors", *ENFORCED.values())
 
 
-def write_run(runs, vddl, high_ns):
-    """The row slice at a VDDL and a CLK high phase, checked to have run at both."""
-    name = f"write_{vddl:.2f}v_{high_ns:.2f}ns"
-    figures = runs.spice(name, BLOCKS / "write_row.sp", WRITE_NAMES,
-                         overrides={"vddl": vddl, "thigh": round(high_ns * 1e-9, 15)},
+def read_path_run(runs):
+    """The read path's two reads, their DOUT bits and cells checked."""
+    figures = runs.spice("read_path", BLOCKS / "read_path.sp", READ_PATH_NAMES)
+    errors = figures["errors"]
+    if errors < 0 or errors != round(errors):
+        raise BenchError(f"read_path: {errors} is not a count of errors")
+    if errors != 0:
+        raise BenchError(f"read_path: {errors:g} bits wrong")
+    return figures
+
+
+def write_run(runs, vddl, cycles=2, high_ns=SEARCH_HIGH_NS):
+    """The row slice at a VDDL and a CLK high phase, writing a 1, and a 0 after it when cycles
+    is 2, checked to have run at both."""
+    name = f"write_{vddl:.2f}v" + ("" if cycles == 2 else "_1")
+    figures = runs.spice(name, BLOCKS / "write_row.sp",
+                         WRITE_NAMES if cycles == 2 else WRITE_ONE_NAMES,
+                         overrides={"vddl": vddl, "thigh": round(high_ns * 1e-9, 15),
+                                    "cycles": cycles},
                          may_fail=("tq1", "tq0"))
     if not math.isclose(figures["vddl_v"], vddl, abs_tol=1e-6):
         raise BenchError(f"{name}: the write at VDDL {vddl} V ran at {figures['vddl_v']} V")
     terms = write_terms(figures)
     for cycle in ("high1_ns", "high0_ns"):
-        if abs(terms[cycle] - high_ns) > 0.001:
+        if cycle in terms and abs(terms[cycle] - high_ns) > 0.001:
             raise BenchError(f"{name}: CLK was high for {terms[cycle]:.4f} ns, "
                              f"not {high_ns:.2f} ns")
     return terms
 
 
-def shortest_high_phase(runs, vddl):
-    """The shortest CLK high phase on the grid at which the row slice writes at this VDDL, the
-    run at the grid's top, which must write, and the bisection's trials."""
-    top = write_run(runs, vddl, HIGH_HIGH_NS)
-    if not writes_within(top):
-        raise BenchError(f"no write within {WRITE_LIMIT_NS:g} ns from WL at VDDL {vddl:.2f} V "
-                         f"with CLK high for {HIGH_HIGH_NS:.2f} ns")
-    shortest, trials = lowest_passing(lambda value: writes_within(write_run(runs, vddl, value)),
-                                      HIGH_LOW_NS, HIGH_HIGH_NS, HIGH_STEP_NS, HIGH_STEPS)
-    return shortest, top, trials
+def vddl_search(runs):
+    """The highest writing VDDL on the grid, and the trials as (VDDL, passed, cycles).
+
+    The bisection runs the write of 1 alone, which fails first as VDDL rises, and a run of both
+    writes then confirms the point found. If the write of 0 fails there, the bisection is
+    repeated with both writes below it. The grid's lowest point is taken to write until a run
+    there shows otherwise, and the bench stops with an error then."""
+    trials = []
+
+    def writes(value, cycles):
+        passed = writes_within(write_run(runs, value, cycles))
+        trials.append((value, passed, cycles))
+        return passed
+
+    found, _ = highest_passing(lambda value: writes(value, 1), SEARCH_LOW_V, SEARCH_HIGH_V,
+                               SEARCH_STEP_V, SEARCH_STEPS)
+    if writes(found, 2):
+        return found, trials
+    top = round(found - SEARCH_STEP_V, 6)
+    if top < SEARCH_LOW_V or not writes(SEARCH_LOW_V, 2):
+        raise BenchError(f"no write within {WRITE_LIMIT_NS:g} ns from WL at the search's lowest "
+                         f"VDDL, {SEARCH_LOW_V:.2f} V")
+    if math.isclose(top, SEARCH_LOW_V):
+        return SEARCH_LOW_V, trials
+    found, _ = highest_passing(lambda value: writes(value, 2), SEARCH_LOW_V, top,
+                               SEARCH_STEP_V, search_steps(SEARCH_LOW_V, top, SEARCH_STEP_V))
+    return found, trials
 
 
-def slice_run(runs, name, high1_ns, low1_ns, write1=False, cycles=2, timing=False):
-    """The read slice with cycle 1 (a read of row 3, or a write of it) at the given phases and
-    cycle 2 reading row 12; its figures, checked to have run at those phases."""
-    overrides = {"thigh1": round(high1_ns * 1e-9, 15), "tlow1": round(low1_ns * 1e-9, 15),
-                 "thigh2": round(CHECK_HIGH_NS * 1e-9, 15), "tlow2": round(CHECK_LOW_NS * 1e-9, 15),
-                 "write1": int(write1), "cycles": cycles, "timing": int(timing)}
-    names = SLICE_NAMES + (READ_PATH_NAMES if timing else ())
-    figures = runs.spice(name, BLOCKS / "read_path.sp", names, overrides=overrides)
-    for figure, wanted in (("high1_s", high1_ns), ("low1_s", low1_ns)):
-        if abs(figures[figure] * 1e9 - wanted) > 0.001:
-            raise BenchError(f"{name}: {figure} was {figures[figure] * 1e9:.4f} ns, "
-                             f"not {wanted:.2f} ns")
-    errors = figures["errors"]
-    if errors < 0 or errors != round(errors):
-        raise BenchError(f"{name}: {errors} is not a count of errors")
-    return figures
+def need_run(runs, name, deck, bench, names):
+    """One nominal run of a sign-off deck, for the phase needs that its control section
+    prints."""
+    extra = () if has_node(expand(deck), "clk") else (CLK_REFERENCE,)
+    needs = runs.spice(name, deck, names, may_fail=may_fail(bench), save_control_probes=True,
+                       extra=extra)
+    check_needs(needs)
+    return needs
 
 
-def slice_passes(runs, name, high1_ns, low1_ns, **options):
-    return slice_run(runs, name, high1_ns, low1_ns, **options)["errors"] == 0
-
-
-def read_high_search(runs):
-    """The shortest CLK high phase on the grid at which a read of row 3 leaves every DOUT bit
-    right just before the next rise; the full phase is known to pass from the access run."""
-    return lowest_passing(
-        lambda high: slice_passes(runs, f"read_high_{high:.2f}ns", high, READ_AFTER_NS,
-                                  cycles=1),
-        *READ_HIGH_GRID, grid_steps(READ_HIGH_GRID))
-
-
-def low_search(runs):
-    """The shortest CLK low phase on the grid after a write of row 3 (in a 10 ns cycle) at
-    which the read of row 12 after it is right and both rows hold. A read after a write needs
-    more low phase than a read after a read of 0, whose read of 1 helps lift the bitline. The
-    grid's top must pass."""
-    def passes(low):
-        return slice_passes(runs, f"low_{low:.2f}ns", round(FULL_PERIOD_NS - low, 6), low,
-                            write1=True)
-
-    if not passes(LOW_GRID[1]):
-        raise BenchError(f"the read after a write fails with CLK low for {LOW_GRID[1]:.2f} ns")
-    return lowest_passing(passes, *LOW_GRID, grid_steps(LOW_GRID))
-
-
-def check_read_after_read(runs, low_ns):
-    """A read after a read of 0 must also pass with CLK low for low_ns."""
-    if not slice_passes(runs, f"low_after_read_{low_ns:.2f}ns", FULL_HIGH_NS, low_ns):
-        raise BenchError(f"the read after a read fails with CLK low for {low_ns:.2f} ns, "
-                         "which a read after a write passes")
-
-
-def period_search(runs, low_ns, write_ns):
-    """The shortest period on the grid of a write of row 3, low for low_ns at its end, after
-    which the read of row 12 is right and both rows hold their words. The grid starts no lower
-    than write_ns plus low_ns, since the model spoils a shorter write for its high phase, and
-    its top, 10 ns, passed in the low phase search. Returns the period, the grid searched and
-    the trials."""
-    low, high, step = PERIOD_GRID
-    floor = round(low + step * max(0, math.ceil((write_ns + low_ns - low) / step - 1e-6)), 6)
-    if floor >= high:
-        raise BenchError(f"write_ns {write_ns:.2f} ns and low_ns {low_ns:.2f} ns leave no "
-                         f"period under {high:.2f} ns")
-    grid = (floor, high, step)
-
-    def passes(period):
-        return slice_passes(runs, f"period_{period:.2f}ns", round(period - low_ns, 6), low_ns,
-                            write1=True)
-
-    found, trials = lowest_passing(passes, *grid, grid_steps(grid))
-    return found, grid, trials
-
-
-def run_model(folder, parameter_file, vdd, vddl):
+def run_model(folder, parameter_file, limits_table, vdd, vddl):
     """The model in Icarus on the read bench's stimulus; its figures and its run time."""
     missing = [name for name in MODEL_SOURCES if not (ROOT / name).is_file()]
     if missing:
@@ -476,7 +512,7 @@ def run_model(folder, parameter_file, vdd, vddl):
     if compiled.returncode != 0:
         raise BenchError(f"iverilog exit {compiled.returncode}; see {folder / 'iverilog.log'}")
     ran = subprocess.run(["vvp", "-n", str(program), f"+params={parameter_file}",
-                          f"+vdd={vdd}", f"+vddl={vddl}"],
+                          f"+limits={limits_table}", f"+vdd={vdd}", f"+vddl={vddl}"],
                          capture_output=True, text=True, cwd=folder, stdin=subprocess.DEVNULL)
     seconds = time.perf_counter() - start
     output = ran.stdout + ran.stderr
@@ -507,64 +543,31 @@ def environment():
 
 def main():
     corner, vdd, vddl, header, netlist, folder = environment()
+    limits = read_limits(LIMITS_TABLE.read_text(), corner, LIMITS_TABLE.name)
     runs = Runs(folder, header, netlist)
 
-    # read path at full phases: the access terms, and the top of the read searches
-    access = slice_run(runs, "read_path", FULL_HIGH_NS, FULL_LOW_NS, timing=True)
-    if access["errors"] != 0:
-        raise BenchError(f"the read path at full phases got {access['errors']:g} errors")
+    # access terms
+    access = read_path_run(runs)
     parameters = read_path_terms(access)
     parameters.update(dout_terms(access))
 
-    # write high phase
-    parameters["write_ns"], at_corner, high_trials = shortest_high_phase(runs, vddl)
+    # nominal needs of the write bench and the read slice
+    needs = need_run(runs, "write", WRITE_DECK, "write", WRITE_NEEDS)
+    needs.update(need_run(runs, "read_slice", SLICE_DECK, "read_slice", READ_NEEDS))
+    parameters.update(need_parameters(needs))
 
-    # read high phase, low phase and period
-    parameters["read_high_ns"], read_trials = read_high_search(runs)
-    parameters["low_ns"], low_trials = low_search(runs)
-    check_read_after_read(runs, parameters["low_ns"])
-    parameters["period_ns"], period_grid, period_trials = period_search(
-        runs, parameters["low_ns"], parameters["write_ns"])
-
-    # highest writing VDDL, with CLK high for the 100 MHz half period
-    if math.isclose(vddl, SEARCH_LOW_V):
-        lowest = at_corner
-    else:
-        lowest = write_run(runs, SEARCH_LOW_V, HIGH_HIGH_NS)
-    if not writes_within(lowest):
-        raise BenchError(f"no write within {WRITE_LIMIT_NS:g} ns from WL at the search's lowest "
-                         f"VDDL, {SEARCH_LOW_V} V")
-    parameters["vddl_max_v"], vddl_trials = highest_passing(
-        lambda value: writes_within(write_run(runs, value, HIGH_HIGH_NS)),
-        SEARCH_LOW_V, SEARCH_HIGH_V, SEARCH_STEP_V, SEARCH_STEPS)
+    # highest writing VDDL
+    parameters["vddl_max_v"], vddl_trials = vddl_search(runs)
 
     # parameter file
-    comments = [
-        f"Generated by benches/model.py at {corner} from its runs of benches/model/read_path.sp "
-        "and write_row.sp (nominal devices, extracted column)",
-        *write_comments(vddl, parameters["write_ns"], high_trials, vddl_trials),
-        *phase_comments([
-            ("read_high_ns", f"the shortest CLK high phase at which a read of row 3 (CLK low "
-             f"for {READ_AFTER_NS:.2f} ns after it) leaves every DOUT bit right",
-             READ_HIGH_GRID, parameters["read_high_ns"], read_trials),
-            ("low_ns", f"the shortest CLK low phase after a write of row 3 (in a "
-             f"{FULL_PERIOD_NS:.2f} ns cycle) at which the read of row 12 after it is right and "
-             "both rows hold, and a read after a read passes there too", LOW_GRID,
-             parameters["low_ns"], low_trials),
-            ("period_ns", f"the shortest period of a write of row 3, low for "
-             f"{parameters['low_ns']:.2f} ns at its end, after which the read of row 12 is "
-             "right and both rows hold, on a grid from write_ns plus low_ns", period_grid,
-             parameters["period_ns"], period_trials),
-        ]),
-    ]
-    text = format_parameters(corner, vdd, parameters, comments)
+    text = format_parameters(corner, vdd, parameters, parameter_comments(corner, vddl_trials))
     target = ROOT / "build" / "model" / f"{corner}.params"
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(text)
     shutil.copy(target, folder / f"{corner}.params")
 
     # the model and the transistors on the read bench's stimulus
-    model, model_seconds = run_model(folder / "model", target, vdd, vddl)
+    model, model_seconds = run_model(folder / "model", target, LIMITS_TABLE, vdd, vddl)
     read = runs.spice("read", READ_DECK, READ_NAMES)
     if model["read_errors"] != 0:
         raise BenchError(f"the model read {model['read_errors']:g} bits wrong")
@@ -574,7 +577,7 @@ def main():
     if abs(model["access_ns"] - expected) > 0.005:
         raise BenchError(f"the model's access {model['access_ns']} ns is not its parameters' "
                          f"{expected:.3f} ns")
-    check_limits(rounded(parameters), model)
+    check_enforced(limits, model)
 
     figures = {
         "access_err_pct": access_error_pct(model["access_ns"], read["access_ns"]),
@@ -583,7 +586,9 @@ def main():
         "read_len_ns": (read["lenon"] - read["k4"]) * 1e9,
     }
     figures.update(rounded(parameters))
-    figures.update({name: model[name] for name in LIMITS.values()})
+    figures.update(needs)
+    figures.update({ENFORCED[limit]: limits[limit] for limit in LIMITS})
+    figures.update(margins(limits, needs))
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 
@@ -593,6 +598,9 @@ def main():
             handle.write(f"{name} {wall:.2f} s, {cpu:.2f} s of CPU\n")
     for name, wall, cpu in runs.times:
         print(f"run {name}: {wall:.2f} s ({cpu:.2f} s of CPU)")
+
+    # A limit under its need fails only here, so that the run still prints every figure.
+    check_margins(limits, needs)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
-"""The model bench's log reading, block terms, searches and parameter file."""
+"""The model bench's log reading, block terms, VDDL search, clock limits and parameter file."""
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -37,9 +38,8 @@ def test_read_path_log_gives_its_terms():
     assert terms["dout_fall_ns"] == pytest.approx(0.32574, abs=1e-6)
 
 
-def test_read_path_log_gives_its_errors_and_phases():
-    figures = figures_of("model_read_path.txt", model.SLICE_NAMES)
-    assert figures == {"errors": 0, "high1_s": 5e-9, "low1_s": 5e-9}
+def test_read_path_log_gives_its_errors():
+    assert figures_of("model_read_path.txt", model.READ_PATH_NAMES)["errors"] == 0
 
 
 # a row slice run at tt with CLK high for 2.10 ns
@@ -103,7 +103,7 @@ def test_aborted_run_fails():
 
 def test_empty_log_fails():
     with pytest.raises(model.BenchError):
-        model.read_figures("", model.SLICE_NAMES)
+        model.read_figures("", model.READ_PATH_NAMES)
 
 
 # worst cases, each in both orders
@@ -256,108 +256,92 @@ def test_search_stops_after_its_step_count():
     assert all(passed == (value <= 1.23) for value, passed in trials)
 
 
-# the high phase search
+class RowSlice:
+    """Runs of the row slice whose write of 1 passes up to one known VDDL and whose write of 0
+    passes up to another, and whose deck takes thigh in seconds as ngspice does."""
 
-class Slice:
-    """Runs of the row slice that write with CLK high for at least a known time, and whose
-    deck takes thigh in seconds as ngspice does."""
-
-    def __init__(self, shortest_ns, vddl=0.8, wrong_high_ns=None):
-        self.shortest_ns = shortest_ns
-        self.vddl = vddl
-        self.wrong_high_ns = wrong_high_ns
-        self.highs = []
+    def __init__(self, highest, highest0=2.0, printed_high_ns=None):
+        self.highest = highest
+        self.highest0 = highest0
+        self.printed_high_ns = printed_high_ns
+        self.runs = []
 
     def spice(self, name, deck, names, overrides=None, may_fail=()):
         assert deck.name == "write_row.sp"
-        high = overrides["thigh"]
-        self.highs.append(high * 1e9)
-        if self.wrong_high_ns is not None:
-            high = self.wrong_high_ns * 1e-9
-        writes = high * 1e9 >= self.shortest_ns - 1e-9
-        return {"write1_high_s": high, "write1_wl_s": 8.0e-9,
-                "write1_q_s": 9.0e-9 if writes else 15e-9,
-                "write0_high_s": high, "write0_wl_s": 18.0e-9, "write0_q_s": 18.1e-9,
-                "held": 1.0 if writes else 0.0, "vddl_v": overrides["vddl"]}
+        vddl, cycles = overrides["vddl"], overrides["cycles"]
+        assert overrides["thigh"] == pytest.approx(5e-9)
+        self.runs.append((round(vddl, 6), cycles))
+        high = overrides["thigh"] if self.printed_high_ns is None else self.printed_high_ns * 1e-9
+        writes1 = vddl <= self.highest + 1e-9
+        writes0 = vddl <= self.highest0 + 1e-9
+        figures = {"write1_high_s": high, "write1_wl_s": 8.0e-9,
+                   "write1_q_s": 9.0e-9 if writes1 else 15e-9,
+                   "held": 1.0 if writes1 and (cycles == 1 or writes0) else 0.0, "vddl_v": vddl}
+        if cycles == 2:
+            figures.update({"write0_high_s": high, "write0_wl_s": 18.0e-9,
+                            "write0_q_s": 18.1e-9 if writes0 else 25e-9})
+        assert set(figures) == set(names)
+        return figures
 
 
-def test_high_phase_search_needs_seven_steps_over_its_range():
-    assert model.HIGH_STEPS == model.search_steps(
-        model.HIGH_LOW_NS, model.HIGH_HIGH_NS, model.HIGH_STEP_NS) == 7
+@pytest.mark.parametrize("highest", [0.80, 0.83, 1.10, 1.27, 1.59, 1.60])
+def test_vddl_search_bisects_the_write_of_1_then_runs_both_writes(highest):
+    runs = RowSlice(highest)
+    found, trials = model.vddl_search(runs)
+    assert found == pytest.approx(highest)
+    assert [(value, cycles) for value, _, cycles in trials] == runs.runs
+    assert all(cycles == 1 for _, cycles in runs.runs[:-1])
+    assert runs.runs[-1] == (pytest.approx(highest), 2)
+    assert len(runs.runs) <= model.SEARCH_STEPS + 1
 
 
-class Above:
-    """Writes from a known high phase up, counting the runs."""
-
-    def __init__(self, shortest):
-        self.shortest = shortest
-        self.calls = []
-
-    def __call__(self, high):
-        self.calls.append(high)
-        return high >= self.shortest - 1e-9
+def test_vddl_search_runs_the_lowest_point_only_when_nothing_above_writes():
+    runs = RowSlice(1.10)
+    model.vddl_search(runs)
+    assert all(value > 0.8 for value, _ in runs.runs)
 
 
-@pytest.mark.parametrize("shortest", [1.5, 1.55, 2.0, 2.55, 3.25, 4.95, 5.0])
-def test_lowest_passing_finds_a_known_threshold(shortest):
-    passes = Above(shortest)
-    found, trials = model.lowest_passing(passes, 1.5, 5.0, 0.05, 7)
-    assert found == pytest.approx(shortest)
-    assert len(passes.calls) <= 7
-    assert [value for value, _ in trials] == passes.calls
+@pytest.mark.parametrize("highest", [0.79, 0.5])
+def test_vddl_search_fails_when_the_lowest_point_does_not_write(highest):
+    runs = RowSlice(highest)
+    with pytest.raises(model.BenchError, match="lowest VDDL"):
+        model.vddl_search(runs)
+    assert runs.runs[-1] == (0.8, 2)
 
 
-def test_lowest_passing_between_grid_points_keeps_the_higher():
-    found, _ = model.lowest_passing(Above(2.523), 1.5, 5.0, 0.05, 7)
-    assert found == pytest.approx(2.55)
+@pytest.mark.parametrize("highest0", [0.80, 0.95, 1.09])
+def test_vddl_search_falls_back_to_both_writes_when_the_0_fails_first(highest0):
+    runs = RowSlice(1.10, highest0=highest0)
+    found, trials = model.vddl_search(runs)
+    assert found == pytest.approx(highest0)
+    assert (1.1, 2) in runs.runs and (0.8, 2) in runs.runs
+    assert all(cycles == 2 for _, cycles in runs.runs[runs.runs.index((1.1, 2)):])
 
 
-def test_lowest_passing_below_the_grid_gives_its_floor():
-    passes = Above(0.9)
-    found, trials = model.lowest_passing(passes, 1.5, 5.0, 0.05, 7)
-    assert found == pytest.approx(1.5)
-    assert trials[-1] == (1.5, True)
+def test_vddl_search_fails_when_the_0_fails_at_the_lowest_point():
+    with pytest.raises(model.BenchError, match="lowest VDDL"):
+        model.vddl_search(RowSlice(1.10, highest0=0.75))
 
 
-def test_lowest_passing_stops_after_its_step_count():
-    passes = Above(2.05)
-    found, trials = model.lowest_passing(passes, 1.5, 5.0, 0.05, 3)
-    assert len(passes.calls) == 3
-    assert found >= 2.05
-    assert all(passed == (value >= 2.05 - 1e-9) for value, passed in trials)
-
-
-@pytest.mark.parametrize("shortest", [2.35, 4.1])
-def test_write_ns_is_the_shortest_high_phase_that_writes(shortest):
-    runs = Slice(shortest)
-    found, top, trials = model.shortest_high_phase(runs, 0.8)
-    assert found == pytest.approx(shortest)
-    assert model.writes_within(top)
-    assert runs.highs[0] == pytest.approx(5.0)
-    assert len(runs.highs) == 1 + len(trials) <= 1 + model.HIGH_STEPS
-    assert all(high == pytest.approx(value) for high, (value, _) in zip(runs.highs[1:], trials))
-
-
-def test_write_ns_fails_when_the_100_mhz_high_phase_does_not_write():
-    runs = Slice(5.05)
-    with pytest.raises(model.BenchError, match="5.00 ns"):
-        model.shortest_high_phase(runs, 0.8)
-    assert len(runs.highs) == 1
-
-
-def test_a_run_at_another_high_phase_fails():
+def test_a_write_run_at_another_high_phase_fails():
     with pytest.raises(model.BenchError, match="CLK was high"):
-        model.shortest_high_phase(Slice(2.0, wrong_high_ns=5.0), 0.8)
+        model.vddl_search(RowSlice(1.0, printed_high_ns=4.0))
 
 
-def test_write_comments_name_the_floor_only_there():
-    trials = [(3.25, True), (1.5, True)]
-    floor = model.write_comments(0.8, 1.5, trials, [(1.2, False)])
-    assert any("floor" in line for line in floor)
-    assert "3.25 ns writes" in floor[0] and "1.50 ns writes" in floor[0]
-    above = model.write_comments(0.8, 1.55, [(3.25, True), (1.5, False)], [(1.2, False)])
-    assert not any("floor" in line for line in above)
-    assert "1.20 V fails" in above[-1]
+def test_a_run_of_the_write_of_1_alone_has_no_write_of_0():
+    figures = {"write1_high_s": 5e-9, "write1_wl_s": 8.0e-9, "write1_q_s": 10.9e-9,
+               "held": 1.0, "vddl_v": 1.0}
+    terms = model.write_terms(figures)
+    assert "wl0_ns" not in terms
+    assert model.writes_within(terms)
+    assert not model.writes_within(model.write_terms(dict(figures, write1_q_s=11.1e-9)))
+    assert not model.writes_within(model.write_terms(dict(figures, held=0.0)))
+
+
+def test_parameter_comments_give_the_vddl_trials():
+    lines = model.parameter_comments("ss", [(1.2, False, 1), (1.0, True, 1), (1.0, True, 2)])
+    assert lines[0].startswith("Generated by benches/model.py at ss")
+    assert lines[-1].endswith("1.20 V fails, 1.00 V writes, 1.00 V writes (both writes)")
 
 
 # the parameter file
@@ -390,22 +374,168 @@ def test_parameter_file_without_a_term_fails(name):
         model.format_parameters("tt", 1.8, parameters, ["comment"])
 
 
-# the model's enforced limits
+# clock limits and nominal needs
 
-LIMITS = {"write_high_limit_ns": 3.5, "read_high_limit_ns": 2.8, "low_limit_ns": 0.9,
-          "period_limit_ns": 7.7}
-
-
-def test_limits_at_or_above_their_parameters_pass():
-    model.check_limits(PARAMETERS, LIMITS)
-    model.check_limits(PARAMETERS, {"write_high_limit_ns": 3.0, "read_high_limit_ns": 2.4,
-                                    "low_limit_ns": 0.6, "period_limit_ns": 7.2})
+def test_limits_table_gives_the_corners_row():
+    text = model.LIMITS_TABLE.read_text()
+    assert model.read_limits(text, "ss") == {"write_high_ns": 4.76, "read_high_ns": 2.2,
+                                             "low_ns": 1.3, "period_ns": 8.1}
+    assert model.read_limits(text, "tt")["period_ns"] == 6.1
 
 
-@pytest.mark.parametrize("limit", sorted(LIMITS))
-def test_a_limit_under_its_parameter_fails(limit):
-    with pytest.raises(model.BenchError, match=limit):
-        model.check_limits(PARAMETERS, dict(LIMITS, **{limit: 0.5}))
+@pytest.mark.parametrize("name, message", [
+    ("clock_limits_garbled.txt", "2.O is not a number"),
+    ("clock_limits_short.txt", "line 3 is not a corner and 4 limits"),
+    ("clock_limits_no_tt.txt", "no row for the corner tt"),
+])
+def test_a_bad_limits_table_fails(name, message):
+    with pytest.raises(model.BenchError, match=message):
+        model.read_limits(case(name), "tt")
+
+
+def test_a_garbled_row_of_another_corner_fails():
+    with pytest.raises(model.BenchError, match="not a number"):
+        model.read_limits(case("clock_limits_garbled.txt"), "ss")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("tt 3 2 1 6\ntt 3 2 1 6\n", "repeats the corner tt"),
+    ("tt 3 2 0 6\n", "above zero"),
+    ("tt 3 2 -1 6\n", "above zero"),
+    ("tt 3 2 1 6 7\n", "not a corner"),
+    ("# only a comment\n", "no row"),
+    ("", "no row"),
+])
+def test_limits_table_rows_must_be_whole(text, message):
+    with pytest.raises(model.BenchError, match=message):
+        model.read_limits(text, "tt")
+
+
+# a write bench and a read slice run at tt, nominal
+WRITE_NEEDS = {"write_high_need_ns": 2.1987, "write_cycle_need_ns": 5.85693}
+READ_NEEDS = {"read_high_need_ns": 1.73661, "read_low_need_ns": 0.2912}
+
+
+def test_write_log_gives_its_needs():
+    needs = figures_of("model_write_needs.txt", model.WRITE_NEEDS)
+    assert needs == pytest.approx(WRITE_NEEDS, abs=1e-4)
+    model.check_needs(needs)
+
+
+def test_read_slice_log_gives_its_needs():
+    text = case("model_read_needs.txt")
+    assert model.log_failures(text, model.may_fail("read_slice")) == []
+    needs = model.read_figures(text, model.READ_NEEDS)
+    assert needs == pytest.approx(READ_NEEDS, abs=1e-4)
+    model.check_needs(needs)
+
+
+def test_a_missing_need_fails():
+    with pytest.raises(model.BenchError, match="write_cycle_need_ns"):
+        model.read_figures(case("model_write_needs_short.txt"), model.WRITE_NEEDS)
+
+
+def test_a_garbled_need_fails():
+    with pytest.raises(model.BenchError, match="not a number"):
+        model.read_figures(case("model_read_needs_garbled.txt"), model.READ_NEEDS)
+
+
+def test_a_need_whose_crossing_never_came_fails():
+    text = case("model_write_needs_missed.txt")
+    assert model.log_failures(text, model.may_fail("write"))
+    needs = model.read_figures(text, model.WRITE_NEEDS)
+    with pytest.raises(model.BenchError, match="write_high_need_ns is 1000"):
+        model.check_needs(needs)
+
+
+def test_sign_off_lets_the_write_fail_its_crossings():
+    assert model.may_fail("write") == ("q1", "q0")
+    with pytest.raises(model.BenchError, match="no bench"):
+        model.may_fail("no_such_bench")
+
+
+NEEDS = {"write_high_need_ns": 2.5, "write_cycle_need_ns": 6.0, "read_high_need_ns": 1.75,
+         "read_low_need_ns": 0.25}
+TYPED = {"write_high_ns": 3.0, "read_high_ns": 2.0, "low_ns": 1.0, "period_ns": 6.5}
+
+
+class NeedRuns:
+    """Runs of the phase decks that print given needs, keeping what each was asked for."""
+
+    def __init__(self, needs):
+        self.needs = needs
+        self.asked = []
+
+    def spice(self, name, deck, names, overrides=None, may_fail=(), save_control_probes=False,
+              extra=()):
+        self.asked.append((deck.name, may_fail, save_control_probes, extra))
+        return {name: self.needs[name] for name in names}
+
+
+def test_the_write_bench_gets_a_reference_clk_and_the_read_slice_its_own():
+    runs = NeedRuns(NEEDS)
+    model.need_run(runs, "write", model.WRITE_DECK, "write", model.WRITE_NEEDS)
+    model.need_run(runs, "read_slice", model.SLICE_DECK, "read_slice", model.READ_NEEDS)
+    (write, write_may_fail, write_saves, write_extra), (_, slice_may_fail, slice_saves,
+                                                        slice_extra) = runs.asked
+    assert write == "write.sp" and write_extra == (model.CLK_REFERENCE,)
+    assert slice_extra == ()
+    assert write_may_fail == ("q1", "q0") and slice_may_fail == ("so", "lenon")
+    assert write_saves and slice_saves
+
+
+def test_a_deck_that_has_a_clk_keeps_it():
+    assert model.has_node("x\nvclk clk 0 1\n.control\nlet a = v(clk)\n.endc\n", "clk")
+    assert not model.has_node("x\n.save v(clk)\nr1 a clk_s 1\n.control\nv(clk)\n.endc\n",
+                              "clk")
+
+
+@pytest.mark.parametrize("need", sorted(NEEDS))
+def test_need_run_fails_on_a_need_whose_crossing_never_came(need):
+    with pytest.raises(model.BenchError, match=need):
+        names = model.WRITE_NEEDS if need.startswith("write") else model.READ_NEEDS
+        model.need_run(NeedRuns(dict(NEEDS, **{need: 1000.0})), "run", model.WRITE_DECK,
+                       "write", names)
+
+
+def test_margins_are_the_typed_limits_less_their_needs():
+    assert model.margins(TYPED, NEEDS) == pytest.approx({
+        "write_high_margin_ns": 0.5, "read_high_margin_ns": 0.25, "low_margin_ns": 0.75,
+        "period_margin_ns": 0.5})
+    model.check_margins(TYPED, NEEDS)
+
+
+def test_a_limit_equal_to_its_need_passes():
+    model.check_margins(dict(TYPED, low_ns=0.25), NEEDS)
+
+
+@pytest.mark.parametrize("limit, need", sorted(model.NEEDS.items()))
+def test_a_typed_limit_under_its_need_fails(limit, need):
+    typed = dict(TYPED, **{limit: NEEDS[need] - 0.01})
+    assert model.margins(typed, NEEDS)[f"{limit[:-3]}_margin_ns"] == pytest.approx(-0.01)
+    with pytest.raises(model.BenchError, match=f"{limit} .* under its nominal need {need}"):
+        model.check_margins(typed, NEEDS)
+
+
+def test_needs_fill_their_parameters():
+    assert model.need_parameters(NEEDS) == {"write_ns": 2.5, "read_high_ns": 1.75,
+                                            "low_ns": 0.25, "period_ns": 6.0}
+
+
+ENFORCED = {"write_high_limit_ns": 3.0, "read_high_limit_ns": 2.0, "low_limit_ns": 1.0,
+            "period_limit_ns": 6.5}
+
+
+def test_the_model_enforcing_the_typed_limits_passes():
+    model.check_enforced(TYPED, ENFORCED)
+
+
+@pytest.mark.parametrize("name", sorted(ENFORCED))
+@pytest.mark.parametrize("shift", [-0.1, 0.1])
+def test_the_model_enforcing_another_limit_fails(name, shift):
+    enforced = dict(ENFORCED, **{name: ENFORCED[name] + shift})
+    with pytest.raises(model.BenchError, match=name):
+        model.check_enforced(TYPED, enforced)
 
 
 # decks
@@ -452,149 +582,57 @@ def test_read_deck_is_inlined_with_the_root_put_in():
     assert text.splitlines()[0].startswith("seastore read")
 
 
-# the read slice's runs and searches
+def test_read_path_carries_the_read_slices_loads():
+    def capacitors(path):
+        return {line.split()[0]: line.split()[1:] for line in path.read_text().splitlines()
+                if line[:1].lower() == "c"}
 
-class ReadSlice:
-    """Runs of the read path that pass when cycle 1 reaches known limits: its high phase for a
-    read alone, its low phase after a read or a write, and its period for a write. Phases are
-    printed in seconds as ngspice does."""
-
-    def __init__(self, high=2.3, low=0.8, period=7.4, read_low=0.4, printed_high=None,
-                 errors=0.0):
-        self.limits = {"high": high, "low": low, "period": period, "read_low": read_low}
-        self.printed_high = printed_high
-        self.errors = errors
-        self.runs = []
-
-    def spice(self, name, deck, names, overrides=None, may_fail=()):
-        assert deck.name == "read_path.sp"
-        high = overrides["thigh1"] * 1e9
-        low = overrides["tlow1"] * 1e9
-        write = overrides["write1"] == 1
-        self.runs.append((name, round(high, 6), round(low, 6), write, overrides["cycles"]))
-        if write:
-            passed = (low >= self.limits["low"] - 1e-9
-                      and high + low >= self.limits["period"] - 1e-9)
-        elif overrides["cycles"] == 1:
-            passed = high >= self.limits["high"] - 1e-9
-        else:
-            passed = low >= self.limits["read_low"] - 1e-9
-        figures = {"errors": self.errors if passed else 5.0, "high1_s": overrides["thigh1"],
-                   "low1_s": overrides["tlow1"]}
-        if self.printed_high is not None:
-            figures["high1_s"] = self.printed_high * 1e-9
-        return figures
+    slice_loads = capacitors(ROOT / "benches" / "read_slice.sp")
+    path_loads = capacitors(model.BLOCKS / "read_path.sp")
+    # the read slice's pins and supplies are driven differently in the read path
+    pins = {"cdec", "cdecl", "cclk", "cwe", "cdin", "cadr0", "cadr1", "cadr2", "cadr3"}
+    assert {name: slice_loads[name] for name in slice_loads.keys() - pins} == {
+        name: path_loads[name] for name in slice_loads.keys() - pins}
+    assert len(slice_loads.keys() - pins) == 7 + 3 * 15 + 16
 
 
-def test_grids_take_their_step_counts():
-    assert model.grid_steps(model.READ_HIGH_GRID) == 6
-    assert model.grid_steps(model.LOW_GRID) == 4
-    assert model.grid_steps(model.PERIOD_GRID) == 6
-
-
-@pytest.mark.parametrize("high", [1.2, 1.9, 2.3, 3.7, 5.0])
-def test_read_high_search_finds_a_known_limit(high):
-    runs = ReadSlice(high=high)
-    found, trials = model.read_high_search(runs)
-    assert found == pytest.approx(high)
-    assert len(runs.runs) == len(trials) <= 6
-    assert all(cycles == 1 and not write and low == model.READ_AFTER_NS
-               for _, _, low, write, cycles in runs.runs)
-
-
-@pytest.mark.parametrize("low", [0.2, 0.6, 1.4, 3.0])
-def test_low_search_finds_a_known_limit_after_a_write(low):
-    runs = ReadSlice(low=low)
-    found, trials = model.low_search(runs)
-    assert found == pytest.approx(low)
-    assert len(runs.runs) == 1 + len(trials) <= 1 + 4
-    assert runs.runs[0][1:4] == (pytest.approx(7.0), 3.0, True)
-    assert all(write and high + low == pytest.approx(10.0)
-               for _, high, low, write, _ in runs.runs)
-
-
-def test_low_search_between_grid_points_keeps_the_higher():
-    found, _ = model.low_search(ReadSlice(low=0.71))
-    assert found == pytest.approx(0.8)
-
-
-def test_low_search_fails_when_the_grid_top_fails():
-    runs = ReadSlice(low=3.1)
-    with pytest.raises(model.BenchError, match="low for 3.00 ns"):
-        model.low_search(runs)
-    assert len(runs.runs) == 1
-
-
-def test_a_read_after_a_read_that_needs_more_low_phase_fails():
-    model.check_read_after_read(ReadSlice(read_low=0.8), 0.8)
-    with pytest.raises(model.BenchError, match="after a read fails"):
-        model.check_read_after_read(ReadSlice(read_low=1.0), 0.8)
-
-
-@pytest.mark.parametrize("period", [5.0, 7.4, 9.8])
-def test_period_search_finds_a_known_limit_with_the_low_phase_held(period):
-    runs = ReadSlice(period=period)
-    found, grid, trials = model.period_search(runs, 0.8, 2.6)
-    assert found == pytest.approx(period)
-    assert grid == (pytest.approx(3.4), 10.0, 0.2)
-    assert len(runs.runs) == len(trials) <= model.grid_steps(grid) == 6
-    assert all(write and low == 0.8 for _, _, low, write, _ in runs.runs)
-
-
-def test_period_search_starts_no_lower_than_the_write_and_low_phase():
-    # 2.6 ns of write and 1.5 ns of low phase put the grid's floor at 4.2 ns
-    runs = ReadSlice(period=3.0, low=1.5)
-    found, grid, trials = model.period_search(runs, 1.5, 2.6)
-    assert grid[0] == pytest.approx(4.2)
-    assert found == pytest.approx(4.2)
-    assert all(high >= 2.6 - 1e-9 for _, high, _, _, _ in runs.runs)
-
-
-def test_period_search_without_room_for_the_write_fails():
-    with pytest.raises(model.BenchError, match="leave no period"):
-        model.period_search(ReadSlice(), 3.0, 7.0)
-
-
-def test_a_slice_run_at_another_phase_fails():
-    with pytest.raises(model.BenchError, match="high1_s was 3.0000 ns"):
-        model.slice_run(ReadSlice(printed_high=3.0), "read", 5.0, 5.0)
-
-
-@pytest.mark.parametrize("errors", [-1.0, 0.5])
-def test_a_slice_run_whose_errors_are_no_count_fails(errors):
-    with pytest.raises(model.BenchError, match="not a count"):
-        model.slice_run(ReadSlice(errors=errors), "read", 5.0, 5.0)
-
-
-def test_a_slice_log_printed_at_another_phase_fails():
-    figures = figures_of("model_read_path_phases.txt", model.SLICE_NAMES)
-    assert figures["high1_s"] == pytest.approx(3e-9)
-
-    class Logged(ReadSlice):
-        def spice(self, name, deck, names, overrides=None, may_fail=()):
-            return figures
-
-    with pytest.raises(model.BenchError, match="not 5.00 ns"):
-        model.slice_run(Logged(), "read", 5.0, 5.0)
-
-
-def test_phase_comments_name_the_floor_only_there():
-    lines = model.phase_comments([
-        ("low_ns", "the low phase", model.LOW_GRID, 0.2, [(2.6, True), (0.2, True)]),
-        ("read_high_ns", "the high phase", model.READ_HIGH_GRID, 2.3, [(3.1, True), (2.2, False)]),
-    ])
-    assert "2.60 ns passes, 0.20 ns passes" in lines[0]
-    assert lines[1].startswith("low_ns 0.20 is the grid's floor")
-    assert "2.20 ns fails" in lines[2]
-    assert not any("read_high_ns 1.20" in line for line in lines)
-
-
-def test_the_model_bench_alone_sets_the_phases_of_its_read_path():
+def test_the_read_path_saves_only_what_it_measures():
     text = model.expand(model.BLOCKS / "read_path.sp")
-    names = ("thigh1", "tlow1", "thigh2", "tlow2", "write1", "cycles", "timing")
-    for line in text.splitlines():
-        if line.lower().startswith(".param"):
-            assert not any(f"{name}=" in line.replace(" ", "") for name in names), line
+    saved = set(re.findall(r"v\(([^()]+)\)", "\n".join(
+        line for line in text.splitlines() if line.lower().startswith(".save"))))
+    assert saved == set(model.control_probes(text))
+
+
+def test_control_probes_expand_a_loop_over_the_columns():
+    text = ("v1 a 0 1\n.save v(a)\n.control\nrun\nmeas tran x find v(kvdd) at=1n\n"
+            "let y = v(xcol.bl) - v(bl1)\nmeas tran z find v(dout$&k) at=1n\n.endc\n")
+    probes = model.control_probes(text)
+    assert {"kvdd", "xcol.bl", "bl1", "dout0", "dout15"} <= set(probes)
+    assert len(probes) == 3 + 16
+    assert "a" not in probes
+
+
+@pytest.mark.parametrize("deck", ["write.sp", "read_slice.sp"])
+def test_a_phase_deck_saves_every_node_its_control_section_reads(deck):
+    text = model.compose(ROOT / "benches" / deck, "header.spice", __file__,
+                         save_control_probes=True)
+    body, _, control = text.partition("\n.control\n")
+    saved = set()
+    for line in body.splitlines():
+        if line.lower().startswith(".save"):
+            saved.update(re.findall(r"v\(([^()]+)\)", line.lower()))
+    probes = set(model.control_probes(text))
+    assert probes <= saved
+    assert {"clk", "pre_n", "xcol.bl", "bl15"} <= probes
+    assert ".include $ROOT/benches/measure/" not in text
+
+
+def test_the_phase_includes_follow_the_decks_own_measures():
+    for deck, measure, phase in (("write.sp", "write.sp", "write_phase.sp"),
+                                 ("read_slice.sp", "read_slice.sp", "read_phase.sp")):
+        lines = (ROOT / "benches" / deck).read_text().splitlines()
+        at = lines.index(f".include $ROOT/benches/measure/{measure}")
+        assert lines[at + 1] == f".include $ROOT/benches/measure/{phase}"
 
 
 # the write and read slices' phase needs, on stand-in decks of PWL sources

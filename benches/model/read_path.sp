@@ -1,15 +1,14 @@
-seastore model block: reads and a write on a read slice driven by sources timed as the sequencer
+seastore model block: two reads on a read slice driven by sources timed as the sequencer
 .include $ROOT/benches/seqout.sp
 
-* Two cycles: cycle 1 reads row 3 (or writes it when write1 is 1), cycle 2 reads row 12. The
-* model bench gives every phase (thigh1, tlow1, thigh2, tlow2), write1, cycles and timing, and
-* sets cycles to 1 to stop the run after cycle 1 when only its read is judged. The run ends
-* 0.2 ns after the last cycle, so that the CLK edge that ends it is inside the run.
+* Cycle 1 reads row 3 with both phases 5 ns, and cycle 2 reads row 12, high for 4 ns and low for
+* 1 ns. The run ends 0.2 ns after cycle 2, so that the CLK edge that ends it is inside the run.
 .param tstart=1n
-.param tstop={tstart + thigh1 + tlow1 + (cycles - 1)*(thigh2 + tlow2) + 0.2n}
+.param thigh1=5n tlow1=5n thigh2=4n tlow2=1n
+.param tstop={tstart + thigh1 + tlow1 + thigh2 + tlow2 + 0.2n}
 
-* The supplies are up from the start, and the cells and latches start by .ic: row 3 holds aaaa
-* (or 5555 to be overwritten), row 12 holds 5555, and DOUT holds what the first read must change.
+* The supplies are up from the start, and the cells and latches start by .ic: row 3 holds aaaa,
+* row 12 holds 5555, and DOUT holds what the first read must change.
 vsup vdd_s 0 {vdd}
 rsup vdd_s vdd 0.5
 cdec vdd 0 20p
@@ -19,8 +18,8 @@ cdecl vddl 0 10p
 vseqs vdds 0 {vdd}
 
 * The sequencer's outputs, timed as in the row slice: a phase enable follows CLK by tphase, the
-* captured address by tflop, and RD_I or WR_I rises tenable after CLK rises and falls
-* tenable_fall after it falls. Each ramp takes td.
+* captured address by tflop, and RD_I rises tenable after CLK rises and falls tenable_fall after
+* it falls. Each ramp takes td.
 .param tphase=0.354n tflop=0.804n tenable=1.504n tenable_fall=0.454n
 .param td=100p
 .param r1={tstart} f1={tstart + thigh1} r2={tstart + thigh1 + tlow1} f2={tstart + thigh1 + tlow1 + thigh2}
@@ -28,15 +27,14 @@ vpre n_pre_i 0 pwl(0 {vdd} {r1 + tphase} {vdd} {r1 + tphase + td} 0 {f1 + tphase
 + {r2 + tphase} {vdd} {r2 + tphase + td} 0 {f2 + tphase} 0 {f2 + tphase + td} {vdd})
 vwlen n_wlen_i 0 pwl(0 0 {r1 + tphase} 0 {r1 + tphase + td} {vdd} {f1 + tphase} {vdd} {f1 + tphase + td} 0
 + {r2 + tphase} 0 {r2 + tphase + td} {vdd} {f2 + tphase} {vdd} {f2 + tphase + td} 0)
-vrd n_rd_i 0 pwl(0 0 {r1 + tenable} 0 {r1 + tenable + td} {vdd*(1 - write1)} {f1 + tenable_fall} {vdd*(1 - write1)}
+vrd n_rd_i 0 pwl(0 0 {r1 + tenable} 0 {r1 + tenable + td} {vdd} {f1 + tenable_fall} {vdd}
 + {f1 + tenable_fall + td} 0 {r2 + tenable} 0 {r2 + tenable + td} {vdd} {f2 + tenable_fall} {vdd}
 + {f2 + tenable_fall + td} 0)
-vwr n_wr_i 0 pwl(0 0 {r1 + tenable} 0 {r1 + tenable + td} {vdd*write1} {f1 + tenable_fall} {vdd*write1}
-+ {f1 + tenable_fall + td} 0)
+vwr n_wr_i 0 0
 * row 3 (A1 and A0 high) in cycle 1, row 12 (A3 and A2 high) from cycle 2's flops on
 vadrlo n_adrlo 0 pwl(0 {vdd} {r2 + tflop} {vdd} {r2 + tflop + td} 0)
 vadrhi n_adrhi 0 pwl(0 0 {r2 + tflop} 0 {r2 + tflop + td} {vdd})
-* DQ holds aaaa throughout, so a write lands aaaa in row 3 and a stray write into row 12 shows
+* DQ holds aaaa throughout, so a stray write into row 12 shows
 vdodd n_dodd 0 {vdd}
 
 * the sequencer's output cells on its own supply
@@ -93,12 +91,17 @@ xrowwell14 vddc14 0 rowwell area=83.4
 xrowsw15 wsel15 vddc15 vdd vddl 0 rowsw
 xrowwell15 vddc15 0 rowwell area=83.4
 
-* Wordline and VDDC wire of rows 3 and 12 across the 15 schematic columns, 15 times the
-* extracted column's: 0.79 fF of WL and 1.10 fF of VDDC beside its well's area capacitance.
+* Wire of the 15 schematic columns, 15 times the extracted column's on each line that crosses
+* the array (WL 0.79 fF, VDDC 1.10 fF beside the well's area capacitance, PRE_N 0.82 fF, WEN
+* 2.70 fF, VSENSE 0.84 fF), while each of their D and SO lines carries one column's (2.71 and
+* 2.88 fF), as in the read slice
 cwl3 wl3 0 11.9f
 cvddc3 vddc3 0 16.4f
 cwl12 wl12 0 11.9f
 cvddc12 vddc12 0 16.4f
+cprewire pre_n 0 12.4f
+cwenwire wen 0 40.6f
+csensewire vsense 0 12.6f
 
 * column 0 holds the cells read, xcol.xcell3 and xcol.xcell12
 xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
@@ -115,6 +118,8 @@ xwd1 dq1 wen bl1 vdd 0 wrdriver
 xsen1 bl1 so1 vsense vdd 0 sense
 xidle1 bl1 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
 cbl1 bl1 0 14.0f
+cd1 dq1 0 2.71f
+cso1 so1 0 2.88f
 xrow3c2 bl2 wl3 vddc3 0 bitcell5t
 xrow12c2 bl2 wl12 vddc12 0 bitcell5t
 xpre2 bl2 pre_n vdd precharge
@@ -122,6 +127,8 @@ xwd2 dq2 wen bl2 vdd 0 wrdriver
 xsen2 bl2 so2 vsense vdd 0 sense
 xidle2 bl2 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
 cbl2 bl2 0 14.0f
+cd2 dq2 0 2.71f
+cso2 so2 0 2.88f
 xrow3c3 bl3 wl3 vddc3 0 bitcell5t
 xrow12c3 bl3 wl12 vddc12 0 bitcell5t
 xpre3 bl3 pre_n vdd precharge
@@ -129,6 +136,8 @@ xwd3 dq3 wen bl3 vdd 0 wrdriver
 xsen3 bl3 so3 vsense vdd 0 sense
 xidle3 bl3 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
 cbl3 bl3 0 14.0f
+cd3 dq3 0 2.71f
+cso3 so3 0 2.88f
 xrow3c4 bl4 wl3 vddc3 0 bitcell5t
 xrow12c4 bl4 wl12 vddc12 0 bitcell5t
 xpre4 bl4 pre_n vdd precharge
@@ -136,6 +145,8 @@ xwd4 dq4 wen bl4 vdd 0 wrdriver
 xsen4 bl4 so4 vsense vdd 0 sense
 xidle4 bl4 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
 cbl4 bl4 0 14.0f
+cd4 dq4 0 2.71f
+cso4 so4 0 2.88f
 xrow3c5 bl5 wl3 vddc3 0 bitcell5t
 xrow12c5 bl5 wl12 vddc12 0 bitcell5t
 xpre5 bl5 pre_n vdd precharge
@@ -143,6 +154,8 @@ xwd5 dq5 wen bl5 vdd 0 wrdriver
 xsen5 bl5 so5 vsense vdd 0 sense
 xidle5 bl5 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
 cbl5 bl5 0 14.0f
+cd5 dq5 0 2.71f
+cso5 so5 0 2.88f
 xrow3c6 bl6 wl3 vddc3 0 bitcell5t
 xrow12c6 bl6 wl12 vddc12 0 bitcell5t
 xpre6 bl6 pre_n vdd precharge
@@ -150,6 +163,8 @@ xwd6 dq6 wen bl6 vdd 0 wrdriver
 xsen6 bl6 so6 vsense vdd 0 sense
 xidle6 bl6 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
 cbl6 bl6 0 14.0f
+cd6 dq6 0 2.71f
+cso6 so6 0 2.88f
 xrow3c7 bl7 wl3 vddc3 0 bitcell5t
 xrow12c7 bl7 wl12 vddc12 0 bitcell5t
 xpre7 bl7 pre_n vdd precharge
@@ -157,6 +172,8 @@ xwd7 dq7 wen bl7 vdd 0 wrdriver
 xsen7 bl7 so7 vsense vdd 0 sense
 xidle7 bl7 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
 cbl7 bl7 0 14.0f
+cd7 dq7 0 2.71f
+cso7 so7 0 2.88f
 xrow3c8 bl8 wl3 vddc3 0 bitcell5t
 xrow12c8 bl8 wl12 vddc12 0 bitcell5t
 xpre8 bl8 pre_n vdd precharge
@@ -164,6 +181,8 @@ xwd8 dq8 wen bl8 vdd 0 wrdriver
 xsen8 bl8 so8 vsense vdd 0 sense
 xidle8 bl8 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
 cbl8 bl8 0 14.0f
+cd8 dq8 0 2.71f
+cso8 so8 0 2.88f
 xrow3c9 bl9 wl3 vddc3 0 bitcell5t
 xrow12c9 bl9 wl12 vddc12 0 bitcell5t
 xpre9 bl9 pre_n vdd precharge
@@ -171,6 +190,8 @@ xwd9 dq9 wen bl9 vdd 0 wrdriver
 xsen9 bl9 so9 vsense vdd 0 sense
 xidle9 bl9 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
 cbl9 bl9 0 14.0f
+cd9 dq9 0 2.71f
+cso9 so9 0 2.88f
 xrow3c10 bl10 wl3 vddc3 0 bitcell5t
 xrow12c10 bl10 wl12 vddc12 0 bitcell5t
 xpre10 bl10 pre_n vdd precharge
@@ -178,6 +199,8 @@ xwd10 dq10 wen bl10 vdd 0 wrdriver
 xsen10 bl10 so10 vsense vdd 0 sense
 xidle10 bl10 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
 cbl10 bl10 0 14.0f
+cd10 dq10 0 2.71f
+cso10 so10 0 2.88f
 xrow3c11 bl11 wl3 vddc3 0 bitcell5t
 xrow12c11 bl11 wl12 vddc12 0 bitcell5t
 xpre11 bl11 pre_n vdd precharge
@@ -185,6 +208,8 @@ xwd11 dq11 wen bl11 vdd 0 wrdriver
 xsen11 bl11 so11 vsense vdd 0 sense
 xidle11 bl11 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
 cbl11 bl11 0 14.0f
+cd11 dq11 0 2.71f
+cso11 so11 0 2.88f
 xrow3c12 bl12 wl3 vddc3 0 bitcell5t
 xrow12c12 bl12 wl12 vddc12 0 bitcell5t
 xpre12 bl12 pre_n vdd precharge
@@ -192,6 +217,8 @@ xwd12 dq12 wen bl12 vdd 0 wrdriver
 xsen12 bl12 so12 vsense vdd 0 sense
 xidle12 bl12 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
 cbl12 bl12 0 14.0f
+cd12 dq12 0 2.71f
+cso12 so12 0 2.88f
 xrow3c13 bl13 wl3 vddc3 0 bitcell5t
 xrow12c13 bl13 wl12 vddc12 0 bitcell5t
 xpre13 bl13 pre_n vdd precharge
@@ -199,6 +226,8 @@ xwd13 dq13 wen bl13 vdd 0 wrdriver
 xsen13 bl13 so13 vsense vdd 0 sense
 xidle13 bl13 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
 cbl13 bl13 0 14.0f
+cd13 dq13 0 2.71f
+cso13 so13 0 2.88f
 xrow3c14 bl14 wl3 vddc3 0 bitcell5t
 xrow12c14 bl14 wl12 vddc12 0 bitcell5t
 xpre14 bl14 pre_n vdd precharge
@@ -206,6 +235,8 @@ xwd14 dq14 wen bl14 vdd 0 wrdriver
 xsen14 bl14 so14 vsense vdd 0 sense
 xidle14 bl14 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
 cbl14 bl14 0 14.0f
+cd14 dq14 0 2.71f
+cso14 so14 0 2.88f
 xrow3c15 bl15 wl3 vddc3 0 bitcell5t
 xrow12c15 bl15 wl12 vddc12 0 bitcell5t
 xpre15 bl15 pre_n vdd precharge
@@ -213,26 +244,42 @@ xwd15 dq15 wen bl15 vdd 0 wrdriver
 xsen15 bl15 so15 vsense vdd 0 sense
 xidle15 bl15 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
 cbl15 bl15 0 14.0f
+cd15 dq15 0 2.71f
+cso15 so15 0 2.88f
 
-* row 3 holds aaaa, or 5555 before a write; row 12 holds 5555
-.ic v(xcol.xcell3.q)={vdd*write1} v(xcol.xcell3.qb)={vdd*(1 - write1)} v(xcol.xcell12.q)={vdd} v(xcol.xcell12.qb)=0
-.ic v(xrow3c1.q)={vdd*(1 - write1)} v(xrow3c1.qb)={vdd*write1} v(xrow12c1.q)=0 v(xrow12c1.qb)={vdd}
-.ic v(xrow3c2.q)={vdd*write1} v(xrow3c2.qb)={vdd*(1 - write1)} v(xrow12c2.q)={vdd} v(xrow12c2.qb)=0
-.ic v(xrow3c3.q)={vdd*(1 - write1)} v(xrow3c3.qb)={vdd*write1} v(xrow12c3.q)=0 v(xrow12c3.qb)={vdd}
-.ic v(xrow3c4.q)={vdd*write1} v(xrow3c4.qb)={vdd*(1 - write1)} v(xrow12c4.q)={vdd} v(xrow12c4.qb)=0
-.ic v(xrow3c5.q)={vdd*(1 - write1)} v(xrow3c5.qb)={vdd*write1} v(xrow12c5.q)=0 v(xrow12c5.qb)={vdd}
-.ic v(xrow3c6.q)={vdd*write1} v(xrow3c6.qb)={vdd*(1 - write1)} v(xrow12c6.q)={vdd} v(xrow12c6.qb)=0
-.ic v(xrow3c7.q)={vdd*(1 - write1)} v(xrow3c7.qb)={vdd*write1} v(xrow12c7.q)=0 v(xrow12c7.qb)={vdd}
-.ic v(xrow3c8.q)={vdd*write1} v(xrow3c8.qb)={vdd*(1 - write1)} v(xrow12c8.q)={vdd} v(xrow12c8.qb)=0
-.ic v(xrow3c9.q)={vdd*(1 - write1)} v(xrow3c9.qb)={vdd*write1} v(xrow12c9.q)=0 v(xrow12c9.qb)={vdd}
-.ic v(xrow3c10.q)={vdd*write1} v(xrow3c10.qb)={vdd*(1 - write1)} v(xrow12c10.q)={vdd} v(xrow12c10.qb)=0
-.ic v(xrow3c11.q)={vdd*(1 - write1)} v(xrow3c11.qb)={vdd*write1} v(xrow12c11.q)=0 v(xrow12c11.qb)={vdd}
-.ic v(xrow3c12.q)={vdd*write1} v(xrow3c12.qb)={vdd*(1 - write1)} v(xrow12c12.q)={vdd} v(xrow12c12.qb)=0
-.ic v(xrow3c13.q)={vdd*(1 - write1)} v(xrow3c13.qb)={vdd*write1} v(xrow12c13.q)=0 v(xrow12c13.qb)={vdd}
-.ic v(xrow3c14.q)={vdd*write1} v(xrow3c14.qb)={vdd*(1 - write1)} v(xrow12c14.q)={vdd} v(xrow12c14.qb)=0
-.ic v(xrow3c15.q)={vdd*(1 - write1)} v(xrow3c15.qb)={vdd*write1} v(xrow12c15.q)=0 v(xrow12c15.qb)={vdd}
+* row 3 holds aaaa and row 12 holds 5555, and column 0's other cells hold 0
+.ic v(xcol.xcell3.q)=0 v(xcol.xcell3.qb)={vdd} v(xcol.xcell12.q)={vdd} v(xcol.xcell12.qb)=0
+.ic v(xrow3c1.q)={vdd} v(xrow3c1.qb)=0 v(xrow12c1.q)=0 v(xrow12c1.qb)={vdd}
+.ic v(xrow3c2.q)=0 v(xrow3c2.qb)={vdd} v(xrow12c2.q)={vdd} v(xrow12c2.qb)=0
+.ic v(xrow3c3.q)={vdd} v(xrow3c3.qb)=0 v(xrow12c3.q)=0 v(xrow12c3.qb)={vdd}
+.ic v(xrow3c4.q)=0 v(xrow3c4.qb)={vdd} v(xrow12c4.q)={vdd} v(xrow12c4.qb)=0
+.ic v(xrow3c5.q)={vdd} v(xrow3c5.qb)=0 v(xrow12c5.q)=0 v(xrow12c5.qb)={vdd}
+.ic v(xrow3c6.q)=0 v(xrow3c6.qb)={vdd} v(xrow12c6.q)={vdd} v(xrow12c6.qb)=0
+.ic v(xrow3c7.q)={vdd} v(xrow3c7.qb)=0 v(xrow12c7.q)=0 v(xrow12c7.qb)={vdd}
+.ic v(xrow3c8.q)=0 v(xrow3c8.qb)={vdd} v(xrow12c8.q)={vdd} v(xrow12c8.qb)=0
+.ic v(xrow3c9.q)={vdd} v(xrow3c9.qb)=0 v(xrow12c9.q)=0 v(xrow12c9.qb)={vdd}
+.ic v(xrow3c10.q)=0 v(xrow3c10.qb)={vdd} v(xrow12c10.q)={vdd} v(xrow12c10.qb)=0
+.ic v(xrow3c11.q)={vdd} v(xrow3c11.qb)=0 v(xrow12c11.q)=0 v(xrow12c11.qb)={vdd}
+.ic v(xrow3c12.q)=0 v(xrow3c12.qb)={vdd} v(xrow12c12.q)={vdd} v(xrow12c12.qb)=0
+.ic v(xrow3c13.q)={vdd} v(xrow3c13.qb)=0 v(xrow12c13.q)=0 v(xrow12c13.qb)={vdd}
+.ic v(xrow3c14.q)=0 v(xrow3c14.qb)={vdd} v(xrow12c14.q)={vdd} v(xrow12c14.qb)=0
+.ic v(xrow3c15.q)={vdd} v(xrow3c15.qb)=0 v(xrow12c15.q)=0 v(xrow12c15.qb)={vdd}
+.ic v(xcol.xcell0.q)=0 v(xcol.xcell0.qb)={vdd}
+.ic v(xcol.xcell1.q)=0 v(xcol.xcell1.qb)={vdd}
+.ic v(xcol.xcell2.q)=0 v(xcol.xcell2.qb)={vdd}
+.ic v(xcol.xcell4.q)=0 v(xcol.xcell4.qb)={vdd}
+.ic v(xcol.xcell5.q)=0 v(xcol.xcell5.qb)={vdd}
+.ic v(xcol.xcell6.q)=0 v(xcol.xcell6.qb)={vdd}
+.ic v(xcol.xcell7.q)=0 v(xcol.xcell7.qb)={vdd}
+.ic v(xcol.xcell8.q)=0 v(xcol.xcell8.qb)={vdd}
+.ic v(xcol.xcell9.q)=0 v(xcol.xcell9.qb)={vdd}
+.ic v(xcol.xcell10.q)=0 v(xcol.xcell10.qb)={vdd}
+.ic v(xcol.xcell11.q)=0 v(xcol.xcell11.qb)={vdd}
+.ic v(xcol.xcell13.q)=0 v(xcol.xcell13.qb)={vdd}
+.ic v(xcol.xcell14.q)=0 v(xcol.xcell14.qb)={vdd}
+.ic v(xcol.xcell15.q)=0 v(xcol.xcell15.qb)={vdd}
 
-* output latches and pins, the LEN load; DOUT starts at 5555, or at aaaa before a write
+* output latches and pins, the LEN load; DOUT starts at 5555
 xlat0 so0 len dout0 vdd 0 doutlatch
 cout0 dout0 0 20f
 xlat1 so1 len dout1 vdd 0 doutlatch
@@ -265,30 +312,28 @@ xlat14 so14 len dout14 vdd 0 doutlatch
 cout14 dout14 0 20f
 xlat15 so15 len dout15 vdd 0 doutlatch
 cout15 dout15 0 20f
-.ic v(dout0)={vdd*(1 - write1)} v(xlat0.m)={vdd*write1}
-.ic v(dout1)={vdd*write1} v(xlat1.m)={vdd*(1 - write1)}
-.ic v(dout2)={vdd*(1 - write1)} v(xlat2.m)={vdd*write1}
-.ic v(dout3)={vdd*write1} v(xlat3.m)={vdd*(1 - write1)}
-.ic v(dout4)={vdd*(1 - write1)} v(xlat4.m)={vdd*write1}
-.ic v(dout5)={vdd*write1} v(xlat5.m)={vdd*(1 - write1)}
-.ic v(dout6)={vdd*(1 - write1)} v(xlat6.m)={vdd*write1}
-.ic v(dout7)={vdd*write1} v(xlat7.m)={vdd*(1 - write1)}
-.ic v(dout8)={vdd*(1 - write1)} v(xlat8.m)={vdd*write1}
-.ic v(dout9)={vdd*write1} v(xlat9.m)={vdd*(1 - write1)}
-.ic v(dout10)={vdd*(1 - write1)} v(xlat10.m)={vdd*write1}
-.ic v(dout11)={vdd*write1} v(xlat11.m)={vdd*(1 - write1)}
-.ic v(dout12)={vdd*(1 - write1)} v(xlat12.m)={vdd*write1}
-.ic v(dout13)={vdd*write1} v(xlat13.m)={vdd*(1 - write1)}
-.ic v(dout14)={vdd*(1 - write1)} v(xlat14.m)={vdd*write1}
-.ic v(dout15)={vdd*write1} v(xlat15.m)={vdd*(1 - write1)}
+.ic v(dout0)={vdd} v(xlat0.m)=0
+.ic v(dout1)=0 v(xlat1.m)={vdd}
+.ic v(dout2)={vdd} v(xlat2.m)=0
+.ic v(dout3)=0 v(xlat3.m)={vdd}
+.ic v(dout4)={vdd} v(xlat4.m)=0
+.ic v(dout5)=0 v(xlat5.m)={vdd}
+.ic v(dout6)={vdd} v(xlat6.m)=0
+.ic v(dout7)=0 v(xlat7.m)={vdd}
+.ic v(dout8)={vdd} v(xlat8.m)=0
+.ic v(dout9)=0 v(xlat9.m)={vdd}
+.ic v(dout10)={vdd} v(xlat10.m)=0
+.ic v(dout11)=0 v(xlat11.m)={vdd}
+.ic v(dout12)={vdd} v(xlat12.m)=0
+.ic v(dout13)=0 v(xlat13.m)={vdd}
+.ic v(dout14)={vdd} v(xlat14.m)=0
+.ic v(dout15)=0 v(xlat15.m)={vdd}
 
 * bench constants read back in the control section
 vkvdd kvdd 0 {vdd}
 vkstop kstop 0 {tstop}
-vkcycles kcycles 0 {cycles}
-vktiming ktiming 0 {timing}
 
-.save v(kvdd) v(kstop) v(kcycles) v(ktiming) v(clk) v(len) v(wl3) v(wl12) v(so0)
+.save v(kvdd) v(kstop) v(clk) v(len) v(wl3) v(wl12) v(so0)
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 .save v(xcol.xcell3.q) v(xrow3c1.q) v(xrow3c2.q) v(xrow3c3.q) v(xrow3c4.q) v(xrow3c5.q) v(xrow3c6.q) v(xrow3c7.q) v(xrow3c8.q) v(xrow3c9.q) v(xrow3c10.q) v(xrow3c11.q) v(xrow3c12.q) v(xrow3c13.q) v(xrow3c14.q) v(xrow3c15.q)
 .save v(xcol.xcell12.q) v(xrow12c1.q) v(xrow12c2.q) v(xrow12c3.q) v(xrow12c4.q) v(xrow12c5.q) v(xrow12c6.q) v(xrow12c7.q) v(xrow12c8.q) v(xrow12c9.q) v(xrow12c10.q) v(xrow12c11.q) v(xrow12c12.q) v(xrow12c13.q) v(xrow12c14.q) v(xrow12c15.q)
@@ -301,22 +346,16 @@ vktiming ktiming 0 {timing}
 run
 meas tran vd find v(kvdd) at=0.5n
 meas tran tend find v(kstop) at=0.5n
-meas tran ncyc find v(kcycles) at=0.5n
-meas tran timed find v(ktiming) at=0.5n
 let half = 0.5*vd
 
 * CLK edges
 meas tran r1 when v(clk)=$&half rise=1
 meas tran f1 when v(clk)=$&half fall=1
 meas tran r2 when v(clk)=$&half rise=2
-let high1 = f1 - r1
-let low1 = r2 - f1
-echo "high1_s = $&high1"
-echo "low1_s = $&low1"
 let e1 = r2 - 0.15n
 let e2 = tend - 0.35n
 
-* DOUT just before cycle 2 holds aaaa, after a read of row 3 or through the write
+* DOUT just before cycle 2 holds aaaa after the read of row 3
 let errors = 0
 meas tran d1 find v(dout0) at=$&e1
 let errors = errors + (d1 gt half)
@@ -352,40 +391,38 @@ meas tran d1 find v(dout15) at=$&e1
 let errors = errors + (d1 lt half)
 
 * DOUT just before the end holds 5555 after the read of row 12
-if ncyc gt 1.5
-  meas tran d2 find v(dout0) at=$&e2
-  let errors = errors + (d2 lt half)
-  meas tran d2 find v(dout1) at=$&e2
-  let errors = errors + (d2 gt half)
-  meas tran d2 find v(dout2) at=$&e2
-  let errors = errors + (d2 lt half)
-  meas tran d2 find v(dout3) at=$&e2
-  let errors = errors + (d2 gt half)
-  meas tran d2 find v(dout4) at=$&e2
-  let errors = errors + (d2 lt half)
-  meas tran d2 find v(dout5) at=$&e2
-  let errors = errors + (d2 gt half)
-  meas tran d2 find v(dout6) at=$&e2
-  let errors = errors + (d2 lt half)
-  meas tran d2 find v(dout7) at=$&e2
-  let errors = errors + (d2 gt half)
-  meas tran d2 find v(dout8) at=$&e2
-  let errors = errors + (d2 lt half)
-  meas tran d2 find v(dout9) at=$&e2
-  let errors = errors + (d2 gt half)
-  meas tran d2 find v(dout10) at=$&e2
-  let errors = errors + (d2 lt half)
-  meas tran d2 find v(dout11) at=$&e2
-  let errors = errors + (d2 gt half)
-  meas tran d2 find v(dout12) at=$&e2
-  let errors = errors + (d2 lt half)
-  meas tran d2 find v(dout13) at=$&e2
-  let errors = errors + (d2 gt half)
-  meas tran d2 find v(dout14) at=$&e2
-  let errors = errors + (d2 lt half)
-  meas tran d2 find v(dout15) at=$&e2
-  let errors = errors + (d2 gt half)
-end
+meas tran d2 find v(dout0) at=$&e2
+let errors = errors + (d2 lt half)
+meas tran d2 find v(dout1) at=$&e2
+let errors = errors + (d2 gt half)
+meas tran d2 find v(dout2) at=$&e2
+let errors = errors + (d2 lt half)
+meas tran d2 find v(dout3) at=$&e2
+let errors = errors + (d2 gt half)
+meas tran d2 find v(dout4) at=$&e2
+let errors = errors + (d2 lt half)
+meas tran d2 find v(dout5) at=$&e2
+let errors = errors + (d2 gt half)
+meas tran d2 find v(dout6) at=$&e2
+let errors = errors + (d2 lt half)
+meas tran d2 find v(dout7) at=$&e2
+let errors = errors + (d2 gt half)
+meas tran d2 find v(dout8) at=$&e2
+let errors = errors + (d2 lt half)
+meas tran d2 find v(dout9) at=$&e2
+let errors = errors + (d2 gt half)
+meas tran d2 find v(dout10) at=$&e2
+let errors = errors + (d2 lt half)
+meas tran d2 find v(dout11) at=$&e2
+let errors = errors + (d2 gt half)
+meas tran d2 find v(dout12) at=$&e2
+let errors = errors + (d2 lt half)
+meas tran d2 find v(dout13) at=$&e2
+let errors = errors + (d2 gt half)
+meas tran d2 find v(dout14) at=$&e2
+let errors = errors + (d2 lt half)
+meas tran d2 find v(dout15) at=$&e2
+let errors = errors + (d2 gt half)
 
 * every cell of rows 3 and 12 holds its word at the end
 meas tran c3 find v(xcol.xcell3.q) at=$&e2
@@ -438,28 +475,26 @@ meas tran c12 find v(xrow12c15.q) at=$&e2
 let errors = errors + (c3 lt half) + (c12 gt half)
 echo "errors = $&errors"
 
-* The access terms come from the run at full phases: the read of row 3 reads 0 on column 0, its
-* SO rising and DOUT falling, and the read of row 12 reads 1, SO staying low and DOUT rising.
-if timed gt 0.5
-  meas tran wl0t when v(wl3)=$&half rise=1 from=$&r1 to=$&r2
-  meas tran len0 when v(len)=$&half rise=1 from=$&r1 to=$&r2
-  meas tran so0t when v(so0)=$&half rise=1 from=$&r1 to=$&r2
-  meas tran dout0t when v(dout0)=$&half fall=1 from=$&r1 to=$&r2
-  meas tran wl1t when v(wl12)=$&half rise=1 from=$&r2 to=$&tend
-  meas tran len1 when v(len)=$&half rise=1 from=$&r2 to=$&tend
-  meas tran dout1t when v(dout0)=$&half rise=1 from=$&r2 to=$&tend
-  meas tran so1v find v(so0) at=$&e2
-  echo "read0_clk_s = $&r1"
-  echo "read0_wl_s = $&wl0t"
-  echo "read0_len_s = $&len0"
-  echo "read0_so_s = $&so0t"
-  echo "read0_dout_s = $&dout0t"
-  echo "read1_clk_s = $&r2"
-  echo "read1_wl_s = $&wl1t"
-  echo "read1_len_s = $&len1"
-  echo "read1_so_v = $&so1v"
-  echo "read1_dout_s = $&dout1t"
-  echo "vdd_v = $&vd"
-end
+* access terms: the read of row 3 reads 0 on column 0, its SO rising and DOUT falling, and the
+* read of row 12 reads 1, SO staying low and DOUT rising
+meas tran wl0t when v(wl3)=$&half rise=1 from=$&r1 to=$&r2
+meas tran len0 when v(len)=$&half rise=1 from=$&r1 to=$&r2
+meas tran so0t when v(so0)=$&half rise=1 from=$&r1 to=$&r2
+meas tran dout0t when v(dout0)=$&half fall=1 from=$&r1 to=$&r2
+meas tran wl1t when v(wl12)=$&half rise=1 from=$&r2 to=$&tend
+meas tran len1 when v(len)=$&half rise=1 from=$&r2 to=$&tend
+meas tran dout1t when v(dout0)=$&half rise=1 from=$&r2 to=$&tend
+meas tran so1v find v(so0) at=$&e2
+echo "read0_clk_s = $&r1"
+echo "read0_wl_s = $&wl0t"
+echo "read0_len_s = $&len0"
+echo "read0_so_s = $&so0t"
+echo "read0_dout_s = $&dout0t"
+echo "read1_clk_s = $&r2"
+echo "read1_wl_s = $&wl1t"
+echo "read1_len_s = $&len1"
+echo "read1_so_v = $&so1v"
+echo "read1_dout_s = $&dout1t"
+echo "vdd_v = $&vd"
 .endc
 .end
