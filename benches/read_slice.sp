@@ -6,26 +6,26 @@ seastore read slice: a 0 and a 1 written into one column and read back through i
 .param tskew=0.3n
 .param tedge=0.1n
 
-* supplies, each through its own source impedance
-vsup vdd_s 0 pwl(0 0 2n {vdd})
+* supplies, each through its own source impedance, up from the start
+vsup vdd_s 0 {vdd}
 rsup vdd_s vdd 0.5
 cdec vdd 0 20p
-vlow vddl_s 0 pwl(0 0 2n {vddl})
+vlow vddl_s 0 {vddl}
 rlow vddl_s vddl 2
 cdecl vddl 0 10p
-vseqs vdds 0 pwl(0 0 2n {vdd})
+vseqs vdds 0 {vdd}
 
 * clock, starting low
 vclk clk_s 0 pulse(0 {vdd} {tstart - tedge/2} {tedge} {tedge} {tclk/2 - tedge} {tclk})
 rclk clk_s clk 200
 cclk clk 0 10f
 
-* cycles: write 0000 to row 3, write ffff to row 12, read row 12, read row 3
-* A1 and A0 are high for row 3, A3 and A2 for row 12.
-vwe we_s 0 pwl(0 {vdd} {tstart + tclk + tskew} {vdd} {tstart + tclk + tskew + tedge} 0)
-vdin d_s 0 pwl(0 0 {tstart + tskew} 0 {tstart + tskew + tedge} {vdd} {tstart + tclk + tskew} {vdd} {tstart + tclk + tskew + tedge} 0)
-vadrlo adrlo_s 0 pwl(0 {vdd} {tstart + tskew} {vdd} {tstart + tskew + tedge} 0 {tstart + 2*tclk + tskew} 0 {tstart + 2*tclk + tskew + tedge} {vdd})
-vadrhi adrhi_s 0 pwl(0 0 {tstart + tskew} 0 {tstart + tskew + tedge} {vdd} {tstart + 2*tclk + tskew} {vdd} {tstart + 2*tclk + tskew + tedge} 0)
+* Cycles: read row 12, read row 3. Row 12 holds ffff and row 3 0000 by .ic, as two writes
+* would leave them. A1 and A0 are high for row 3, A3 and A2 for row 12.
+vwe we_s 0 0
+vdin d_s 0 0
+vadrlo adrlo_s 0 pwl(0 0 {tstart + tskew} 0 {tstart + tskew + tedge} {vdd})
+vadrhi adrhi_s 0 pwl(0 {vdd} {tstart + tskew} {vdd} {tstart + tskew + tedge} 0)
 rwe we_s we 5k
 cwe we 0 10f
 rdin d_s din 5k
@@ -280,21 +280,65 @@ cout14 dout14 0 20f
 xlat15 so15 len dout15 vdd 0 doutlatch
 cout15 dout15 0 20f
 
+* row 12 at ffff, row 3 and the column's other cells at 0, every latch holding a 0
+.ic v(xcol.xcell0.q)=0 v(xcol.xcell0.qb)={vdd} v(xcol.xcell1.q)=0 v(xcol.xcell1.qb)={vdd}
+.ic v(xcol.xcell2.q)=0 v(xcol.xcell2.qb)={vdd} v(xcol.xcell3.q)=0 v(xcol.xcell3.qb)={vdd}
+.ic v(xcol.xcell4.q)=0 v(xcol.xcell4.qb)={vdd} v(xcol.xcell5.q)=0 v(xcol.xcell5.qb)={vdd}
+.ic v(xcol.xcell6.q)=0 v(xcol.xcell6.qb)={vdd} v(xcol.xcell7.q)=0 v(xcol.xcell7.qb)={vdd}
+.ic v(xcol.xcell8.q)=0 v(xcol.xcell8.qb)={vdd} v(xcol.xcell9.q)=0 v(xcol.xcell9.qb)={vdd}
+.ic v(xcol.xcell10.q)=0 v(xcol.xcell10.qb)={vdd} v(xcol.xcell11.q)=0 v(xcol.xcell11.qb)={vdd}
+.ic v(xcol.xcell12.q)={vdd} v(xcol.xcell12.qb)=0 v(xcol.xcell13.q)=0 v(xcol.xcell13.qb)={vdd}
+.ic v(xcol.xcell14.q)=0 v(xcol.xcell14.qb)={vdd} v(xcol.xcell15.q)=0 v(xcol.xcell15.qb)={vdd}
+.ic v(xrow12c1.q)={vdd} v(xrow12c1.qb)=0 v(xrow3c1.q)=0 v(xrow3c1.qb)={vdd}
+.ic v(xrow12c2.q)={vdd} v(xrow12c2.qb)=0 v(xrow3c2.q)=0 v(xrow3c2.qb)={vdd}
+.ic v(xrow12c3.q)={vdd} v(xrow12c3.qb)=0 v(xrow3c3.q)=0 v(xrow3c3.qb)={vdd}
+.ic v(xrow12c4.q)={vdd} v(xrow12c4.qb)=0 v(xrow3c4.q)=0 v(xrow3c4.qb)={vdd}
+.ic v(xrow12c5.q)={vdd} v(xrow12c5.qb)=0 v(xrow3c5.q)=0 v(xrow3c5.qb)={vdd}
+.ic v(xrow12c6.q)={vdd} v(xrow12c6.qb)=0 v(xrow3c6.q)=0 v(xrow3c6.qb)={vdd}
+.ic v(xrow12c7.q)={vdd} v(xrow12c7.qb)=0 v(xrow3c7.q)=0 v(xrow3c7.qb)={vdd}
+.ic v(xrow12c8.q)={vdd} v(xrow12c8.qb)=0 v(xrow3c8.q)=0 v(xrow3c8.qb)={vdd}
+.ic v(xrow12c9.q)={vdd} v(xrow12c9.qb)=0 v(xrow3c9.q)=0 v(xrow3c9.qb)={vdd}
+.ic v(xrow12c10.q)={vdd} v(xrow12c10.qb)=0 v(xrow3c10.q)=0 v(xrow3c10.qb)={vdd}
+.ic v(xrow12c11.q)={vdd} v(xrow12c11.qb)=0 v(xrow3c11.q)=0 v(xrow3c11.qb)={vdd}
+.ic v(xrow12c12.q)={vdd} v(xrow12c12.qb)=0 v(xrow3c12.q)=0 v(xrow3c12.qb)={vdd}
+.ic v(xrow12c13.q)={vdd} v(xrow12c13.qb)=0 v(xrow3c13.q)=0 v(xrow3c13.qb)={vdd}
+.ic v(xrow12c14.q)={vdd} v(xrow12c14.qb)=0 v(xrow3c14.q)=0 v(xrow3c14.qb)={vdd}
+.ic v(xrow12c15.q)={vdd} v(xrow12c15.qb)=0 v(xrow3c15.q)=0 v(xrow3c15.qb)={vdd}
+.ic v(dout0)=0 v(xlat0.m)={vdd}
+.ic v(dout1)=0 v(xlat1.m)={vdd}
+.ic v(dout2)=0 v(xlat2.m)={vdd}
+.ic v(dout3)=0 v(xlat3.m)={vdd}
+.ic v(dout4)=0 v(xlat4.m)={vdd}
+.ic v(dout5)=0 v(xlat5.m)={vdd}
+.ic v(dout6)=0 v(xlat6.m)={vdd}
+.ic v(dout7)=0 v(xlat7.m)={vdd}
+.ic v(dout8)=0 v(xlat8.m)={vdd}
+.ic v(dout9)=0 v(xlat9.m)={vdd}
+.ic v(dout10)=0 v(xlat10.m)={vdd}
+.ic v(dout11)=0 v(xlat11.m)={vdd}
+.ic v(dout12)=0 v(xlat12.m)={vdd}
+.ic v(dout13)=0 v(xlat13.m)={vdd}
+.ic v(dout14)=0 v(xlat14.m)={vdd}
+.ic v(dout15)=0 v(xlat15.m)={vdd}
+
 * bench constants read back in the control section
 vkclk kclk 0 {tclk}
 vkstart kstart 0 {tstart}
 vkvdd kvdd 0 {vdd}
 
-.save v(kclk) v(kstart) v(kvdd) v(clk) v(len)
+.save v(kclk) v(kstart) v(kvdd) v(clk) v(rd_i) v(rso) v(len) v(pre_n)
+.save v(xcol.bl) v(bl1) v(bl2) v(bl3) v(bl4) v(bl5) v(bl6) v(bl7)
+.save v(bl8) v(bl9) v(bl10) v(bl11) v(bl12) v(bl13) v(bl14) v(bl15)
 .save v(so0) v(so1) v(so2) v(so3) v(so4) v(so5) v(so6) v(so7)
 .save v(so8) v(so9) v(so10) v(so11) v(so12) v(so13) v(so14) v(so15)
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 .save v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 
-.tran 20p {tstart + 4*tclk} 0 0.5n
+.tran 20p {tstart + 2*tclk} 0 0.5n
 
 .control
 run
 .include $ROOT/benches/measure/read_slice.sp
+.include $ROOT/benches/measure/read_phase.sp
 .endc
 .end

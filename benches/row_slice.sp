@@ -1,4 +1,5 @@
-* Row 5's slice for the write benches; the deck sets tclk, tstart, thigh, twrite1 and supply_start
+* Row 5's slice for the write benches; the deck sets tclk, tstart, thigh, twrite1, supply_start
+* and address_start
 .include $ROOT/benches/seqout.sp
 
 * supplies, each through its own source impedance
@@ -24,8 +25,9 @@ vpre n_pre_i 0 pulse({vdd} 0 {tstart + tphase} {td} {td} {thigh - td} {tclk})
 vwlen n_wlen_i 0 pulse(0 {vdd} {tstart + tphase} {td} {td} {thigh - td} {tclk})
 vwr n_wr_i 0 pulse(0 {vdd} {tstart + tenable} {td} {td} {thigh + tenable_fall - tenable - td} {tclk})
 vrd n_rd_i 0 0
-* row 5 (A2 and A0 high) from the first edge on; data 1 in the cycle from twrite1, then 0
-vadr n_adr 0 pwl(0 0 {tstart + tflop} 0 {tstart + tflop + td} {vdd})
+* row 5 (A2 and A0 high) from the first edge on, or from the start when address_start is 1;
+* data 1 in the cycle from twrite1, then 0
+vadr n_adr 0 pwl(0 {address_start*vdd} {tstart + tflop} {address_start*vdd} {tstart + tflop + td} {vdd})
 vdata n_data 0 pwl(0 0 {twrite1 + tflop} 0 {twrite1 + tflop + td} {vdd}
 + {twrite1 + tclk + tflop} {vdd} {twrite1 + tclk + tflop + td} 0)
 

@@ -3,11 +3,42 @@ seastore write: row slice writing 1 then 0 into its 16 cells with the row's supp
 .param tclk=10n
 .param tstart=5n
 .param thigh={tclk/2}
-* the write of 1 in cycle 1, after a cycle writing 0
-.param twrite1={tstart + tclk}
-.param supply_start=0
+* The supplies are up from the start, row 5 is addressed and every cell of column 0 and row 5
+* holds 0 by .ic, as a cycle writing 0 would leave them, so the write of 1 comes first.
+.param twrite1={tstart}
+.param supply_start=1
+.param address_start=1
 
 .include $ROOT/benches/row_slice.sp
+
+* CLK at the pins, for reference only
+vclk clk 0 pulse(0 {vdd} {tstart - td/2} {td} {td} {thigh - td} {tclk})
+
+* column 0 and row 5 at 0, and the latch holding a 0
+.ic v(xcol.xcell0.q)=0 v(xcol.xcell0.qb)={vdd} v(xcol.xcell1.q)=0 v(xcol.xcell1.qb)={vdd}
+.ic v(xcol.xcell2.q)=0 v(xcol.xcell2.qb)={vdd} v(xcol.xcell3.q)=0 v(xcol.xcell3.qb)={vdd}
+.ic v(xcol.xcell4.q)=0 v(xcol.xcell4.qb)={vdd} v(xcol.xcell5.q)=0 v(xcol.xcell5.qb)={vdd}
+.ic v(xcol.xcell6.q)=0 v(xcol.xcell6.qb)={vdd} v(xcol.xcell7.q)=0 v(xcol.xcell7.qb)={vdd}
+.ic v(xcol.xcell8.q)=0 v(xcol.xcell8.qb)={vdd} v(xcol.xcell9.q)=0 v(xcol.xcell9.qb)={vdd}
+.ic v(xcol.xcell10.q)=0 v(xcol.xcell10.qb)={vdd} v(xcol.xcell11.q)=0 v(xcol.xcell11.qb)={vdd}
+.ic v(xcol.xcell12.q)=0 v(xcol.xcell12.qb)={vdd} v(xcol.xcell13.q)=0 v(xcol.xcell13.qb)={vdd}
+.ic v(xcol.xcell14.q)=0 v(xcol.xcell14.qb)={vdd} v(xcol.xcell15.q)=0 v(xcol.xcell15.qb)={vdd}
+.ic v(xrow5c1.q)=0 v(xrow5c1.qb)={vdd}
+.ic v(xrow5c2.q)=0 v(xrow5c2.qb)={vdd}
+.ic v(xrow5c3.q)=0 v(xrow5c3.qb)={vdd}
+.ic v(xrow5c4.q)=0 v(xrow5c4.qb)={vdd}
+.ic v(xrow5c5.q)=0 v(xrow5c5.qb)={vdd}
+.ic v(xrow5c6.q)=0 v(xrow5c6.qb)={vdd}
+.ic v(xrow5c7.q)=0 v(xrow5c7.qb)={vdd}
+.ic v(xrow5c8.q)=0 v(xrow5c8.qb)={vdd}
+.ic v(xrow5c9.q)=0 v(xrow5c9.qb)={vdd}
+.ic v(xrow5c10.q)=0 v(xrow5c10.qb)={vdd}
+.ic v(xrow5c11.q)=0 v(xrow5c11.qb)={vdd}
+.ic v(xrow5c12.q)=0 v(xrow5c12.qb)={vdd}
+.ic v(xrow5c13.q)=0 v(xrow5c13.qb)={vdd}
+.ic v(xrow5c14.q)=0 v(xrow5c14.qb)={vdd}
+.ic v(xrow5c15.q)=0 v(xrow5c15.qb)={vdd}
+.ic v(dout0)=0 v(xlat0.m)={vdd}
 
 * bench constants read back in the control section
 vkclk kclk 0 {tclk}
@@ -15,17 +46,19 @@ vkstart kstart 0 {tstart}
 vkvdd kvdd 0 {vdd}
 vkvddl kvddl 0 {vddl}
 
-.save v(kclk) v(kstart) v(kvdd) v(kvddl) v(wl5) v(vddc5) v(clp)
+.save v(kclk) v(kstart) v(kvdd) v(kvddl) v(clk) v(wr_i) v(clp) v(wl5) v(vddc5) v(pre_n)
+.save v(xcol.bl) v(bl1) v(bl2) v(bl3) v(bl4) v(bl5) v(bl6) v(bl7) v(bl8) v(bl9) v(bl10) v(bl11) v(bl12) v(bl13) v(bl14) v(bl15)
 .save v(xcol.xcell5.q) v(xcol.xcell5.qb)
 .save v(xrow5c1.q) v(xrow5c1.qb) v(xrow5c2.q) v(xrow5c2.qb) v(xrow5c3.q) v(xrow5c3.qb) v(xrow5c4.q) v(xrow5c4.qb) v(xrow5c5.q) v(xrow5c5.qb) v(xrow5c6.q) v(xrow5c6.qb) v(xrow5c7.q) v(xrow5c7.qb) v(xrow5c8.q) v(xrow5c8.qb) v(xrow5c9.q) v(xrow5c9.qb) v(xrow5c10.q) v(xrow5c10.qb) v(xrow5c11.q) v(xrow5c11.qb) v(xrow5c12.q) v(xrow5c12.qb) v(xrow5c13.q) v(xrow5c13.qb) v(xrow5c14.q) v(xrow5c14.qb) v(xrow5c15.q) v(xrow5c15.qb)
 
 * Without the sequencer's XSPICE devices ngspice would take its default trtol of 7, whose steps
 * are too coarse for a flip of 80 ps at tt; trtol=1 keeps the steps that the sequencer forced.
 .options trtol=1 bypass=1
-.tran 20p {tstart + 3*tclk} 0 0.5n
+.tran 20p {tstart + 2*tclk} 0 0.5n
 
 .control
 run
 .include $ROOT/benches/measure/write.sp
+.include $ROOT/benches/measure/write_phase.sp
 .endc
 .end

@@ -69,8 +69,9 @@ end, and CLK's measured high and low phase in cycle 1, which the bench checks ag
 asked for. It runs at trtol 1, as the macro read does.
 
 ``write_row.sp`` and the write bench ``benches/write.sp`` include the same row slice,
-``benches/row_slice.sp``. In ``write_row.sp`` the row's 16 cells start at 0 by ``.ic`` with the
-supplies up, so it writes a 1 and then a 0 in two cycles where the write bench takes three. Its
+``benches/row_slice.sp``. In both the row's 16 cells start at 0 by ``.ic`` with the supplies
+up, so each writes a 1 and then a 0 in two cycles. The write bench also addresses row 5 from the
+start, as the cycle writing 0 that it replaces did. In ``write_row.sp`` the
 parameter thigh sets CLK's high phase, and with it the falling edges of PRE_I, WLEN_I and WR_I
 and of the CLK reference. The bench sets thigh and VDDL in every run and checks the high phase
 that the run measured.

@@ -1,14 +1,14 @@
 * Phase needs of the read slice, included at the end of its control section: the shortest CLK
-* high phase that the reads of cycle 2 (a 1 from row 12) and cycle 3 (a 0 from row 3) need, and
+* high phase that the reads of cycle 0 (a 1 from row 12) and cycle 1 (a 0 from row 3) need, and
 * the shortest CLK low phase after the read of 0. A measure that fails keeps the value set just
 * before it, so each is primed with a value that fails the figure it feeds.
 *
 * A high phase needs LEN open until the last DOUT bit has crossed 50%. When CLK falls early,
 * RD_I follows it and closes LEN, so the need is that crossing less the chain from CLK to RD_I
 * falling and from RD_I to LEN (taken as LEN's rise after RSO's, through the same gate). In the
-* read of 1 only the bits that start low are timed, since the latches power up at random. A low
-* phase needs every bitline back above 90% of VDD by the time the next cycle's precharge ends
-* (PRE_N rising after CLK, taken at the start of cycle 3).
+* read of 1 only the bits that start low are timed, since a latch that already holds a 1 does not
+* move. A low phase needs every bitline back above 90% of VDD by the time the next cycle's
+* precharge ends (PRE_N rising after CLK, taken at the start of cycle 1).
 
 meas tran rph_tc find v(kclk) at=1n
 meas tran rph_t0 find v(kstart) at=1n
@@ -37,8 +37,8 @@ let rph_bl15 = v(bl15)
 
 let rph_high = 0
 let rph_low = rph_fail
-let rph_n = 2
-while rph_n lt 4
+let rph_n = 0
+while rph_n lt 2
   let rph_c = rph_t0 + rph_n*rph_tc
   let rph_cm = rph_c - 0.5n
   let rph_next = rph_c + rph_tc
@@ -67,7 +67,7 @@ while rph_n lt 4
   while rph_b lt 16
     if rph_r ge 0
       let rph_x = -1
-      if rph_n eq 2
+      if rph_n eq 0
         let rph_start = rph_half
         meas tran rph_start find v(dout$&rph_b) at=$&rph_r
         if rph_start lt rph_half
@@ -93,8 +93,8 @@ while rph_n lt 4
   end
   let rph_high = max(rph_high, rph_need)
 
-  * after the read of 0, the last bitline back up, against cycle 3's precharge
-  if rph_n eq 3 and rph_f ge 0 and rph_pre ge 0
+  * after the read of 0, the last bitline back up, against cycle 1's precharge
+  if rph_n eq 1 and rph_f ge 0 and rph_pre ge 0
     let rph_free = rph_f
     let rph_k = 0
     while rph_k lt 16

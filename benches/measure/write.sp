@@ -1,4 +1,4 @@
-* write bench figures: row 5 written with 1 in cycle 1 and with 0 in cycle 2
+* write bench figures: row 5 written with 1 in cycle 0 and with 0 in cycle 1
 * A measure that fails keeps the value set just before it, so each is primed with a value that
 * fails the figure it feeds.
 
@@ -6,18 +6,18 @@ meas tran tc find v(kclk) at=1n
 meas tran t0 find v(kstart) at=1n
 meas tran vd find v(kvdd) at=1n
 meas tran vl find v(kvddl) at=1n
+let c0 = t0
 let c1 = t0 + tc
 let c2 = t0 + 2*tc
-let c3 = t0 + 3*tc
 let half = 0.5*vd
-let e1 = c2 - 0.2n
-let e0 = c3 - 0.2n
+let e1 = c1 - 0.2n
+let e0 = c2 - 0.2n
 
 * wordline edges
 let wl1 = -1
 let wl0 = -1
-meas tran wl1 when v(wl5)=$&half rise=1 from=$&c1 to=$&c2
-meas tran wl0 when v(wl5)=$&half rise=1 from=$&c2 to=$&c3
+meas tran wl1 when v(wl5)=$&half rise=1 from=$&c0 to=$&c1
+meas tran wl0 when v(wl5)=$&half rise=1 from=$&c1 to=$&c2
 
 * the row's 16 cells, column 0's first
 let qcell0 = v(xcol.xcell5.q)
@@ -67,8 +67,8 @@ while k lt 16
   let above10 = qcell$&k - 0.1*v(vddc5)
   let q1 = -1
   let q0 = -1
-  meas tran q1 when above90=0 rise=last from=$&c1 to=$&c2
-  meas tran q0 when above10=0 fall=last from=$&c2 to=$&c3
+  meas tran q1 when above90=0 rise=last from=$&c0 to=$&c1
+  meas tran q0 when above10=0 fall=last from=$&c1 to=$&c2
   let cell1 = 1000
   let cell0 = 1000
   if q1 ge 0 and wl1 ge 0
@@ -114,16 +114,16 @@ let clpon = -1
 let clpoff = -1
 let down = -1
 let up = -1
-meas tran clpon when v(clp)=$&half rise=1 from=$&c1 to=$&c2
-meas tran clpoff when v(clp)=$&half fall=1 from=$&c1 to=$&c2
-meas tran down when v(vddc5)=$&low fall=1 from=$&c1 to=$&c2
+meas tran clpon when v(clp)=$&half rise=1 from=$&c0 to=$&c1
+meas tran clpoff when v(clp)=$&half fall=1 from=$&c0 to=$&c1
+meas tran down when v(vddc5)=$&low fall=1 from=$&c0 to=$&c1
 let collapse = 1000
 let recovery = 1000
 if clpon ge 0 and down ge 0
   let collapse = (down - clpon)*1e9
 end
 if clpoff ge 0
-  meas tran up when v(vddc5)=$&high rise=1 from=$&clpoff to=$&c2
+  meas tran up when v(vddc5)=$&high rise=1 from=$&clpoff to=$&c1
   if up ge 0
     let recovery = (up - clpoff)*1e9
   end

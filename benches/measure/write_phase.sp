@@ -1,5 +1,5 @@
 * Phase needs of the write bench, included at the end of its control section: the shortest
-* CLK high phase and the shortest period that the writes of cycle 1 (a 1) and cycle 2 (a 0) need.
+* CLK high phase and the shortest period that the writes of cycle 0 (a 1) and cycle 1 (a 0) need.
 * A measure that fails keeps the value set just before it, so each is primed with a value that
 * fails the figure it feeds.
 *
@@ -9,7 +9,7 @@
 * restore, so the need is the flip less that chain: CLK to WR_I falling, WR_I to CLP (taken as
 * CLP's rise after WR_I's) and CLP to VDDC halfway back from VDDL. A period needs the array free
 * (WL down and every bitline back above 90% of VDD) by the time the next cycle's precharge ends
-* (PRE_N rising after CLK, taken at the start of cycle 2).
+* (PRE_N rising after CLK, taken at the start of cycle 1).
 
 meas tran wph_tc find v(kclk) at=1n
 meas tran wph_t0 find v(kstart) at=1n
@@ -70,25 +70,25 @@ let wph_bl13 = v(bl13)
 let wph_bl14 = v(bl14)
 let wph_bl15 = v(bl15)
 
-* precharge off after CLK in cycle 2
-let wph_c2 = wph_t0 + 2*wph_tc
-let wph_c2m = wph_c2 - 0.5n
-let wph_c3 = wph_c2 + wph_tc
-let wph_r2 = -1
+* precharge off after CLK in cycle 1
+let wph_c1 = wph_t0 + wph_tc
+let wph_c1m = wph_c1 - 0.5n
+let wph_c2 = wph_c1 + wph_tc
+let wph_r1 = -1
 let wph_pre = -1
-meas tran wph_r2 when v(clk)=$&wph_half rise=1 from=$&wph_c2m to=$&wph_c3
-if wph_r2 ge 0
-  meas tran wph_pre when v(pre_n)=$&wph_half rise=1 from=$&wph_r2 to=$&wph_c3
+meas tran wph_r1 when v(clk)=$&wph_half rise=1 from=$&wph_c1m to=$&wph_c2
+if wph_r1 ge 0
+  meas tran wph_pre when v(pre_n)=$&wph_half rise=1 from=$&wph_r1 to=$&wph_c2
 end
 let wph_dpre = wph_fail
 if wph_pre ge 0
-  let wph_dpre = wph_pre - wph_r2
+  let wph_dpre = wph_pre - wph_r1
 end
 
 let wph_high = 0
 let wph_cycle = 0
-let wph_n = 1
-while wph_n lt 3
+let wph_n = 0
+while wph_n lt 2
   let wph_c = wph_t0 + wph_n*wph_tc
   let wph_cm = wph_c - 0.5n
   let wph_next = wph_c + wph_tc
@@ -126,7 +126,7 @@ while wph_n lt 3
   while wph_k lt 16
     let wph_x = -1
     if wph_r ge 0
-      if wph_n eq 1
+      if wph_n eq 0
         meas tran wph_x when wph_q$&wph_k=0 rise=1 from=$&wph_r to=$&wph_next
       else
         meas tran wph_x when wph_z$&wph_k=0 fall=1 from=$&wph_r to=$&wph_next

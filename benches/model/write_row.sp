@@ -7,6 +7,7 @@ seastore model block: the row slice writing 1 then 0 into one cell at the deck's
 * comes first and the run needs two cycles where the write bench takes three.
 .param twrite1={tstart}
 .param supply_start=1
+.param address_start=0
 
 .include $ROOT/benches/row_slice.sp
 

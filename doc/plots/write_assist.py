@@ -9,9 +9,9 @@ import matplotlib.pyplot as plt
 
 from spice_run import find_run, label_time_axes, printed, rerun, run_main, save_figure, saved_vector
 
-# the write bench writes 1 in cycle 1 and 0 in cycle 2 into row 5
+# the write bench writes 1 in cycle 0 and 0 in cycle 1 into row 5
 ROW = 5
-FIRST_CYCLE, LAST_CYCLE = 1, 2
+FIRST_CYCLE, LAST_CYCLE = 0, 1
 
 
 def main(argv=None):

@@ -1,6 +1,7 @@
 stand-in for the read slice: CLK, LEN and each bit's SO and DOUT as PWL sources
-* CLK crosses 50% at 5 ns and every 10 ns after. DOUT reads 1 from 27 ns (cycle 2) and 0 from
-* fall (cycle 3). In cycle 3 each SO rises for 100 ps from its own time and LEN from lenrise.
+* CLK crosses 50% at 5 ns and every 10 ns after, and cycle 0 starts at 25 ns. DOUT reads 1 from
+* 27 ns (cycle 0) and 0 from fall (cycle 1). In cycle 1 each SO rises for 100 ps from its own
+* time and LEN from lenrise.
 .param vdd=1.8 lenrise=36.3n lenhigh=1.8
 .param so0=36n so1=36n so2=36n so3=36n so4=36n so5=36n so6=36n so7=36n so8=36n so9=36n
 + so10=36n so11=36n so12=36n so13=36n so14=36n so15=36n
@@ -31,7 +32,7 @@ xbit15 dout15 so15 bit rise={so15}
 vclk clk 0 pulse(0 {vdd} 4.95n 100p 100p 4.9n 10n)
 vlen len 0 pwl(0 0 {lenrise} 0 {lenrise + 100p} {lenhigh} 40n {lenhigh} 40.1n 0)
 vkclk kclk 0 10n
-vkstart kstart 0 5n
+vkstart kstart 0 25n
 vkvdd kvdd 0 {vdd}
 
 .tran 50p 45n

@@ -1,5 +1,5 @@
 stand-in for the write bench: row 5's wordline, supply and 16 cells as PWL sources
-* Cycle 1 (15 to 25 ns) writes 1 and cycle 2 (25 to 35 ns) writes 0. WL5 crosses 50% at 18 and
+* Cycle 0 (15 to 25 ns) writes 1 and cycle 1 (25 to 35 ns) writes 0. WL5 crosses 50% at 18 and
 * 28 ns. VDDC5 falls to VDDL from 17 to 17.5 ns and returns from 19.5 to 20 ns, with CLP's 50%
 * points at 16.8 and 19.4 ns. A cell's Q ramps for 100 ps from rise to lift, follows VDDC back
 * and ramps to 0 for 100 ps from fall; upset adds a step from start to stop.
@@ -46,7 +46,7 @@ vvddc vddc5 0 pwl(0 {vdd} 17n {vdd} 17.5n {vddl} 19.5n {vddl} 20n {vdd})
 vclp clp 0 pwl(0 0 16.75n 0 16.85n {vdd} 19.35n {vdd} 19.45n 0)
 
 vkclk kclk 0 10n
-vkstart kstart 0 5n
+vkstart kstart 0 15n
 vkvdd kvdd 0 {vdd}
 vkvddl kvddl 0 {vddl}
 

@@ -1,9 +1,9 @@
 stand-in for the read slice's phase needs: CLK, RD_I, RSO, LEN, PRE_N, 16 DOUT pins and 16 bitlines as PWL sources
-* Cycle 2 (25 to 35 ns) reads 1 and cycle 3 (35 to 45 ns) reads 0, CLK high for 5 ns. In each
+* Cycle 0 (25 to 35 ns) reads 1 and cycle 1 (35 to 45 ns) reads 0, CLK high for 5 ns. In each
 * read RD_I crosses 50% 0.5 ns after CLK falls, RSO 2 ns after CLK rises and LEN 0.2 ns after
 * RSO, and PRE_N rises 0.4 ns after CLK rises and falls 1 ns after CLK falls. A DOUT pin starts
-* at start (in units of VDD), crosses 50% at rise in cycle 2 and at fall in cycle 3, each within
-* a 100 ps ramp. A bitline falls in cycle 3 and crosses 90% of VDD at back.
+* at start (in units of VDD), crosses 50% at rise in cycle 0 and at fall in cycle 1, each within
+* a 100 ps ramp. A bitline falls in cycle 1 and crosses 90% of VDD at back.
 .param vdd=1.8 rsoup=2n
 
 .param start0=0 start1=0 start2=0 start3=0 start4=0 start5=0 start6=0 start7=0
@@ -72,7 +72,7 @@ vpre pre_n 0 pwl(0 0 25.35n 0 25.45n {vdd} 30.95n {vdd} 31.05n 0 35.35n 0 35.45n
 + 41.05n 0)
 
 vkclk kclk 0 10n
-vkstart kstart 0 5n
+vkstart kstart 0 25n
 vkvdd kvdd 0 {vdd}
 
 .tran 20p 45n

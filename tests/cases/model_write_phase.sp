@@ -1,10 +1,10 @@
 stand-in for the write bench's phase needs: CLK, WR_I, CLP, VDDC5, WL5, PRE_N, 16 cells and 16 bitlines as PWL sources
-* Cycle 1 (15 to 25 ns) writes 1 and cycle 2 (25 to 35 ns) writes 0, CLK high for 5 ns. In each
+* Cycle 0 (15 to 25 ns) writes 1 and cycle 1 (25 to 35 ns) writes 0, CLK high for 5 ns. In each
 * cycle WR_I crosses 50% 1.5 ns after CLK rises and 0.5 ns after it falls, CLP 0.3 ns after WR_I
 * rises and 0.1 ns after it falls, VDDC5 is halfway back from VDDL 0.4 ns after CLP falls and WL5
 * falls 7 ns after CLK rises. A cell's Q crosses its QB at flip1 and flip2 (within a 100 ps ramp),
 * and a bitline driven low in cycle 2 crosses 90% of VDD at back. PRE_N rises 0.5 ns after cycle
-* 2's CLK rise.
+* 1's CLK rise.
 .param vdd=1.8 vddl=0.8 rest=0.4 preoff=25.5n
 .param flip1_0=19n flip1_1=19n flip1_2=19n flip1_3=19n flip1_4=19n flip1_5=19n flip1_6=19n flip1_7=19n
 + flip1_8=19n flip1_9=19n flip1_10=19n flip1_11=19n flip1_12=19n flip1_13=19n flip1_14=19n flip1_15=19n
@@ -54,7 +54,7 @@ vpre pre_n 0 pwl(0 {vdd} 22.25n {vdd} 22.35n 0 {preoff - 50p} 0 {preoff + 50p} {
 + 32.35n 0)
 
 vkclk kclk 0 10n
-vkstart kstart 0 5n
+vkstart kstart 0 15n
 vkvdd kvdd 0 {vdd}
 vkvddl kvddl 0 {vddl}
 
