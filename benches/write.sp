@@ -14,6 +14,12 @@ seastore write: row slice writing 1 then 0 into its 16 cells with the row's supp
 * CLK at the pins, for reference only
 vclk clk 0 pulse(0 {vdd} {tstart - td/2} {td} {td} {thigh - td} {tclk})
 
+* The sequencer's outputs as CLK low leaves them, with row 5 addressed. Without these the
+* operating point at ff fails its gmin stepping and settles every gate near mid-supply.
+.ic v(pre_i)={vdd} v(wlen_i)=0 v(wr_i)=0 v(rd_i)=0 v(aq0)={vdd} v(aq1)=0 v(aq2)={vdd} v(aq3)=0
+.ic v(dq0)=0 v(dq1)=0 v(dq2)=0 v(dq3)=0 v(dq4)=0 v(dq5)=0 v(dq6)=0 v(dq7)=0
+.ic v(dq8)=0 v(dq9)=0 v(dq10)=0 v(dq11)=0 v(dq12)=0 v(dq13)=0 v(dq14)=0 v(dq15)=0
+
 * column 0 and row 5 at 0, and the latch holding a 0
 .ic v(xcol.xcell0.q)=0 v(xcol.xcell0.qb)={vdd} v(xcol.xcell1.q)=0 v(xcol.xcell1.qb)={vdd}
 .ic v(xcol.xcell2.q)=0 v(xcol.xcell2.qb)={vdd} v(xcol.xcell3.q)=0 v(xcol.xcell3.qb)={vdd}
