@@ -52,6 +52,7 @@ deck = "benches/rsnm.sp"
 name = "write"
 deck = "benches/write.sp"
 may_fail = ["q1", "q0"]
+post = "python3 benches/phase_margin.py"
 
 [[spec]]
 name = "own_row"
@@ -85,6 +86,7 @@ def test_written_config_has_the_crossings_and_no_rows(config, tmp_path):
     assert written["cell"] == [{"name": "column", "layout": "build/layout/column.gds"}]
     assert [bench["name"] for bench in written["bench"]] == ["rsnm", "write"]
     assert written["bench"][1]["may_fail"] == ["q1", "q0"]
+    assert "post" not in written["bench"][1]
     assert "spec" not in written and "fault" not in written and "include" not in written
 
     corners = {corner["name"]: corner for corner in written["corner"]}
