@@ -1,4 +1,4 @@
-seastore read slice: a 0 and a 1 written into one column and read back through its latch
+seastore read slice: a 1 and a 0 held in one column and read back through its latches
 .include $ROOT/benches/seqio.sp
 
 .param tclk=10n
