@@ -14,8 +14,7 @@ seastore write: row slice writing 1 then 0 into its 16 cells with the row's supp
 * CLK at the pins, for reference only
 vclk clk 0 pulse(0 {vdd} {tstart - td/2} {td} {td} {thigh - td} {tclk})
 
-* The sequencer's outputs as CLK low leaves them, with row 5 addressed. Without these the
-* operating point at ff fails its gmin stepping and settles every gate near mid-supply.
+* the sequencer's outputs as CLK low leaves them, with row 5 addressed
 .ic v(pre_i)={vdd} v(wlen_i)=0 v(wr_i)=0 v(rd_i)=0 v(aq0)={vdd} v(aq1)=0 v(aq2)={vdd} v(aq3)=0
 .ic v(dq0)=0 v(dq1)=0 v(dq2)=0 v(dq3)=0 v(dq4)=0 v(dq5)=0 v(dq6)=0 v(dq7)=0
 .ic v(dq8)=0 v(dq9)=0 v(dq10)=0 v(dq11)=0 v(dq12)=0 v(dq13)=0 v(dq14)=0 v(dq15)=0
@@ -59,7 +58,9 @@ vkvddl kvddl 0 {vddl}
 
 * Without the sequencer's XSPICE devices ngspice would take its default trtol of 7, whose steps
 * are too coarse for a flip of 80 ps at tt; trtol=1 keeps the steps that the sequencer forced.
-.options trtol=1 bypass=1
+* Bypass stays off. With it the operating point at ff, with the supplies up, fails its gmin
+* stepping in most samples and settles with every gate near mid-supply.
+.options trtol=1
 .tran 20p {tstart + 2*tclk} 0 0.5n
 
 .control
