@@ -280,6 +280,12 @@ cout14 dout14 0 20f
 xlat15 so15 len dout15 vdd 0 doutlatch
 cout15 dout15 0 20f
 
+* supplies, row supplies and bitlines as a settled supply leaves them
+.ic v(vdd)={vdd} v(vddl)={vddl} v(vdds)={vdd}
+.ic v(vddc0)={vdd} v(vddc1)={vdd} v(vddc2)={vdd} v(vddc3)={vdd} v(vddc4)={vdd} v(vddc5)={vdd} v(vddc6)={vdd} v(vddc7)={vdd}
+.ic v(vddc8)={vdd} v(vddc9)={vdd} v(vddc10)={vdd} v(vddc11)={vdd} v(vddc12)={vdd} v(vddc13)={vdd} v(vddc14)={vdd} v(vddc15)={vdd}
+.ic v(xcol.bl)={vdd} v(bl1)={vdd} v(bl2)={vdd} v(bl3)={vdd} v(bl4)={vdd} v(bl5)={vdd} v(bl6)={vdd} v(bl7)={vdd} v(bl8)={vdd} v(bl9)={vdd} v(bl10)={vdd} v(bl11)={vdd} v(bl12)={vdd} v(bl13)={vdd} v(bl14)={vdd} v(bl15)={vdd}
+
 * row 12 at ffff, row 3 and the column's other cells at 0, every latch holding a 0
 .ic v(xcol.xcell0.q)=0 v(xcol.xcell0.qb)={vdd} v(xcol.xcell1.q)=0 v(xcol.xcell1.qb)={vdd}
 .ic v(xcol.xcell2.q)=0 v(xcol.xcell2.qb)={vdd} v(xcol.xcell3.q)=0 v(xcol.xcell3.qb)={vdd}
@@ -334,7 +340,9 @@ vkvdd kvdd 0 {vdd}
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 .save v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 
-.tran 20p {tstart + 2*tclk} 0 0.5n
+* The run starts from the states set above with no operating point (uic). With the supplies up,
+* the operating point took 17 to 32 s at ff, and with bypass it settled on a false state.
+.tran 20p {tstart + 2*tclk} 0 0.5n uic
 
 .control
 run

@@ -14,6 +14,12 @@ seastore write: row slice writing 1 then 0 into its 16 cells with the row's supp
 * CLK at the pins, for reference only
 vclk clk 0 pulse(0 {vdd} {tstart - td/2} {td} {td} {thigh - td} {tclk})
 
+* supplies, row supplies and bitlines as a settled supply leaves them
+.ic v(vdd)={vdd} v(vddl)={vddl} v(vdds)={vdd}
+.ic v(vddc0)={vdd} v(vddc1)={vdd} v(vddc2)={vdd} v(vddc3)={vdd} v(vddc4)={vdd} v(vddc5)={vdd} v(vddc6)={vdd} v(vddc7)={vdd}
+.ic v(vddc8)={vdd} v(vddc9)={vdd} v(vddc10)={vdd} v(vddc11)={vdd} v(vddc12)={vdd} v(vddc13)={vdd} v(vddc14)={vdd} v(vddc15)={vdd}
+.ic v(xcol.bl)={vdd} v(bl1)={vdd} v(bl2)={vdd} v(bl3)={vdd} v(bl4)={vdd} v(bl5)={vdd} v(bl6)={vdd} v(bl7)={vdd} v(bl8)={vdd} v(bl9)={vdd} v(bl10)={vdd} v(bl11)={vdd} v(bl12)={vdd} v(bl13)={vdd} v(bl14)={vdd} v(bl15)={vdd}
+
 * the sequencer's outputs as CLK low leaves them, with row 5 addressed
 .ic v(pre_i)={vdd} v(wlen_i)=0 v(wr_i)=0 v(rd_i)=0 v(aq0)={vdd} v(aq1)=0 v(aq2)={vdd} v(aq3)=0
 .ic v(dq0)=0 v(dq1)=0 v(dq2)=0 v(dq3)=0 v(dq4)=0 v(dq5)=0 v(dq6)=0 v(dq7)=0
@@ -60,8 +66,10 @@ vkvddl kvddl 0 {vddl}
 * are too coarse for a flip of 80 ps at tt; trtol=1 keeps the steps that the sequencer forced.
 * Bypass stays off. With it the operating point at ff, with the supplies up, fails its gmin
 * stepping in most samples and settles with every gate near mid-supply.
-.options trtol=1
-.tran 20p {tstart + 2*tclk} 0 0.5n
+.options trtol=1 bypass=1
+* The run starts from the states set above with no operating point (uic). With the supplies up,
+* the operating point took 17 to 32 s at ff, and with bypass it settled on a false state.
+.tran 20p {tstart + 2*tclk} 0 0.5n uic
 
 .control
 run
