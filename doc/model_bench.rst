@@ -70,12 +70,14 @@ that do not hold their words at the end, and the bench stops unless it is 0. It 
 nodes that its measures read and runs at trtol 1, as the macro read does.
 
 ``write_row.sp`` and the write bench ``benches/write.sp`` include the same row slice,
-``benches/row_slice.sp``. In ``write_row.sp`` the row's 16 cells start at 0 by ``.ic`` with the
-supplies up, so it writes a 1 and then a 0 in two cycles where the write bench takes three. The
-bench sets VDDL, thigh (CLK's high phase) and cycles in every run and checks the high phase that
-the run measured. With cycles 1 the run stops after the write of 1, whose waveforms and figures
-are then the same as in a run of both writes (for example 9.98979 ns for Q crossing 90% at tt
-and 1.10 V in both).
+``benches/row_slice.sp``. In both the row's 16 cells start at 0 by ``.ic`` with the supplies
+up, so each writes a 1 and then a 0 in two cycles. The write bench also addresses row 5 from the
+start, as the cycle writing 0 that it replaces did, and starts without an operating point
+(``uic``). In ``write_row.sp`` the bench sets VDDL, thigh (CLK's high phase, and with it the
+falling edges of PRE_I, WLEN_I and WR_I and of the CLK reference) and cycles in every run, and
+checks the high phase that the run measured. With cycles 1 the run stops after the write of 1,
+whose waveforms and figures are then the same as in a run of both writes (for example
+9.98979 ns for Q crossing 90% at tt and 1.10 V in both).
 
 The model's access is max(clk_len_ns, clk_wl_ns + wl_so_ns) plus the slower of dout_rise_ns and
 dout_fall_ns. The bench prints ``access_err_pct``, the model's ``access_ns`` from Icarus, the

@@ -8,6 +8,7 @@ seastore model block: the row slice writing 1 then 0 into one cell at the deck's
 * after the write of 1, whose waveforms are the same as in the run of two.
 .param twrite1={tstart}
 .param supply_start=1
+.param address_start=0
 
 .include $ROOT/benches/row_slice.sp
 
