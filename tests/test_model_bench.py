@@ -377,10 +377,17 @@ def test_parameter_file_without_a_term_fails(name):
 # clock limits and nominal needs
 
 def test_limits_table_gives_the_corners_row():
+    text = case("clock_limits_known.txt")
+    assert model.read_limits(text, "ss") == {"write_high_ns": 4.0, "read_high_ns": 2.5,
+                                             "low_ns": 1.5, "period_ns": 9.0}
+    assert model.read_limits(text, "tt")["period_ns"] == 6.0
+
+
+def test_project_limits_table_has_every_corner():
     text = model.LIMITS_TABLE.read_text()
-    assert model.read_limits(text, "ss") == {"write_high_ns": 4.76, "read_high_ns": 2.2,
-                                             "low_ns": 1.3, "period_ns": 8.1}
-    assert model.read_limits(text, "tt")["period_ns"] == 6.1
+    for corner in ("tt", "ss", "ff", "sf", "fs"):
+        assert set(model.read_limits(text, corner)) == {"write_high_ns", "read_high_ns",
+                                                         "low_ns", "period_ns"}
 
 
 @pytest.mark.parametrize("name, message", [
@@ -472,13 +479,13 @@ class NeedRuns:
         return {name: self.needs[name] for name in names}
 
 
-def test_the_write_bench_gets_a_reference_clk_and_the_read_slice_its_own():
+def test_the_write_bench_and_the_read_slice_keep_their_own_clk():
     runs = NeedRuns(NEEDS)
     model.need_run(runs, "write", model.WRITE_DECK, "write", model.WRITE_NEEDS)
     model.need_run(runs, "read_slice", model.SLICE_DECK, "read_slice", model.READ_NEEDS)
     (write, write_may_fail, write_saves, write_extra), (_, slice_may_fail, slice_saves,
                                                         slice_extra) = runs.asked
-    assert write == "write.sp" and write_extra == (model.CLK_REFERENCE,)
+    assert write == "write.sp" and write_extra == ()
     assert slice_extra == ()
     assert write_may_fail == ("q1", "q0") and slice_may_fail == ("so", "lenon")
     assert write_saves and slice_saves

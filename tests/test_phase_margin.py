@@ -12,7 +12,7 @@ CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "benches" / "phase_margin.py"
 
 
-def run(tmp_path, log="phase_margin_write.log", limits="phase_margin_limits.txt", corner="ss",
+def run(tmp_path, log="phase_margin_write.txt", limits="phase_margin_limits.txt", corner="ss",
         log_text=None, limits_text=None, environment=None):
     """The script's figures, exit status and errors, with the log and the table as given."""
     folder = tmp_path / "run"
@@ -43,7 +43,7 @@ def test_write_known_answer(tmp_path):
 
 
 def test_read_known_answer(tmp_path):
-    figures, status, errors = run(tmp_path, log="phase_margin_read.log")
+    figures, status, errors = run(tmp_path, log="phase_margin_read.txt")
     assert status == 0, errors
     # 2.5 ns high less 2.0 ns needed, 1.5 ns low less 0.4 ns
     assert figures == pytest.approx({"read_high_margin_ns": 0.5, "read_low_margin_ns": 1.1},
@@ -58,7 +58,7 @@ def test_corner_picks_its_row(tmp_path):
 
 
 def test_need_above_its_limit_gives_a_negative_margin(tmp_path):
-    text = (CASES / "phase_margin_read.log").read_text().replace(
+    text = (CASES / "phase_margin_read.txt").read_text().replace(
         "read_low_need_ns = 0.4", "read_low_need_ns = 1000")
     figures, status, _ = run(tmp_path, log_text=text)
     assert status == 0
@@ -68,10 +68,10 @@ def test_need_above_its_limit_gives_a_negative_margin(tmp_path):
 # a missing or garbled log
 
 @pytest.mark.parametrize("log, line", [
-    ("phase_margin_write.log", "write_high_need_ns = 3.25"),
-    ("phase_margin_write.log", "write_cycle_need_ns = 7.5"),
-    ("phase_margin_read.log", "read_high_need_ns = 2.0"),
-    ("phase_margin_read.log", "read_low_need_ns = 0.4"),
+    ("phase_margin_write.txt", "write_high_need_ns = 3.25"),
+    ("phase_margin_write.txt", "write_cycle_need_ns = 7.5"),
+    ("phase_margin_read.txt", "read_high_need_ns = 2.0"),
+    ("phase_margin_read.txt", "read_low_need_ns = 0.4"),
 ])
 def test_missing_need_fails(tmp_path, log, line):
     text = (CASES / log).read_text().replace(line + "\n", "")
@@ -82,14 +82,14 @@ def test_missing_need_fails(tmp_path, log, line):
 
 @pytest.mark.parametrize("value", ["nan", "3.2.5", "inf", "x"])
 def test_garbled_need_fails(tmp_path, value):
-    text = (CASES / "phase_margin_write.log").read_text().replace(
+    text = (CASES / "phase_margin_write.txt").read_text().replace(
         "write_high_need_ns = 3.25", f"write_high_need_ns = {value}")
     figures, status, _ = run(tmp_path, log_text=text)
     assert status != 0 and figures == {}
 
 
 def test_need_printed_twice_fails(tmp_path):
-    text = (CASES / "phase_margin_write.log").read_text() + "write_high_need_ns = 2.0\n"
+    text = (CASES / "phase_margin_write.txt").read_text() + "write_high_need_ns = 2.0\n"
     figures, status, _ = run(tmp_path, log_text=text)
     assert status != 0 and figures == {}
 
@@ -101,8 +101,8 @@ def test_log_of_no_bench_fails(tmp_path):
 
 
 def test_log_of_both_benches_fails(tmp_path):
-    text = ((CASES / "phase_margin_write.log").read_text()
-            + (CASES / "phase_margin_read.log").read_text())
+    text = ((CASES / "phase_margin_write.txt").read_text()
+            + (CASES / "phase_margin_read.txt").read_text())
     figures, status, _ = run(tmp_path, log_text=text)
     assert status != 0 and figures == {}
 

@@ -159,11 +159,12 @@ def test_model_needs_a_parameter_file(tmp_path):
 
 
 def test_model_enforces_the_typed_limits_of_its_corner(tmp_path):
-    code, output = run_model_read(tmp_path, CASES / "model_params_tt.txt")
+    code, output = run_model_read(tmp_path, CASES / "model_params_tt.txt",
+                                  limits=CASES / "clock_limits_known.txt")
     assert code == 0, output
     figures = figures_of(output)
     assert [figures[name] for name in ("write_high_limit_ns", "read_high_limit_ns",
-                                       "low_limit_ns", "period_limit_ns")] == [3.08, 2.0, 1.1, 6.1]
+                                       "low_limit_ns", "period_limit_ns")] == [3.0, 2.25, 1.2, 6.0]
 
 
 @pytest.mark.parametrize("limits, message", [
