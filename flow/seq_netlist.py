@@ -1,0 +1,125 @@
+"""Write the routed sequencer as a SPICE subcircuit of kit standard cells.
+
+The stock flow's Verilog netlist of seq names each kit cell and connects its signal pins by
+name. We keep every instance whose cell holds transistors in the kit's netlist, put the pins in
+the kit subcircuit's order, and tie VPWR and VPB to VDDS, VGND and VNB to VSS. Fill and tap
+cells hold no devices and are left out. The ports come in the order of the sequencer in
+benches/seqio.sp, and a netlist whose ports, cells or pins differ from what we expect stops
+the script.
+"""
+import argparse
+import pathlib
+import re
+import sys
+
+PORTS = [("CLK", 1), ("WE", 1), ("A", 4), ("DIN", 16), ("PRE_I", 1), ("WLEN_I", 1),
+         ("WR_I", 1), ("RD_I", 1), ("AQ", 4), ("DQ", 16)]
+SUPPLIES = {"VPWR": "VDDS", "VPB": "VDDS", "VGND": "VSS", "VNB": "VSS"}
+KIT_CELL = re.compile(r"sky130_fd_sc_hd__\w+")
+
+
+class NetlistError(Exception):
+    pass
+
+
+def port_names():
+    return [name if width == 1 else f"{name}{bit}" for name, width in PORTS for bit in range(width)]
+
+
+def kit_cells(text):
+    """Each kit subcircuit's pins in order, and whether it holds any device."""
+    cells = {}
+    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends", text):
+        devices = [line for line in match[3].splitlines() if line.strip() and line.strip()[0] not in "*+"]
+        cells[match[1]] = (match[2].split(), bool(devices))
+    return cells
+
+
+def net_name(verilog):
+    """A Verilog net, escaped or a bus bit, as a SPICE node."""
+    name = verilog.strip().lstrip("\\").strip()
+    if bit := re.fullmatch(r"(\w+)\[(\d+)\]", name):
+        return f"{bit[1]}{bit[2]}"
+    if not re.fullmatch(r"\w+", name):
+        raise NetlistError(f"net {verilog!r} has no plain SPICE name")
+    return name
+
+
+def read_verilog(text):
+    """The module's name, its ports with their widths, and its instances."""
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", "", text, flags=re.S)
+    module = re.search(r"\bmodule\s+(\w+)\s*\((.*?)\);(.*?)\bendmodule\b", text, re.S)
+    if not module:
+        raise NetlistError("no module in the netlist")
+    ports = {}
+    for kind, bits, names in re.findall(r"\b(input|output)\s+(?:\[(\d+):0\]\s*)?([^;]+);", module[3]):
+        for name in names.split(","):
+            ports[name.strip()] = int(bits) + 1 if bits else 1
+    instances = []
+    for cell, name, pins in re.findall(r"(sky130_\w+)\s+(\\\S+|\w+)\s*\((.*?)\)\s*;", module[3], re.S):
+        connections = dict((pin, net) for pin, net in re.findall(r"\.(\w+)\s*\(([^()]*)\)", pins))
+        instances.append((cell, name.lstrip("\\"), connections))
+    return module[1], ports, instances
+
+
+def instance_name(name, taken):
+    spice = "x" + re.sub(r"\W+", "_", name).strip("_").lower()
+    if spice in taken:
+        raise NetlistError(f"instances {name!r} and another both become {spice}")
+    taken.add(spice)
+    return spice
+
+
+def subcircuit(verilog, kit, name="seq"):
+    module, ports, instances = read_verilog(verilog)
+    expected = dict(PORTS)
+    if ports != expected:
+        raise NetlistError(f"module {module} has ports {ports}, not {expected}")
+    cells = kit_cells(kit)
+    lines = [f".subckt {name} " + " ".join(port_names()) + " VDDS VSS"]
+    taken, kept, skipped = set(), 0, 0
+    for cell, instance, connections in instances:
+        if cell not in cells:
+            raise NetlistError(f"{instance} is a {cell}, which the kit's netlist lacks")
+        pins, has_devices = cells[cell]
+        if not has_devices:
+            if connections:
+                raise NetlistError(f"{instance} ({cell}) has signal pins but no devices")
+            skipped += 1
+            continue
+        nodes = []
+        for pin in pins:
+            if pin in SUPPLIES:
+                nodes.append(SUPPLIES[pin])
+            elif pin in connections and connections[pin].strip():
+                nodes.append(net_name(connections[pin]))
+            else:
+                raise NetlistError(f"pin {pin} of {instance} ({cell}) is not connected")
+        if extra := set(connections) - set(pins):
+            raise NetlistError(f"{instance} ({cell}) connects pins {sorted(extra)} that the kit cell lacks")
+        lines.append(f"{instance_name(instance, taken)} {' '.join(nodes)} {cell}")
+        kept += 1
+    if not kept:
+        raise NetlistError("the netlist holds no cell with devices")
+    lines.append(f".ends {name}")
+    return lines, kept, skipped
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--verilog", required=True, type=pathlib.Path)
+    parser.add_argument("--kit", required=True, type=pathlib.Path)
+    parser.add_argument("--out", required=True, type=pathlib.Path)
+    args = parser.parse_args()
+    try:
+        lines, kept, skipped = subcircuit(args.verilog.read_text(), args.kit.read_text())
+    except (OSError, NetlistError) as error:
+        sys.exit(f"seq_netlist: {error}")
+    header = [f"* Routed sequencer as kit cells, generated by flow/seq_netlist.py from {args.verilog.name}",
+              f"* {kept} cells with devices, {skipped} fill and tap cells left out"]
+    args.out.write_text("\n".join(header + lines) + "\n")
+    print(f"seq_netlist: {kept} cells in {args.out}")
+
+
+if __name__ == "__main__":
+    main()
