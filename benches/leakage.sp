@@ -1,11 +1,15 @@
 seastore leakage: standby current with the clock stopped low after every row is written, all ones and then all zeros
-.include $ROOT/benches/harness.sp
+.include $ROOT/benches/harness_cells.sp
 
 .param tclk=10n
 .param tstart=5n
 .param tskew=0.3n
 .param tedge=0.1n
-.param idle=30
+.param sweep_reltol=1e-2
+
+* The current still falls for microseconds after the last write, rowsw's share most, so each
+* sweep settles for 1 us. The settle costs little since steps may grow to 5 ns.
+.param idle=100
 
 * cycle n of each sweep of the 16 rows, the sweeps idle cycles apart
 .func ones(n) {tstart + n*tclk}
@@ -103,13 +107,45 @@ rd14 din_s d14_s 1
 rd15 din_s d15_s 1
 vkidle kidle 0 {idle}
 
-.save v(vdd_s) v(vddl_s) i(vsup) i(vlow) v(kidle)
+.save v(vdd_s) v(vddl_s) i(vsup) i(vlow) i(vseqs) v(kidle)
+.save v(pre_i) v(wlen_i) v(wr_i) v(rd_i) v(aq0) v(aq1) v(aq2) v(aq3)
+.save v(dq0) v(dq1) v(dq2) v(dq3) v(dq4) v(dq5) v(dq6) v(dq7)
+.save v(dq8) v(dq9) v(dq10) v(dq11) v(dq12) v(dq13) v(dq14) v(dq15)
 
-.tran 100p {zeros(16 + idle)} 0 0.5n
+* tolerance and ends of the write sweeps, for the control section
+.csparam sweep_tol = {sweep_reltol}
+.csparam ones_end = {ones(16)}
+.csparam zeros_begin = {zeros(0) - tclk/20}
+.csparam zeros_end = {zeros(16)}
+
+.tran 100p {zeros(16 + idle)} 0 5n
 
 .control
 .include $ROOT/benches/supply_probes.sp
+
+* Row n's cell in column n, under its schematic and its extracted name
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  save v(xmac.xcol$bit[1].xcell$bit[1].q) v(xmac.xcol$bit[1].xcell$bit[1]_q)
+end
+
+* The write sweeps run at sweep_reltol and each settle with its window at ngspice's default of
+* 1e-3, which more than halves the run. At 1e-2 throughout, the all-ones periphery came out 16%
+* below the default's after the same settle. The state check below shows that the loose sweeps
+* still wrote every row.
+option reltol=$&sweep_tol
+stop when time > $&ones_end
 run
+option reltol=1e-3
+delete all
+stop when time > $&zeros_begin
+resume
+option reltol=$&sweep_tol
+delete all
+stop when time > $&zeros_end
+resume
+option reltol=1e-3
+delete all
+resume
 .include $ROOT/benches/supply_sums.sp
 .include $ROOT/benches/measure/leakage.sp
 .endc

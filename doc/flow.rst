@@ -109,3 +109,47 @@ WR_I and RD_I, missed setup by 0.254 ns. The delay cell alone takes about 1.06 n
 corner and an and3 another 0.3 to 0.4 ns, while a flop's clock-to-Q into 1.8 fF is about
 0.7 ns, and larger gates only load the delay cell more. The bridges now carry the routed delays
 rounded up (0.8, 1.5 and 0.45 ns), and the macro's benches were rerun with them.
+
+The routed block at transistor level
+------------------------------------
+
+``make seq``, which ``make all`` runs, also takes the sequencer through the same stock flow up
+to routing, in its own folder ``build/seq/route``, so it never waits for the seq_flow bench or
+touches its folder. OpenROAD writes the routed netlist, and ``flow/seq_netlist.py`` turns it
+into the subcircuit ``seq`` in ``build/seq/seq_route.sp``. Each instance takes its pins in the
+order of the kit's own cell netlist (``sky130_fd_sc_hd.spice`` under ``$PDK_ROOT``), VPWR and
+VPB go to VDDS, and VGND and VNB to VSS. Fill and tap cells hold no devices and are left out.
+The kit's cells are never copied: the sign-off supplies them from the kit by name.
+
+We take the routed netlist rather than Yosys's, because it is what the hard macro holds. The
+flow buffers every input with a clkdlybuf4s15_1 in hold repair, and those 21 cells hold 168
+of the block's 756 devices. On 2026-12-24 ``make seq`` took 61 s of CPU on one thread
+(50 s user, 10 s system) and gave 47 cells, as in the seq_flow run above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - count
+     - role
+   * - dfxtp_2, dfxtp_1
+     - 20, 1
+     - AQ and DQ flops, the WE flop
+   * - clkdlybuf4s15_1
+     - 21
+     - input buffers
+   * - inv_1, buf_6
+     - 1, 1
+     - PRE_I and WLEN_I from CLK
+   * - and3_1, and3b_1
+     - 1, 1
+     - WR_I and RD_I
+   * - dlygate4sd3_1
+     - 1
+     - the late clock
+
+``benches/seqcells.sp`` puts ``seq`` and the output cells of ``benches/seqout.sp`` together
+behind the ports of ``seqio``, and ``benches/harness_cells.sp`` drives it from the same
+sources as ``benches/harness.sp``. Only the leakage bench uses it so far. The other
+whole-macro benches keep the d_cosim sequencer. The routed block carries no wire capacitance
+of its own in this netlist.

@@ -406,33 +406,50 @@ def test_power_missing_probe_fails(tmp_path):
 def test_leakage_known_answer(tmp_path):
     run = simulate(tmp_path, "measure_leakage.sp")
     assert not run.errors, run.errors
-    assert run["ones_ua"] == pytest.approx(2.0, rel=1e-4)
-    assert run["zeros_ua"] == pytest.approx(3.0, rel=1e-4)
-    assert run["standby_ua"] == pytest.approx(3.0, rel=1e-4)
+    assert run["ones_ua"] == pytest.approx(2.3, rel=1e-4)
+    assert run["zeros_ua"] == pytest.approx(3.4, rel=1e-4)
+    assert run["standby_ua"] == pytest.approx(3.4, rel=1e-4)
     assert run["settle_pct"] == pytest.approx(0, abs=1e-3)
+    assert run["ones_seq_ua"] == pytest.approx(0.3, rel=1e-4)
+    assert run["zeros_seq_ua"] == pytest.approx(0.4, rel=1e-4)
+    assert run["ones_periphery_ua"] == pytest.approx(2.0, rel=1e-4)
+    assert run["ones_array_ua"] == pytest.approx(0, abs=1e-6)
     assert run["ones_column_remainder_ua"] == pytest.approx(2.0, rel=1e-4)
+    assert run["state_errors"] == 0
 
 
 def test_leakage_worse_state_of_either(tmp_path):
     run = simulate(tmp_path, "measure_leakage.sp", ones="3.5u", zeros="1u")
-    assert run["standby_ua"] == pytest.approx(3.5, rel=1e-4)
+    assert run["standby_ua"] == pytest.approx(3.8, rel=1e-4)
+
+
+@pytest.mark.parametrize("ones_seq, zeros_seq, worse", [("0.6u", "0.1u", 2.6), ("0.1u", "0.7u", 2.7)])
+def test_leakage_sequencer_decides_worse_state(tmp_path, ones_seq, zeros_seq, worse):
+    run = simulate(tmp_path, "measure_leakage.sp", zeros="2u", ones_seq=ones_seq, zeros_seq=zeros_seq)
+    assert run["standby_ua"] == pytest.approx(worse, rel=1e-4)
 
 
 def test_leakage_counts_only_its_windows(tmp_path):
     run = simulate(tmp_path, "measure_leakage.sp", writes="2m")
-    assert run["standby_ua"] == pytest.approx(3.0, rel=1e-4)
+    assert run["standby_ua"] == pytest.approx(3.4, rel=1e-4)
 
 
 def test_leakage_vddl_adds_only_what_it_delivers(tmp_path):
     run = simulate(tmp_path, "measure_leakage.sp", ones_vddl="0.5u", zeros_vddl="-1u")
-    assert run["ones_ua"] == pytest.approx(2.5, rel=1e-4)
-    assert run["zeros_ua"] == pytest.approx(3.0, rel=1e-4)
+    assert run["ones_ua"] == pytest.approx(2.8, rel=1e-4)
+    assert run["zeros_ua"] == pytest.approx(3.4, rel=1e-4)
     assert run["zeros_vddl_ua"] == pytest.approx(-1.0, rel=1e-4)
 
 
 def test_leakage_sinking_vdd_earns_no_credit(tmp_path):
     run = simulate(tmp_path, "measure_leakage.sp", ones="-1u", ones_vddl="0.5u")
-    assert run["ones_ua"] == pytest.approx(0.5, rel=1e-4)
+    assert run["ones_ua"] == pytest.approx(0.8, rel=1e-4)
+
+
+def test_leakage_sinking_sequencer_supply_earns_no_credit(tmp_path):
+    run = simulate(tmp_path, "measure_leakage.sp", ones_seq="-1u")
+    assert run["ones_ua"] == pytest.approx(2.0, rel=1e-4)
+    assert run["ones_seq_ua"] == pytest.approx(-1.0, rel=1e-4)
 
 
 def test_leakage_settling(tmp_path):
@@ -440,6 +457,36 @@ def test_leakage_settling(tmp_path):
     # each window on a time point, up to a step (1 ns here) past the time asked for.
     run = simulate(tmp_path, "measure_leakage.sp", drift="0.2u")
     assert run["settle_pct"] == pytest.approx(100 * 0.1 / 2.15, rel=0.02)
+
+
+def test_leakage_schematic_cell_names(tmp_path):
+    text = (CASES / "measure_leakage.sp").read_text().replace(" 0 flatcol", " 0 deepcol")
+    run = simulate(tmp_path, None, deck=text)
+    assert not run.errors, run.errors
+    assert run["state_errors"] == 0
+    assert "ones_bitlines_ua" in run.figures
+
+
+# One changed line of the stand-in, and the state errors that it must give
+LEAKAGE_STATES = [
+    pytest.param("xcol3 0 flatcol", "xcol3 0 stuckcol", {"zeros_cell_errors": 1, "ones_cell_errors": 0}, id="cell_not_written_zero"),
+    pytest.param("vdq5 dq5 0 pwl(0 {vdd} 600n {vdd} 601n 0)", "vdq5 dq5 0 0", {"ones_seq_errors": 1, "zeros_seq_errors": 0}, id="data_low_in_ones"),
+    pytest.param("vwr wr_i 0 0", "vwr wr_i 0 {vdd}", {"ones_seq_errors": 1, "zeros_seq_errors": 1}, id="write_enable_left_high"),
+    pytest.param("vpre pre_i 0 {vdd}", "vpre pre_i 0 0", {"ones_seq_errors": 1, "zeros_seq_errors": 1}, id="precharge_enable_low"),
+    pytest.param("vaq2 aq2 0 {vdd}", "vaq2 aq2 0 0", {"ones_seq_errors": 1, "zeros_seq_errors": 1}, id="address_not_row_15"),
+]
+
+
+@pytest.mark.parametrize("old, new, expected", LEAKAGE_STATES)
+def test_leakage_state_errors(tmp_path, old, new, expected):
+    text = (CASES / "measure_leakage.sp").read_text()
+    assert old in text
+    run = simulate(tmp_path, None, deck=text.replace(old, new))
+    assert not run.errors, run.errors
+    for name, count in expected.items():
+        assert run[name] == count
+    assert run["state_errors"] == sum(expected.values())
+    assert run["standby_ua"] == pytest.approx(3.4, rel=1e-4)
 
 
 # rsnm: the smaller lobe's square, 5T and 6T, and the 5T's advantage
@@ -486,6 +533,10 @@ GARBLED = [
     pytest.param("measure_power.sp", "vlow vddl_s 0", "vlowx vddl_s 0", "power_uw", {"high": 400}, id="power_missing_supply_fails"),
     pytest.param("measure_leakage.sp", ".tran 1n 925n", ".tran 1n 900n", "standby_ua", {"high": 1}, id="leakage_short_run_fails"),
     pytest.param("measure_leakage.sp", "vkidle kidle", "vkidle kidlex", "standby_ua", {"high": 1}, id="leakage_missing_constant_fails"),
+    pytest.param("measure_leakage.sp", "vseqs vdds", "vseqx vdds", "standby_ua", {"high": 1}, id="leakage_missing_sequencer_supply_fails"),
+    pytest.param("measure_leakage.sp", "xcol7 0 flatcol", "xcolx7 0 flatcol", "state_errors", {"high": 0}, id="leakage_missing_cell_fails"),
+    pytest.param("measure_leakage.sp", "vdq9 dq9", "vdq9 dqx9", "state_errors", {"high": 0}, id="leakage_missing_output_fails"),
+    pytest.param("measure_leakage.sp", "vkvdd kvdd", "vkvdd kvddx", "state_errors", {"high": 0}, id="leakage_missing_vdd_fails"),
     pytest.param("measure_rsnm.sp", "x61 flat", "x61x flat", "rsnm_mv", {"low": 150}, id="rsnm_missing_node_fails"),
 ]
 
