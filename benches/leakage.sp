@@ -5,7 +5,7 @@ seastore leakage: standby current with the clock stopped low after every row is 
 .param tstart=5n
 .param tskew=0.3n
 .param tedge=0.1n
-.param sweep_reltol=1e-2
+.param sweep_reltol=3e-3
 
 * The current still falls for microseconds after the last write, rowsw's share most, so each
 * sweep settles for 1 us. The settle costs little since steps may grow to 5 ns.
@@ -129,9 +129,8 @@ foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 
 * The write sweeps run at sweep_reltol and each settle with its window at ngspice's default of
-* 1e-3, which more than halves the run. At 1e-2 throughout, the all-ones periphery came out 16%
-* below the default's after the same settle. The state check below shows that the loose sweeps
-* still wrote every row.
+* 1e-3, which saves about 40% of the run. At 1e-2 one run lost the write of 0 in rows 2, 6, 10
+* and 14 to a wordline overshooting to 2.18 V, and the state check below caught it.
 option reltol=$&sweep_tol
 stop when time > $&ones_end
 run
