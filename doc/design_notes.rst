@@ -399,7 +399,8 @@ Replica weakened by length
 --------------------------
 
 Over 30 samples at ff, 1.98 V and -40 C the narrow replica gave len_margin from 0.0912 to
-0.1090 ns, so 16 of 30 samples had LEN less than 0.1 ns after the slowest SO. A 0.64 um
+0.1090 ns, so 16 of 30 samples had LEN less than 0.1 ns after the slowest SO (the design
+review's run, finding 52). A 0.64 um
 pull-down has a higher threshold than the cell's 1.05 um N1, most at the slow corner and cold,
 so the replica is relatively slow at ss and relatively fast at ff. We tried the replica's
 pull-down at the cell's width with a longer channel instead. Each figure below is a read slice
@@ -444,8 +445,7 @@ run with nominal devices and the extracted column (``signoff sim ... read_slice 
 
 For the same margin at ff, the long device leaves about 25 ps less margin at ss and -40 C than
 the narrow one, so it tracks the cell across process better. Across temperature it does no
-better: the ratio of the margin at ss and 85 C to the one at ff is 2.6 for both, because a long
-channel loses more current when hot than the cell's short N1. Read access at ss is set at 85 C
+better: the ratio of the margin at ss and 85 C to the one at ff is 2.6 for both. Read access at ss is set at 85 C
 with the long device. With 1.05/0.50 the read bench gave 3.077 ns at -40 C and 3.121 ns at
 85 C, over the 3.10 ns that the read path must keep. With 1.05/0.45 it gives 3.070 and
 3.095 ns (read bench, ss, nominal, extracted column), and the read slice over the sign-off's
@@ -584,6 +584,72 @@ Each deck's measurement lives in ``benches/measure/`` and runs unchanged on stan
 so every measure first takes a value that fails its figure. A DOUT bit that never moves now
 reads 1000 ns, where it used to keep the previous bit's time.
 
+Slices from set states
+----------------------
+
+The write bench and the read slice used to spend cycles that only stored what the measured
+cycles start from: a write of 0 before the write of 1, and two writes before the two reads. Both
+decks now start from those states by ``.ic`` (the row's cells, column 0's other cells, the
+latches, the sequencer's outputs as CLK low leaves them, the supplies, every row's VDDC and the
+bitlines) and run two cycles with no operating point (``uic``). The read slice's latches all
+start at 0, so its read of 1 now times all 16 bits, where the power-up left a random subset.
+Each deck saves only the nodes that its measures read, and both print each sample's phase needs
+(``benches/measure/write_phase.sp`` and ``read_phase.sp``), which ``benches/phase_margin.py``
+turns into the margins of the corner's typed clock limits (``model/clock_limits.txt``).
+
+Pairs of nominal runs, before and after, with the extracted column (``signoff sim``,
+2026-12-24): write_ns 2.39035 and 2.3968 ns at ss, 0.07368 and 0.07366 ns at ff, forward bias
+0.22558 and 0.22578 V at ss, 0.43385 and 0.43367 V at ff; len_margin 0.24292 and 0.24332 ns
+at ss and -40 C, 0.10257 and 0.1025 ns at ff (the narrow replica). Transient iterations fell to
+45 to 66% of before.
+
+Standby with the sequencer
+--------------------------
+
+The sequencer sits inside the macro, so the leakage bench now runs its routed netlist as the
+kit's transistors. ``make seq`` takes the stock flow to routing and ``flow/seq_netlist.py``
+writes ``build/seq/seq_route.sp``, the 47 cells of the routed block (21 of them hold-repair
+delay buffers) as kit cell instances. The bench drives it and its output cells from the pins'
+sources on their own supply, and standby_ua counts that supply with VDD and VDDL. A state check
+(row ``standby_state``) looks at one cell of every row and at the sequencer's 24 outputs at the
+end of each window.
+
+Standby at ff and 85 C is 0.552 uA (leakage bench, nominal, extracted column, 2026-12-24):
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - all ones (uA)
+     - all zeros (uA)
+   * - array on VDD
+     - 0.458
+     - 0.376
+   * - periphery on VDD
+     - 0.074
+     - 0.159
+   * - VDDL
+     - 0.0003
+     - 0.0003
+   * - sequencer
+     - 0.0167
+     - 0.0166
+   * - total
+     - 0.549
+     - 0.552
+
+The sequencer adds 17 nA, not the 0.3 uA that the kit's Liberty suggests. The Liberty's ff
+leakage is about 16 times what ngspice gives for the kit's own cell netlists (a dfxtp_2 15 nA
+against 0.85 nA), and those netlists carry no junction areas, so their diode leakage is not
+modelled. The figure is the simulation's, and the Liberty gap is written down here.
+
+The current falls for microseconds after the last write, most of it rowsw's share in the zeros
+state (22.9 nA after 6 idle cycles, 12.4 nA after 30, 7.5 nA after 150), so the bench now settles
+for 1 us, where steps may grow to 5 ns at little cost. The write sweeps run at reltol 3e-3 and the
+settles and windows at the default 1e-3. With 100 idle cycles the figure is 0.5519 uA against
+0.5496 uA with 300 (0.4% apart); the old 30-cycle idle read 0.5634 uA, not yet settled. The
+bench takes 278 s on one thread, against 858 s in the last CI.
+
 Failures met in the margin work
 -------------------------------
 
@@ -609,6 +675,21 @@ WLEN now goes through minimum gates, and the worst of 30 samples at ss writes in
 **LEN was too early at ff.** With the replica cell's pull-down as wide as the cell's, LEN led
 the slowest SO by 0.165 ns at ss but by 0.074 ns at ff, 1.98 V and -40 C, under the 0.1 ns that
 len_margin asks. The pull-down is now 0.64 um, which gives 0.103 ns at ff and 0.245 ns at ss.
+
+**The write bench's operating point settled on a false state at ff.** With the supplies up
+from the start and bypass on, gmin stepping settled 26 of 30 ff samples with every gate near
+mid-supply, and the forward bias read 0.967 V. Without bypass the operating point held but took
+17 to 32 s at ff. The slices now start from their set states with no operating point (``uic``),
+with the supplies, row supplies and bitlines set too, since a VDDC that starts at 0 under a cell
+set at VDD read as 1.685 V of forward bias.
+
+**A loose tolerance lost a write in the leakage bench.** With the write sweeps at reltol 1e-2,
+one run lost the write of 0 in rows 2, 6, 10 and 14 (WL2 overshot to 2.18 V). The same run at
+1e-3 wrote cleanly. The state check caught it, and the sweeps run at 3e-3.
+
+**A long replica made the hot read slow.** With the replica's pull-down at 1.05/0.50 the read
+at ss and 85 C took 3.121 ns, over the 3.10 ns that the read path keeps, because LEN at ss and
+85 C moves with the replica as much as the narrow one's did. It is 1.05/0.45 (3.095 ns).
 
 **The sense header sagged VSENSE.** A 2 um share a column let VSENSE fall 0.18 V under the SO
 edges and slowed SO by 42 ps at ss. The header is 2 um a column. Its droop is in the budget
