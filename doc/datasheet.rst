@@ -82,13 +82,13 @@ Timing
        row's 16 cells
      - 2.750 ns, the worst of 30 samples at ss (limit 3 ns)
      - write bench at ss, 30 samples, row slice with the extracted column
-   * - shortest write high phase, read high phase, low phase and period at which the
-       transistors still work (nominal), before the model's guard bands
-     - tt: 2.20, 1.6, 0.8 and 5.6 ns; ss: 3.40, 1.8, 1.0 and 7.6 ns
-     - model bench at tt and ss, nominal, extracted column
-   * - the same limits as the model enforces them, guard bands included
-     - tt: 3.08, 2.0, 1.1 and 6.1 ns; ss: 4.76, 2.2, 1.3 and 8.1 ns
-     - the model on those parameter files (``doc/model_bench.rst``)
+   * - shortest write high phase, read high phase, low phase and period that the model
+       accepts (typed per corner in ``model/clock_limits.txt``)
+     - tt: 2.30, 2.30, 1.1 and 5.95 ns; ss: 4.85, 2.30, 1.3 and 8.10 ns; ff: 1.90, 1.70, 1.1
+       and 5.80 ns; sf: 3.15, 2.30, 1.3 and 7.95 ns; fs: 3.05, 2.30, 1.3 and 6.95 ns
+     - each above the slowest of 30 samples of the write bench (write high phase, period) at
+       five corners and of the read slice (read high phase, low phase) at ss, held by CI's
+       phase margin rows
    * - setup of A, WE, DIN to CLK rise
      - 0.796 ns (A 0.780, WE 0.764, DIN 0.796)
      - seq_flow, routed sequencer, slow and fast corners, 5% derate
@@ -176,11 +176,14 @@ Model
 simulation, with the macro's pins (VDD and VDDL as real). It holds the sequencer's RTL and
 models the array by the access equation max(CLK to LEN, CLK to WL plus WL to SO) plus LEN or SO
 to DOUT. It also carries the shortest write and read high phases, low phase and period at
-which the transistors still work, each with a guard band typed into the model, and spoils a
+which the transistors still work, typed per corner in ``model/clock_limits.txt``, and spoils a
 cycle that breaks one: a read leaves DOUT unknown and a write leaves its word unknown. A write
 lands only when VDDL is at most the highest writing VDDL. The model reads its parameters from a
 file given by ``+params=FILE``, which the model bench writes under ``build/model/`` for each
-corner. Its read access agrees with the whole-macro read within 0.39% at tt, 0.005% at ss,
+corner, and the clock limits from the table given by ``+limits=FILE``. The limits of the write
+are held by the write bench's 30 samples at every corner, those of the read by the read slice's
+30 samples at ss (both temperatures) and its nominal run at ff, and the model bench checks each
+corner's nominal needs against them. tt, sf and fs take the read limits of ss. Its read access agrees with the whole-macro read within 0.39% at tt, 0.005% at ss,
 0.22% at ff, 0.47% at sf and 0.91% at fs (model bench in CI on a clean clone of commit
 46878a6, nominal, extracted column). At 150 MHz the model
 reads every bit of the read bench's stimulus as unknown at ss, as the transistors fail there.
