@@ -113,8 +113,8 @@ corner the row is for.
 
 A spoilt read leaves DOUT unknown until the next good read, and a spoilt write leaves the word
 unknown. For example, the read bench's stimulus at 150 MHz (6.667 ns, CLK high for half of it)
-reads all 48 checked bits unknown in the model at ss, whose period limit is 8.1 ns, and all 48
-right at tt (limits 3.08, 2.0, 1.1 and 6.1 ns). The stretch row pattern_150mhz is not met on the
+reads all 48 checked bits unknown in the model at ss, whose period limit is 8.10 ns, and all 48
+right at tt (limits 2.30, 2.30, 1.1 and 5.95 ns). The stretch row pattern_150mhz is not met on the
 transistors at ss either.
 
 The typed limits must cover mismatch, which the model bench does not simulate. The write bench
@@ -166,9 +166,9 @@ write. A crossing that never comes leaves a need at 1000 and a failed measure in
 either stops the bench.
 
 The sign-off decks save only the nodes of their own measures, so the bench adds a ``.save`` of
-every node that the control section reads when it composes them. The row slice has no CLK of its
-own (its sources stand for the sequencer's outputs), so the bench adds the reference CLK of
-``write_row.sp`` to the write bench when the deck has no node ``clk``. The measures that the
+every node that the control section reads when it composes them. A deck with no node ``clk``
+would get the reference CLK of ``write_row.sp``; the write bench now carries that reference
+itself. The measures that the
 sign-off lets each deck fail (its ``may_fail``) are read from ``signoff/seastore.toml``.
 
 The VDDL search
