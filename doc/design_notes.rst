@@ -220,6 +220,11 @@ every instance, which took about 140 s of a whole-macro run and 4 s of a write r
 last digit (read at ss, -40 C, 3.17659 ns either way). It is set for every run through the
 sign-off's ``[spice] init``.
 
+Whole runs at ff with ``itl4`` 15 and 30 (``signoff sim ... pattern --corner ff``, 2026-12-24,
+with the replica weakened by length, two at once) gave 164,673 Newton iterations and 16,911
+accepted time points (3,730 rejected) each, the same counts as the run without it (1,887, 1,955
+and 1,928 s). The iteration limit is never reached over the whole run either.
+
 **The sequencer's bridges assumed delays shorter than the routed block's.** The d_cosim bridges
 carried 0.6 ns for AQ and DQ and 1.2 and 0.35 ns for WR_I and RD_I rising and falling, from
 the kit's Liberty before any routing. The first routed run (seq_flow, ss, -40 C, 1.60 V, 5%
@@ -762,10 +767,11 @@ well is 0.433 V at that crossing, under the 0.5 V of well_forward_bias. No case 
 CI runs
 -------
 
-Every run that CI makes, from its run on a clean clone of commit 46878a6 on 2026-12-23
-(``bash .ci/run``, rc 0, 2,632 s). Each ngspice run takes one thread, and the sign-off runs
-eight at once on the 8 cores, so the times are as CI ran them, from each run's folder, and the
-core-minutes sum them. The plan's budget is the architecture's table.
+Every run that CI makes, from its run on a clean clone of commit e510bf5 on 2026-12-24
+(``/usr/bin/time -v bash .ci/run``, rc 0, 2,997 s, 16,735 s of user and 353 s of system time,
+284.8 core-minutes). Each ngspice run takes one thread, and the sign-off runs eight at once on
+the 8 cores, so the times are as CI ran them, from each run's folder, and the core-minutes sum
+them. The column before is the CI run of commit 46878a6; the budget is the architecture's aim.
 
 .. list-table::
    :header-rows: 1
@@ -773,79 +779,103 @@ core-minutes sum them. The plan's budget is the architecture's table.
    * - run
      - count
      - time each in CI
-     - core-minutes
-     - plan's budget
+     - core-minutes before
+     - core-minutes now
+     - aim
    * - column: DRC, LVS, extraction, column_read at tt, ss, ff, the layout fault
      - 1
-     - about 15 s in all
+     - about 12 s in all
      - 0.3
-     - 10
+     - 0.3
+     - 6 with the rest
    * - rsnm (5T and 6T in one deck), 30 samples at five corners
      - 150
-     - 1 s
+     - 0.8 to 1.8 s
      - 2.3
-     - 5
+     - 2.6
+     - 2
    * - write, 30 samples at five corners, all 16 cells timed
      - 150
-     - 15 to 40 s (23 s mean)
+     - 14.6 to 36.3 s (22.6 s mean)
      - 58.5
-     - 35
+     - 56.5
+     - 30
    * - read, ss at -40 and 85 C
      - 2
-     - 117 and 121 s
+     - 131 and 155 s
      - 4.0
-     - 10 with power and read_hold
+     - 4.8
+     - 9 with power and read_hold
    * - power, tt
      - 1
-     - 236 s
+     - 290 s
      - 3.9
+     - 4.8
      - 
    * - read_hold, ff at 85 C
      - 1
-     - 200 s
+     - 249 s
      - 3.3
+     - 4.1
      - 
-   * - leakage, ff at 85 C
+   * - leakage, ff at 85 C, the sequencer as transistors
      - 1
-     - 858 s
+     - 336 s
      - 14.3
-     - 10
+     - 5.6
+     - 5
    * - pattern at five corners, and at ss with the 6.667 ns clock
      - 6
-     - 775 to 1,812 s (ff 1,812 s)
+     - 1,016 to 2,249 s (ff 2,249 s)
      - 101.5
-     - 90
-   * - read_slice, 30 samples at ss at -40 and 85 C, nominal at ss and ff, default step control
+     - 130.7
+     - 70
+   * - read_slice, 30 samples at ss at -40 and 85 C, nominal at ss and ff
      - 62
-     - 40 to 63 s
+     - 21 to 36 s (28.9 s mean)
      - 52.8
-     - 30
-   * - model bench, five corners (block runs, five searches, its own whole-macro read)
+     - 29.9
+     - 28
+   * - model bench, five corners (block runs, nominal write and read slice, VDDL search, its own whole-macro read)
      - 5
-     - 682 to 1,739 s (ff 1,739 s)
+     - 337 to 498 s a corner (ff 498 s)
      - 82.2
+     - 34.1
      - 30
    * - seq_reset, seq_bench, seq_flow
      - 3
-     - 0 to 59 s
+     - 0 to 60 s
      - 1.0
-     - 30 with the faults
+     - about 1
+     - 
    * - faults (logic on seq_bench, cell on rsnm, doutlatch on read at ss)
      - 3
-     - 132 s in all
+     - 166 s in all
      - about 5
+     - 8.7
+     - 
+   * - build (the routed sequencer netlist included) and tests
+     - 
+     - about 2 min
+     - 
+     - about 2
      - 
    * - total
      - 
      - 
-     - about 330 (2,632 s wall)
-     - 240
+     - about 330
+     - 284.8 (2,997 s wall)
+     - 180 (200 at most)
 
-CI is over both its budgets: 2,632 s against 40 minutes and about 330 against 240 core-minutes.
-The model bench's phase searches raised it from about 40 to 82 core-minutes, and its run at ff
-(29 minutes) now ends last, with the pattern at ff (30 minutes) beside it. The read slice at the
-default step control costs 53 against 21 core-minutes before. Both are listed in
-``signoff/pending``. The earlier table, for the landed design, is in this file's history.
+CI is over both of its budgets: 284.8 against 200 core-minutes, and 50 minutes against 40 on
+8 cores. The model bench fell from 82 to 34 core-minutes (nominal needs in place of bisections),
+the read slice from 53 to 30 (set states, two cycles) and the leakage bench from 14 to 6. The
+write bench did not fall. Its transient iterations fell to 60 to 70% of before, but at ss each
+run still takes 3,977 iterations at about 5.8 ms each (trtol 1 rejects 27% of its time points),
+and parsing the row slice's kit devices costs about 8 s a run. The pattern now costs 131 against
+102 core-minutes, with no change to its deck or the macro other than the replica's pull-down:
+its fastest run took 1,016 s against 775 s in the run before. A pair of pattern runs at tt, one with each
+replica, is recorded below. The pattern alone is 46% of CI, so it is the next place to cut.
 
 Kit facts
 ---------

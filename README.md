@@ -52,42 +52,50 @@ wordline falls.
 
 ## Results
 
-The figures below are from `signoff sim signoff/seastore.toml BENCH --corner C` runs of
-2026-12-23 on this circuit, nominal devices unless samples are named, and from CI on a clean
-clone of this date (`bash .ci/run`) where a row takes 30 samples or every corner. Every macro
-bench simulates the extracted column; the blocks around it (ctrl, the replica, rowdec, rowsw,
-rowwell, doutlatch and, on the slices, the 15 schematic columns) are schematics with estimated
-wire loads. The limits are the specification's. Rows not met are listed in `signoff/pending`,
-and `doc/datasheet.rst` has the macro's figures and plots.
+Every figure below is from CI on a clean clone of commit e510bf5 (`bash .ci/run`, 2026-12-24,
+rc 0), each row's worst over its corners and samples as the sign-off reports it, with the corner
+and sample that gave it. Devices are nominal unless samples are named. Every macro bench
+simulates the extracted column; the blocks around it (ctrl, the replica, rowdec, rowsw, rowwell,
+doutlatch and, on the slices, the 15 schematic columns) are schematics with estimated wire
+loads, and the leakage bench runs the routed sequencer as the kit's transistors. The limits are
+the specification's. Rows not met are listed in `signoff/pending`, and `doc/datasheet.rst` has
+the macro's figures and plots.
 
-| row | figure | limit | result | run |
+| row | figure | limit | worst in CI | where |
 |---|---|---|---|---|
-| read_access | CLK to DOUT at ss, 1.62 V | at most 3.5 ns | 3.062 ns at -40 C, 3.056 ns at 85 C | read, ss, nominal, extracted column |
-| read_access_margin (project) | the same | at most 3.0 ns | missed by 62 ps, three attempts in the design notes | the same |
-| rsnm | mean - 3 sigma of 30 samples | at least 150 mV | 161.0 mV, worst at sf (met) | rsnm, five corners, schematic cell |
-| write_assist | WL to 90% / 10% of VDDC, slowest of the row's 16 cells | at most 3 ns | 2.723 ns, worst of 30 samples at five corners | write, CI of commit 46878a6, extracted column |
-| pattern, function_tt | pattern errors | 0 | 0 at all five corners | pattern, CI of commit 46878a6, extracted column |
-| power | mean power, no credit for a sinking rail | at most 400 uW | 397.4 uW | power, tt, extracted column |
-| power_margin (project) | the same | at most 320 uW | missed, three attempts in the design notes | the same |
-| model_access | model's read access against the transistors' | at most 10% | 0.39% tt, 0.005% ss, 0.22% ff, 0.47% sf, 0.91% fs | model, CI of commit 46878a6, extracted column |
-| leakage (stretch), standby_margin (project) | standby, worse of all ones and all zeros, ff, 85 C | at most 1 uA | 0.548 uA (met) | leakage, ff, 85 C, extracted column |
-| pattern_150mhz (stretch) | pattern errors at ss, 6.667 ns clock | 0 | 268 (missed, stretch) | pattern, CI of commit 46878a6 |
-| logic_bench | failed checks of seq_bench | 0 | 0, with cases that break each clock limit | seq_bench, Icarus |
+| read_access | CLK to DOUT at ss, 1.62 V | at most 3.5 ns | 3.0996 ns (3.0692 ns at -40 C) | ss, 85 C, read bench |
+| read_access_margin (project) | the same | at most 3.0 ns | missed, three attempts in the design notes | ss, 85 C |
+| rsnm | mean - 3 sigma of 30 samples | at least 150 mV | 160.97 mV | sf, rsnm bench, schematic cell |
+| write_assist | WL to 90% / 10% of VDDC, slowest of the row's 16 cells | at most 3 ns | 2.7315 ns | ss, sample 23, write bench |
+| pattern, function_tt | pattern errors | 0 | 0 at all five corners | pattern bench |
+| power | mean power, no credit for a sinking rail | at most 400 uW | 397.58 uW | tt, power bench |
+| power_margin (project) | the same | at most 320 uW | missed, three attempts in the design notes | tt |
+| model_access | model's read access against the transistors' | at most 10% | 0.60% | ff (0.06% tt, 0.19% ss, 0.57% sf, 0.57% fs), model bench |
+| leakage (stretch), standby_margin (project) | standby, worse of all ones and all zeros, sequencer included | at most 1 uA | 0.552 uA | ff, 85 C, leakage bench |
+| standby_state (project) | cells and sequencer outputs off their standby state | 0 | 0 | ff, 85 C |
+| pattern_150mhz (stretch) | pattern errors at ss, 6.667 ns clock | 0 | 278 (missed, stretch) | ss |
+| logic_bench | failed checks of seq_bench | 0 | 0 | seq_bench, Icarus |
 | logic_reset | unknown sequencer outputs | 0 | 0 | seq_reset, Icarus |
-| logic_setup, logic_hold, logic_route, bridge_margin | routed sequencer | as locked | unchanged by this work | seq_flow, routed |
-| vddl_headroom (project) | highest writing VDDL | at least 0.85 V | 0.83 V at ss (not met, out of reach); 1.10 V at tt | model, nominal, extracted column |
-| read_advantage (project) | mean rsnm of the 5T less the iso-area 6T's, tt, 30 samples | at least 0 | -216.5 mV (not met) | rsnm, tt, schematic cells |
-| well_forward_bias (project) | storage node above its collapsed well | at most 0.5 V | 0.241 V, worst of 30 samples at ss | write, ss, 30 samples |
-| read_slice, len_margin (project) | DOUT bits wrong; LEN after the slowest SO, ss, 30 samples, both temperatures | 0; at least 0.1 ns | 0 in 60 runs; 0.209 ns | read_slice, ss, 30 samples, extracted column |
-| len_margin_ff (project) | LEN after the slowest SO at ff, 1.98 V, -40 C | at least 0.1 ns | 0.103 ns | read_slice, ff, nominal, extracted column |
-| read_rd_late (project) | DOUT bits wrong with RD_I and WR_I falling 0.45 ns after CLK | 0 | 0 at ss and ff | read_slice, extracted column |
-| column: drc, lvs, column_read | DRC errors, LVS, WL to SO | 0, match, at most 0.5 ns | 0, match, 0.253/0.340/0.201 ns at tt/ss/ff with its share of the sense header | signoff/column.toml |
+| logic_setup, logic_hold, logic_route, bridge_margin | routed sequencer | as locked | 0.03 ns, 0.029 ns, 0, 0.03 ns | seq_flow |
+| vddl_headroom (project) | highest writing VDDL | at least 0.85 V | 0.83 V (not met, out of reach) | ss, model bench |
+| read_advantage (project) | mean rsnm of the 5T less the iso-area 6T's | at least 0 | -216.5 mV (not met, out of reach) | tt, 30 samples, schematic cells |
+| well_forward_bias (project) | storage node above its collapsed well | at most 0.5 V | 0.4675 V | ff, sample 17, write bench |
+| read_slice, read_rd_late (project) | DOUT bits wrong | 0 | 0 in 62 runs | read slice at ss (30 samples, both temperatures) and ff |
+| len_margin (project) | LEN after the slowest SO | at least 0.1 ns | 0.2222 ns | ss, -40 C, sample 5, read slice |
+| len_margin_ff, len_margin_ff_spread (project) | the same at ff, 1.98 V, -40 C, nominal | at least 0.1 and 0.112 ns | 0.1170 ns | ff, read slice |
+| write_high_margin, write_period_margin (project) | typed write high phase and period less each sample's need | at least 0 | 0.0545 ns, 0.0428 ns | tt sample 13, ss sample 18, write bench |
+| read_high_margin, read_low_margin (project) | typed read high phase and low phase less each sample's need | at least 0 | 0.0988 ns, 0.8373 ns | ss, 85 C, samples 1 and 3, read slice |
+| read_high_margin_ff, read_low_margin_ff (project) | the same at ff, nominal | at least 0 | 0.0945 ns, 0.8591 ns | ff, read slice |
+| column: drc, lvs, column_read | DRC errors, LVS, WL to SO | 0, match, at most 0.5 ns | 0, match, met | signoff/column.toml, SIGNOFF PASS |
 
 The 5T does not read better than the iso-area 6T here. Every 5T that writes a 1 with VDDL at
 0.8 V reads at most about 335 mV at tt, while the best writable 6T of the same gate area reads
 528 mV (`doc/sizing.rst`). The drawn column is 2.98 by 91.4 um (272.4 um2). LEN is timed by a
-replica bitline, and the senses draw from a supply that is cut outside reads
-(`doc/design_notes.rst`). The crossings run (`make crossings`) was not rerun on this circuit.
+replica bitline whose pull-down is the cell's width weakened by length, and the senses draw from
+a supply that is cut outside reads (`doc/design_notes.rst`). The crossings run (`make
+crossings`, 2026-12-24) was rerun on this circuit and every case worked. The model's clock limits
+are typed per corner in `model/clock_limits.txt`. CI took 2,997 s and 284.8 core-minutes on
+8 cores, over the 200 core-minutes that a 2-core machine allows (`signoff/pending`).
 
 ## Use
 
@@ -99,7 +107,7 @@ On a fresh machine of this kind (ngspice, Verilator, Icarus, Magic and the SKY13
 under `$PDK_ROOT`):
 
 ```
-make           # the sequencer library for d_cosim and the column's GDS under build/
+make           # the sequencer library for d_cosim, its routed netlist as kit cells and the column's GDS under build/
 make pattern   # writes and reads the pattern at tt
 make test      # installs pytest if it is missing, then runs the tests in tests/
 make seq-bench # the self-checking bench around the model, in Icarus
