@@ -8,9 +8,9 @@ supply (VDDC, also the cells' n-well) toward the VDDL rail so that the lone acce
 write a 1. A read precharges while CLK is low and returns the word on DOUT within the high phase.
 
 Every figure below names the run that made it and says whether it comes from the model, the
-schematic or the extracted column. The runs are ``signoff sim signoff/seastore.toml BENCH
---corner C`` of 2026-12-23 on this circuit, with nominal devices unless a sample count is
-given. Every macro bench simulates the drawn column's extracted netlist, with the blocks around
+schematic or the extracted column. The timing, write-assist, power and standby figures are from CI on a clean clone of commit
+e510bf5 (2026-12-24), each row's worst over its corners and samples, with nominal devices
+unless a sample count is given. Every macro bench simulates the drawn column's extracted netlist, with the blocks around
 it as schematics with estimated wire loads.
 
 Pins
@@ -73,14 +73,14 @@ Timing
      - value
      - run
    * - read access, CLK rise to DOUT (50%), ss, 1.62 V
-     - 3.062 ns at -40 C, 3.056 ns at 85 C (limit 3.5 ns)
+     - 3.069 ns at -40 C, 3.0996 ns at 85 C (limit 3.5 ns)
      - read bench at ss, nominal, extracted column
    * - read access at the other corners
      - not run on this timing outside CI
      - 
    * - write, WL rise to the storage node at 90% (1) or 10% (0) of VDDC, slowest of the
        row's 16 cells
-     - 2.750 ns, the worst of 30 samples at ss (limit 3 ns)
+     - 2.7315 ns, sample 23 of 30 at ss, the worst of five corners (limit 3 ns)
      - write bench at ss, 30 samples, row slice with the extracted column
    * - shortest write high phase, read high phase, low phase and period that the model
        accepts (typed per corner in ``model/clock_limits.txt``)
@@ -115,19 +115,19 @@ both, with CLK high for 5 ns, on a 10 mV grid (model bench, nominal devices, ext
      - run
    * - tt
      - 1.10 V
-     - model bench at tt in the same CI run
+     - model bench at tt, CI of commit e510bf5
    * - ss
      - 0.83 V
-     - model bench at ss in the same CI run
+     - model bench at ss, CI of commit e510bf5
    * - ff
      - 1.27 V
-     - model bench at ff in CI on commit 46878a6
+     - model bench at ff, CI of commit e510bf5
    * - sf
      - 0.94 V
-     - model bench at sf in the same CI run
+     - model bench at sf, CI of commit e510bf5
    * - fs
      - 0.92 V
-     - model bench at fs in the same CI run
+     - model bench at fs, CI of commit e510bf5
 
 Every corner is on the current timing.
 
@@ -145,10 +145,11 @@ Power and standby
      - run
    * - power, writes and reads alternating at 100 MHz, every DIN and DOUT bit toggling, tt,
        1.8 V, 27 C, sequencer excluded, no credit for VDDL sinking
-     - 397.5 uW (limit 400 uW)
+     - 397.58 uW (limit 400 uW)
      - power bench at tt, extracted column
    * - standby, CLK stopped low, worse of all ones and all zeros, ff, 85 C
-     - 0.548 uA (stretch limit 1 uA, met)
+     - 0.552 uA (stretch limit 1 uA, met), the routed sequencer included as the kit's
+       transistors (17 nA of it)
      - leakage bench at ff, 85 C, extracted column
 
 Area
@@ -183,9 +184,9 @@ file given by ``+params=FILE``, which the model bench writes under ``build/model
 corner, and the clock limits from the table given by ``+limits=FILE``. The limits of the write
 are held by the write bench's 30 samples at every corner, those of the read by the read slice's
 30 samples at ss (both temperatures) and its nominal run at ff, and the model bench checks each
-corner's nominal needs against them. tt, sf and fs take the read limits of ss. Its read access agrees with the whole-macro read within 0.39% at tt, 0.005% at ss,
-0.22% at ff, 0.47% at sf and 0.91% at fs (model bench in CI on a clean clone of commit
-46878a6, nominal, extracted column). At 150 MHz the model
+corner's nominal needs against them. tt, sf and fs take the read limits of ss. Its read access
+agrees with the whole-macro read within 0.06% at tt, 0.19% at ss, 0.60% at ff, 0.57% at sf and
+0.57% at fs (model bench in CI on a clean clone of commit e510bf5, nominal, extracted column). At 150 MHz the model
 reads every bit of the read bench's stimulus as unknown at ss, as the transistors fail there.
 
 Read margin against the 6T
