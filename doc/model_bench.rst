@@ -188,9 +188,9 @@ write of 1 and one of both writes, where the searches that the typed table repla
 Figures
 -------
 
-From ``signoff sim signoff/seastore.toml model --corner C --out build/signoff/model-C -j 1`` at
-tt, ss and ff on 2026-12-24, nominal devices, extracted column, with the typed table of that date.
-sf and fs were not run in this form.
+From the model bench in CI on a clean clone of commit e510bf5 (2026-12-24), at all five corners,
+nominal devices, extracted column, with the typed table of that commit (its parameter files
+under ``build/model/``).
 
 .. list-table::
    :header-rows: 1
@@ -205,32 +205,50 @@ sf and fs were not run in this form.
      - macro access
      - error
    * - tt
-     - 2.302
+     - 2.325
      - 1.912
-     - 0.230
-     - 0.254
+     - 0.231
+     - 0.253
      - 0.223
-     - 2.556
-     - 2.562
-     - 0.23%
+     - 2.578
+     - 2.577
+     - 0.06%
    * - ss
-     - 2.636
+     - 2.646
      - 2.077
      - 0.323
-     - 0.430
-     - 0.333
-     - 3.066
-     - 3.062
-     - 0.14%
+     - 0.429
+     - 0.332
+     - 3.075
+     - 3.069
+     - 0.19%
    * - ff
-     - 2.126
+     - 2.138
      - 1.848
      - 0.171
      - 0.206
      - 0.159
-     - 2.332
-     - 2.325
-     - 0.31%
+     - 2.344
+     - 2.330
+     - 0.60%
+   * - sf
+     - 2.503
+     - 2.025
+     - 0.267
+     - 0.368
+     - 0.277
+     - 2.871
+     - 2.855
+     - 0.57%
+   * - fs
+     - 2.534
+     - 2.001
+     - 0.287
+     - 0.318
+     - 0.297
+     - 2.852
+     - 2.868
+     - 0.57%
 
 The nominal needs, the typed limits and their margins, with the highest writing VDDL:
 
@@ -244,23 +262,35 @@ The nominal needs, the typed limits and their margins, with the highest writing 
      - period
      - vddl_max_v
    * - tt
-     - 2.199 of 3.08 (0.881)
-     - 1.737 of 2.0 (0.263)
-     - 0.291 of 1.1 (0.809)
-     - 5.857 of 6.1 (0.243)
+     - 2.198 of 2.3 (0.102)
+     - 1.764 of 2.3 (0.536)
+     - 0.323 of 1.1 (0.777)
+     - 5.861 of 5.95 (0.089)
      - 1.10
    * - ss
-     - 3.574 of 4.76 (1.186)
-     - 2.014 of 2.2 (0.186)
-     - 0.409 of 1.3 (0.891)
-     - 7.824 of 8.1 (0.276)
+     - 3.570 of 4.85 (1.280)
+     - 2.136 of 2.3 (0.164)
+     - 0.410 of 1.3 (0.890)
+     - 7.837 of 8.1 (0.263)
      - 0.83
    * - ff
-     - 1.827 of 3.08 (1.253)
-     - 1.567 of 2.0 (0.433)
-     - 0.237 of 1.1 (0.863)
-     - 5.677 of 6.1 (0.423)
+     - 1.822 of 1.9 (0.078)
+     - 1.605 of 1.7 (0.095)
+     - 0.241 of 1.1 (0.859)
+     - 5.683 of 5.8 (0.117)
      - 1.27
+   * - sf
+     - 2.834 of 3.15 (0.316)
+     - 1.942 of 2.3 (0.358)
+     - 0.350 of 1.3 (0.950)
+     - 7.644 of 7.95 (0.306)
+     - 0.94
+   * - fs
+     - 2.811 of 3.05 (0.239)
+     - 1.984 of 2.3 (0.316)
+     - 0.351 of 1.3 (0.949)
+     - 6.756 of 6.95 (0.194)
+     - 0.92
 
 Times are in ns (need of limit, margin in parentheses) and VDDL in V. The model's access comes
 from LEN at these corners, since SO rises before LEN. At ss the highest writing VDDL is 0.83 V, so
@@ -269,8 +299,10 @@ the 0.8 V rail has 30 mV to spare against the 50 mV of the row ``vddl_headroom``
 Run times
 ---------
 
-Each simulation ran on one thread on a machine whose 8 cores were all busy with other
-simulations, as in CI. The model in Icarus takes under 0.1 s.
+In CI on a clean clone of commit e510bf5 the bench took 337 to 498 s a corner (ff the longest),
+34.1 core-minutes for the five, against 82 with the bisections. The table below is from the
+bench's first runs at tt, ss and ff. Each simulation ran on one thread on a machine whose 8
+cores were all busy with other simulations, as in CI. The model in Icarus takes under 0.1 s.
 
 .. list-table::
    :header-rows: 1
