@@ -608,6 +608,11 @@ Pairs of nominal runs, before and after, with the extracted column (``signoff si
 at ss and -40 C, 0.10257 and 0.1025 ns at ff (the narrow replica). Transient iterations fell to
 45 to 66% of before.
 
+The write figure carries a few tens of ps of step-placement error. A reference CLK source with
+no load, added for the phase measures, moved write_ns by 12 ps through its breakpoints alone,
+and trtol 2 in place of 1 moved it by 59 ps (trtol 4 by 110 ps), so the write bench stays at
+trtol 1.
+
 Standby with the sequencer
 --------------------------
 
@@ -680,6 +685,11 @@ WLEN now goes through minimum gates, and the worst of 30 samples at ss writes in
 **LEN was too early at ff.** With the replica cell's pull-down as wide as the cell's, LEN led
 the slowest SO by 0.165 ns at ss but by 0.074 ns at ff, 1.98 V and -40 C, under the 0.1 ns that
 len_margin asks. The pull-down is now 0.64 um, which gives 0.103 ns at ff and 0.245 ns at ss.
+
+**The phase measures found no CLK in the write bench.** ``write_phase.sp`` times every edge
+from CLK, but the row slice's sources stand for the sequencer's outputs and no node ``clk``
+existed, and both decks saved only their own measures' nodes. The write bench now carries a CLK
+reference with no load, and both decks save every node that their measures read.
 
 **The write bench's operating point settled on a false state at ff.** With the supplies up
 from the start and bypass on, gmin stepping settled 26 of 30 ff samples with every gate near
