@@ -884,8 +884,13 @@ write bench did not fall. Its transient iterations fell to 60 to 70% of before, 
 run still takes 3,977 iterations at about 5.8 ms each (trtol 1 rejects 27% of its time points),
 and parsing the row slice's kit devices costs about 8 s a run. The pattern now costs 131 against
 102 core-minutes, with no change to its deck or the macro other than the replica's pull-down:
-its fastest run took 1,016 s against 775 s in the run before. A pair of pattern runs at tt, one with each
-replica, is recorded below. The pattern alone is 46% of CI, so it is the next place to cut.
+its fastest run took 1,016 s against 775 s in the run before. Three pattern runs at tt, three at
+once on an otherwise idle machine after CI (``signoff sim ... pattern --corner tt``), took
+1,005 s with this commit, 958 s with the narrow replica and 985 s with the harness as it was
+before the sequencer's netlist split it, all with 0 errors. Neither change explains the rise,
+which is the machine's: the write bench's iterations fell by a third with no change in its time.
+Core-minutes measured on one machine therefore compare only roughly with another's. The pattern
+alone is 46% of CI, so it is the next place to cut.
 
 Kit facts
 ---------
