@@ -212,8 +212,8 @@ def read_limits(text, corner, source="the limits table"):
     four numbers above zero, and the corner must have exactly one row."""
     rows = {}
     for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if not fields or fields[0].startswith("#"):
+        fields = line.split("#", 1)[0].split()
+        if not fields:
             continue
         if len(fields) != 1 + len(LIMITS):
             raise BenchError(f"{source} line {number} is not a corner and {len(LIMITS)} limits")

@@ -9,9 +9,8 @@ import pathlib
 import re
 import sys
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-LIMITS = ROOT / "model" / "clock_limits.txt"
-COLUMNS = ("write_high_ns", "read_high_ns", "low_ns", "period_ns")
+import model
+
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 # margin printed: (limit column, need printed by the bench)
@@ -37,30 +36,16 @@ def number(text, what):
     return value
 
 
-def read_limits(path):
-    """Each corner's limits from the table, in ns."""
+def read_limits(path, corner):
+    """The corner's limits from the table, in ns, read as the model bench reads them."""
     try:
         text = pathlib.Path(path).read_text()
     except OSError as error:
         raise MarginError(f"cannot read the clock limits: {error}") from None
-    table = {}
-    for line_number, line in enumerate(text.splitlines(), 1):
-        fields = line.split("#", 1)[0].split()
-        if not fields:
-            continue
-        where = f"{path} line {line_number}"
-        if len(fields) != 1 + len(COLUMNS):
-            raise MarginError(f"{where} has {len(fields)} fields, not {1 + len(COLUMNS)}")
-        corner = fields[0]
-        if corner in table:
-            raise MarginError(f"{where} repeats corner {corner}")
-        values = [number(field, f"{where}, {column}") for field, column in zip(fields[1:], COLUMNS)]
-        if any(value <= 0 for value in values):
-            raise MarginError(f"{where} has a limit that is not positive")
-        table[corner] = dict(zip(COLUMNS, values))
-    if not table:
-        raise MarginError(f"{path} has no corners")
-    return table
+    try:
+        return model.read_limits(text, corner, str(path))
+    except model.BenchError as error:
+        raise MarginError(str(error)) from None
 
 
 def read_needs(path):
@@ -98,17 +83,15 @@ def margins(needs, limits):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--limits", default=str(LIMITS), help="the typed clock limits")
+    parser.add_argument("--limits", default=str(model.LIMITS_TABLE), help="the typed clock limits")
     args = parser.parse_args(argv)
     try:
         corner = os.environ.get("SIGNOFF_CORNER", "")
         folder = os.environ.get("SIGNOFF_DIR", "")
         if not corner or not folder:
             raise MarginError("SIGNOFF_CORNER and SIGNOFF_DIR must be set")
-        table = read_limits(args.limits)
-        if corner not in table:
-            raise MarginError(f"corner {corner} is not in {args.limits}")
-        result = margins(read_needs(pathlib.Path(folder) / "run.log"), table[corner])
+        limits = read_limits(args.limits, corner)
+        result = margins(read_needs(pathlib.Path(folder) / "run.log"), limits)
     except MarginError as error:
         print(f"phase_margin: {error}", file=sys.stderr)
         return 1
