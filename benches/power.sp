@@ -1,4 +1,4 @@
-seastore power: writes and reads alternating at 100 MHz, every DIN and DOUT bit toggling
+seastore power: writes and reads alternating at 100 MHz, every DIN and DOUT bit toggling, then with the data held
 .include $ROOT/benches/harness.sp
 
 .param tclk=10n
@@ -10,8 +10,15 @@ seastore power: writes and reads alternating at 100 MHz, every DIN and DOUT bit 
 vclk clk_s 0 pulse(0 {vdd} {tstart - tedge/2} {tedge} {tedge} {tclk/2 - tedge} {tclk})
 vwe we_s 0 pulse({vdd} 0 {tstart + tskew} {tedge} {tedge} {tclk - tedge} {2*tclk})
 vadr adr_s 0 pulse(0 {vdd} {tstart + tclk + tskew} {tedge} {tedge} {2*tclk - tedge} {4*tclk})
-vodd odd_s 0 pulse(0 {vdd} {tstart + tclk + tskew} {tedge} {tedge} {2*tclk - tedge} {4*tclk})
-veven even_s 0 pulse({vdd} 0 {tstart + tclk + tskew} {tedge} {tedge} {2*tclk - tedge} {4*tclk})
+* The data toggles with the address up to cycle 12 and then holds 5555, so cycles 16 to 19
+* write and read the same words as the cycles before them.
+.func change(k) {tstart + k*tclk + tskew}
+vodd odd_s 0 pwl(0 0 {change(1)} 0 {change(1) + tedge} {vdd} {change(3)} {vdd} {change(3) + tedge} 0
++ {change(5)} 0 {change(5) + tedge} {vdd} {change(7)} {vdd} {change(7) + tedge} 0
++ {change(9)} 0 {change(9) + tedge} {vdd} {change(11)} {vdd} {change(11) + tedge} 0)
+veven even_s 0 pwl(0 {vdd} {change(1)} {vdd} {change(1) + tedge} 0 {change(3)} 0 {change(3) + tedge} {vdd}
++ {change(5)} {vdd} {change(5) + tedge} 0 {change(7)} 0 {change(7) + tedge} {vdd}
++ {change(9)} {vdd} {change(9) + tedge} 0 {change(11)} 0 {change(11) + tedge} {vdd})
 ra0 adr_s a0_s 1
 ra1 adr_s a1_s 1
 ra2 adr_s a2_s 1
@@ -35,7 +42,7 @@ rd15 odd_s d15_s 1
 
 .save v(vdd_s) v(vddl_s) v(vdd) i(vsup) i(vlow) v(dout0) v(dout1)
 
-.tran 50p {tstart + 12*tclk} 0 0.5n
+.tran 50p {tstart + 20*tclk} 0 0.5n
 
 .control
 .include $ROOT/benches/supply_probes.sp

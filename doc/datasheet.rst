@@ -147,10 +147,28 @@ Power and standby
        1.8 V, 27 C, sequencer excluded, no credit for VDDL sinking
      - 397.58 uW (limit 400 uW)
      - power bench at tt, extracted column
+   * - energy of a write, every DIN bit toggling, tt, 1.8 V, 27 C, from one CLK rise to the next
+     - 4.42 pJ
+     - power bench at tt, extracted column
+   * - energy of a read, every DOUT bit toggling, tt
+     - 3.53 pJ
+     - power bench at tt, extracted column
+   * - energy of a write of the word already held, DIN unchanged, tt
+     - 4.39 pJ
+     - power bench at tt, extracted column
+   * - energy of a read, DOUT unchanged, tt
+     - 2.48 pJ
+     - power bench at tt, extracted column
    * - standby, CLK stopped low, worse of all ones and all zeros, ff, 85 C
      - 0.552 uA (stretch limit 1 uA, met), the routed sequencer included as the kit's
        transistors (17 nA of it)
      - leakage bench at ff, 85 C, extracted column
+
+Each energy is both supplies' charge from one CLK rise to the next, averaged over the bench's
+writes and reads. A write and a read together take the power figure times two cycles (7.95 pJ
+for 397.6 uW). A read that changes every DOUT bit costs 1.04 pJ more than one that changes none,
+which is the 16 pins of 20 fF charged to 1.8 V. Writing a word that is already held saves
+little, since the bitlines, drivers and timing lines move as for any write.
 
 Area
 ----

@@ -892,6 +892,29 @@ which is the machine's: the write bench's iterations fell by a third with no cha
 Core-minutes measured on one machine therefore compare only roughly with another's. The pattern
 alone is 46% of CI, so it is the next place to cut.
 
+**Where the pattern's iterations go.** We stopped the pattern at ff, -40 C and 1.98 V every
+0.25 ns over its first four cycles (writes) and read the iteration and time-point counts at
+each stop (``rusage``, 2026-12-24, extracted column). Idle slices take 2.5 to 3 iterations a
+point. The slice from 0.6 to 1.3 ns after CLK falls takes 11 to 20 iterations a point and about
+27% of a cycle's iterations: WR_I falls, WEN and the 16 write drivers turn off, PRE_N falls and
+16 bitlines precharge at once while the row's VDDC is restored. In that slice WR_I, WLEN_I,
+PRE_I and ctrl's ``wen_a`` change sign from point to point by 5 to 60 mV, the trapezoidal rule's
+ringing on stiff nodes. Three more trials (the first two on 20 cycles at ff) did not cut the run:
+
+* ``xmu`` of 0.4 and 0.3 (the damped trapezoidal rule) gave 35,912 and 38,641 Newton
+  iterations against 37,550, and on the write bench at ss 4,015 and 3,930 against 3,977.
+* The sequencer as the routed block's kit cells (``harness_cells.sp``) in place of d_cosim gave
+  37,798 iterations over 3,567 time points against 37,550 over 4,179, and took 350 s against
+  242 s, since its 47 cells add devices to every iteration.
+* Run alone, the write at ss (sample 1) took 8.1 to 12.7 s of user time; with eight copies at
+  once 10.4 to 15.3 s (means 9.6 and 13.2 s). In CI the same runs averaged 22.6 s beside the
+  pattern runs, so CI's core-minutes on eight cores read 1.4 to 2 times what the runs cost alone.
+
+The pattern and the write now cost what their transistors and time points cost. The cuts of
+the model bench, the read slice and the leakage bench, the solver settings above and these
+trials are the three recorded attempts at the 200 core-minutes, which stay on the pending list
+(``ci_budget``, ``pattern_runtime``) with CI's figures.
+
 Kit facts
 ---------
 

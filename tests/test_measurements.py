@@ -395,6 +395,27 @@ def test_power_sinking_vdd_earns_no_credit(tmp_path):
     assert run["power_uw"] == pytest.approx(8.0, rel=1e-4)
 
 
+def test_energy_known_answer(tmp_path):
+    run = simulate(tmp_path, "measure_power.sp")
+    assert not run.errors, run.errors
+    drawn = 100e-6 + run["meter_all_a"]
+    vddl_pj = 0.8 * 10e-6 * 10e-9 * 1e12
+
+    def cycle_pj(extra):
+        return 1.8 * (drawn + extra) * 10e-9 * 1e12 + vddl_pj
+
+    assert run["write_pj"] == pytest.approx(cycle_pj(20e-6), rel=1e-3)
+    assert run["read_pj"] == pytest.approx(cycle_pj(-20e-6), rel=1e-3)
+    assert run["write_same_pj"] == pytest.approx(cycle_pj(5e-6), rel=1e-3)
+    assert run["read_same_pj"] == pytest.approx(cycle_pj(15e-6), rel=1e-3)
+
+
+def test_energy_sinking_vddl_earns_no_credit(tmp_path):
+    run = simulate(tmp_path, "measure_power.sp", vddl_load="-10u")
+    drawn = 100e-6 + run["meter_all_a"]
+    assert run["write_pj"] == pytest.approx(1.8 * (drawn + 20e-6) * 10e-9 * 1e12, rel=1e-3)
+
+
 def test_power_missing_probe_fails(tmp_path):
     deck = (CASES / "measure_power.sp").read_text().replace("( xrowsw.mp )", "( xrowsw.mp xnone.mp )")
     run = simulate(tmp_path, None, deck=deck)
@@ -529,7 +550,8 @@ GARBLED = [
     pytest.param("measure_read.sp", "xpin13 dout13", "xpin13 doutx13", "access_ns", {"high": 3.5}, id="read_missing_pin_fails"),
     pytest.param("measure_read_hold.sp", ".tran 1n 285n", ".tran 1n 240n", "errors", {"high": 0}, id="read_hold_short_run_fails"),
     pytest.param("measure_read_hold.sp", "vdout6 dout6", "vdout6 doutx6", "errors", {"high": 0}, id="read_hold_missing_pin_fails"),
-    pytest.param("measure_power.sp", ".tran 0.5n 125n", ".tran 0.5n 100n", "power_uw", {"high": 400}, id="power_short_run_fails"),
+    pytest.param("measure_power.sp", ".tran 0.5n 205n", ".tran 0.5n 100n", "power_uw", {"high": 400}, id="power_short_run_fails"),
+    pytest.param("measure_power.sp", ".tran 0.5n 205n", ".tran 0.5n 200n", "read_same_pj", {}, id="energy_short_run_fails"),
     pytest.param("measure_power.sp", "vlow vddl_s 0", "vlowx vddl_s 0", "power_uw", {"high": 400}, id="power_missing_supply_fails"),
     pytest.param("measure_leakage.sp", ".tran 1n 925n", ".tran 1n 900n", "standby_ua", {"high": 1}, id="leakage_short_run_fails"),
     pytest.param("measure_leakage.sp", "vkidle kidle", "vkidle kidlex", "standby_ua", {"high": 1}, id="leakage_missing_constant_fails"),

@@ -1,4 +1,5 @@
-* power bench figures, after supply_sums.sp: eight cycles after four of warm-up
+* power bench figures, after supply_sums.sp: eight cycles after four of warm-up, then the
+* energies of single operations
 * A measure that fails keeps the value set just before it: 1 W, which fails the power figure.
 
 meas tran tc find v(kclk) at=1n
@@ -19,6 +20,39 @@ let power = max(vdd_uw, 0) + max(vddl_uw, 0)
 echo "power_uw = $&power"
 echo "vdd_uw = $&vdd_uw"
 echo "vddl_uw = $&vddl_uw"
+
+* energy of one operation: each supply's integral from a CLK rise to the next, clamped as
+* above, averaged over the window's writes (even cycles) and reads (odd cycles); cycles 16 to
+* 19 write and read the words that are already there. An integral stops quietly at the end
+* of a short run, so a find at each cycle's end fails it instead.
+let write_pj = 0
+let read_pj = 0
+let write_same_pj = 0
+let read_same_pj = 0
+let k = 4
+while k lt 20
+  let a = t0 + k*tc
+  let b = a + tc
+  let ev = 1
+  let el = 1
+  let reach = -1
+  meas tran reach find v(kclk) at=$&b
+  meas tran ev integ pvdd from=$&a to=$&b
+  meas tran el integ pvddl from=$&a to=$&b
+  let e = (max(ev, 0) + max(el, 0))*1e12
+  let even = (k - 2*floor(k/2)) eq 0
+  let held = k ge 16
+  let counted = (k lt 12) + held
+  let write_pj = write_pj + e*even*(1 - held)*counted/4
+  let read_pj = read_pj + e*(1 - even)*(1 - held)*counted/4
+  let write_same_pj = write_same_pj + e*even*held/2
+  let read_same_pj = read_same_pj + e*(1 - even)*held/2
+  let k = k + 1
+end
+echo "write_pj = $&write_pj"
+echo "read_pj = $&read_pj"
+echo "write_same_pj = $&write_same_pj"
+echo "read_same_pj = $&read_same_pj"
 
 * blocks at the macro's VDD pin
 let pmacro = -v(vdd)*i(vsup)
