@@ -899,7 +899,12 @@ point. The slice from 0.6 to 1.3 ns after CLK falls takes 11 to 20 iterations a 
 27% of a cycle's iterations: WR_I falls, WEN and the 16 write drivers turn off, PRE_N falls and
 16 bitlines precharge at once while the row's VDDC is restored. In that slice WR_I, WLEN_I,
 PRE_I and ctrl's ``wen_a`` change sign from point to point by 5 to 60 mV, the trapezoidal rule's
-ringing on stiff nodes. Three more trials (the first two on 20 cycles at ff) did not cut the run:
+ringing on stiff nodes. At tt the same write cycle has no such slice (1,261 iterations over
+the cycle against 1,738 at ff, with the stops in both), so this slice is most of what ff adds
+in a write. The first collapse delay stage (long channel) dips to -0.48 V when WR_I falls, and
+the write drivers' series node PS rises 0.27 V above VDD. A short inverter pair ahead of that
+stage removed the dip but not the iterations (477 against 491 from 10.4 to 11.6 ns). Three more
+trials (the first two on 20 cycles at ff) did not cut the run:
 
 * ``xmu`` of 0.4 and 0.3 (the damped trapezoidal rule) gave 35,912 and 38,641 Newton
   iterations against 37,550, and on the write bench at ss 4,015 and 3,930 against 3,977.
