@@ -14,6 +14,7 @@ include mk/crossings.mk
 include mk/logic.mk
 include mk/flow.mk
 include mk/datasheet.mk
+include mk/power_account.mk
 
 deps:
 	@for tool in ngspice verilator iverilog vvp magic signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done

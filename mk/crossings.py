@@ -64,8 +64,8 @@ def read_config(path):
         if key not in base:
             raise ValueError(f"{path} and its includes give no {key}")
 
-    return {"base": base, "library": config["library"], "cells": config.get("cell", []),
-            "spice": config.get("spice"), "benches": config["bench"]}
+    return {"base": base, "vars": config.get("vars"), "library": config["library"],
+            "cells": config.get("cell", []), "spice": config.get("spice"), "benches": config["bench"]}
 
 
 def crossing_toml(parts, source):
@@ -73,8 +73,9 @@ def crossing_toml(parts, source):
     lines.append(f"kind = {toml_value(parts['base']['kind'])}")
     lines.append(f"kit = {toml_value(parts['base']['kit'])}")
 
-    tables = [("models", parts["base"].get("models")), ("library", parts["library"]),
-              ("spice", parts["spice"])]
+    # [vars] too, since a bench's deck may be named by one
+    tables = [("vars", parts.get("vars")), ("models", parts["base"].get("models")),
+              ("library", parts["library"]), ("spice", parts["spice"])]
     for name, table in tables:
         if table:
             lines += ["", f"[{name}]"]

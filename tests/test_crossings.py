@@ -107,6 +107,8 @@ def test_project_config_reads(tmp_path):
     written = tomllib.loads(target.read_text())
     assert {"rsnm", "write", "read"} <= {bench["name"] for bench in written["bench"]}
     assert written["library"]["cells"] == parts["library"]["cells"]
+    # a deck named by one of [vars] still finds it
+    assert written["vars"] == parts["vars"] and written["vars"]["power_deck"] == "benches/power.sp"
 
 
 def test_config_without_benches_fails(tmp_path):
