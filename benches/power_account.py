@@ -17,9 +17,6 @@ FIXTURE_WIDTH_UM = 1.0
 
 # Rows of the table, the column's four under one bench figure
 BLOCKS = ("ctrl", "bitlines", "write", "sense", "replica", "dout", "rowdec", "rowsw")
-TITLES = {"ctrl": "ctrl lines and chains", "bitlines": "bitlines", "write": "write drivers",
-          "sense": "sense", "replica": "replica", "dout": "DOUT pins and latches",
-          "rowdec": "rowdec and wordlines", "rowsw": "rowsw and VDDC"}
 COLUMN = ("bitlines", "write", "sense", "replica")
 
 # Nets by name, first match wins. A VDD channel's power goes to the block of the net that it
@@ -201,7 +198,7 @@ def read_netlist(paths):
 def read_element(words, where):
     kind = words[0][0].lower()
     if kind in "rvia":
-        return None
+        return ("other", words[0].lower(), [], where)
     positional, params = split_params(words[1:])
     if kind == "c":
         if len(positional) != 3 or params:
@@ -271,6 +268,11 @@ class Flat:
         for kind, name, nodes, *rest in elements:
             where = rest[-1]
             path = prefix + name
+            if kind == "other":
+                # the harness's sources and resistors carry no charge of the macro's
+                if path.startswith("xmac."):
+                    raise AccountError(f"{where}: {name} in the macro is neither a device nor a capacitor")
+                continue
             if kind == "c":
                 self.capacitors.append((path, [node(n) for n in nodes], number(rest[0], names, where)))
                 continue
@@ -546,6 +548,14 @@ def rising_legs(wave, least):
     return legs
 
 
+def above_ground(wave):
+    """Each step's share that lies above ground."""
+    step = numpy.diff(wave)
+    above = numpy.diff(numpy.maximum(wave, 0.0))
+    flat = ((wave[1:] + wave[:-1]) / 2 >= 0.0).astype(float)
+    return numpy.divide(above, step, out=flat, where=step != 0)
+
+
 def average_c(window, vector):
     wave = window[vector]
     return (wave[1:] + wave[:-1]) / 2
@@ -559,6 +569,11 @@ def account(flat, window, vdd, overlap):
     where it grows, so a capacitance between two nets that rise together charges nothing, and
     one to a net that falls as this one rises charges twice the swing.
 
+    A rise that stays under half VDD is a disturbance that the node's NMOS holds, so only its
+    part above ground counts: the NMOS brings the node back from below ground. A full rise
+    counts from its low, however far under ground, as the pull-up lifts all of it, and the part
+    above VDD counts too, as charge that leaves the node there offsets what came in.
+
     Every net counts at VDD, those charged through the sense header (VSENSE and SO) and the
     restore switch (VDDC and the cells' nodes) too, since their charge comes from VDD. The
     collapse only returns charge into VDDL, which the power bench gives no credit, so no net
@@ -567,6 +582,7 @@ def account(flat, window, vdd, overlap):
     volts = {net: window[f"v({net})"] for net in flat.terminals}
     steps = {net: numpy.diff(wave) for net, wave in volts.items()}
     legs = {net: rising_legs(volts[net], 0.1 * vdd) for net in nets}
+    share = {net: above_ground(volts[net]) for net in nets}
     floor_nets = {net for net in nets if re.fullmatch(FLOOR_NETS, net)}
     charge = {net: [0.0, 0.0] for net in nets}
 
@@ -574,8 +590,11 @@ def account(flat, window, vdd, overlap):
         """The charge of one capacitance on NET over each of its rises, where it grows."""
         if not legs[net]:
             return
-        total = numpy.concatenate(([0.0], numpy.cumsum(per_step)))
-        charge[net][part] += sum(max(total[high] - total[low], 0.0) for low, high in legs[net])
+        full = numpy.concatenate(([0.0], numpy.cumsum(per_step)))
+        above = numpy.concatenate(([0.0], numpy.cumsum(per_step * share[net])))
+        for low, high in legs[net]:
+            total = above if volts[net][high] < vdd / 2 else full
+            charge[net][part] += max(total[high] - total[low], 0.0)
 
     def across(part, one, other, capacitance):
         for near, far in ((one, other), (other, one)):
@@ -610,7 +629,8 @@ def account(flat, window, vdd, overlap):
 
     scale = vdd / window.length * 1e6
     energy = {net: (floor * scale, load * scale) for net, (floor, load) in charge.items()}
-    swings = {net: float(sum(volts[net][high] - volts[net][low] for low, high in legs[net]))
+    swings = {net: float(sum(volts[net][high] - (max(volts[net][low], 0.0) if volts[net][high] < vdd / 2
+                                                 else volts[net][low]) for low, high in legs[net]))
               for net in nets}
     return floor_nets, energy, swings
 
@@ -724,11 +744,12 @@ def report(rows, measured, bench, window, overlap):
     lines.append(line("total", sum(measured.values()), total(BLOCKS)))
     channels = total(BLOCKS)["channel"]
     lines += [f"{'power_uw':<10}{bench['power_uw']:10.3f}",
-              f"{'outside':<10}{bench['power_uw'] - channels:10.3f}   power_uw less the channels: "
-              "source resistor, and VDD charge through no device channel",
+              f"{'outside':<10}{bench['power_uw'] - channels:10.3f}   power_uw less the channels, "
+              "the source resistor and VDD charge through no device channel",
               "",
-              "The channel is what VDD gives through the block's devices, and the remainder is what "
-              "the nets' charge leaves of it: short-circuit and leakage.",
+              "The channel is the power that VDD gives through the devices feeding the block's nets. "
+              "The remainder is the part that no net's charge takes up, which is short-circuit and "
+              "leakage.",
               "",
               "floor nets, and the largest overheads in uW, with fF a net over its rising swings"]
     for block in BLOCKS:

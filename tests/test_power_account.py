@@ -233,6 +233,20 @@ def test_coupling_counts_the_charge_across_it(tmp_path):
                                              uw(4e-15, 1.0) + others, abs=1e-3)
 
 
+def test_disturbance_counts_above_ground_and_a_full_rise_from_its_low(tmp_path):
+    # ALPHA bumps from -0.5 to 0.5 V, under half VDD, and BETA rises from -0.5 to 1.5 V
+    waves = (CASES / "power_account_waves.txt").read_text().replace(
+        "v(xmac.xctrl.alpha) pwl 0 0 49.95n 0 50.05n 1 125n 1",
+        "v(xmac.xctrl.alpha) pwl 0 -0.5 49.95n -0.5 50.05n 0.5 125n 0.5").replace(
+        "v(xmac.xctrl.beta) pwl 0 0 49.95n 0 50.05n 1 125n 1",
+        "v(xmac.xctrl.beta) pwl 0 -0.5 49.95n -0.5 50.05n 1.5 125n 1.5")
+    status, output, errors = account(tmp_path, waves_text=waves)
+    assert status == 0, errors
+    ctrl = items(blocks(output), "ctrl")
+    assert ctrl["xctrl.alpha"] == pytest.approx(uw(5e-15, 0.5), abs=6e-4)
+    assert ctrl["xctrl.beta"] == pytest.approx(uw(4e-15, 2.0), abs=6e-4)
+
+
 def test_vddl_counts_only_when_it_delivers(tmp_path):
     log = (CASES / "power_account_log.txt").read_text().replace("vddl_uw = -10", "vddl_uw = 2.5")
     status, output, errors = account(tmp_path, log_text=log)
@@ -326,6 +340,7 @@ def test_one_missing_list_of_the_raw_files_fails(tmp_path):
     "XQ O I VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15",
     "XM O I VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=2",
     "cm WLEN VSS 1f m=2",
+    "rleak WLEN VSS 1meg",
 ])
 def test_netlist_line_that_cannot_be_read_fails(tmp_path, line):
     cells = (CASES / "power_account_cells.spice").read_text().replace(
@@ -345,6 +360,14 @@ def test_vector_missing_from_the_raw_file_fails(tmp_path, vector):
     status, output, errors = account(tmp_path, drop=(vector,))
     assert status != 0 and not blocks(output)
     assert "no vector" in errors and vector in errors
+
+
+def test_device_flavour_without_a_fixture_fails(tmp_path):
+    cells = (CASES / "power_account_cells.spice").read_text().replace(
+        "cwire WLEN VSS 10f", "cwire WLEN VSS 10f\nXQ WLEN DOUT0 VSS VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5")
+    status, output, errors = account(tmp_path, cells_text=cells)
+    assert status != 0 and not blocks(output)
+    assert "nfet_03v3_nvt" in errors
 
 
 @pytest.mark.parametrize("figure", ["power_uw", "vddl_uw", "ctrl_uw"])
