@@ -1,5 +1,7 @@
 """The power account script on a small case with a known answer, and its analysis deck against
 the power bench."""
+import contextlib
+import io
 import os
 import pathlib
 import re
@@ -69,12 +71,23 @@ def write_raw(path, vectors, time):
     path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + table.astype("<f8").tobytes())
 
 
+def run_script(*args):
+    """The script's exit status, output and errors, run in this process for speed."""
+    out, errors = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(errors):
+        try:
+            status = power_account.main([str(arg) for arg in args])
+        except power_account.AccountError as error:
+            print(f"power_account: {error}", file=sys.stderr)
+            status = 1
+    return status, out.getvalue(), errors.getvalue()
+
+
 def saved_lists(tmp_path, deck, cells):
     """The lists of vectors that the script gives the deck to save, one raw file each."""
     out = tmp_path / "account_vectors.cmd"
-    result = subprocess.run([sys.executable, str(SCRIPT), "saves", "--out", str(out), str(deck),
-                             str(cells)], capture_output=True, text=True, timeout=60)
-    assert result.returncode == 0, result.stderr
+    status, _, errors = run_script("saves", "--out", out, deck, cells)
+    assert status == 0, errors
     lists = {}
     for line in out.read_text().splitlines()[1:]:
         match = re.fullmatch(r"set account_vectors_(\d+) = \( (\$account_vectors_\d+ )?(.*?) ?\)", line)
@@ -107,19 +120,14 @@ def case(tmp_path, cells_text=None, waves_text=None, log_text=None, drop=(), raw
 
 
 def account(tmp_path, run=None, **changes):
-    folder = run or case(tmp_path, **changes)
-    result = subprocess.run([sys.executable, str(SCRIPT), "account", str(folder)],
-                            capture_output=True, text=True, timeout=60)
-    return result.returncode, result.stdout, result.stderr
+    return run_script("account", run or case(tmp_path, **changes))
 
 
 def saves(folder, cells_text):
     (folder / "cells.spice").write_text(cells_text)
     out = folder.parent / "v.cmd"
-    result = subprocess.run([sys.executable, str(SCRIPT), "saves", "--out", str(out),
-                             str(folder / "run.sp"), str(folder / "cells.spice")],
-                            capture_output=True, text=True, timeout=60)
-    return result, out
+    status, _, errors = run_script("saves", "--out", out, folder / "run.sp", folder / "cells.spice")
+    return status, errors, out
 
 
 ROWS = ("ctrl", "column", "bitlines", "write", "sense", "replica", "dout", "rowdec", "rowsw", "total")
@@ -327,10 +335,9 @@ def test_missing_raw_file_fails(tmp_path):
 def test_one_missing_list_of_the_raw_files_fails(tmp_path):
     folder = case(tmp_path)
     (folder / "account_3.raw").unlink()
-    result = subprocess.run([sys.executable, str(SCRIPT), "account", str(folder)],
-                            capture_output=True, text=True, timeout=60)
-    assert result.returncode != 0 and not blocks(result.stdout)
-    assert "account_3.raw" in result.stderr
+    status, output, errors = account(tmp_path, run=folder)
+    assert status != 0 and not blocks(output)
+    assert "account_3.raw" in errors
 
 
 @pytest.mark.parametrize("line", [
@@ -345,9 +352,9 @@ def test_one_missing_list_of_the_raw_files_fails(tmp_path):
 def test_netlist_line_that_cannot_be_read_fails(tmp_path, line):
     cells = (CASES / "power_account_cells.spice").read_text().replace(
         "cwire WLEN VSS 10f", "cwire WLEN VSS 10f\n" + line)
-    result, out = saves(case(tmp_path, raw=False), cells)
-    assert result.returncode != 0 and not out.exists()
-    assert "cells.spice" in result.stderr
+    status, errors, out = saves(case(tmp_path, raw=False), cells)
+    assert status != 0 and not out.exists()
+    assert "cells.spice" in errors
 
 
 @pytest.mark.parametrize("vector", [
@@ -379,6 +386,7 @@ def test_figure_missing_from_the_log_fails(tmp_path, figure):
 
 
 def test_truncated_raw_file_fails(tmp_path):
+    # through the command line, as make runs it
     folder = case(tmp_path)
     raw = folder / "account_0.raw"
     raw.write_bytes(raw.read_bytes()[:-8])
@@ -391,9 +399,9 @@ def test_truncated_raw_file_fails(tmp_path):
 def test_macro_node_of_no_block_fails(tmp_path):
     cells = (CASES / "power_account_cells.spice").read_text().replace(
         "cwire WLEN VSS 10f", "cwire WLEN VSS 10f\ncstray STRAY VSS 1f")
-    result, out = saves(case(tmp_path, raw=False), cells)
-    assert result.returncode != 0 and not out.exists()
-    assert "xmac.stray" in result.stderr
+    status, errors, out = saves(case(tmp_path, raw=False), cells)
+    assert status != 0 and not out.exists()
+    assert "xmac.stray" in errors
 
 
 # the saves and the analysis deck
