@@ -507,10 +507,10 @@ def overlaps(raw, flavours, vdd):
         raise AccountError(f"{raw.path}: {len(ramp)} time points in the overlap fixture's sweep")
     result = {}
     for flavour in sorted(flavours):
-        current, drain_name, intrinsic = (raw.values[ramp, raw.column(name)]
+        current, drain, intrinsic = (raw.values[ramp, raw.column(name)]
                                           for name in fixture_vectors(flavour))
         supplied = -float(numpy.sum((current[1:] + current[:-1]) / 2 * numpy.diff(time[ramp])))
-        swing = drain_name[-1] - drain_name[0]
+        swing = drain[-1] - drain[0]
         if abs(swing) < 0.5 * vdd:
             raise AccountError(f"the overlap fixture's {flavour} drain swings {swing:.3f} V")
         intrinsic = intrinsic * charge_polarity("sky130_fd_pr__" + flavour)
