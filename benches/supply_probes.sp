@@ -40,6 +40,7 @@ foreach device xph1 xph2 xph3 xph4
 end
 
 * rowdec: predecode, then the row gates and drivers
+* The predecode's pass gates have their source on WLEN and CLP, so ctrl's drivers carry them.
 set probes_rowdec = ( )
 foreach bit 0 1 2 3
   set probes_rowdec = ( $probes_rowdec xrowdec.xpa$bit[1].msky130_fd_pr__pfet_01v8_hvt )
@@ -51,7 +52,7 @@ foreach bit 0 1 2 3
   set probes_rowdec = ( $probes_rowdec xrowdec.xpqh$bit[1].msky130_fd_pr__pfet_01v8_hvt )
 end
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  foreach device xpwa xpwb xpwc xpsa xpsb xpsc
+  foreach device xpwa xpwb xpsa xpsb
     set probes_rowdec = ( $probes_rowdec xrowdec.xrow$row[1].$device[1].msky130_fd_pr__pfet_01v8 )
   end
   foreach device xpwd xpsd

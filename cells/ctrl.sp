@@ -118,14 +118,14 @@ xwlwi wlw_n wlw VDD VSS ctrl_invh wn=0.42 wp=0.84
 * sense output has settled, so a bitline read as 0 does not discharge for the rest of the high
 * phase.
 xwl RD_I lp1 wlw wlen_n VDD VSS ctrl_aoi21
-xwlb wlen_n WLEN VDD VSS ctrl_invl wn=2.5 wp=6.5 $ 16 row gates and 60 um of line
+xwlb wlen_n WLEN VDD VSS ctrl_invl wn=2.5 wp=6.5 $ rowdec's four pass gates and the selected line, 60 um and four row gates
 
 * replica wordline enable, reads only
 xrwl RD_I lp1 rwl_n VDD VSS ctrl_nand2
 xrwlb rwl_n RWLEN VDD VSS ctrl_invh $ one row gate in the replica
 
 * CLP driver
-xclb clp_n CLP VDD VSS ctrl_invl wn=2.0 wp=4.5 $ 16 row-select gates and 60 um of line
+xclb clp_n CLP VDD VSS ctrl_invl wn=2.0 wp=4.5 $ rowdec's four pass gates and the selected line, 60 um and four row-select gates
 
 * WEN driver: whole write phase, held until the write wordline has fallen
 xwri WR_I wr_n VDD VSS ctrl_inv

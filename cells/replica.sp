@@ -2,11 +2,13 @@
 .subckt replica RWLEN PRE_N RSO VSENSE VDD VSS
 
 * replica wordline, driven as a row's wordline with its address always selected
-xdrv RWLEN VSS VDD VDD RWL rsel VDD VSS rowdrv
+xdrv RWLEN VSS VDD RWL rsel VDD VSS rowdrv
 
 * cell holding 0: the access device and the Q side pull-down with QB at VDD
 XA1 RBL RWL RQ1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as the cell's N3
-XD1 RQ1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.05 l=0.45 ad=0.305 as=0.305 pd=2.68 ps=2.68 $ the cell's N1 width, weaker by length; LEN trails the slowest sense output by 0.117 ns at ff, 1.98 V and -40 C
+* A row's WLEN passes a pass gate in the predecode and the replica's does not, so the replica's
+* pull-down is longer than the cell alone asks.
+XD1 RQ1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.05 l=0.55 ad=0.305 as=0.305 pd=2.68 ps=2.68 $ the cell's N1 width, weaker by length; LEN trails the slowest sense output by 0.119 ns at ff, 1.98 V and -40 C
 
 * The other 15 cells of a column as one access device on the bitline and one on the wordline,
 * each drawn 15 cells wide with the cells' junction areas summed.
