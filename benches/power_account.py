@@ -22,11 +22,12 @@ COLUMN = ("bitlines", "write", "sense", "replica")
 # Nets by name, first match wins. A VDD channel's power goes to the block of the net that it
 # feeds, so the sense header, which sits in ctrl but feeds VSENSE, counts with the sense. The
 # cells' own nodes go with rowsw, since the collapsed row's cells are charged from VDDC on
-# restore, and so does VDDC with its well.
+# restore, and so does VDDC with its well. The predecode's WLEN and CLP lines are ctrl's lines
+# passed on through a pass gate, so they count with ctrl.
 NET_BLOCKS = [
     (r"xmac\.xcol\d+\.xcell\d+[._].*", "rowsw"),
     (r"xmac\.(vddc\d+|xrowsw\d+\..*|xrowwell\d+\..*)", "rowsw"),
-    (r"xmac\.(pre_n|wlen|clp|wen|len|rwlen|xctrl\..*)", "ctrl"),
+    (r"xmac\.(pre_n|wlen|clp|wen|len|rwlen|xctrl\..*|xrowdec\.(wlen|clp)\d+)", "ctrl"),
     (r"xmac\.xcol\d+\.bl", "bitlines"),
     (r"xmac\.xcol\d+\.xwrite[._].*", "write"),
     (r"xmac\.(rso|xreplica\..*)", "replica"),
@@ -36,7 +37,7 @@ NET_BLOCKS = [
 ]
 
 # what must switch: the ctrl lines' wire, the bitlines, the DOUT pins, the wordlines and VDDC
-FLOOR_NETS = r"xmac\.(pre_n|wlen|clp|wen|len|xcol\d+\.bl|wl\d+|vddc\d+)|dout\d+"
+FLOOR_NETS = r"xmac\.(pre_n|wlen|clp|wen|len|xrowdec\.(wlen|clp)\d+|xcol\d+\.bl|wl\d+|vddc\d+)|dout\d+"
 ARRAY_DEVICE = re.compile(r"\.xcell\d+[._]")
 
 SHOWN = 5
