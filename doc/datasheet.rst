@@ -36,7 +36,8 @@ Pins
      - write data, captured at CLK rise
    * - DOUT[15:0]
      - out
-     - read data; changes at most once a read and holds through writes; 20 fF each
+     - read data; changes at most once a read and holds through writes; 20 fF each; the
+       output latch keeps its state through the pin, so DOUT must not be driven from outside
    * - VDD, VSS
      - supply
      - 1.62 to 1.98 V

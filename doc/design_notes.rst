@@ -270,10 +270,11 @@ high phase with which the row slice's write still lands, found by bisection on a
 (2.10 ns at tt, 3.25 ns at ss, ``signoff sim signoff/seastore.toml model``).
 
 **The planted circuit fault moves the model's LEN-to-DOUT term.** The fault
-``tests/faults/doutlatch_narrow_driver.patch`` types the DOUT pin driver's PMOS at 0.45 um in
-place of 4.5 um, a slip in a block that stays schematic. On a patched copy,
-``signoff sim signoff/seastore.toml read --corner ss --samples 0`` read 4.005 ns at -40 C and
-3.789 ns at 85 C, over the 3.5 ns of read_access, with every bit still read right. The model
+``tests/faults/doutlatch_narrow_driver.patch`` types the DOUT pin driver's PMOS at 0.42 um in
+place of 4.2 um, a slip in a block that stays schematic. On a patched copy of the latch clocked
+by LEN alone (before the predecode change),
+``signoff sim signoff/seastore.toml read --corner ss --samples 0`` read 3.591 ns at -40 C and
+3.575 ns at 85 C, over the 3.5 ns of read_access, with every bit still read right. The model
 bench would take the slower rising DOUT into its dout_rise_ns, so model_access itself cannot
 see the fault, which is why it aims at read_access.
 
@@ -563,6 +564,220 @@ array-wide lines and 13 uW for the wordline. The 320 uW target is missed after t
 
 The clocked latch with wider devices (LENB and the pull-up path) read 3.03 ns at 411.8 uW.
 The power row and the margin row ``power_margin`` stay listed in ``signoff/pending``.
+
+Power against its floor
+-----------------------
+
+``make power-account`` runs the power bench at tt on an analysis deck that saves every macro
+node and every device's terminal charge, and ``benches/power_account.py`` splits each block's
+power into its floor and its overhead. Each net's capacitance comes from the netlist (wire,
+gate, junction and overlap, the overlap per micron taken from a one-device fixture in the same
+run), and its rising swings are counted over CLK cycles 4 to 12, where every DIN and DOUT bit
+toggles. The channel power of VDD through each device goes to the block of the net that it
+feeds. The floor is the charge that has to move: the wire of the five array-wide ctrl lines,
+the bitlines with their cells, the DOUT pins, the wordlines and the rows' VDDC. What no net's
+charge takes up is the remainder (short-circuit and leakage).
+
+On the landed design (``make power-account``, tt, nominal, extracted column, 2026-12-24), with
+the bench's own figure beside it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - bench (uW)
+     - floor (uW)
+     - overhead (uW)
+     - remainder (uW)
+     - largest overheads (uW)
+   * - ctrl lines and chains
+     - 113.3
+     - 21.6
+     - 92.0
+     - -0.4
+     - loads on WLEN 11.7, PRE_N 7.4, LEN 7.0, WEN 6.7, the collapse delay chain 6.4
+   * - column: bitlines
+     - 87.2
+     - 61.3
+     - 18.1
+     - 7.8
+     - precharge, write driver and sense devices on the bitlines 18.1
+   * - column: write drivers
+     - 32.6
+     - 0
+     - 33.2
+     - -0.6
+     - WENB 13.1, the NOR output 9.2, the NAND output 6.9
+   * - column: sense and its supply
+     - 15.6
+     - 0
+     - 17.1
+     - -1.5
+     - SO 12.1, VSENSE 5.0
+   * - column: replica
+     - 11.9
+     - 0
+     - 13.0
+     - -1.1
+     - replica wordline 5.3, replica bitline 5.0
+   * - DOUT pins and latches
+     - 59.0
+     - 27.0
+     - 33.7
+     - -1.6
+     - the pin driver's gate 12.5, the local LENB 6.1, the storage node 5.8
+   * - rowdec and wordlines
+     - 41.6
+     - 8.9
+     - 35.1
+     - -2.4
+     - predecode lines 10.8 and their gates 8.1, address complements 3.6
+   * - rowsw and VDDC
+     - 36.0
+     - 9.2
+     - 28.7
+     - -1.9
+     - the collapse switch's gate 8.4, its delay node 5.1, the cells' nodes on restore 6.1
+   * - total
+     - 397.5
+     - 128.0
+     - 270.9
+     - -1.6
+     -
+
+The column's four lines split one supply probe, so their bench figure is the account's channel
+power. The negative remainders, up to 2.4 uW a block, are the account's resolution: charge that
+moves between two nets of one block (SO from VSENSE while the header is off) is counted on both.
+The one clear remainder is on the bitlines. In every write of 1 the write driver's output PMOS
+holds the bitline at VDD while the accessed cell passes about 7 uA into the collapsed VDDC and
+from there into VDDL (8.6 uW over the run). That current belongs to the write assist. Leakage
+is under 0.2 uW at tt (the leakage bench at tt reads 0.098 uA).
+
+Only 32% of the power is floor. The overhead is spread over many nets, so no single change
+reaches 320 uW. The largest pieces outside the drawn column are the row decoder's predecode,
+the loads on WLEN and LEN, the DOUT latch's internal nodes and the sense supply's gate.
+
+Changes of structure
+~~~~~~~~~~~~~~~~~~~~
+
+Each change was measured with the power bench at tt, the read bench at ss at both temperatures,
+the read slice at ss over 30 samples at both temperatures and at ff nominal, the leakage bench
+at ff and 85 C, and the pattern at tt (``signoff sim``, 2026-12-24, extracted column). The
+write bench over 30 samples at ss and tt ran on the predecode change only, since the latch
+takes no part in a write.
+
+**The row enable rides the predecode.** WLEN and CLP used to reach all 16 row gates, and each
+row gate was a three-input NAND of the enable and the two predecode lines. Now the A1A0
+predecode steers WLEN and CLP through a transmission gate onto one line of four, and the row
+gate is a two-input NAND of that line and the A3A2 line. The predecode settles 0.3 ns ahead of
+RD_I at ss, so the pass gates are set before the enable rises. The predecode inverters, which
+drove eight row gates each with 9 um PMOS, now drive two pass gates. Power fell from 397.6 to
+383.2 uW (rowdec 41.6 to 27.8 uW), almost all of it in the write cycles, where the address
+changes. WLEN's driver still charges about 50 fF an access, since the four pass gates'
+diffusion (about 24 fF) costs about what the 16 row gates did. Read access at ss became
+3.048 ns at -40 C and 3.095 ns at 85 C (from 3.069 and 3.100). The worst write of 30 samples at
+ss is 2.506 ns, the least write_period_margin 0.085 ns at ss and 0.054 ns at tt, and standby
+0.552 uA. The replica's wordline has no pass gate, so it leads a row's, and the replica's
+pull-down is 1.05/0.55 in place of 1.05/0.45 to keep LEN behind the slowest sense output
+(len_margin_ff 0.119 ns nominal, 0.105 ns least of 30 samples at ff and -40 C, 0.172 ns least of
+30 at ss).
+
+**The DOUT latch is clocked by LEN alone.** The old latch was a clocked inverter into a storage
+node with a keeper, and it made its own LENB in every bit. In the new one each stage can only
+pull down while LEN is high, and every keeper is cut either by LEN or by SOB falling, so no
+stage fights a keeper and no LENB toggles. The pin driver's gate still moves only on a change
+of data. The keepers take their feedback from DOUT itself, which saves a node; the datasheet
+says that DOUT must not be driven from outside. The read of 1 loses two stages, so read access
+at ss became 2.990 ns at -40 C and 3.058 ns at 85 C, and the slowest edge is now the falling
+one. SO carries half the gate it did, which also cut the sense supply by 1.5 uW. Power fell by
+8.2 uW (DOUT 59.0 to 52.5 uW). When a read of 0 follows a read of 0, both pull-down stacks open
+together and the pin driver's gate dips by about 0.18 V at ss before SOB falls; DOUT does not
+move. read_hold at ff and 85 C read 0 errors, and standby is 0.551 uA.
+
+Together the two changes give 375.4 uW and read access of 2.978 ns at -40 C and 3.071 ns at
+85 C at ss. The sense supply was not changed: its header already follows RD_I, and the loss in
+writes of 0 is VSENSE charging the SO nodes while it floats, which the lighter SO load cut.
+
+Design failures met here:
+
+* A narrower WLEN driver (2.0/5.5 in place of 2.5/6.5) with 1.5 um pass-gate NMOS brought the
+  sense outputs 2 ps later and LEN 6 ps earlier at ff, and len_margin_ff fell to 0.111 ns,
+  under its 0.112 ns. A longer replica would have won it back at the cost of read access at ss,
+  which then had 5 ps to spare, so the wider sizes stay.
+* The pin driver's PMOS is 4.2 um. The planted fault narrows it by ten, and below 4.2 um a
+  tenth would be under the kit's 0.42 um minimum, which ngspice rejects as having no model.
+
+The account after both changes (``make power-account``, tt, nominal, extracted column,
+2026-12-24):
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - bench (uW)
+     - floor (uW)
+     - overhead (uW)
+     - remainder (uW)
+     - largest overheads (uW)
+   * - ctrl lines and chains
+     - 112.7
+     - 23.6
+     - 89.4
+     - -0.4
+     - loads on PRE_N 7.4, LEN 6.9, WLEN 6.9, WEN 6.8, the collapse delay chain 6.4
+   * - column: bitlines
+     - 87.3
+     - 61.3
+     - 18.2
+     - 7.8
+     - precharge, write driver and sense devices on the bitlines 18.2
+   * - column: write drivers
+     - 32.6
+     - 0
+     - 33.1
+     - -0.5
+     - WENB 13.1, the NOR output 9.1, the NAND output 6.9
+   * - column: sense and its supply
+     - 14.2
+     - 0
+     - 15.5
+     - -1.3
+     - SO 10.7, VSENSE 4.8
+   * - column: replica
+     - 11.8
+     - 0
+     - 12.9
+     - -1.1
+     - replica wordline 5.3, replica bitline 5.0
+   * - DOUT pins and latches
+     - 52.6
+     - 26.9
+     - 26.6
+     - -1.0
+     - the pin driver's gate 12.0, the pin driver's junctions on DOUT 6.4, SOB 5.2
+   * - rowdec and wordlines
+     - 27.9
+     - 9.0
+     - 19.7
+     - -0.8
+     - the A3A2 predecode lines 4.3, WSEL 3.3, the row gates 2.6
+   * - rowsw and VDDC
+     - 36.1
+     - 9.2
+     - 28.7
+     - -1.9
+     - the collapse switch's gate 8.3, its delay node 5.2, the cells' nodes on restore 6.1
+   * - total
+     - 375.1
+     - 130.0
+     - 244.1
+     - 0.9
+     -
+
+The predecode's WLEN and CLP lines are ctrl's lines passed on, so their wire counts in ctrl's
+floor. What is left above 350 uW sits mostly in the drawn column (the write drivers' logic,
+33 uW, and the devices on the bitlines, 18 uW) and in the collapse switch, which the write work
+reworks with the cell.
 
 Slices and measurements
 -----------------------
