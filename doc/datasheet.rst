@@ -175,11 +175,11 @@ Area
 ----
 
 The drawn column (16 cells with their precharge, write driver and sense) is 2.98 by 91.4 um,
-272.4 um2, from its GDS. The macro is not drawn. We estimate it at about 12,700 um2: 16 columns
-side by side (47.7 by 91.4 um, 4,360 um2), the periphery of 1,006 devices (ctrl, rowdec, 16
-rowsw, 16 doutlatch) at twice the column's 2.87 um2 a device for the wiring of unarrayed logic
-(about 5,800 um2), and the routed sequencer's 50 by 50 um core (2,500 um2, 733 um2 of it
-cells). This is an estimate, not a layout.
+272.4 um2, from its GDS. The macro is not drawn. We estimate it at about 12,500 um2: 16 columns
+side by side (47.7 by 91.4 um, 4,360 um2), the periphery of 976 devices (ctrl, the replica,
+rowdec, 16 rowsw, 16 doutlatch, counted from their netlists) at twice the column's 2.87 um2 a
+device for the wiring of unarrayed logic (about 5,600 um2), and the routed sequencer's 50 by
+50 um core (2,500 um2, 733 um2 of it cells). This is an estimate, not a layout.
 
 Stability and start-up
 ----------------------
