@@ -932,8 +932,8 @@ Crossings
 extracted column, at the crossings of the ranges: ss at 1.62 V and -40 C, ff at 1.62 V and 85 C,
 fs at 1.62 V and -40 C, sf at 1.62 V and 85 C, ff at 1.98 V and -40 C, and the passives against
 the transistors (ss with low resistance and capacitance, ff with high). VDDL is 0.8 V
-throughout. The figures below are from its run of 2026-12-24 on this circuit (the replica
-weakened by length, the gated sense supply), with the write bench as it was before it started
+throughout. The figures below are from its run of 2026-12-24 on this circuit (the row enable
+riding the predecode and the DOUT latch clocked by LEN alone), with the write bench starting
 from ``.ic`` states.
 
 .. list-table::
@@ -949,43 +949,43 @@ from ``.ic`` states.
    * - ss, 1.62 V, -40 C
      - 260.3
      - 512.1
-     - 2.364
-     - 0.226
-     - 3.070
-     - 0.252
+     - 2.358
+     - 0.224
+     - 2.978
+     - 0.214
    * - ff, 1.62 V, 85 C
      - 258.6
      - 458.0
-     - 0.189
-     - 0.195
-     - 2.708
-     - 0.212
+     - 0.187
+     - 0.196
+     - 2.680
+     - 0.213
    * - fs, 1.62 V, -40 C
      - 288.8
      - 539.8
-     - 1.866
-     - 0.188
-     - 2.742
-     - 0.207
+     - 1.861
+     - 0.186
+     - 2.693
+     - 0.178
    * - sf, 1.62 V, 85 C
      - 234.8
      - 425.6
-     - 0.174
+     - 0.172
      - 0.239
-     - 2.841
-     - 0.252
+     - 2.814
+     - 0.253
    * - ff, 1.98 V, -40 C
      - 308.6
      - 565.6
-     - 0.074
+     - 0.073
      - 0.433
-     - 2.334
-     - 0.118
+     - 2.336
+     - 0.119
 
 Every write held both values in all 16 cells of the row, and every read was right. The passive
 crossings gave exactly the figures of their base corners, because no block uses a kit resistor
 or capacitor and the extracted column's capacitors are fixed values. LEN opens at least
-0.118 ns after the slowest sense output, least at ff, 1.98 V and -40 C, which is also the
+0.119 ns after the slowest sense output, least at ff, 1.98 V and -40 C, which is also the
 corner of the len_margin_ff rows. The highest forward bias of a storage node above its collapsed
 well is 0.433 V at that crossing, under the 0.5 V of well_forward_bias. No case failed.
 
