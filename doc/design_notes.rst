@@ -706,6 +706,14 @@ Design failures met here:
   which then had 5 ps to spare, so the wider sizes stay.
 * The pin driver's PMOS is 4.2 um. The planted fault narrows it by ten, and below 4.2 um a
   tenth would be under the kit's 0.42 um minimum, which ngspice rejects as having no model.
+* Fewer and longer delay stages (24 stages in ctrl's chains cut to 14, with lengths of 0.75 to
+  2.0 um matched to the old taps at ss and -40 C) saved 3.6 uW (371.8 uW at tt), but every one
+  of 30 samples at tt failed write_period_margin (-0.172 ns least) and write_high_margin
+  (-0.189 ns). A long stage slows less from tt to ss than a short one, so chains matched at ss
+  run 0.17 to 0.19 ns long at tt, more than the 0.054 ns of period margin there. No three-stage
+  collapse chain matched both corners (L 1.5, 2.0 and 1.0 um was 48 ps short at tt and 205 ps
+  short at ss), so the chains stay as they were. A cut that matches both corners needs mixed
+  lengths in each chain.
 
 The account after both changes (``make power-account``, tt, nominal, extracted column,
 2026-12-24):
