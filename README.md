@@ -115,6 +115,7 @@ make seq-flow  # the sequencer through the stock OpenROAD flow, timed at the slo
 signoff sim signoff/seastore.toml model --corner ss   # the model bench at one corner
 make datasheet-plots datasheet-table   # the datasheet's plots and its 5T and 6T read margins
 make crossings # the short benches at the crossings of the ranges, outside CI
+make power-account  # the power bench at tt with every net saved, split into floor and overhead by block, outside CI
 make layout-png  # doc/column_layout.png from the GDS, with KLayout's Python ($PYTHON_EXE)
 python3 sizing/point.py n1w=1.1   # one point of the bit cell sizing sweep
 ```
@@ -134,8 +135,8 @@ configuration in `signoff/`, then prints `signoff/pending`.
 | `rtl/` | the sequencer `seq` and its d_cosim wrapper `seq_cosim` |
 | `model/` | `seastore.sv`, the timed real-number model of the macro |
 | `flow/` | `seq_flow.sh` with the sequencer's `config.mk`, SDC and timing scripts for the stock flow |
-| `benches/` | ngspice decks with the sign-off's bench names, their measurements in `benches/measure/` (tested on stand-in decks in `tests/cases/`), `harness.sp` around the whole macro, `seqio.sp` for the sequencer in d_cosim, the model bench `model.py` with its block decks in `benches/model/`, and the Icarus benches `seq_reset.sv`, `seq_bench.sv` and `model_read.sv` |
-| `mk/` | make fragments for the sequencer, its flow and bench, the layout, the datasheet and the crossings run |
+| `benches/` | ngspice decks with the sign-off's bench names, their measurements in `benches/measure/` (tested on stand-in decks in `tests/cases/`), `harness.sp` around the whole macro, `seqio.sp` for the sequencer in d_cosim, the model bench `model.py` with its block decks in `benches/model/`, the power account `power_account.py` with its analysis deck, and the Icarus benches `seq_reset.sv`, `seq_bench.sv` and `model_read.sv` |
+| `mk/` | make fragments for the sequencer, its flow and bench, the layout, the datasheet, the crossings run and the power account |
 | `signoff/` | the macro's and the column's configurations, the locked limits and the pending list |
 | `tests/` | tests of the measurement scripts, the sequencer and the model, and the planted faults |
 | `doc/` | datasheet, design notes, sizing window, design review, the flow and the model bench, plots and their scripts in `doc/plots/` |
