@@ -378,9 +378,12 @@ the drawn column.
    * - 56
      - Power was 397.4 uW against 400 uW, with no room for the drawn periphery's wiring.
      - serious
-     - Power is analysed against its floor and cut by changes of structure. Not yet: the power
-       work follows this one.
-     - power; power_margin (pending)
+     - Power is analysed against its floor (``make power-account``, 32% of the landed design's
+       power was floor) and cut by changes of structure: the row enable steered by the
+       predecode, and a DOUT latch clocked by LEN alone, from 397.6 to 375.4 uW at tt with read
+       access at ss no slower. Not yet at the 350 uW that the drawn periphery needs: longer
+       delay stages, the third attempt, failed the write margins at tt.
+     - power; power_margin (pending); read_access_bound; the floor tables in the design notes
    * - 57
      - CI took about 339 core-minutes, which a 2-core machine cannot finish in 120 minutes.
      - serious
