@@ -10,7 +10,7 @@ write a 1. A read precharges while CLK is low and returns the word on DOUT withi
 Every figure below names the run that made it and says whether it comes from the model, the
 schematic or the extracted column. The timing, write-assist, power and standby figures are from CI on a clean clone of commit
 e510bf5 (2026-12-24), each row's worst over its corners and samples, with nominal devices
-unless a sample count is given. Every macro bench simulates the drawn column's extracted netlist, with the blocks around
+unless a sample count is given. They predate the row enable steered by the predecode and the DOUT latch clocked by LEN alone; CI of commit b48d801, with both, gave 375.41 uW at tt, read access of 3.0705 ns at ss and 85 C and standby of 0.5504 uA, which README's table carries, and the rows below are not yet retaken from it. Every macro bench simulates the drawn column's extracted netlist, with the blocks around
 it as schematics with estimated wire loads.
 
 Pins
