@@ -188,9 +188,10 @@ write of 1 and one of both writes, where the searches that the typed table repla
 Figures
 -------
 
-From the model bench in CI on a clean clone of commit e510bf5 (2026-12-24), at all five corners,
-nominal devices, extracted column, with the typed table of that commit (its parameter files
-under ``build/model/``).
+From the model bench on this circuit (``signoff sim signoff/seastore.toml model --corner
+tt,ss,ff,sf,fs``, 2026-12-24, the tree of CI's commit b48d801 with the read-path block's start
+state set), at all five corners, nominal devices, extracted column, with the typed table of that
+commit (its parameter files under ``build/model/``).
 
 .. list-table::
    :header-rows: 1
@@ -205,50 +206,50 @@ under ``build/model/``).
      - macro access
      - error
    * - tt
-     - 2.325
-     - 1.912
-     - 0.231
-     - 0.253
-     - 0.223
-     - 2.578
-     - 2.577
-     - 0.06%
+     - 2.318
+     - 1.915
+     - 0.219
+     - 0.189
+     - 0.212
+     - 2.530
+     - 2.551
+     - 0.84%
    * - ss
-     - 2.646
-     - 2.077
-     - 0.323
-     - 0.429
-     - 0.332
-     - 3.075
-     - 3.069
-     - 0.19%
+     - 2.633
+     - 2.108
+     - 0.310
+     - 0.299
+     - 0.319
+     - 2.952
+     - 2.978
+     - 0.87%
    * - ff
-     - 2.138
-     - 1.848
-     - 0.171
-     - 0.206
-     - 0.159
-     - 2.344
-     - 2.330
-     - 0.60%
+     - 2.133
+     - 1.845
+     - 0.163
+     - 0.156
+     - 0.153
+     - 2.289
+     - 2.336
+     - 2.01%
    * - sf
-     - 2.503
-     - 2.025
-     - 0.267
-     - 0.368
-     - 0.277
-     - 2.871
-     - 2.855
-     - 0.57%
+     - 2.493
+     - 2.039
+     - 0.256
+     - 0.232
+     - 0.268
+     - 2.761
+     - 2.791
+     - 1.07%
    * - fs
-     - 2.534
-     - 2.001
-     - 0.287
-     - 0.318
-     - 0.297
-     - 2.852
-     - 2.868
-     - 0.57%
+     - 2.526
+     - 2.010
+     - 0.271
+     - 0.264
+     - 0.278
+     - 2.804
+     - 2.838
+     - 1.20%
 
 The nominal needs, the typed limits and their margins, with the highest writing VDDL:
 
@@ -262,34 +263,34 @@ The nominal needs, the typed limits and their margins, with the highest writing 
      - period
      - vddl_max_v
    * - tt
-     - 2.198 of 2.3 (0.102)
-     - 1.764 of 2.3 (0.536)
-     - 0.323 of 1.1 (0.777)
-     - 5.861 of 5.95 (0.089)
+     - 2.200 of 2.3 (0.100)
+     - 1.725 of 2.3 (0.575)
+     - 0.315 of 1.1 (0.785)
+     - 5.859 of 5.95 (0.091)
      - 1.10
    * - ss
-     - 3.570 of 4.85 (1.280)
-     - 2.136 of 2.3 (0.164)
-     - 0.410 of 1.3 (0.890)
-     - 7.837 of 8.1 (0.263)
+     - 3.598 of 4.85 (1.252)
+     - 2.024 of 2.3 (0.276)
+     - 0.377 of 1.3 (0.923)
+     - 7.840 of 8.1 (0.260)
      - 0.83
    * - ff
      - 1.822 of 1.9 (0.078)
-     - 1.605 of 1.7 (0.095)
-     - 0.241 of 1.1 (0.859)
+     - 1.593 of 1.7 (0.107)
+     - 0.219 of 1.1 (0.881)
      - 5.683 of 5.8 (0.117)
      - 1.27
    * - sf
-     - 2.834 of 3.15 (0.316)
-     - 1.942 of 2.3 (0.358)
-     - 0.350 of 1.3 (0.950)
-     - 7.644 of 7.95 (0.306)
+     - 2.846 of 3.15 (0.304)
+     - 1.879 of 2.3 (0.421)
+     - 0.341 of 1.3 (0.959)
+     - 7.639 of 7.95 (0.311)
      - 0.94
    * - fs
-     - 2.811 of 3.05 (0.239)
-     - 1.984 of 2.3 (0.316)
-     - 0.351 of 1.3 (0.949)
-     - 6.756 of 6.95 (0.194)
+     - 2.813 of 3.05 (0.237)
+     - 1.946 of 2.3 (0.354)
+     - 0.356 of 1.3 (0.944)
+     - 6.757 of 6.95 (0.193)
      - 0.92
 
 Times are in ns (need of limit, margin in parentheses) and VDDL in V. The model's access comes
@@ -299,8 +300,8 @@ the 0.8 V rail has 30 mV to spare against the 50 mV of the row ``vddl_headroom``
 Run times
 ---------
 
-In CI on a clean clone of commit e510bf5 the bench took 337 to 498 s a corner (ff the longest),
-34.1 core-minutes for the five, against 82 with the bisections. The table below is from the
+In CI on a clean clone of commit b48d801 the bench took 294 to 522 s a corner (ff the longest),
+32.6 core-minutes for the five, against 82 with the bisections. The table below is from the
 bench's first runs at tt, ss and ff. Each simulation ran on one thread on a machine whose 8
 cores were all busy with other simulations, as in CI. The model in Icarus takes under 0.1 s.
 

@@ -264,6 +264,10 @@ cso15 so15 0 2.88f
 .ic v(xrow3c13.q)={vdd} v(xrow3c13.qb)=0 v(xrow12c13.q)=0 v(xrow12c13.qb)={vdd}
 .ic v(xrow3c14.q)=0 v(xrow3c14.qb)={vdd} v(xrow12c14.q)={vdd} v(xrow12c14.qb)=0
 .ic v(xrow3c15.q)={vdd} v(xrow3c15.qb)=0 v(xrow12c15.q)=0 v(xrow12c15.qb)={vdd}
+* The operating point needs gmin stepping at sf and ff and can settle with LEN and PRE_N part
+* way up, which leaves the replica bitline unprecharged for the first read. LEN and PRE_N start
+* low and the replica bitline high, as a precharge leaves them.
+.ic v(len)=0 v(pre_n)=0 v(xreplica.rbl)={vdd} v(rso)=0
 .ic v(xcol.xcell0.q)=0 v(xcol.xcell0.qb)={vdd}
 .ic v(xcol.xcell1.q)=0 v(xcol.xcell1.qb)={vdd}
 .ic v(xcol.xcell2.q)=0 v(xcol.xcell2.qb)={vdd}
