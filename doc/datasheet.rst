@@ -8,10 +8,11 @@ supply (VDDC, also the cells' n-well) toward the VDDL rail so that the lone acce
 write a 1. A read precharges while CLK is low and returns the word on DOUT within the high phase.
 
 Every figure below names the run that made it and says whether it comes from the model, the
-schematic or the extracted column. The timing, write-assist, power and standby figures are from CI on a clean clone of commit
-e510bf5 (2026-12-24), each row's worst over its corners and samples, with nominal devices
-unless a sample count is given. They predate the row enable steered by the predecode and the DOUT latch clocked by LEN alone; CI of commit b48d801, with both, gave 375.41 uW at tt, read access of 3.0705 ns at ss and 85 C and standby of 0.5504 uA, which README's table carries, and the rows below are not yet retaken from it. Every macro bench simulates the drawn column's extracted netlist, with the blocks around
-it as schematics with estimated wire loads.
+schematic or the extracted column. The timing, write-assist, power and standby figures are
+from CI on a clean clone of commit b48d801 (2026-12-24), each row's worst over its corners and
+samples, with nominal devices unless a sample count is given. Every macro bench simulates the
+drawn column's extracted netlist, with the blocks around it as schematics with estimated wire
+loads.
 
 Pins
 ----
@@ -74,14 +75,14 @@ Timing
      - value
      - run
    * - read access, CLK rise to DOUT (50%), ss, 1.62 V
-     - 3.069 ns at -40 C, 3.0996 ns at 85 C (limit 3.5 ns)
+     - 2.978 ns at -40 C, 3.0705 ns at 85 C (limit 3.5 ns)
      - read bench at ss, nominal, extracted column
    * - read access at the other corners
      - not run on this timing outside CI
      - 
    * - write, WL rise to the storage node at 90% (1) or 10% (0) of VDDC, slowest of the
        row's 16 cells
-     - 2.7315 ns, sample 23 of 30 at ss, the worst of five corners (limit 3 ns)
+     - 2.5029 ns, sample 29 of 30 at ss, the worst of five corners (limit 3 ns)
      - write bench at ss, 30 samples, row slice with the extracted column
    * - shortest write high phase, read high phase, low phase and period that the model
        accepts (typed per corner in ``model/clock_limits.txt``)
@@ -116,19 +117,19 @@ both, with CLK high for 5 ns, on a 10 mV grid (model bench, nominal devices, ext
      - run
    * - tt
      - 1.10 V
-     - model bench at tt, CI of commit e510bf5
+     - model bench at tt, CI of commit b48d801
    * - ss
      - 0.83 V
-     - model bench at ss, CI of commit e510bf5
+     - model bench at ss, CI of commit b48d801
    * - ff
      - 1.27 V
-     - model bench at ff, CI of commit e510bf5
+     - model bench at ff, CI of commit b48d801
    * - sf
      - 0.94 V
-     - model bench at sf, CI of commit e510bf5
+     - model bench at sf, CI of commit b48d801
    * - fs
      - 0.92 V
-     - model bench at fs, CI of commit e510bf5
+     - model bench at fs, CI of commit b48d801
 
 Every corner is on the current timing.
 
@@ -146,29 +147,30 @@ Power and standby
      - run
    * - power, writes and reads alternating at 100 MHz, every DIN and DOUT bit toggling, tt,
        1.8 V, 27 C, sequencer excluded, no credit for VDDL sinking
-     - 397.58 uW (limit 400 uW)
+     - 375.41 uW (limit 400 uW)
      - power bench at tt, extracted column
    * - energy of a write, every DIN bit toggling, tt, 1.8 V, 27 C, from one CLK rise to the next
-     - 4.42 pJ
+     - 4.14 pJ
      - power bench at tt, extracted column
    * - energy of a read, every DOUT bit toggling, tt
-     - 3.53 pJ
+     - 3.37 pJ
      - power bench at tt, extracted column
    * - energy of a write of the word already held, DIN unchanged, tt
-     - 4.39 pJ
+     - 4.10 pJ
      - power bench at tt, extracted column
    * - energy of a read, DOUT unchanged, tt
-     - 2.48 pJ
+     - 2.45 pJ
      - power bench at tt, extracted column
    * - standby, CLK stopped low, worse of all ones and all zeros, ff, 85 C
-     - 0.552 uA (stretch limit 1 uA, met), the routed sequencer included as the kit's
+     - 0.550 uA (stretch limit 1 uA, met), the routed sequencer included as the kit's
        transistors (17 nA of it)
      - leakage bench at ff, 85 C, extracted column
 
 Each energy is both supplies' charge from one CLK rise to the next, averaged over the bench's
-writes and reads. A write and a read together take the power figure times two cycles (7.95 pJ
-for 397.6 uW). A read that changes every DOUT bit costs 1.04 pJ more than one that changes none,
-which is the 16 pins of 20 fF charged to 1.8 V. Writing a word that is already held saves
+writes and reads. A write and a read together take the power figure times two cycles (7.51 pJ
+for 375.4 uW). A read that changes every DOUT bit costs 0.92 pJ more than one that changes none.
+The 16 pins of 20 fF charged to 1.8 V alone take 1.04 pJ, so a read that keeps its data still
+moves some charge inside the latches. Writing a word that is already held saves
 little, since the bitlines, drivers and timing lines move as for any write.
 
 Area
@@ -204,8 +206,9 @@ corner, and the clock limits from the table given by ``+limits=FILE``. The limit
 are held by the write bench's 30 samples at every corner, those of the read by the read slice's
 30 samples at ss (both temperatures) and its nominal run at ff, and the model bench checks each
 corner's nominal needs against them. tt, sf and fs take the read limits of ss. Its read access
-agrees with the whole-macro read within 0.06% at tt, 0.19% at ss, 0.60% at ff, 0.57% at sf and
-0.57% at fs (model bench in CI on a clean clone of commit e510bf5, nominal, extracted column). At 150 MHz the model
+agrees with the whole-macro read within 0.84% at tt, 0.87% at ss, 2.01% at ff, 1.08% at sf and
+1.20% at fs (model bench, ``signoff sim`` at five corners, 2026-12-24, nominal, extracted
+column, with the read-path block's start state set). At 150 MHz the model
 reads every bit of the read bench's stimulus as unknown at ss, as the transistors fail there.
 
 Read margin against the 6T

@@ -704,6 +704,13 @@ Design failures met here:
   sense outputs 2 ps later and LEN 6 ps earlier at ff, and len_margin_ff fell to 0.111 ns,
   under its 0.112 ns. A longer replica would have won it back at the cost of read access at ss,
   which then had 5 ps to spare, so the wider sizes stay.
+* After these changes the model's read access at sf came out 9.67% slower than the whole
+  macro's (CI of commit b48d801), against 0.57% before. The model bench's read-path block found
+  its operating point only by gmin stepping at sf and ff, and at sf it settled with LEN and
+  PRE_N part way up, so precharge stayed off and the replica bitline entered the first read at
+  0.52 V. LEN then opened 2.795 ns after CLK in that read against 2.491 ns in the second read
+  and 2.520 ns in the whole macro. The block now starts with LEN and PRE_N low and the replica
+  bitline high (``.ic``), and the model is within 1.08% at sf and 2.01% at worst (ff).
 * The pin driver's PMOS is 4.2 um. The planted fault narrows it by ten, and below 4.2 um a
   tenth would be under the kit's 0.42 um minimum, which ngspice rejects as having no model.
 * Fewer and longer delay stages (24 stages in ctrl's chains cut to 14, with lengths of 0.75 to
@@ -1000,11 +1007,11 @@ well is 0.433 V at that crossing, under the 0.5 V of well_forward_bias. No case 
 CI runs
 -------
 
-Every run that CI makes, from its run on a clean clone of commit e510bf5 on 2026-12-24
-(``/usr/bin/time -v bash .ci/run``, rc 0, 2,997 s, 16,735 s of user and 353 s of system time,
-284.8 core-minutes). Each ngspice run takes one thread, and the sign-off runs eight at once on
+Every run that CI makes, from its run on a clean clone of commit b48d801 on 2026-12-24
+(``/usr/bin/time -v bash .ci/run``, rc 0, 2,599 s, 15,585 s of user and 374 s of system time,
+266.0 core-minutes). Each ngspice run takes one thread, and the sign-off runs eight at once on
 the 8 cores, so the times are as CI ran them, from each run's folder, and the core-minutes sum
-them. The column before is the CI run of commit 46878a6; the budget is the architecture's aim.
+them. The column before is the CI run of commit e510bf5; the budget is the architecture's aim.
 
 .. list-table::
    :header-rows: 1
@@ -1024,81 +1031,87 @@ them. The column before is the CI run of commit 46878a6; the budget is the archi
    * - rsnm (5T and 6T in one deck), 30 samples at five corners
      - 150
      - 0.8 to 1.8 s
-     - 2.3
      - 2.6
+     - 3.3
      - 2
    * - write, 30 samples at five corners, all 16 cells timed
      - 150
-     - 14.6 to 36.3 s (22.6 s mean)
-     - 58.5
+     - 18.2 to 41.5 s (27.8 s mean)
      - 56.5
+     - 69.5
      - 30
    * - read, ss at -40 and 85 C
      - 2
-     - 131 and 155 s
-     - 4.0
+     - 144 and 171 s
      - 4.8
+     - 5.2
      - 9 with power and read_hold
-   * - power, tt
+   * - power, tt (20 cycles, from 4 before)
      - 1
-     - 290 s
-     - 3.9
+     - 453 s
      - 4.8
+     - 7.6
      - 
    * - read_hold, ff at 85 C
      - 1
-     - 249 s
-     - 3.3
+     - 186 s
      - 4.1
+     - 3.1
      - 
    * - leakage, ff at 85 C, the sequencer as transistors
      - 1
-     - 336 s
-     - 14.3
+     - 280 s
      - 5.6
+     - 4.7
      - 5
    * - pattern at five corners, and at ss with the 6.667 ns clock
      - 6
-     - 1,016 to 2,249 s (ff 2,249 s)
-     - 101.5
+     - 748 to 1,768 s (ff 1,768 s)
      - 130.7
+     - 105.8
      - 70
    * - read_slice, 30 samples at ss at -40 and 85 C, nominal at ss and ff
      - 62
-     - 21 to 36 s (28.9 s mean)
-     - 52.8
+     - 15 to 34 s (23.5 s mean)
      - 29.9
+     - 24.3
      - 28
    * - model bench, five corners (block runs, nominal write and read slice, VDDL search, its own whole-macro read)
      - 5
-     - 337 to 498 s a corner (ff 498 s)
-     - 82.2
+     - 294 to 522 s a corner (ff 522 s)
      - 34.1
+     - 32.6
      - 30
    * - seq_reset, seq_bench, seq_flow
      - 3
      - 0 to 60 s
-     - 1.0
+     - about 1
      - about 1
      - 
    * - faults (logic on seq_bench, cell on rsnm, doutlatch on read at ss)
      - 3
-     - 166 s in all
-     - about 5
+     - 118 s in all
      - 8.7
+     - 6.0 for the two circuit faults
      - 
    * - build (the routed sequencer netlist included) and tests
      - 
      - about 2 min
-     - 
+     - about 2
      - about 2
      - 
    * - total
      - 
      - 
-     - about 330
      - 284.8 (2,997 s wall)
+     - 266.0 (2,599 s wall)
      - 180 (200 at most)
+
+CI of b48d801 took 266.0 core-minutes against 284.8 for e510bf5. With the predecode enable and
+the new DOUT latch, the pattern fell from 131 to 106 core-minutes and the write bench rose from
+57 to 70. These runs were not repeated alone, so how much of each move is the circuit and how
+much the machine's load is not known. The power bench runs 20 cycles for the energies of a held
+word (7.6 core-minutes). The paragraphs below the table give the figures of e510bf5.
 
 CI is over both of its budgets: 284.8 against 200 core-minutes, and 50 minutes against 40 on
 8 cores. The model bench fell from 82 to 34 core-minutes (nominal needs in place of bisections),

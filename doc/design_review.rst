@@ -389,6 +389,6 @@ the drawn column.
      - serious
      - The model bench takes its phase needs from nominal runs in place of bisections, the
        slices start from ``.ic`` states without warm-up cycles, and the leakage bench settles
-       only as long as its current needs. Not yet met: CI of commit e510bf5 took 284.8
-       core-minutes, the pattern (131) and the write bench (57) being the rest to cut.
+       only as long as its current needs. Not yet met: CI of commit b48d801 took 266.0
+       core-minutes, the pattern (106) and the write bench (70) being the rest to cut.
      - the table of CI runs in the design notes; ``ci_budget`` in ``signoff/pending``

@@ -71,7 +71,7 @@ the macro's figures and plots.
 | power | mean power, no credit for a sinking rail | at most 400 uW | 375.41 uW | tt, power bench |
 | power_margin (project) | the same | at most 320 uW | missed, three attempts in the design notes | tt |
 | read_access_bound (project) | read access at ss, both temperatures | at most 3.10 ns | 3.0705 ns | ss, 85 C |
-| model_access | model's read access against the transistors' | at most 10% | 9.674% | sf (least 0.84%), model bench |
+| model_access | model's read access against the transistors' | at most 10% | 2.008% | ff (0.84% tt, 0.87% ss, 1.08% sf, 1.20% fs), model bench |
 | leakage (stretch), standby_margin (project) | standby, worse of all ones and all zeros, sequencer included | at most 1 uA | 0.5504 uA | ff, 85 C, leakage bench |
 | standby_state (project) | cells and sequencer outputs off their standby state | 0 | 0 | ff, 85 C |
 | pattern_150mhz (stretch) | pattern errors at ss, 6.667 ns clock | 0 | 260 (missed, stretch) | ss |
@@ -82,7 +82,7 @@ the macro's figures and plots.
 | read_advantage (project) | mean rsnm of the 5T less the iso-area 6T's | at least 0 | -216.5 mV (not met, out of reach) | tt, 30 samples, schematic cells |
 | well_forward_bias (project) | storage node above its collapsed well | at most 0.5 V | 0.4652 V | ff, sample 9, write bench |
 | read_slice, read_rd_late (project) | DOUT bits wrong | 0 | 0 in 62 runs | read slice at ss (30 samples, both temperatures) and ff |
-| len_margin (project) | LEN after the slowest SO | at least 0.1 ns | 0.1744 ns | ss, -40 C, read slice |
+| len_margin (project) | LEN after the slowest SO | at least 0.1 ns | 0.1744 ns | ss, -40 C, sample 9, read slice |
 | len_margin_ff, len_margin_ff_spread (project) | the same at ff, 1.98 V, -40 C, nominal | at least 0.1 and 0.112 ns | 0.1199 ns | ff, read slice |
 | write_high_margin, write_period_margin (project) | typed write high phase and period less each sample's need | at least 0 | 0.049 ns, 0.0518 ns | ff sample 12, tt sample 17, write bench |
 | read_high_margin, read_low_margin (project) | typed read high phase and low phase less each sample's need | at least 0 | 0.14 ns, 0.8323 ns | ss, 85 C sample 21 and -40 C sample 17, read slice |
