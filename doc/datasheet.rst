@@ -5,7 +5,9 @@ seastore is a 256-bit single-port SRAM macro, 16 words of 16 bits, on SKY130, fo
 accelerator's operand scratchpad. Its bit cell is an asymmetric 5T: a 6T with one access device
 removed and a wide pull-down on the accessed side. A write collapses the selected row's cell
 supply (VDDC, also the cells' n-well) toward the VDDL rail so that the lone access device can
-write a 1. A read precharges while CLK is low and returns the word on DOUT within the high phase.
+write a 1. A read precharges while CLK is low. At 100 MHz (CLK high for 5 ns) DOUT is valid
+within the high phase. With a shorter high phase DOUT is valid one access time after CLK rises,
+which can be after CLK falls, and it holds until the next read.
 
 Every figure below names the run that made it and says whether it comes from the model, the
 schematic or the extracted column. The timing, write-assist, power and standby figures are

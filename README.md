@@ -46,9 +46,10 @@ with Verilator.
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | VDDL | supply | write-assist rail, 0.8 V |
 
-A read returns the word on DOUT within the high phase of the clock. A write of a whole word
-collapses that row's VDDC toward VDDL, opens the wordline, and restores VDDC before the
-wordline falls.
+At 100 MHz, with CLK high for 5 ns, a read returns the word on DOUT within the high phase. With
+a shorter high phase DOUT is valid one access time after CLK rises, which can be after CLK
+falls, and it holds until the next read. A write of a whole word collapses that row's VDDC
+toward VDDL, opens the wordline, and restores VDDC before the wordline falls.
 
 ## Results
 
