@@ -324,14 +324,14 @@ def expand(path, seen=()):
 
 
 def schematic_probes(text, netlist):
-    """Probes of the column's inner nets written as in the schematic (xcol.xcell5.q), renamed
-    as the extracted column names them (xcol.xcell5_q) where it does."""
+    """Probes of a column's inner nets written as in the schematic (xcol0.xcell5.q), renamed
+    as the extracted column names them (xcol0.xcell5_q) where it does."""
     def rename(match):
         flat = f"{match.group(2)}_{match.group(3)}"
         if re.search(rf"(?<![\w.]){re.escape(flat)}(?![\w.])", netlist):
             return f"{match.group(1)}.{flat}"
         return match.group(0)
-    return re.sub(r"\b(xcol)\.(xcell\d+)\.(\w+)\b", rename, text)
+    return re.sub(r"\b(xcol\d*)\.(xcell\d+)\.(\w+)\b", rename, text)
 
 
 def control_probes(text):

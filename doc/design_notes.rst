@@ -797,17 +797,20 @@ reworks with the cell.
 Slices and measurements
 -----------------------
 
-A slice's row is honest only if each judged net is as heavy as in the macro. On the row and
-read slices each line that crosses the array carries 15 times the extracted column's wire, for
-the 15 schematic columns: WL 0.79, VDDC 1.10 (beside the well's area), PRE_N 0.82, WEN 2.70 and
-VSENSE 0.84 fF a column. Each schematic column's D and SO lines carry one column's 2.71 and
+A slice's row is honest only if each judged net is as heavy as in the macro. The row slice
+(the write bench and the model's write block) holds all 16 columns as the macro instances them,
+each the extracted column, so every written cell carries the drawn cell's coupling and every
+line that crosses the array carries its extracted wire. The read slice keeps one extracted
+column. There each line that crosses the array carries 15 times the extracted column's wire,
+for the 15 schematic columns: WL 0.79, VDDC 1.10 (beside the well's area), PRE_N 0.82, WEN 2.70
+and VSENSE 0.84 fF a column. Each schematic column's D and SO lines carry one column's 2.71 and
 2.88 fF. An idle bitline carries the extracted 14.0 fF of wire and its idle cells' access
-devices as one off lvt device of their summed width and drain area. Every row well in a slice
-takes the 15 schematic cells' well area (83.4 um2) with the strip's 99.1 um edge; in the macro
-it keeps a token area, because Magic gives each drawn cell's well its area capacitance. The
-row slice's other 15 rows have their row switches as transistors, where 100 Ohm resistors
-stood. rowdec's 11 fF a wordline and rowsw's 11 fF a VDDC are gone, because the extracted
-columns carry that metal. The write bench now times all 16 cells of the row for both values.
+devices as one off lvt device of their summed width and drain area. Each of the read slice's
+row wells takes the 15 schematic cells' well area (83.4 um2) with the strip's 99.1 um edge; in
+the macro and the row slice it keeps a token area, because Magic gives each drawn cell's well
+its area capacitance. Both slices' other 15 rows have their row switches as transistors.
+rowdec's 11 fF a wordline and rowsw's 11 fF a VDDC are gone, because the extracted columns
+carry that metal. The write bench times all 16 cells of the row for both values.
 
 The read slice runs at the solver's default step control. Against xtrtol 7 with bypass,
 len_margin moved by up to 24 ps (ss at -40 C: 0.1760 against 0.2004 ns; ff at -40 C: 0.1741
@@ -824,8 +827,8 @@ Slices from set states
 
 The write bench and the read slice used to spend cycles that only stored what the measured
 cycles start from: a write of 0 before the write of 1, and two writes before the two reads. Both
-decks now start from those states by ``.ic`` (the row's cells, column 0's other cells, the
-latches, the sequencer's outputs as CLK low leaves them, the supplies, every row's VDDC and the
+decks now start from those states by ``.ic`` (every cell of the row slice's array, the read
+slice's row cells and column 0's other cells, the latches, the sequencer's outputs as CLK low leaves them, the supplies, every row's VDDC and the
 bitlines) and run two cycles with no operating point (``uic``). The read slice's latches all
 start at 0, so its read of 1 now times all 16 bits, where the power-up left a random subset.
 Each deck saves only the nodes that its measures read, and both print each sample's phase needs

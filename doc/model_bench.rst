@@ -70,8 +70,9 @@ that do not hold their words at the end, and the bench stops unless it is 0. It 
 nodes that its measures read and runs at trtol 1, as the macro read does.
 
 ``write_row.sp`` and the write bench ``benches/write.sp`` include the same row slice,
-``benches/row_slice.sp``. In both the row's 16 cells start at 0 by ``.ic`` with the supplies
-up, so each writes a 1 and then a 0 in two cycles. The write bench also addresses row 5 from the
+``benches/row_slice.sp``, whose 16 columns are each the extracted column. In both the row's 16
+cells start at 0 by ``.ic`` with the supplies up (the write bench sets every other cell of the
+array too), so each writes a 1 and then a 0 in two cycles. The write bench also addresses row 5 from the
 start, as the cycle writing 0 that it replaces did, and starts without an operating point
 (``uic``). In ``write_row.sp`` the bench sets VDDL, thigh (CLK's high phase, and with it the
 falling edges of PRE_I, WLEN_I and WR_I and of the CLK reference) and cycles in every run, and

@@ -545,7 +545,7 @@ def test_rsnm_one_stable_state_reads_zero(tmp_path):
 
 # A garbled stand-in (a run cut short, a node or source renamed away) must fail its figure.
 GARBLED = [
-    pytest.param("measure_write.sp", "xrow5c11 0", "xrow5cx11 0", "write_ns", {"high": 3}, id="write_missing_cell_fails"),
+    pytest.param("measure_write.sp", "xcol11 0", "xcolx11 0", "write_ns", {"high": 3}, id="write_missing_cell_fails"),
     pytest.param("measure_read_slice.sp", "xbit9 dout9 so9", "xbit9 dout9 sox9", "len_margin_ns", {"low": 0.1}, id="read_slice_missing_node_fails"),
     pytest.param("measure_read.sp", "xpin13 dout13", "xpin13 doutx13", "access_ns", {"high": 3.5}, id="read_missing_pin_fails"),
     pytest.param("measure_read_hold.sp", ".tran 1n 285n", ".tran 1n 240n", "errors", {"high": 0}, id="read_hold_short_run_fails"),

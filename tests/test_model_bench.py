@@ -449,14 +449,15 @@ def test_a_garbled_need_fails():
 
 def test_a_need_whose_crossing_never_came_fails():
     text = case("model_write_needs_missed.txt")
-    assert model.log_failures(text, model.may_fail("write"))
+    assert model.log_failures(text)
+    assert model.log_failures(text, model.may_fail("write")) == []
     needs = model.read_figures(text, model.WRITE_NEEDS)
     with pytest.raises(model.BenchError, match="write_high_need_ns is 1000"):
         model.check_needs(needs)
 
 
 def test_sign_off_lets_the_write_fail_its_crossings():
-    assert model.may_fail("write") == ("q1", "q0")
+    assert model.may_fail("write") == ("q1", "q0", "wph_x")
     with pytest.raises(model.BenchError, match="no bench"):
         model.may_fail("no_such_bench")
 
@@ -487,7 +488,7 @@ def test_the_write_bench_and_the_read_slice_keep_their_own_clk():
                                                         slice_extra) = runs.asked
     assert write == "write.sp" and write_extra == ()
     assert slice_extra == ()
-    assert write_may_fail == ("q1", "q0") and slice_may_fail == ("so", "lenon")
+    assert write_may_fail == ("q1", "q0", "wph_x") and slice_may_fail == ("so", "lenon")
     assert write_saves and slice_saves
 
 
@@ -553,6 +554,8 @@ def test_probes_follow_the_extracted_column_names():
     assert model.schematic_probes(deck, extracted) == (
         "bq90 q90 0 v='v(xcol.xcell5_q) - 0.9*v(vddc5)'\n.ic v(xrow5c1.q)=0\n")
     assert model.schematic_probes(deck, ".subckt bitcell5t BL WL VDDC VSS\n") == deck
+    assert model.schematic_probes("meas tran x find v(xcol12.xcell5.qb) at=1n", extracted) == (
+        "meas tran x find v(xcol12.xcell5_qb) at=1n")
 
 
 def test_every_source_that_follows_clk_down_takes_the_high_phase():
@@ -577,7 +580,7 @@ def test_the_model_bench_alone_sets_the_high_phase_of_its_row_slice():
 def test_write_bench_and_row_slice_share_one_slice():
     for deck in (ROOT / "benches" / "write.sp", model.BLOCKS / "write_row.sp"):
         assert "$ROOT/benches/row_slice.sp" in deck.read_text()
-        assert "xrow5c15" in model.expand(deck)
+        assert "\nxcol15 " in model.expand(deck)
     assert "tenable_fall" in model.expand(model.BLOCKS / "write_row.sp")
 
 
@@ -619,8 +622,9 @@ def test_control_probes_expand_a_loop_over_the_columns():
     assert "a" not in probes
 
 
-@pytest.mark.parametrize("deck", ["write.sp", "read_slice.sp"])
-def test_a_phase_deck_saves_every_node_its_control_section_reads(deck):
+@pytest.mark.parametrize("deck, lines", [("write.sp", {"xcol0.bl", "xcol15.bl"}),
+                                         ("read_slice.sp", {"xcol.bl", "bl15"})])
+def test_a_phase_deck_saves_every_node_its_control_section_reads(deck, lines):
     text = model.compose(ROOT / "benches" / deck, "header.spice", __file__,
                          save_control_probes=True)
     body, _, control = text.partition("\n.control\n")
@@ -630,7 +634,7 @@ def test_a_phase_deck_saves_every_node_its_control_section_reads(deck):
             saved.update(re.findall(r"v\(([^()]+)\)", line.lower()))
     probes = set(model.control_probes(text))
     assert probes <= saved
-    assert {"clk", "pre_n", "xcol.bl", "bl15"} <= probes
+    assert {"clk", "pre_n"} | lines <= probes
     assert ".include $ROOT/benches/measure/" not in text
 
 

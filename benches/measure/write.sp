@@ -19,39 +19,39 @@ let wl0 = -1
 meas tran wl1 when v(wl5)=$&half rise=1 from=$&c0 to=$&c1
 meas tran wl0 when v(wl5)=$&half rise=1 from=$&c1 to=$&c2
 
-* the row's 16 cells, column 0's first
-let qcell0 = v(xcol.xcell5.q)
-let qbcell0 = v(xcol.xcell5.qb)
-let qcell1 = v(xrow5c1.q)
-let qbcell1 = v(xrow5c1.qb)
-let qcell2 = v(xrow5c2.q)
-let qbcell2 = v(xrow5c2.qb)
-let qcell3 = v(xrow5c3.q)
-let qbcell3 = v(xrow5c3.qb)
-let qcell4 = v(xrow5c4.q)
-let qbcell4 = v(xrow5c4.qb)
-let qcell5 = v(xrow5c5.q)
-let qbcell5 = v(xrow5c5.qb)
-let qcell6 = v(xrow5c6.q)
-let qbcell6 = v(xrow5c6.qb)
-let qcell7 = v(xrow5c7.q)
-let qbcell7 = v(xrow5c7.qb)
-let qcell8 = v(xrow5c8.q)
-let qbcell8 = v(xrow5c8.qb)
-let qcell9 = v(xrow5c9.q)
-let qbcell9 = v(xrow5c9.qb)
-let qcell10 = v(xrow5c10.q)
-let qbcell10 = v(xrow5c10.qb)
-let qcell11 = v(xrow5c11.q)
-let qbcell11 = v(xrow5c11.qb)
-let qcell12 = v(xrow5c12.q)
-let qbcell12 = v(xrow5c12.qb)
-let qcell13 = v(xrow5c13.q)
-let qbcell13 = v(xrow5c13.qb)
-let qcell14 = v(xrow5c14.q)
-let qbcell14 = v(xrow5c14.qb)
-let qcell15 = v(xrow5c15.q)
-let qbcell15 = v(xrow5c15.qb)
+* the row's 16 cells
+let qcell0 = v(xcol0.xcell5.q)
+let qbcell0 = v(xcol0.xcell5.qb)
+let qcell1 = v(xcol1.xcell5.q)
+let qbcell1 = v(xcol1.xcell5.qb)
+let qcell2 = v(xcol2.xcell5.q)
+let qbcell2 = v(xcol2.xcell5.qb)
+let qcell3 = v(xcol3.xcell5.q)
+let qbcell3 = v(xcol3.xcell5.qb)
+let qcell4 = v(xcol4.xcell5.q)
+let qbcell4 = v(xcol4.xcell5.qb)
+let qcell5 = v(xcol5.xcell5.q)
+let qbcell5 = v(xcol5.xcell5.qb)
+let qcell6 = v(xcol6.xcell5.q)
+let qbcell6 = v(xcol6.xcell5.qb)
+let qcell7 = v(xcol7.xcell5.q)
+let qbcell7 = v(xcol7.xcell5.qb)
+let qcell8 = v(xcol8.xcell5.q)
+let qbcell8 = v(xcol8.xcell5.qb)
+let qcell9 = v(xcol9.xcell5.q)
+let qbcell9 = v(xcol9.xcell5.qb)
+let qcell10 = v(xcol10.xcell5.q)
+let qbcell10 = v(xcol10.xcell5.qb)
+let qcell11 = v(xcol11.xcell5.q)
+let qbcell11 = v(xcol11.xcell5.qb)
+let qcell12 = v(xcol12.xcell5.q)
+let qbcell12 = v(xcol12.xcell5.qb)
+let qcell13 = v(xcol13.xcell5.q)
+let qbcell13 = v(xcol13.xcell5.qb)
+let qcell14 = v(xcol14.xcell5.q)
+let qbcell14 = v(xcol14.xcell5.qb)
+let qcell15 = v(xcol15.xcell5.q)
+let qbcell15 = v(xcol15.xcell5.qb)
 
 * Each cell's storage node against 90% and 10% of its own VDDC. Either write can cross close
 * to WL's 50% point (the write of 1 within 70 ps after it at ff), so the last crossing is

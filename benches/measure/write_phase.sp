@@ -20,55 +20,55 @@ let wph_mid = 0.5*(wph_vd + wph_vl)
 let wph_up = 0.9*wph_vd
 let wph_fail = 1000
 
-* the row's 16 cells, column 0's first, and their bitlines
-let wph_q0 = v(xcol.xcell5.q) - v(xcol.xcell5.qb)
-let wph_q1 = v(xrow5c1.q) - v(xrow5c1.qb)
-let wph_q2 = v(xrow5c2.q) - v(xrow5c2.qb)
-let wph_q3 = v(xrow5c3.q) - v(xrow5c3.qb)
-let wph_q4 = v(xrow5c4.q) - v(xrow5c4.qb)
-let wph_q5 = v(xrow5c5.q) - v(xrow5c5.qb)
-let wph_q6 = v(xrow5c6.q) - v(xrow5c6.qb)
-let wph_q7 = v(xrow5c7.q) - v(xrow5c7.qb)
-let wph_q8 = v(xrow5c8.q) - v(xrow5c8.qb)
-let wph_q9 = v(xrow5c9.q) - v(xrow5c9.qb)
-let wph_q10 = v(xrow5c10.q) - v(xrow5c10.qb)
-let wph_q11 = v(xrow5c11.q) - v(xrow5c11.qb)
-let wph_q12 = v(xrow5c12.q) - v(xrow5c12.qb)
-let wph_q13 = v(xrow5c13.q) - v(xrow5c13.qb)
-let wph_q14 = v(xrow5c14.q) - v(xrow5c14.qb)
-let wph_q15 = v(xrow5c15.q) - v(xrow5c15.qb)
-let wph_z0 = v(xcol.xcell5.q) - 0.1*v(vddc5)
-let wph_z1 = v(xrow5c1.q) - 0.1*v(vddc5)
-let wph_z2 = v(xrow5c2.q) - 0.1*v(vddc5)
-let wph_z3 = v(xrow5c3.q) - 0.1*v(vddc5)
-let wph_z4 = v(xrow5c4.q) - 0.1*v(vddc5)
-let wph_z5 = v(xrow5c5.q) - 0.1*v(vddc5)
-let wph_z6 = v(xrow5c6.q) - 0.1*v(vddc5)
-let wph_z7 = v(xrow5c7.q) - 0.1*v(vddc5)
-let wph_z8 = v(xrow5c8.q) - 0.1*v(vddc5)
-let wph_z9 = v(xrow5c9.q) - 0.1*v(vddc5)
-let wph_z10 = v(xrow5c10.q) - 0.1*v(vddc5)
-let wph_z11 = v(xrow5c11.q) - 0.1*v(vddc5)
-let wph_z12 = v(xrow5c12.q) - 0.1*v(vddc5)
-let wph_z13 = v(xrow5c13.q) - 0.1*v(vddc5)
-let wph_z14 = v(xrow5c14.q) - 0.1*v(vddc5)
-let wph_z15 = v(xrow5c15.q) - 0.1*v(vddc5)
-let wph_bl0 = v(xcol.bl)
-let wph_bl1 = v(bl1)
-let wph_bl2 = v(bl2)
-let wph_bl3 = v(bl3)
-let wph_bl4 = v(bl4)
-let wph_bl5 = v(bl5)
-let wph_bl6 = v(bl6)
-let wph_bl7 = v(bl7)
-let wph_bl8 = v(bl8)
-let wph_bl9 = v(bl9)
-let wph_bl10 = v(bl10)
-let wph_bl11 = v(bl11)
-let wph_bl12 = v(bl12)
-let wph_bl13 = v(bl13)
-let wph_bl14 = v(bl14)
-let wph_bl15 = v(bl15)
+* the row's 16 cells and their bitlines
+let wph_q0 = v(xcol0.xcell5.q) - v(xcol0.xcell5.qb)
+let wph_q1 = v(xcol1.xcell5.q) - v(xcol1.xcell5.qb)
+let wph_q2 = v(xcol2.xcell5.q) - v(xcol2.xcell5.qb)
+let wph_q3 = v(xcol3.xcell5.q) - v(xcol3.xcell5.qb)
+let wph_q4 = v(xcol4.xcell5.q) - v(xcol4.xcell5.qb)
+let wph_q5 = v(xcol5.xcell5.q) - v(xcol5.xcell5.qb)
+let wph_q6 = v(xcol6.xcell5.q) - v(xcol6.xcell5.qb)
+let wph_q7 = v(xcol7.xcell5.q) - v(xcol7.xcell5.qb)
+let wph_q8 = v(xcol8.xcell5.q) - v(xcol8.xcell5.qb)
+let wph_q9 = v(xcol9.xcell5.q) - v(xcol9.xcell5.qb)
+let wph_q10 = v(xcol10.xcell5.q) - v(xcol10.xcell5.qb)
+let wph_q11 = v(xcol11.xcell5.q) - v(xcol11.xcell5.qb)
+let wph_q12 = v(xcol12.xcell5.q) - v(xcol12.xcell5.qb)
+let wph_q13 = v(xcol13.xcell5.q) - v(xcol13.xcell5.qb)
+let wph_q14 = v(xcol14.xcell5.q) - v(xcol14.xcell5.qb)
+let wph_q15 = v(xcol15.xcell5.q) - v(xcol15.xcell5.qb)
+let wph_z0 = v(xcol0.xcell5.q) - 0.1*v(vddc5)
+let wph_z1 = v(xcol1.xcell5.q) - 0.1*v(vddc5)
+let wph_z2 = v(xcol2.xcell5.q) - 0.1*v(vddc5)
+let wph_z3 = v(xcol3.xcell5.q) - 0.1*v(vddc5)
+let wph_z4 = v(xcol4.xcell5.q) - 0.1*v(vddc5)
+let wph_z5 = v(xcol5.xcell5.q) - 0.1*v(vddc5)
+let wph_z6 = v(xcol6.xcell5.q) - 0.1*v(vddc5)
+let wph_z7 = v(xcol7.xcell5.q) - 0.1*v(vddc5)
+let wph_z8 = v(xcol8.xcell5.q) - 0.1*v(vddc5)
+let wph_z9 = v(xcol9.xcell5.q) - 0.1*v(vddc5)
+let wph_z10 = v(xcol10.xcell5.q) - 0.1*v(vddc5)
+let wph_z11 = v(xcol11.xcell5.q) - 0.1*v(vddc5)
+let wph_z12 = v(xcol12.xcell5.q) - 0.1*v(vddc5)
+let wph_z13 = v(xcol13.xcell5.q) - 0.1*v(vddc5)
+let wph_z14 = v(xcol14.xcell5.q) - 0.1*v(vddc5)
+let wph_z15 = v(xcol15.xcell5.q) - 0.1*v(vddc5)
+let wph_bl0 = v(xcol0.bl)
+let wph_bl1 = v(xcol1.bl)
+let wph_bl2 = v(xcol2.bl)
+let wph_bl3 = v(xcol3.bl)
+let wph_bl4 = v(xcol4.bl)
+let wph_bl5 = v(xcol5.bl)
+let wph_bl6 = v(xcol6.bl)
+let wph_bl7 = v(xcol7.bl)
+let wph_bl8 = v(xcol8.bl)
+let wph_bl9 = v(xcol9.bl)
+let wph_bl10 = v(xcol10.bl)
+let wph_bl11 = v(xcol11.bl)
+let wph_bl12 = v(xcol12.bl)
+let wph_bl13 = v(xcol13.bl)
+let wph_bl14 = v(xcol14.bl)
+let wph_bl15 = v(xcol15.bl)
 
 * precharge off after CLK in cycle 1
 let wph_c1 = wph_t0 + wph_tc

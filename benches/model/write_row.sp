@@ -16,26 +16,26 @@ seastore model block: the row slice writing 1 then 0 into one cell at the deck's
 vclk clk 0 pulse(0 {vdd} {tstart - td/2} {td} {td} {thigh - td} {tclk})
 
 * row 5 starts at 0
-.ic v(xcol.xcell5.q)=0 v(xcol.xcell5.qb)={vdd}
-.ic v(xrow5c1.q)=0 v(xrow5c1.qb)={vdd}
-.ic v(xrow5c2.q)=0 v(xrow5c2.qb)={vdd}
-.ic v(xrow5c3.q)=0 v(xrow5c3.qb)={vdd}
-.ic v(xrow5c4.q)=0 v(xrow5c4.qb)={vdd}
-.ic v(xrow5c5.q)=0 v(xrow5c5.qb)={vdd}
-.ic v(xrow5c6.q)=0 v(xrow5c6.qb)={vdd}
-.ic v(xrow5c7.q)=0 v(xrow5c7.qb)={vdd}
-.ic v(xrow5c8.q)=0 v(xrow5c8.qb)={vdd}
-.ic v(xrow5c9.q)=0 v(xrow5c9.qb)={vdd}
-.ic v(xrow5c10.q)=0 v(xrow5c10.qb)={vdd}
-.ic v(xrow5c11.q)=0 v(xrow5c11.qb)={vdd}
-.ic v(xrow5c12.q)=0 v(xrow5c12.qb)={vdd}
-.ic v(xrow5c13.q)=0 v(xrow5c13.qb)={vdd}
-.ic v(xrow5c14.q)=0 v(xrow5c14.qb)={vdd}
-.ic v(xrow5c15.q)=0 v(xrow5c15.qb)={vdd}
+.ic v(xcol0.xcell5.q)=0 v(xcol0.xcell5.qb)={vdd}
+.ic v(xcol1.xcell5.q)=0 v(xcol1.xcell5.qb)={vdd}
+.ic v(xcol2.xcell5.q)=0 v(xcol2.xcell5.qb)={vdd}
+.ic v(xcol3.xcell5.q)=0 v(xcol3.xcell5.qb)={vdd}
+.ic v(xcol4.xcell5.q)=0 v(xcol4.xcell5.qb)={vdd}
+.ic v(xcol5.xcell5.q)=0 v(xcol5.xcell5.qb)={vdd}
+.ic v(xcol6.xcell5.q)=0 v(xcol6.xcell5.qb)={vdd}
+.ic v(xcol7.xcell5.q)=0 v(xcol7.xcell5.qb)={vdd}
+.ic v(xcol8.xcell5.q)=0 v(xcol8.xcell5.qb)={vdd}
+.ic v(xcol9.xcell5.q)=0 v(xcol9.xcell5.qb)={vdd}
+.ic v(xcol10.xcell5.q)=0 v(xcol10.xcell5.qb)={vdd}
+.ic v(xcol11.xcell5.q)=0 v(xcol11.xcell5.qb)={vdd}
+.ic v(xcol12.xcell5.q)=0 v(xcol12.xcell5.qb)={vdd}
+.ic v(xcol13.xcell5.q)=0 v(xcol13.xcell5.qb)={vdd}
+.ic v(xcol14.xcell5.q)=0 v(xcol14.xcell5.qb)={vdd}
+.ic v(xcol15.xcell5.q)=0 v(xcol15.xcell5.qb)={vdd}
 
 * storage node against 90% and 10% of its own VDDC
-bq90 q90 0 v='v(xcol.xcell5.q) - 0.9*v(vddc5)'
-bq10 q10 0 v='v(xcol.xcell5.q) - 0.1*v(vddc5)'
+bq90 q90 0 v='v(xcol0.xcell5.q) - 0.9*v(vddc5)'
+bq10 q10 0 v='v(xcol0.xcell5.q) - 0.1*v(vddc5)'
 
 * bench constants read back in the control section
 vkclk kclk 0 {tclk}
@@ -45,8 +45,8 @@ vkvddl kvddl 0 {vddl}
 vkcycles kcycles 0 {cycles}
 
 .save v(kcycles) v(kclk) v(kstart) v(kvdd) v(kvddl) v(clk) v(wl5) v(q90) v(q10)
-.save v(xcol.xcell5.q) v(xcol.xcell5.qb)
-.save v(xrow5c1.q) v(xrow5c2.q) v(xrow5c3.q) v(xrow5c4.q) v(xrow5c5.q) v(xrow5c6.q) v(xrow5c7.q) v(xrow5c8.q) v(xrow5c9.q) v(xrow5c10.q) v(xrow5c11.q) v(xrow5c12.q) v(xrow5c13.q) v(xrow5c14.q) v(xrow5c15.q)
+.save v(xcol0.xcell5.q) v(xcol0.xcell5.qb)
+.save v(xcol1.xcell5.q) v(xcol2.xcell5.q) v(xcol3.xcell5.q) v(xcol4.xcell5.q) v(xcol5.xcell5.q) v(xcol6.xcell5.q) v(xcol7.xcell5.q) v(xcol8.xcell5.q) v(xcol9.xcell5.q) v(xcol10.xcell5.q) v(xcol11.xcell5.q) v(xcol12.xcell5.q) v(xcol13.xcell5.q) v(xcol14.xcell5.q) v(xcol15.xcell5.q)
 
 * trtol 1 and bypass as in the write bench
 .options trtol=1 bypass=1
@@ -78,38 +78,38 @@ meas tran tq1 when v(q90)=0 rise=last from=$&c0 to=$&c1
 
 * the 1 held once the wordline is down, in all 16 cells of the row
 let e1 = c1 - 0.2n
-meas tran qa find v(xcol.xcell5.q) at=$&e1
-meas tran qba find v(xcol.xcell5.qb) at=$&e1
+meas tran qa find v(xcol0.xcell5.q) at=$&e1
+meas tran qba find v(xcol0.xcell5.qb) at=$&e1
 let held = (qa gt half) * (qba lt half)
-meas tran r1a find v(xrow5c1.q) at=$&e1
+meas tran r1a find v(xcol1.xcell5.q) at=$&e1
 let held = held * (r1a gt half)
-meas tran r2a find v(xrow5c2.q) at=$&e1
+meas tran r2a find v(xcol2.xcell5.q) at=$&e1
 let held = held * (r2a gt half)
-meas tran r3a find v(xrow5c3.q) at=$&e1
+meas tran r3a find v(xcol3.xcell5.q) at=$&e1
 let held = held * (r3a gt half)
-meas tran r4a find v(xrow5c4.q) at=$&e1
+meas tran r4a find v(xcol4.xcell5.q) at=$&e1
 let held = held * (r4a gt half)
-meas tran r5a find v(xrow5c5.q) at=$&e1
+meas tran r5a find v(xcol5.xcell5.q) at=$&e1
 let held = held * (r5a gt half)
-meas tran r6a find v(xrow5c6.q) at=$&e1
+meas tran r6a find v(xcol6.xcell5.q) at=$&e1
 let held = held * (r6a gt half)
-meas tran r7a find v(xrow5c7.q) at=$&e1
+meas tran r7a find v(xcol7.xcell5.q) at=$&e1
 let held = held * (r7a gt half)
-meas tran r8a find v(xrow5c8.q) at=$&e1
+meas tran r8a find v(xcol8.xcell5.q) at=$&e1
 let held = held * (r8a gt half)
-meas tran r9a find v(xrow5c9.q) at=$&e1
+meas tran r9a find v(xcol9.xcell5.q) at=$&e1
 let held = held * (r9a gt half)
-meas tran r10a find v(xrow5c10.q) at=$&e1
+meas tran r10a find v(xcol10.xcell5.q) at=$&e1
 let held = held * (r10a gt half)
-meas tran r11a find v(xrow5c11.q) at=$&e1
+meas tran r11a find v(xcol11.xcell5.q) at=$&e1
 let held = held * (r11a gt half)
-meas tran r12a find v(xrow5c12.q) at=$&e1
+meas tran r12a find v(xcol12.xcell5.q) at=$&e1
 let held = held * (r12a gt half)
-meas tran r13a find v(xrow5c13.q) at=$&e1
+meas tran r13a find v(xcol13.xcell5.q) at=$&e1
 let held = held * (r13a gt half)
-meas tran r14a find v(xrow5c14.q) at=$&e1
+meas tran r14a find v(xcol14.xcell5.q) at=$&e1
 let held = held * (r14a gt half)
-meas tran r15a find v(xrow5c15.q) at=$&e1
+meas tran r15a find v(xcol15.xcell5.q) at=$&e1
 let held = held * (r15a gt half)
 echo "write1_high_s = $&high1"
 echo "write1_wl_s = $&twl1"
@@ -124,38 +124,38 @@ if ncyc gt 1.5
   let tq0 = c2
   meas tran tq0 when v(q10)=0 fall=last from=$&c1 to=$&c2
   let e0 = c2 - 0.2n
-  meas tran qb find v(xcol.xcell5.q) at=$&e0
-  meas tran qbb find v(xcol.xcell5.qb) at=$&e0
+  meas tran qb find v(xcol0.xcell5.q) at=$&e0
+  meas tran qbb find v(xcol0.xcell5.qb) at=$&e0
   let held = held * (qb lt half) * (qbb gt half)
-  meas tran r1b find v(xrow5c1.q) at=$&e0
+  meas tran r1b find v(xcol1.xcell5.q) at=$&e0
   let held = held * (r1b lt half)
-  meas tran r2b find v(xrow5c2.q) at=$&e0
+  meas tran r2b find v(xcol2.xcell5.q) at=$&e0
   let held = held * (r2b lt half)
-  meas tran r3b find v(xrow5c3.q) at=$&e0
+  meas tran r3b find v(xcol3.xcell5.q) at=$&e0
   let held = held * (r3b lt half)
-  meas tran r4b find v(xrow5c4.q) at=$&e0
+  meas tran r4b find v(xcol4.xcell5.q) at=$&e0
   let held = held * (r4b lt half)
-  meas tran r5b find v(xrow5c5.q) at=$&e0
+  meas tran r5b find v(xcol5.xcell5.q) at=$&e0
   let held = held * (r5b lt half)
-  meas tran r6b find v(xrow5c6.q) at=$&e0
+  meas tran r6b find v(xcol6.xcell5.q) at=$&e0
   let held = held * (r6b lt half)
-  meas tran r7b find v(xrow5c7.q) at=$&e0
+  meas tran r7b find v(xcol7.xcell5.q) at=$&e0
   let held = held * (r7b lt half)
-  meas tran r8b find v(xrow5c8.q) at=$&e0
+  meas tran r8b find v(xcol8.xcell5.q) at=$&e0
   let held = held * (r8b lt half)
-  meas tran r9b find v(xrow5c9.q) at=$&e0
+  meas tran r9b find v(xcol9.xcell5.q) at=$&e0
   let held = held * (r9b lt half)
-  meas tran r10b find v(xrow5c10.q) at=$&e0
+  meas tran r10b find v(xcol10.xcell5.q) at=$&e0
   let held = held * (r10b lt half)
-  meas tran r11b find v(xrow5c11.q) at=$&e0
+  meas tran r11b find v(xcol11.xcell5.q) at=$&e0
   let held = held * (r11b lt half)
-  meas tran r12b find v(xrow5c12.q) at=$&e0
+  meas tran r12b find v(xcol12.xcell5.q) at=$&e0
   let held = held * (r12b lt half)
-  meas tran r13b find v(xrow5c13.q) at=$&e0
+  meas tran r13b find v(xcol13.xcell5.q) at=$&e0
   let held = held * (r13b lt half)
-  meas tran r14b find v(xrow5c14.q) at=$&e0
+  meas tran r14b find v(xcol14.xcell5.q) at=$&e0
   let held = held * (r14b lt half)
-  meas tran r15b find v(xrow5c15.q) at=$&e0
+  meas tran r15b find v(xcol15.xcell5.q) at=$&e0
   let held = held * (r15b lt half)
   echo "write0_high_s = $&high0"
   echo "write0_wl_s = $&twl0"

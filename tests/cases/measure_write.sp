@@ -23,22 +23,22 @@ vqb qb z pwl(0 {vdd} 17n {vdd} 17.5n {vddl} {rise} {vddl} {rise + 100p} 0 {fall}
 xcell5 z cell rise={rise} fall={fall} lift={lift} upset={upset} start={start} stop={stop}
 .ends column
 
-xcol 0 column rise={rise0} fall={fall0} lift={lift0} upset={upset0} start={start0} stop={stop0}
-xrow5c1 0 cell rise={rise1} fall={fall1}
-xrow5c2 0 cell rise={rise2} fall={fall2}
-xrow5c3 0 cell rise={rise3} fall={fall3}
-xrow5c4 0 cell rise={rise4} fall={fall4}
-xrow5c5 0 cell rise={rise5} fall={fall5}
-xrow5c6 0 cell rise={rise6} fall={fall6}
-xrow5c7 0 cell rise={rise7} fall={fall7}
-xrow5c8 0 cell rise={rise8} fall={fall8}
-xrow5c9 0 cell rise={rise9} fall={fall9} upset={upset9} start={start9} stop={stop9}
-xrow5c10 0 cell rise={rise10} fall={fall10}
-xrow5c11 0 cell rise={rise11} fall={fall11}
-xrow5c12 0 cell rise={rise12} fall={fall12}
-xrow5c13 0 cell rise={rise13} fall={fall13}
-xrow5c14 0 cell rise={rise14} fall={fall14}
-xrow5c15 0 cell rise={rise15} fall={fall15} lift={lift15}
+xcol0 0 column rise={rise0} fall={fall0} lift={lift0} upset={upset0} start={start0} stop={stop0}
+xcol1 0 column rise={rise1} fall={fall1}
+xcol2 0 column rise={rise2} fall={fall2}
+xcol3 0 column rise={rise3} fall={fall3}
+xcol4 0 column rise={rise4} fall={fall4}
+xcol5 0 column rise={rise5} fall={fall5}
+xcol6 0 column rise={rise6} fall={fall6}
+xcol7 0 column rise={rise7} fall={fall7}
+xcol8 0 column rise={rise8} fall={fall8}
+xcol9 0 column rise={rise9} fall={fall9} upset={upset9} start={start9} stop={stop9}
+xcol10 0 column rise={rise10} fall={fall10}
+xcol11 0 column rise={rise11} fall={fall11}
+xcol12 0 column rise={rise12} fall={fall12}
+xcol13 0 column rise={rise13} fall={fall13}
+xcol14 0 column rise={rise14} fall={fall14}
+xcol15 0 column rise={rise15} fall={fall15} lift={lift15}
 
 vwl wl5 0 pwl(0 0 17.95n 0 18.05n {vdd} 20.95n {vdd} 21.05n 0 27.95n 0 28.05n {wlsecond}
 + 30.95n {wlsecond} 31.05n 0)

@@ -23,22 +23,22 @@ vbl bl 0 pwl(0 {vdd} 26.9n {vdd} 27n 0 32n 0 {2*back - 32n} {vdd*0.9*2})
 xcell5 bl cell flip1={flip1} flip2={flip2} back={back}
 .ends column
 
-xcol column flip1={flip1_0} flip2={flip2_0} back={back0}
-xrow5c1 bl1 cell flip1={flip1_1} flip2={flip2_1} back={back1}
-xrow5c2 bl2 cell flip1={flip1_2} flip2={flip2_2} back={back2}
-xrow5c3 bl3 cell flip1={flip1_3} flip2={flip2_3} back={back3}
-xrow5c4 bl4 cell flip1={flip1_4} flip2={flip2_4} back={back4}
-xrow5c5 bl5 cell flip1={flip1_5} flip2={flip2_5} back={back5}
-xrow5c6 bl6 cell flip1={flip1_6} flip2={flip2_6} back={back6}
-xrow5c7 bl7 cell flip1={flip1_7} flip2={flip2_7} back={back7}
-xrow5c8 bl8 cell flip1={flip1_8} flip2={flip2_8} back={back8}
-xrow5c9 bl9 cell flip1={flip1_9} flip2={flip2_9} back={back9}
-xrow5c10 bl10 cell flip1={flip1_10} flip2={flip2_10} back={back10}
-xrow5c11 bl11 cell flip1={flip1_11} flip2={flip2_11} back={back11}
-xrow5c12 bl12 cell flip1={flip1_12} flip2={flip2_12} back={back12}
-xrow5c13 bl13 cell flip1={flip1_13} flip2={flip2_13} back={back13}
-xrow5c14 bl14 cell flip1={flip1_14} flip2={flip2_14} back={back14}
-xrow5c15 bl15 cell flip1={flip1_15} flip2={flip2_15} back={back15}
+xcol0 column flip1={flip1_0} flip2={flip2_0} back={back0}
+xcol1 column flip1={flip1_1} flip2={flip2_1} back={back1}
+xcol2 column flip1={flip1_2} flip2={flip2_2} back={back2}
+xcol3 column flip1={flip1_3} flip2={flip2_3} back={back3}
+xcol4 column flip1={flip1_4} flip2={flip2_4} back={back4}
+xcol5 column flip1={flip1_5} flip2={flip2_5} back={back5}
+xcol6 column flip1={flip1_6} flip2={flip2_6} back={back6}
+xcol7 column flip1={flip1_7} flip2={flip2_7} back={back7}
+xcol8 column flip1={flip1_8} flip2={flip2_8} back={back8}
+xcol9 column flip1={flip1_9} flip2={flip2_9} back={back9}
+xcol10 column flip1={flip1_10} flip2={flip2_10} back={back10}
+xcol11 column flip1={flip1_11} flip2={flip2_11} back={back11}
+xcol12 column flip1={flip1_12} flip2={flip2_12} back={back12}
+xcol13 column flip1={flip1_13} flip2={flip2_13} back={back13}
+xcol14 column flip1={flip1_14} flip2={flip2_14} back={back14}
+xcol15 column flip1={flip1_15} flip2={flip2_15} back={back15}
 
 vclk clk 0 pwl(0 0 14.95n 0 15.05n {vdd} 19.95n {vdd} 20.05n 0 24.95n 0 25.05n {vdd} 29.95n {vdd}
 + 30.05n 0)
