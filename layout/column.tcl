@@ -237,38 +237,35 @@ proc build_bitcell {} {
 
     share N1 N3
 
-    # x, relative to the gate of P1 and N1
+    # x, relative to the gate of P1 and N1. N2 and P2 have their sources on the left, so that VSS
+    # and VDDC stand between Q and QB.
     set x_sa [expr {-[contact_offset $N1]}]
     set x_qn [contact_offset $N1]
     set x_wl [r5 [expr {$x_qn + [gap $N3] + [l $N3] / 2.0}]]
     set x_bl [r5 [expr {$x_wl + [l $N3] / 2.0 + 0.145}]]
     set x_sp1 [expr {-[contact_offset $P1]}]
     set x_qp [contact_offset $P1]
-    set x_qm [expr {min($x_qn, $x_qp)}]
-    set x_pa [r5 [expr {$x_qm - 0.42}]]
-    set x_c [r5 [expr {max($x_wl, max([l $N1], [l $P1]) / 2.0 + 0.375)}]]
+    set x_pa [r5 [expr {$x_qn - 0.42}]]
     set x_gb [up5 [expr {max(
         $x_bl + 0.56 + [contact_offset $N2],
-        [contact_offset $P1] + 1.12 + [contact_offset $P2],
-        $x_c + 0.42 + [contact_offset $N2],
-        $x_c + 0.42 + [contact_offset $P2])}]]
-    set x_qbn [expr {$x_gb - [contact_offset $N2]}]
-    set x_qbp [expr {$x_gb - [contact_offset $P2]}]
-    set x_qbm [expr {min($x_qbn, $x_qbp)}]
-    set x_sb [expr {$x_gb + [contact_offset $N2]}]
-    set x_sp2 [expr {$x_gb + [contact_offset $P2]}]
+        [contact_offset $P1] + 1.12 + [contact_offset $P2])}]]
+    set x_sb [expr {$x_gb - [contact_offset $N2]}]
+    set x_qbn [expr {$x_gb + [contact_offset $N2]}]
+    set x_sp2 [expr {$x_gb - [contact_offset $P2]}]
+    set x_qbp [expr {$x_gb + [contact_offset $P2]}]
+    set x_qbc [expr {$x_qbn + 0.085}]
     set x_tap [r5 [expr {(([contact_offset $P1] + 0.145) + ($x_gb - [contact_offset $P2] - 0.145)) / 2.0}]]
+    set x_qpad [r5 [expr {$x_wl + [l $N3] / 2.0 + 0.21 + 0.135}]]
 
     # width: each layer keeps half its spacing from the edge, pdiff keeps its n-well enclosure
     set features [list \
-        ndiff [expr {$x_sa - 0.145}] [expr {$x_sb + 0.145}] 0.135 \
-        pdiff [expr {$x_sp1 - 0.145}] [expr {$x_sp2 + 0.145}] 0.18 \
+        ndiff [expr {$x_sa - 0.145}] [expr {$x_qbn + 0.145}] 0.135 \
+        pdiff [expr {$x_sp1 - 0.145}] [expr {$x_qbp + 0.145}] 0.18 \
         poly [expr {min(-max([l $N1], [l $P1]) / 2.0, $x_pa - 0.165)}] \
              [expr {$x_gb + max([l $N2], [l $P2]) / 2.0}] 0.105 \
-        li [expr {min($x_sa - 0.085, $x_sp1 - 0.085, $x_pa - 0.165)}] \
-           [expr {max($x_sb, $x_sp2) + 0.085}] 0.085 \
-        m1 [expr {$x_pa - 0.145}] [expr {max($x_qbm + 0.145, $x_bl + 0.13)}] 0.07 \
-        m2 [expr {$x_bl - 0.14}] [expr {$x_bl + 0.14}] 0.07 \
+        li [expr {min($x_sa - 0.085, $x_sp1 - 0.085, $x_pa - 0.165)}] [expr {$x_qbc + 0.085}] 0.085 \
+        m1 [expr {$x_pa - 0.16}] [expr {$x_qbc + 0.13}] 0.07 \
+        m2 [expr {$x_bl - 0.14}] [expr {$x_qbc + 0.13}] 0.07 \
         m3 [expr {$x_bl - 0.165}] [expr {$x_bl + 0.165}] 0.15]
     set shift 0
     foreach {layer left right margin} $features {
@@ -282,26 +279,32 @@ proc build_bitcell {} {
     # the periphery needs three tracks right of the bitline
     set width [expr {max($width, $x_bl + $shift + 1.46)}]
     set width [expr {ceil($width * 100.0 - 1e-6) / 100.0}]
-    foreach name {x_sa x_qn x_wl x_bl x_sp1 x_qp x_qm x_pa x_c x_gb x_qbn x_qbp x_qbm x_sb x_sp2 x_tap} {
+    foreach name {x_sa x_qn x_wl x_bl x_sp1 x_qp x_pa x_gb x_sb x_qbn x_sp2 x_qbp x_qbc x_tap x_qpad} {
         set $name [expr [set $name] + $shift]
     }
     set x_ga $shift
 
-    # y, from the bottom edge
+    # y, from the bottom edge. Between the rows, Q's pad sits beside the access gate and the QB
+    # lane runs above it, on the pad of the gate of N1 and P1. The PMOS row keeps that pad's
+    # contact 0.235 um away, the spacing to p+.
     set wn [expr {max([w $N1], [w $N2], [w $N3])}]
     set wp [expr {max([w $P1], [w $P2])}]
     set y_tap 0.21
     set y_wl 0.675
     set y_n [up5 [expr {max($y_wl + 0.275 + max([w $N1], [w $N3]) / 2.0, 0.625 + $wn / 2.0)}]]
-    set y_mid [up5 [expr {$y_n + max($wn / 2.0 + 0.275, [w $N3] / 2.0 + 0.475)}]]
-    set y_p [up5 [expr {$y_mid + 0.32 + $wp / 2.0}]]
+    set y_q [expr {$y_n + [w $N3] / 2.0 + 0.275}]
+    set y_qb [up5 [expr {max($y_q + 0.2, $y_n + [w $N1] / 2.0 + 0.275)}]]
+    set y_p [up5 [expr {$y_qb + 0.32 + $wp / 2.0}]]
+    set y_p1 [expr {$y_p - $wp / 2.0 + [w $P1] / 2.0}]
+    set y_qtop [expr {$y_p + $wp / 2.0 + 0.15}]
     set well_half [expr {max($wp / 2.0 + 0.18, 0.42)}]
     set well_bottom [expr {$y_p - $well_half}]
     set well_top [expr {$y_p + $well_half}]
-    set height [expr {ceil(($well_top + 0.065) * 100.0 - 1e-6) / 100.0}]
+    set height [expr {ceil(max($well_top + 0.065, $y_qtop + 0.085) * 100.0 - 1e-6) / 100.0}]
     set well_top [expr {$height - 0.065}]
     if {$height - ($well_top - $well_bottom) < 1.27} {error "bit cell: n-wells of two rows closer than 1.27 um"}
     if {$well_bottom < $y_n + $wn / 2.0 + 0.34} {error "bit cell: n-well too close to the NMOS"}
+    if {$height - 0.34 - 0.235 < $y_p1 + [w $P1] / 2.0} {error "bit cell: no room for Q's pad over P1"}
 
     edit bitcell
 
@@ -310,7 +313,8 @@ proc build_bitcell {} {
     device $N3 $x_wl $y_n
     trim_drain $N3 $x_wl $y_n $x_bl
     device $N2 $x_gb $y_n
-    device $P1 $x_ga $y_p
+    # P1 sits at the foot of its row, which keeps QB's gate link short inside the n-well
+    device $P1 $x_ga $y_p1
     device $P2 $x_gb $y_p
 
     # substrate tap and VSS rail; the tap's implant grows 0.125 um, so it stops short of the sides
@@ -344,28 +348,48 @@ proc build_bitcell {} {
     via1 $x_vss $y_tap
     rect m2 [expr {$x_vss - 0.13}] 0 [expr {$x_vss + 0.13}] $height
 
-    # gates of the two inverters
-    gate_link $x_ga $N1 $y_n $P1 $y_p $y_mid
-    gate_link $x_gb $N2 $y_n $P2 $y_p $y_mid
+    # gates of the two inverters. The long gate of N2 narrows to P2's length right above N2, so
+    # that less poly runs beside QB.
+    gate_link $x_ga $N1 $y_n $P1 $y_p1 $y_qb
+    gate_link $x_gb $N2 $y_n $P2 $y_p [expr {$y_n + [w $N2] / 2.0 + 0.13}]
 
-    # QB to the gate of N1 and P1, through a metal1 jumper over Q
-    poly_pad $x_pa $y_mid
-    rect m1 [expr {$x_pa - 0.145}] [expr {$y_mid - 0.115}] [expr {$x_qbm + 0.145}] [expr {$y_mid + 0.115}]
-    mcon $x_qbm $y_mid
+    # Q to the gate of N2 and P2, under the QB lane
+    li_vertical $x_qn $y_n $y_q
+    li_horizontal $x_qn $x_qpad $y_q
+    rect poly [expr {$x_qpad - 0.135}] [expr {$y_q - 0.165}] [expr {$x_qpad + 0.135}] [expr {$y_q + 0.165}]
+    licon pc $x_qpad $y_q
+    rect li [expr {$x_qpad - 0.085}] [expr {$y_q - 0.165}] [expr {$x_qpad + 0.085}] [expr {$y_q + 0.165}]
+    rect poly $x_qpad [expr {$y_q - 0.075}] $x_gb [expr {$y_q + 0.075}]
 
-    # Q to the gate of N2 and P2, through a poly jog under QB
-    rect poly $x_c [expr {$y_mid - 0.085}] $x_gb [expr {$y_mid + 0.085}]
-    poly_pad $x_c $y_mid 0
+    # Q back to P1 through the gate of P2 and over the PMOS row, rather than across the rows, so
+    # that the QB lane crosses Q only once, over the gate of N2 and P2. The pad's contact keeps
+    # the p+ spacing from the tap of the cell above.
+    set y_qpad [expr {$height - 0.255}]
+    rect poly [expr {$x_gb - [l $P2] / 2.0}] [expr {$y_p + [w $P2] / 2.0 + 0.05}] [expr {$x_gb + [l $P2] / 2.0}] \
+        [expr {$y_qtop + 0.075}]
+    rect poly $x_qp [expr {$y_qtop - 0.075}] [expr {$x_gb + [l $P2] / 2.0}] [expr {$y_qtop + 0.075}]
+    poly_pad $x_qp $y_qpad 0
+    li_vertical $x_qp $y_p1 [expr {$y_qpad + 0.085}]
+    li_vertical $x_sp1 $y_p1 [expr {$y_p + 0.085}]
 
-    # Q
-    li_vertical $x_qn $y_n [expr {$y_mid + 0.085}]
-    li_vertical $x_qp [expr {$y_mid - 0.085}] $y_p
-    rect li [expr {$x_qm - 0.085}] [expr {$y_mid - 0.085}] [expr {$x_c + 0.165}] [expr {$y_mid + 0.085}]
+    # QB down the right edge, then on metal2 to the gate of N1 and P1. The via beside the gate
+    # pad stands one metal2 space from the VSS strap.
+    set x_via [expr {$x_vss + 0.4}]
+    li_vertical $x_qbc $y_n [expr {$y_p - [w $P2] / 2.0 + 0.145}]
+    li_horizontal $x_qbp $x_qbc [expr {$y_p - [w $P2] / 2.0 + 0.06}]
+    poly_pad $x_pa $y_qb 0
+    m1_stub $x_pa $x_via $y_qb
+    rect m1 [expr {$x_qbc - 0.13}] [expr {$y_qb - 0.17}] [expr {$x_qbc + 0.13}] [expr {$y_qb + 0.17}]
+    mcon $x_qbc $y_qb
+    via1 $x_qbc $y_qb
+    foreach x [list $x_via $x_qbc] {
+        rect m2 [expr {$x - 0.13}] [expr {$y_qb - 0.16}] [expr {$x + 0.13}] [expr {$y_qb + 0.16}]
+    }
+    rect m2 $x_via [expr {$y_qb - 0.07}] $x_qbc [expr {$y_qb + 0.07}]
 
-    # QB
-    li_vertical $x_qbn $y_n [expr {$y_mid + 0.085}]
-    li_vertical $x_qbp [expr {$y_mid - 0.085}] $y_p
-    li_horizontal $x_qbn $x_qbp $y_mid
+    # VSS of N2 carried up between the rows. It screens Q's li from QB's, which would otherwise
+    # face each other across the cell.
+    li_vertical $x_sb $y_n [expr {$y_p - [w $P2] / 2.0 - 0.19}]
 
     # n-well, its tap and the VDDC rail
     rect nwell 0 $well_bottom $width $well_top
