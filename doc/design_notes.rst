@@ -123,9 +123,11 @@ Collapse and recovery timing
 
 At ss, nominal, on the row slice with the extracted column: CLP rises 0.28 ns after WR_I, VDDC
 is within 50 mV of VDDL 1.33 ns after CLP, and the write wordline rises 2.1 ns after CLP. CLP
-lasts 3.8 ns and ends 1.67 ns after the wordline, past the slowest flip of a 1 that the sizing
-sweep found (1.57 ns at fs and -40 C, 30 samples). The wordline falls four stages after CLP
-ends, once VDDC is back. From CLP falling, the row select falls in 0.17 ns, the rowsw
+lasts 3.8 ns and ends 1.67 ns after the wordline (1.4 ns between the two 50% points). That
+covers the flip of every schematic cell in the sizing sweep (1.57 ns at fs and -40 C, 30
+samples) but not the weakest drawn cell at ss (see "Failures met in the write margin work").
+With CLK high for 5 ns the pulse cannot be longer at ss, because CLP also ends with WR_I, which
+falls 0.45 ns after CLK. The wordline falls four stages after CLP ends, once VDDC is back. From CLP falling, the row select falls in 0.17 ns, the rowsw
 break-before-make loop turns the restore PMOS on 0.36 ns later, VDDC passes 1.2 V 0.2 ns after
 that, and Q reaches 90% of VDDC 0.15 ns later.
 
@@ -942,6 +944,71 @@ at ss and 85 C took 3.121 ns, over the 3.10 ns that the read path keeps, because
 **The sense header sagged VSENSE.** A 2 um share a column let VSENSE fall 0.18 V under the SO
 edges and slowed SO by 42 ps at ss. The header is 2 um a column. Its droop is in the budget
 above, and the replica sees the same supply.
+
+Failures met in the write margin work
+-------------------------------------
+
+**A row of drawn cells lost the write of 1 at ss.** The row slice used to carry one extracted
+column beside 15 schematic cells, so its 30 samples judged only 30 drawn cells. With all 16
+columns extracted (``signoff sim signoff/seastore.toml write --corner ss --samples 30``,
+2026-12-24), 3 of 30 samples at ss never wrote their 1 and two more took 3.47 and 3.00 ns. In
+the worst, column 9 of sample 1, QB stood at 0.90 V over a VDDC of 0.81 V when the wordline
+rose, and was kicked to 1.03 V as Q rose, so N1 stayed on and Q stalled at 0.57 V until VDDC
+came back. The drawn cell coupled Q to QB by 0.223 fF, because both cross-coupling links
+crossed each other at one height, and WL to QB by 0.061 fF. With that Q to QB capacitor taken
+out of the netlist every sample at ss wrote, the slowest in 2.51 ns. At sf and fs every sample
+wrote but the typed write high phases missed by up to 0.16 ns.
+
+**The redraw.** The cell now has N2 and P2 turned round, so VSS and VDDC stand between the
+storage nodes. Q reaches N2 and P2 through a pad beside the access gate and P1 through a poly
+strip over the PMOS row, and QB reaches N1 and P1 on metal2, crossing Q only at the gate of N2
+and P2. The outline is unchanged. Q to QB fell to 0.121 fF (about 0.044 fF of it is the gates'
+fringe to their own contacts), WL to QB to 0.044 fF and VDDC to QB to 0.318 fF, while VDDC to Q
+rose to 0.412 fF and the bitline's wire from 14.05 to 14.49 fF. On the same bench (30 samples
+a corner) 29 of 30 samples at ss wrote, the slowest in 2.59 ns, and every sample wrote at the
+other four corners (2.03 ns at fs). Sample 21 at ss still never writes its 1, in column 5. The typed write high
+phases at sf and fs rise to 3.35 and 3.15 ns to cover that sample's needs there.
+
+**What the last cell lacks.** In sample 21 Q stalls at 0.56 V, which is as high as N3 can lift
+it as a follower, and QB stays near 1.0 V. Each trial below changed that sample's extracted
+netlist (``ngspice`` on the sign-off's run folder, ss, -40 C):
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - Q 0.5 ns after WL (V)
+     - result
+   * - none
+     - 0.560
+     - never writes
+   * - N1 at 1.0, 0.95, 0.90 um
+     - 0.570, 0.573, 0.581
+     - writes only at 0.90 um (flip 1.97 ns); rsnm at sf is 148.9 mV with 1.0 um and 153.8 mV
+       with 1.02 um (30 samples), where 1.02 um still lost this cell
+   * - N3 at 0.90 um
+     - 0.572
+     - never writes
+   * - N2 at L 0.35, 0.25, 0.18, or W 0.64 and 0.84
+     - 0.544 to 0.562
+     - never writes; the shorter N2 also slowed the healthy cells' flips
+   * - collapse switch 1.5 and 2 times as wide
+     - 0.564
+     - never writes
+   * - CLP held past WR_I falling, ending 2.2 to 3.7 ns after WL
+     - 0.560
+     - flips 2.70 ns after WL, so write_ns reads 3.31 to 4.68 ns
+   * - no Q to QB capacitor
+     - 0.573
+     - writes in 2.78 ns
+   * - no WL to QB capacitor
+     - 0.575
+     - writes in 2.93 ns
+
+The write of this cell is bounded by N3's follower, not by the ratio against N1 or by time.
+Three attempts are recorded: the redraw, the longer collapse and the narrower N1. None writes
+every sample at ss with the rsnm row still met, so ``write_assist`` and ``write_high_margin``
+stay on the pending list with sample 21 as their failing case.
 
 Crossings
 ---------

@@ -392,3 +392,9 @@ the drawn column.
        only as long as its current needs. Not yet met: CI of commit b48d801 took 266.0
        core-minutes, the pattern (106) and the write bench (70) being the rest to cut.
      - the table of CI runs in the design notes; ``ci_budget`` in ``signoff/pending``
+   * - 63
+     - A drawn row at ss lost the write of 1 in 3 of 30 samples.
+     - serious
+     - The row slice extracts all 16 columns, and the redrawn cell couples Q to QB by 0.121 fF.
+       One sample still fails.
+     - write_assist, write_high_margin (pending)
