@@ -88,8 +88,8 @@ Timing
      - write bench at ss, 30 samples, row slice with the extracted column
    * - shortest write high phase, read high phase, low phase and period that the model
        accepts (typed per corner in ``model/clock_limits.txt``)
-     - tt: 2.35, 2.30, 1.1 and 6.05 ns; ss: 4.85, 2.30, 1.3 and 8.20 ns; ff: 1.95, 1.70, 1.1
-       and 5.85 ns; sf: 3.50, 2.30, 1.3 and 8.00 ns; fs: 3.05, 2.30, 1.3 and 7.00 ns
+     - tt: 2.30, 2.30, 1.1 and 5.95 ns; ss: 4.85, 2.30, 1.3 and 8.10 ns; ff: 1.90, 1.70, 1.1
+       and 5.80 ns; sf: 3.15, 2.30, 1.3 and 7.95 ns; fs: 3.05, 2.30, 1.3 and 6.95 ns
      - each above the slowest of 30 samples of the write bench (write high phase, period) at
        five corners and of the read slice (read high phase, low phase) at ss, held by CI's
        phase margin rows
@@ -178,13 +178,12 @@ little, since the bitlines, drivers and timing lines move as for any write.
 Area
 ----
 
-The drawn column (16 cells with their precharge, write driver and sense) is 3.15 by 95.4 um,
-300.5 um2, from its GDS, and the bit cell 3.15 by 4.69 um. The macro is not drawn. We estimate
-it at about 13,500 um2: 16 columns side by side (50.4 by 95.4 um, 4,810 um2), the periphery of
-976 devices (ctrl, the replica, rowdec, 16 rowsw, 16 doutlatch, counted from their netlists) at
-twice the column's 3.16 um2 a device for the wiring of unarrayed logic (about 6,170 um2), and
-the routed sequencer's 50 by 50 um core (2,500 um2, 733 um2 of it cells). This is an estimate,
-not a layout.
+The drawn column (16 cells with their precharge, write driver and sense) is 2.98 by 91.4 um,
+272.4 um2, from its GDS. The macro is not drawn. We estimate it at about 12,500 um2: 16 columns
+side by side (47.7 by 91.4 um, 4,360 um2), the periphery of 976 devices (ctrl, the replica,
+rowdec, 16 rowsw, 16 doutlatch, counted from their netlists) at twice the column's 2.87 um2 a
+device for the wiring of unarrayed logic (about 5,600 um2), and the routed sequencer's 50 by
+50 um core (2,500 um2, 733 um2 of it cells). This is an estimate, not a layout.
 
 Stability and start-up
 ----------------------
@@ -235,40 +234,40 @@ run. Sigma is the sample standard deviation of the 30 samples. The corners are t
      - 6T mean - 3 sigma (mV)
    * - tt
      - 30
-     - 303.2
-     - 259.6
-     - 534.9
-     - 515.6
+     - 303.6
+     - 256.6
+     - 520.1
+     - 497.8
    * - ss
      - 30
-     - 242.3
-     - 199.7
-     - 521.8
-     - 503.4
+     - 261.7
+     - 215.7
+     - 505.0
+     - 484.2
    * - ff
      - 30
-     - 313.3
-     - 270.2
-     - 574.7
-     - 555.7
+     - 310.1
+     - 263.7
+     - 558.4
+     - 536.5
    * - sf
      - 30
-     - 203.8
-     - 163.8
-     - 458.3
-     - 436.9
+     - 204.2
+     - 161.0
+     - 442.0
+     - 419.5
    * - fs
      - 30
-     - 316.4
-     - 272.1
-     - 516.5
-     - 497.6
+     - 316.9
+     - 269.5
+     - 503.8
+     - 482.0
 
-We made the table on 2026-12-25 from ``signoff sim signoff/seastore.toml rsnm --corner
-tt,ss,ff,sf,fs --samples 30``, the runs that ``make datasheet-table`` makes, reading each
-sample's log with ``doc/plots/rsnm_table.py``. The specification asks for at least 150 mV of
-mean minus 3 sigma from the 5T, and its worst corner, sf, gives 163.8 mV. The 5T's mean is 200
-to 280 mV below the 6T's at every corner, so the 5T has no read advantage at these sizes. "Bit cell sizing
+We made the table on 2026-12-23 with ``make datasheet-table``, which runs ``signoff sim
+signoff/seastore.toml rsnm --corner tt,ss,ff,sf,fs -j 2`` and reads each sample's log with
+``doc/plots/rsnm_table.py``. The specification asks for at least 150 mV of mean minus 3 sigma
+from the 5T, and its worst corner, sf, gives 161.0 mV. The 5T's mean is 187 to 248 mV below
+the 6T's at every corner, so the 5T has no read advantage at these sizes. "Bit cell sizing
 window", section "The read advantage is out of reach", explains why: every 5T that writes a 1
 at ss and fs, -40 C, with VDDC collapsed to 0.8 V reads at most about 335 mV at tt.
 
@@ -281,7 +280,9 @@ added, on one thread in ``build/plots``. A plot stops with an error when its own
 waves disagrees with the figure that the bench printed. Every macro bench simulates the
 extracted column, and the rsnm bench the schematic cells.
 
-The three plots below were remade on this circuit on 2026-12-25.
+The read and write plots below were made on the circuit before the replica bitline, the sense
+header and the new slice loads, and have not been remade on this circuit. The butterfly plot
+is unchanged, since the cell is.
 
 .. figure:: butterfly.png
 
@@ -302,8 +303,8 @@ The three plots below were remade on this circuit on 2026-12-25.
 
    A write of 1 and then of 0 into row 5 at ss, 1.62 V and -40 C, nominal devices, from the
    write bench (``signoff sim signoff/seastore.toml write --corner ss --samples 0``), a row
-   slice of 16 extracted columns, column 0's cell shown. CLP collapses VDDC5 toward VDDL before
-   the wordline rises, and VDDC5 is restored before the wordline falls.
+   slice with the extracted column. CLP collapses VDDC5 toward VDDL before the wordline rises,
+   and VDDC5 is restored before the wordline falls.
 
 .. figure:: column_layout.png
 

@@ -103,13 +103,13 @@ Row well on VDDC
 
 The cell's two PMOS have source and body on the row supply VDDC, so each row's n-well is one
 strip along the row. The strip is carried by ``rowwell``, instanced beside each ``rowsw``
-outside the column, as the kit's n-well to substrate junction. The drawn cell's well is 3.15 by
-1.86 um, so 16 abutted columns make a strip of 93.7 um2 and 104.5 um of edge (``make layout``
+outside the column, as the kit's n-well to substrate junction. The drawn cell's well is 2.98 by
+1.865 um, so 16 abutted columns make a strip of 88.9 um2 and 99.1 um of edge (``make layout``
 prints them). Magic's extraction gives the well an area capacitance to VSS of 120 aF/um2, about
 11 fF a row, and no junction, so ``rowwell`` carries only the edge. For the first layout's
 strip (102.9 um of edge) the edge junction gave 46.6 fF at 0.8 V and 41.0 fF at 1.8 V at tt (an
 AC run of the diode alone), and the same strip with its area 51.8 fF at 0.8 V. With today's
-104.5 um the edge comes to about 47 fF, so a row's well is about 58 fF at 0.8 V.
+99.1 um the edge comes to about 45 fF, so a row's well is about 56 fF at 0.8 V.
 
 The combined model library that the sign-off loads has no ``diode_ps2nw``. It carries the same
 card (cj 9.0e-5 F/m2, cjsw 5.82e-10 F/m, mj 0.4509, pb 0.5348) under the subcircuit name
@@ -123,10 +123,11 @@ Collapse and recovery timing
 
 At ss, nominal, on the row slice with the extracted column: CLP rises 0.28 ns after WR_I, VDDC
 is within 50 mV of VDDL 1.33 ns after CLP, and the write wordline rises 2.1 ns after CLP. CLP
-lasts 3.8 ns and ends 1.67 ns after the wordline (1.4 ns between the two 50% points), past the
-flip of every drawn cell in the write bench's 30 samples at each corner. With CLK high for 5 ns
-the pulse cannot be longer at ss, because CLP also ends with WR_I, which falls 0.45 ns after
-CLK. The wordline falls four stages after CLP ends, once VDDC is back. From CLP falling, the row select falls in 0.17 ns, the rowsw
+lasts 3.8 ns and ends 1.67 ns after the wordline (1.4 ns between the two 50% points). That
+covers the flip of every schematic cell in the sizing sweep (1.57 ns at fs and -40 C, 30
+samples) but not the weakest drawn cell at ss (see "Failures met in the write margin work").
+With CLK high for 5 ns the pulse cannot be longer at ss, because CLP also ends with WR_I, which
+falls 0.45 ns after CLK. The wordline falls four stages after CLP ends, once VDDC is back. From CLP falling, the row select falls in 0.17 ns, the rowsw
 break-before-make loop turns the restore PMOS on 0.36 ns later, VDDC passes 1.2 V 0.2 ns after
 that, and Q reaches 90% of VDDC 0.15 ns later.
 
@@ -461,9 +462,9 @@ right), against 0.1166 ns nominal. With 1.05/0.50 the same 30 samples gave 0.111
 The spread of the least sample under the nominal figure is 11.6 to 11.8 ps for both lengths
 and 11.4 ps for the narrow device, so it comes from the array, not from the replica.
 
-The replica's pull-down was then 1.05/0.45. The row ``len_margin_ff`` stays nominal, since 30
+The replica's pull-down is now 1.05/0.45. The row ``len_margin_ff`` stays nominal, since 30
 samples at ff on every landing would cost about 13 core-minutes, and the tighter row
-``len_margin_ff_spread`` then held its nominal figure at 0.112 ns, 0.1 ns plus the recorded spread.
+``len_margin_ff_spread`` holds its nominal figure at 0.112 ns, 0.1 ns plus the recorded spread.
 
 Sense supply and standby
 ------------------------
@@ -679,7 +680,7 @@ diffusion (about 24 fF) costs about what the 16 row gates did. Read access at ss
 3.048 ns at -40 C and 3.095 ns at 85 C (from 3.069 and 3.100). The worst write of 30 samples at
 ss is 2.506 ns, the least write_period_margin 0.085 ns at ss and 0.054 ns at tt, and standby
 0.552 uA. The replica's wordline has no pass gate, so it leads a row's, and the replica's
-pull-down became 1.05/0.55 in place of 1.05/0.45 to keep LEN behind the slowest sense output
+pull-down is 1.05/0.55 in place of 1.05/0.45 to keep LEN behind the slowest sense output
 (len_margin_ff 0.119 ns nominal, 0.105 ns least of 30 samples at ff and -40 C, 0.172 ns least of
 30 at ss).
 
@@ -803,11 +804,11 @@ A slice's row is honest only if each judged net is as heavy as in the macro. The
 each the extracted column, so every written cell carries the drawn cell's coupling and every
 line that crosses the array carries its extracted wire. The read slice keeps one extracted
 column. There each line that crosses the array carries 15 times the extracted column's wire,
-for the 15 schematic columns: WL 0.84, VDDC 1.17 (beside the well's area), PRE_N 0.84, WEN 2.73
-and VSENSE 0.88 fF a column. Each schematic column's D and SO lines carry one column's 2.65 and
-2.87 fF. An idle bitline carries the extracted 15.4 fF of wire and its idle cells' access
+for the 15 schematic columns: WL 0.79, VDDC 1.10 (beside the well's area), PRE_N 0.82, WEN 2.70
+and VSENSE 0.84 fF a column. Each schematic column's D and SO lines carry one column's 2.71 and
+2.88 fF. An idle bitline carries the extracted 14.0 fF of wire and its idle cells' access
 devices as one off lvt device of their summed width and drain area. Each of the read slice's
-row wells takes the 15 schematic cells' well area (87.9 um2) with the strip's 104.5 um edge; in
+row wells takes the 15 schematic cells' well area (83.4 um2) with the strip's 99.1 um edge; in
 the macro and the row slice it keeps a token area, because Magic gives each drawn cell's well
 its area capacitance. Both slices' other 15 rows have their row switches as transistors.
 rowdec's 11 fF a wordline and rowsw's 11 fF a VDDC are gone, because the extracted columns
@@ -938,7 +939,7 @@ one run lost the write of 0 in rows 2, 6, 10 and 14 (WL2 overshot to 2.18 V). Th
 
 **A long replica made the hot read slow.** With the replica's pull-down at 1.05/0.50 the read
 at ss and 85 C took 3.121 ns, over the 3.10 ns that the read path keeps, because LEN at ss and
-85 C moves with the replica as much as the narrow one's did. It was then 1.05/0.45 (3.095 ns).
+85 C moves with the replica as much as the narrow one's did. It is 1.05/0.45 (3.095 ns).
 
 **The sense header sagged VSENSE.** A 2 um share a column let VSENSE fall 0.18 V under the SO
 edges and slowed SO by 42 ps at ss. The header is 2 um a column. Its droop is in the budget
@@ -965,8 +966,8 @@ and P2. The outline is unchanged. Q to QB fell to 0.121 fF (about 0.044 fF of it
 fringe to their own contacts), WL to QB to 0.044 fF and VDDC to QB to 0.318 fF, while VDDC to Q
 rose to 0.412 fF and the bitline's wire from 14.05 to 14.49 fF. On the same bench (30 samples
 a corner) 29 of 30 samples at ss wrote, the slowest in 2.59 ns, and every sample wrote at the
-other four corners (2.03 ns at fs). Sample 21 at ss still never wrote its 1, in column 5, and at
-sf and fs it needed up to 0.11 ns more high phase than was typed.
+other four corners (2.03 ns at fs). Sample 21 at ss still never writes its 1, in column 5. The typed write high
+phases at sf and fs rise to 3.35 and 3.15 ns to cover that sample's needs there.
 
 **What the last cell lacks.** In sample 21 Q stalls at 0.56 V, which is as high as N3 can lift
 it as a follower, and QB stays near 1.0 V. Each trial below changed that sample's extracted
@@ -1004,36 +1005,10 @@ netlist (``ngspice`` on the sign-off's run folder, ss, -40 C):
      - 0.575
      - writes in 2.93 ns
 
-The write of this cell is bounded by N3's follower, not by the ratio against N1 or by time. A
-narrower N1 costs read margin that the rsnm row does not have (148.9 mV at sf with 1.0 um), and
-the collapse cannot last longer within the 3 ns of the write.
-
-**The longer access device.** N3 is now an lvt device of 1.2/0.25 um in place of 0.84/0.15. At
-L 0.25 its threshold is 76 mV lower (0.641 against 0.717 V for 100 nA a square at ss, -40 C, a
-DC run of single devices), so the follower lifts Q higher, while its W/L of 4.8 reads no
-harder, and its 2.4 times the gate area cuts its threshold mismatch to about 0.65 of before. On
-sample 21 the weak cell flipped 1.70 ns after WL. Over the bench's 30 samples at ss every cell
-wrote, the slowest in 2.52 ns, with write_high_margin at least 0.45 ns, and rsnm at sf rose from
-161.0 to 163.8 mV (``signoff sim``, 2026-12-25). A wider N3 at L 0.18 (1.0 um) wrote the cell
-too but took rsnm at sf to 155.6 mV, and a wider N1 beside the long N3 (1.26/0.18) slowed the
-weak cell's write to 4.13 ns.
-
-The cell grew from 2.98 by 4.44 to 3.15 by 4.69 um, and the column to 3.15 by 95.4 um. The
-replica's access device follows N3. The cell reads about 13 ps slower at ss (column_read
-0.356 ns), so the replica's pull-down is now 1.05/0.36 in place of 1.05/0.55, which puts LEN
-0.116 ns behind the slowest sense output at ff, 1.98 V and -40 C and read access at ss at
-3.098 ns (read_access_bound asks 3.10 ns). Over 30 samples at ff, 1.98 V and -40 C the least
-LEN margin is 0.1013 ns (sample 9, every bit read right), 15.1 ps under the nominal one, so
-len_margin_ff_spread now asks 0.116 ns. With 1.05/0.35 the read was 3.095 ns but one sample at
-ff fell to 0.0998 ns, and with 1.05/0.45 the read took 3.136 ns. The write cost the read path
-most of its margin on those two rows. The read slice's loads are retaken from the new
-extraction ("Slices and measurements"), and the reference 6T's pull-downs grow to 2.59 um so that it keeps the 5T's
-gate area (1.053 um2). The typed write limits are retaken from the write bench's 30 samples a
-corner on this circuit (``model/clock_limits.txt``): the write high phase is 2.35 ns at tt,
-1.95 ns at ff and 3.50 ns at sf, and the period 6.05, 8.20, 5.85, 8.00 and 7.00 ns at tt, ss,
-ff, sf and fs. At tt and sf a few samples now cross 90% of VDDC only once VDDC is back (write_ns
-up to 1.71 ns at tt and 2.56 ns at sf, where the redrawn cell with the short N3 gave at most
-0.09 and 0.75 ns).
+The write of this cell is bounded by N3's follower, not by the ratio against N1 or by time.
+Three attempts are recorded: the redraw, the longer collapse and the narrower N1. None writes
+every sample at ss with the rsnm row still met, so ``write_assist`` and ``write_high_margin``
+stay on the pending list with sample 21 as their failing case.
 
 Crossings
 ---------
@@ -1042,8 +1017,9 @@ Crossings
 extracted column, at the crossings of the ranges: ss at 1.62 V and -40 C, ff at 1.62 V and 85 C,
 fs at 1.62 V and -40 C, sf at 1.62 V and 85 C, ff at 1.98 V and -40 C, and the passives against
 the transistors (ss with low resistance and capacitance, ff with high). VDDL is 0.8 V
-throughout. The figures below are from its run of 2026-12-25 on this circuit (the redrawn cell
-with N3 at 1.2/0.25, and the write bench's 16 columns all extracted).
+throughout. The figures below are from its run of 2026-12-24 on this circuit (the row enable
+riding the predecode and the DOUT latch clocked by LEN alone), with the write bench starting
+from ``.ic`` states.
 
 .. list-table::
    :header-rows: 1
@@ -1056,47 +1032,47 @@ with N3 at 1.2/0.25, and the write bench's 16 columns all extracted).
      - access_ns
      - LEN margin (ns)
    * - ss, 1.62 V, -40 C
-     - 240.7
-     - 527.9
-     - 2.350
-     - 0.200
-     - 3.034
-     - 0.189
+     - 260.3
+     - 512.1
+     - 2.358
+     - 0.224
+     - 2.978
+     - 0.214
    * - ff, 1.62 V, 85 C
-     - 282.5
-     - 470.0
-     - 0.241
-     - 0.174
-     - 2.742
-     - 0.190
+     - 258.6
+     - 458.0
+     - 0.187
+     - 0.196
+     - 2.680
+     - 0.213
    * - fs, 1.62 V, -40 C
-     - 276.9
-     - 556.9
-     - 1.854
-     - 0.158
-     - 2.742
-     - 0.156
+     - 288.8
+     - 539.8
+     - 1.861
+     - 0.186
+     - 2.693
+     - 0.178
    * - sf, 1.62 V, 85 C
-     - 248.8
-     - 438.7
-     - 0.211
-     - 0.227
-     - 2.851
-     - 0.218
+     - 234.8
+     - 425.6
+     - 0.172
+     - 0.239
+     - 2.814
+     - 0.253
    * - ff, 1.98 V, -40 C
-     - 311.8
-     - 580.6
-     - 0.098
-     - 0.407
-     - 2.364
-     - 0.116
+     - 308.6
+     - 565.6
+     - 0.073
+     - 0.433
+     - 2.336
+     - 0.119
 
 Every write held both values in all 16 cells of the row, and every read was right. The passive
 crossings gave exactly the figures of their base corners, because no block uses a kit resistor
 or capacitor and the extracted column's capacitors are fixed values. LEN opens at least
-0.116 ns after the slowest sense output, least at ff, 1.98 V and -40 C, which is also the
+0.119 ns after the slowest sense output, least at ff, 1.98 V and -40 C, which is also the
 corner of the len_margin_ff rows. The highest forward bias of a storage node above its collapsed
-well is 0.407 V at that crossing, under the 0.5 V of well_forward_bias. No case failed.
+well is 0.433 V at that crossing, under the 0.5 V of well_forward_bias. No case failed.
 
 CI runs
 -------

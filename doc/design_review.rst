@@ -393,8 +393,8 @@ the drawn column.
        core-minutes, the pattern (106) and the write bench (70) being the rest to cut.
      - the table of CI runs in the design notes; ``ci_budget`` in ``signoff/pending``
    * - 63
-     - Drawn cells at ss lost writes of 1 in 3 of 30 samples.
+     - A drawn row at ss lost the write of 1 in 3 of 30 samples.
      - serious
-     - The row slice extracts all 16 columns, Q and QB couple less, and N3 is 1.2/0.25 for a
-       lower threshold and less mismatch.
-     - write_assist, write_high_margin
+     - The row slice extracts all 16 columns, and the redrawn cell couples Q to QB by 0.121 fF.
+       One sample still fails.
+     - write_assist, write_high_margin (pending)

@@ -114,8 +114,8 @@ corner the row is for.
 
 A spoilt read leaves DOUT unknown until the next good read, and a spoilt write leaves the word
 unknown. For example, the read bench's stimulus at 150 MHz (6.667 ns, CLK high for half of it)
-reads all 48 checked bits unknown in the model at ss, whose period limit is 8.20 ns, and all 48
-right at tt (limits 2.35, 2.30, 1.1 and 6.05 ns). The stretch row pattern_150mhz is not met on the
+reads all 48 checked bits unknown in the model at ss, whose period limit is 8.10 ns, and all 48
+right at tt (limits 2.30, 2.30, 1.1 and 5.95 ns). The stretch row pattern_150mhz is not met on the
 transistors at ss either.
 
 The typed limits must cover mismatch, which the model bench does not simulate. The write bench

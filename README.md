@@ -57,7 +57,7 @@ Every figure below is from CI on a clean clone of commit b48d801 (`bash .ci/run`
 rc 0), each row's worst over its corners and samples as the sign-off reports it, with the corner
 and sample that gave it. Devices are nominal unless samples are named. Every macro bench
 simulates the extracted column; the blocks around it (ctrl, the replica, rowdec, rowsw, rowwell,
-doutlatch and, on the read slice, the 15 schematic columns) are schematics with estimated wire
+doutlatch and, on the slices, the 15 schematic columns) are schematics with estimated wire
 loads, and the leakage bench runs the routed sequencer as the kit's transistors. The limits are
 the specification's. Rows not met are listed in `signoff/pending`, and `doc/datasheet.rst` has
 the macro's figures and plots.
@@ -66,7 +66,7 @@ the macro's figures and plots.
 |---|---|---|---|---|
 | read_access | CLK to DOUT at ss, 1.62 V | at most 3.5 ns | 3.0705 ns (2.978 ns at -40 C) | ss, 85 C, read bench |
 | read_access_margin (project) | the same | at most 3.0 ns | missed, three attempts in the design notes | ss, 85 C |
-| rsnm | mean - 3 sigma of 30 samples | at least 150 mV | 163.76 mV | sf, rsnm bench, schematic cell |
+| rsnm | mean - 3 sigma of 30 samples | at least 150 mV | 160.97 mV | sf, rsnm bench, schematic cell |
 | write_assist | WL to 90% / 10% of VDDC, slowest of the row's 16 cells | at most 3 ns | 2.5029 ns | ss, sample 29, write bench |
 | pattern, function_tt | pattern errors | 0 | 0 at all five corners | pattern bench |
 | power | mean power, no credit for a sinking rail | at most 400 uW | 375.41 uW | tt, power bench |
@@ -80,7 +80,7 @@ the macro's figures and plots.
 | logic_reset | unknown sequencer outputs | 0 | 0 | seq_reset, Icarus |
 | logic_setup, logic_hold, logic_route, bridge_margin | routed sequencer | as locked | 0.03 ns, 0.029 ns, 0, 0.03 ns | seq_flow |
 | vddl_headroom (project) | highest writing VDDL | at least 0.85 V | 0.83 V (not met, out of reach) | ss, model bench |
-| read_advantage (project) | mean rsnm of the 5T less the iso-area 6T's | at least 0 | -231.7 mV (not met, out of reach) | tt, 30 samples, schematic cells |
+| read_advantage (project) | mean rsnm of the 5T less the iso-area 6T's | at least 0 | -216.5 mV (not met, out of reach) | tt, 30 samples, schematic cells |
 | well_forward_bias (project) | storage node above its collapsed well | at most 0.5 V | 0.4652 V | ff, sample 9, write bench |
 | read_slice, read_rd_late (project) | DOUT bits wrong | 0 | 0 in 62 runs | read slice at ss (30 samples, both temperatures) and ff |
 | len_margin (project) | LEN after the slowest SO | at least 0.1 ns | 0.1744 ns | ss, -40 C, sample 9, read slice |
@@ -91,11 +91,11 @@ the macro's figures and plots.
 | column: drc, lvs, column_read | DRC errors, LVS, WL to SO | 0, match, at most 0.5 ns | 0, match, met | signoff/column.toml, SIGNOFF PASS |
 
 The 5T does not read better than the iso-area 6T here. Every 5T that writes a 1 with VDDL at
-0.8 V reads at most about 335 mV at tt, while the 6T of the same gate area reads 534.9 mV on
-average over 30 samples (`doc/sizing.rst`, `doc/datasheet.rst`). The drawn column is 3.15 by
-95.4 um (300.5 um2). LEN is timed by a replica bitline whose pull-down is the cell's width weakened by length, and the senses draw from
+0.8 V reads at most about 335 mV at tt, while the best writable 6T of the same gate area reads
+528 mV (`doc/sizing.rst`). The drawn column is 2.98 by 91.4 um (272.4 um2). LEN is timed by a
+replica bitline whose pull-down is the cell's width weakened by length, and the senses draw from
 a supply that is cut outside reads (`doc/design_notes.rst`). The crossings run (`make
-crossings`, 2026-12-25) was rerun on this circuit and every case worked. The model's clock limits
+crossings`, 2026-12-24) was rerun on this circuit and every case worked. The model's clock limits
 are typed per corner in `model/clock_limits.txt`. CI took 2,599 s and 266.0 core-minutes on
 8 cores, over the 200 core-minutes that a 2-core machine allows (`signoff/pending`).
 
