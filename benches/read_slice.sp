@@ -91,15 +91,15 @@ xrowsw15 wsel15 vddc15 vdd vddl 0 rowsw
 xrowwell15 vddc15 0 rowwell area=83.4
 
 * Wire of the 15 schematic columns, 15 times the extracted column's on each line that crosses
-* the array (WL 0.79 fF, VDDC 1.10 fF beside the well's area capacitance, PRE_N 0.82 fF, WEN
+* the array (WL 0.80 fF, VDDC 1.15 fF beside the well's area capacitance, PRE_N 0.82 fF, WEN
 * 2.70 fF, VSENSE 0.84 fF), while each of their D and SO lines carries one column's (2.71 and
 * 2.88 fF)
-cwl3 wl3 0 11.9f
-cvddc3 vddc3 0 16.4f
-cwl12 wl12 0 11.9f
-cvddc12 vddc12 0 16.4f
+cwl3 wl3 0 12.0f
+cvddc3 vddc3 0 17.2f
+cwl12 wl12 0 12.0f
+cvddc12 vddc12 0 17.2f
 cprewire pre_n 0 12.4f
-cwenwire wen 0 40.6f
+cwenwire wen 0 40.5f
 csensewire vsense 0 12.6f
 
 * column 0 holds the cells read, xcol.xcell3 and xcol.xcell12
@@ -116,7 +116,7 @@ xpre1 bl1 pre_n vdd precharge
 xwd1 dq1 wen bl1 vdd 0 wrdriver
 xsen1 bl1 so1 vsense vdd 0 sense
 xidle1 bl1 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
-cbl1 bl1 0 14.0f
+cbl1 bl1 0 14.5f
 cd1 dq1 0 2.71f
 cso1 so1 0 2.88f
 xrow3c2 bl2 wl3 vddc3 0 bitcell5t
@@ -125,7 +125,7 @@ xpre2 bl2 pre_n vdd precharge
 xwd2 dq2 wen bl2 vdd 0 wrdriver
 xsen2 bl2 so2 vsense vdd 0 sense
 xidle2 bl2 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
-cbl2 bl2 0 14.0f
+cbl2 bl2 0 14.5f
 cd2 dq2 0 2.71f
 cso2 so2 0 2.88f
 xrow3c3 bl3 wl3 vddc3 0 bitcell5t
@@ -134,7 +134,7 @@ xpre3 bl3 pre_n vdd precharge
 xwd3 dq3 wen bl3 vdd 0 wrdriver
 xsen3 bl3 so3 vsense vdd 0 sense
 xidle3 bl3 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
-cbl3 bl3 0 14.0f
+cbl3 bl3 0 14.5f
 cd3 dq3 0 2.71f
 cso3 so3 0 2.88f
 xrow3c4 bl4 wl3 vddc3 0 bitcell5t
@@ -143,7 +143,7 @@ xpre4 bl4 pre_n vdd precharge
 xwd4 dq4 wen bl4 vdd 0 wrdriver
 xsen4 bl4 so4 vsense vdd 0 sense
 xidle4 bl4 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
-cbl4 bl4 0 14.0f
+cbl4 bl4 0 14.5f
 cd4 dq4 0 2.71f
 cso4 so4 0 2.88f
 xrow3c5 bl5 wl3 vddc3 0 bitcell5t
@@ -152,7 +152,7 @@ xpre5 bl5 pre_n vdd precharge
 xwd5 dq5 wen bl5 vdd 0 wrdriver
 xsen5 bl5 so5 vsense vdd 0 sense
 xidle5 bl5 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
-cbl5 bl5 0 14.0f
+cbl5 bl5 0 14.5f
 cd5 dq5 0 2.71f
 cso5 so5 0 2.88f
 xrow3c6 bl6 wl3 vddc3 0 bitcell5t
@@ -161,7 +161,7 @@ xpre6 bl6 pre_n vdd precharge
 xwd6 dq6 wen bl6 vdd 0 wrdriver
 xsen6 bl6 so6 vsense vdd 0 sense
 xidle6 bl6 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
-cbl6 bl6 0 14.0f
+cbl6 bl6 0 14.5f
 cd6 dq6 0 2.71f
 cso6 so6 0 2.88f
 xrow3c7 bl7 wl3 vddc3 0 bitcell5t
@@ -170,7 +170,7 @@ xpre7 bl7 pre_n vdd precharge
 xwd7 dq7 wen bl7 vdd 0 wrdriver
 xsen7 bl7 so7 vsense vdd 0 sense
 xidle7 bl7 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
-cbl7 bl7 0 14.0f
+cbl7 bl7 0 14.5f
 cd7 dq7 0 2.71f
 cso7 so7 0 2.88f
 xrow3c8 bl8 wl3 vddc3 0 bitcell5t
@@ -179,7 +179,7 @@ xpre8 bl8 pre_n vdd precharge
 xwd8 dq8 wen bl8 vdd 0 wrdriver
 xsen8 bl8 so8 vsense vdd 0 sense
 xidle8 bl8 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
-cbl8 bl8 0 14.0f
+cbl8 bl8 0 14.5f
 cd8 dq8 0 2.71f
 cso8 so8 0 2.88f
 xrow3c9 bl9 wl3 vddc3 0 bitcell5t
@@ -188,7 +188,7 @@ xpre9 bl9 pre_n vdd precharge
 xwd9 dq9 wen bl9 vdd 0 wrdriver
 xsen9 bl9 so9 vsense vdd 0 sense
 xidle9 bl9 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
-cbl9 bl9 0 14.0f
+cbl9 bl9 0 14.5f
 cd9 dq9 0 2.71f
 cso9 so9 0 2.88f
 xrow3c10 bl10 wl3 vddc3 0 bitcell5t
@@ -197,7 +197,7 @@ xpre10 bl10 pre_n vdd precharge
 xwd10 dq10 wen bl10 vdd 0 wrdriver
 xsen10 bl10 so10 vsense vdd 0 sense
 xidle10 bl10 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
-cbl10 bl10 0 14.0f
+cbl10 bl10 0 14.5f
 cd10 dq10 0 2.71f
 cso10 so10 0 2.88f
 xrow3c11 bl11 wl3 vddc3 0 bitcell5t
@@ -206,7 +206,7 @@ xpre11 bl11 pre_n vdd precharge
 xwd11 dq11 wen bl11 vdd 0 wrdriver
 xsen11 bl11 so11 vsense vdd 0 sense
 xidle11 bl11 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
-cbl11 bl11 0 14.0f
+cbl11 bl11 0 14.5f
 cd11 dq11 0 2.71f
 cso11 so11 0 2.88f
 xrow3c12 bl12 wl3 vddc3 0 bitcell5t
@@ -215,7 +215,7 @@ xpre12 bl12 pre_n vdd precharge
 xwd12 dq12 wen bl12 vdd 0 wrdriver
 xsen12 bl12 so12 vsense vdd 0 sense
 xidle12 bl12 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
-cbl12 bl12 0 14.0f
+cbl12 bl12 0 14.5f
 cd12 dq12 0 2.71f
 cso12 so12 0 2.88f
 xrow3c13 bl13 wl3 vddc3 0 bitcell5t
@@ -224,7 +224,7 @@ xpre13 bl13 pre_n vdd precharge
 xwd13 dq13 wen bl13 vdd 0 wrdriver
 xsen13 bl13 so13 vsense vdd 0 sense
 xidle13 bl13 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
-cbl13 bl13 0 14.0f
+cbl13 bl13 0 14.5f
 cd13 dq13 0 2.71f
 cso13 so13 0 2.88f
 xrow3c14 bl14 wl3 vddc3 0 bitcell5t
@@ -233,7 +233,7 @@ xpre14 bl14 pre_n vdd precharge
 xwd14 dq14 wen bl14 vdd 0 wrdriver
 xsen14 bl14 so14 vsense vdd 0 sense
 xidle14 bl14 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
-cbl14 bl14 0 14.0f
+cbl14 bl14 0 14.5f
 cd14 dq14 0 2.71f
 cso14 so14 0 2.88f
 xrow3c15 bl15 wl3 vddc3 0 bitcell5t
@@ -242,7 +242,7 @@ xpre15 bl15 pre_n vdd precharge
 xwd15 dq15 wen bl15 vdd 0 wrdriver
 xsen15 bl15 so15 vsense vdd 0 sense
 xidle15 bl15 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
-cbl15 bl15 0 14.0f
+cbl15 bl15 0 14.5f
 cd15 dq15 0 2.71f
 cso15 so15 0 2.88f
 

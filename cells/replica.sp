@@ -22,6 +22,6 @@ XWN RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xsense RBL RSO VSENSE VDD VSS sense
 
 * wires: the bitline as drawn in the column, the wordline across 16 columns
-crbl RBL VSS 14f
+crbl RBL VSS 14.5f
 crwl RWL VSS 11f
 .ends replica

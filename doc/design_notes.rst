@@ -804,9 +804,9 @@ A slice's row is honest only if each judged net is as heavy as in the macro. The
 each the extracted column, so every written cell carries the drawn cell's coupling and every
 line that crosses the array carries its extracted wire. The read slice keeps one extracted
 column. There each line that crosses the array carries 15 times the extracted column's wire,
-for the 15 schematic columns: WL 0.79, VDDC 1.10 (beside the well's area), PRE_N 0.82, WEN 2.70
+for the 15 schematic columns: WL 0.80, VDDC 1.15 (beside the well's area), PRE_N 0.82, WEN 2.70
 and VSENSE 0.84 fF a column. Each schematic column's D and SO lines carry one column's 2.71 and
-2.88 fF. An idle bitline carries the extracted 14.0 fF of wire and its idle cells' access
+2.88 fF. An idle bitline carries the extracted 14.5 fF of wire and its idle cells' access
 devices as one off lvt device of their summed width and drain area. Each of the read slice's
 row wells takes the 15 schematic cells' well area (83.4 um2) with the strip's 99.1 um edge; in
 the macro and the row slice it keeps a token area, because Magic gives each drawn cell's well
@@ -1008,7 +1008,26 @@ netlist (``ngspice`` on the sign-off's run folder, ss, -40 C):
 The write of this cell is bounded by N3's follower, not by the ratio against N1 or by time.
 Three attempts are recorded: the redraw, the longer collapse and the narrower N1. None writes
 every sample at ss with the rsnm row still met, so ``write_assist`` and ``write_high_margin``
-stay on the pending list with sample 21 as their failing case.
+stay on the pending list with sample 21 as their failing case. A fourth, the longer access
+device below, wrote every sample but broke read_hold.
+
+**A longer access device wrote every cell but lost a held read.** N3 as lvt 1.2/0.25 in place
+of 0.84/0.15 has a threshold 76 mV lower at L 0.25 (0.641 against 0.717 V for 100 nA a square at
+ss, -40 C, a DC run of single devices) and 2.4 times the gate area, so Q rises higher in the
+write and N3's mismatch is about 0.65 of before, while its W/L of 4.8 reads no harder. The cell
+grew to 3.15 by 4.69 um, the replica's access device followed N3 and its pull-down became
+1.05/0.36 to hold read access at ss under 3.10 ns, and the iso-area 6T took 2.59 um pull-downs.
+In CI on a clean clone of that commit (66cf384, 2026-12-25) every cell of the extracted row wrote
+at every corner (2.56 ns at worst, sf sample 29), rsnm at sf rose to 163.8 mV, the highest
+writing VDDL at ss to 0.84 V, and the pattern at 150 MHz passed at ss. But read_hold at ff and
+85 C read 32 wrong bits. The replica's idle drains at L 0.25 leak less than at L 0.15, so with
+CLK held high the replica bitline drifts up to its sense's trip within about 1 us. RSO then
+sits part way for microseconds, ctrl reopens the wordlines and pulses LEN, and after 6.2 us
+the accessed cell of row 5 lost its 1 with its wordline low. Power rose to 397.9 uW, read
+access at ss to 3.098 ns and LEN's margin at ff to 0.116 ns nominal (0.1013 ns least of 30
+samples), each within a few ps or uW of its row. The change was taken back. A replica
+bitline held low for the rest of the read, and power won back elsewhere, would have to come
+with it.
 
 Crossings
 ---------

@@ -24,8 +24,8 @@ def main(argv=None):
     # The extraction renames the cell's nodes (xcell5.q becomes xcell5_q), so the names are
     # taken from the deck's own .save lines.
     deck = (find_run(args.out, "write") / "run.sp").read_text()
-    q = saved_vector(deck, rf"v\(xcol\.xcell{ROW}[._]q\)")
-    qb = saved_vector(deck, rf"v\(xcol\.xcell{ROW}[._]qb\)")
+    q = saved_vector(deck, rf"v\(xcol0\.xcell{ROW}[._]q\)")
+    qb = saved_vector(deck, rf"v\(xcol0\.xcell{ROW}[._]qb\)")
 
     vectors = ["v(kclk)", "v(kstart)", "v(kvddl)", "v(wr_i)", "v(clp)", f"v(wl{ROW})",
                f"v(vddc{ROW})", q, qb]
