@@ -11,7 +11,7 @@ which can be after CLK falls, and it holds until the next read.
 
 Every figure below names the run that made it and says whether it comes from the model, the
 schematic or the extracted column. The timing, write-assist, power and standby figures are
-from CI on a clean clone of commit b48d801 (2026-12-24), each row's worst over its corners and
+from CI on a clean clone of commit 5474534 (2026-12-25), each row's worst over its corners and
 samples, with nominal devices unless a sample count is given. Every macro bench simulates the
 drawn column's extracted netlist, with the blocks around it as schematics with estimated wire
 loads.
@@ -77,19 +77,20 @@ Timing
      - value
      - run
    * - read access, CLK rise to DOUT (50%), ss, 1.62 V
-     - 2.978 ns at -40 C, 3.0705 ns at 85 C (limit 3.5 ns)
+     - 3.0037 ns at -40 C, 3.0594 ns at 85 C (limit 3.5 ns)
      - read bench at ss, nominal, extracted column
    * - read access at the other corners
      - not run on this timing outside CI
      - 
    * - write, WL rise to the storage node at 90% (1) or 10% (0) of VDDC, slowest of the
        row's 16 cells
-     - 2.5029 ns, sample 29 of 30 at ss, the worst of five corners (limit 3 ns)
-     - write bench at ss, 30 samples, row slice with the extracted column
+     - 2.5828 ns, sample 12 of 30 at ss, the worst of five corners (limit 3 ns), but sample 21
+       at ss never writes its 1 in column 5 (listed in ``signoff/pending``)
+     - write bench, 30 samples at each corner, row slice of 16 extracted columns
    * - shortest write high phase, read high phase, low phase and period that the model
        accepts (typed per corner in ``model/clock_limits.txt``)
      - tt: 2.30, 2.30, 1.1 and 5.95 ns; ss: 4.85, 2.30, 1.3 and 8.10 ns; ff: 1.90, 1.70, 1.1
-       and 5.80 ns; sf: 3.15, 2.30, 1.3 and 7.95 ns; fs: 3.05, 2.30, 1.3 and 6.95 ns
+       and 5.80 ns; sf: 3.35, 2.30, 1.3 and 7.95 ns; fs: 3.15, 2.30, 1.3 and 6.95 ns
      - each above the slowest of 30 samples of the write bench (write high phase, period) at
        five corners and of the read slice (read high phase, low phase) at ss, held by CI's
        phase margin rows
@@ -119,19 +120,19 @@ both, with CLK high for 5 ns, on a 10 mV grid (model bench, nominal devices, ext
      - run
    * - tt
      - 1.10 V
-     - model bench at tt, CI of commit b48d801
+     - model bench at tt, CI of commit 5474534
    * - ss
      - 0.83 V
-     - model bench at ss, CI of commit b48d801
+     - model bench at ss, CI of commit 5474534
    * - ff
      - 1.27 V
-     - model bench at ff, CI of commit b48d801
+     - model bench at ff, CI of commit 5474534
    * - sf
      - 0.94 V
-     - model bench at sf, CI of commit b48d801
+     - model bench at sf, CI of commit 5474534
    * - fs
      - 0.92 V
-     - model bench at fs, CI of commit b48d801
+     - model bench at fs, CI of commit 5474534
 
 Every corner is on the current timing.
 
@@ -149,19 +150,19 @@ Power and standby
      - run
    * - power, writes and reads alternating at 100 MHz, every DIN and DOUT bit toggling, tt,
        1.8 V, 27 C, sequencer excluded, no credit for VDDL sinking
-     - 375.41 uW (limit 400 uW)
+     - 376.69 uW (limit 400 uW)
      - power bench at tt, extracted column
    * - energy of a write, every DIN bit toggling, tt, 1.8 V, 27 C, from one CLK rise to the next
-     - 4.14 pJ
+     - 4.15 pJ
      - power bench at tt, extracted column
    * - energy of a read, every DOUT bit toggling, tt
-     - 3.37 pJ
+     - 3.38 pJ
      - power bench at tt, extracted column
    * - energy of a write of the word already held, DIN unchanged, tt
-     - 4.10 pJ
+     - 4.11 pJ
      - power bench at tt, extracted column
    * - energy of a read, DOUT unchanged, tt
-     - 2.45 pJ
+     - 2.47 pJ
      - power bench at tt, extracted column
    * - standby, CLK stopped low, worse of all ones and all zeros, ff, 85 C
      - 0.550 uA (stretch limit 1 uA, met), the routed sequencer included as the kit's
@@ -169,8 +170,8 @@ Power and standby
      - leakage bench at ff, 85 C, extracted column
 
 Each energy is both supplies' charge from one CLK rise to the next, averaged over the bench's
-writes and reads. A write and a read together take the power figure times two cycles (7.51 pJ
-for 375.4 uW). A read that changes every DOUT bit costs 0.92 pJ more than one that changes none.
+writes and reads. A write and a read together take the power figure times two cycles (7.53 pJ
+for 376.7 uW). A read that changes every DOUT bit costs 0.91 pJ more than one that changes none.
 The 16 pins of 20 fF charged to 1.8 V alone take 1.04 pJ, so a read that keeps its data still
 moves some charge inside the latches. Writing a word that is already held saves
 little, since the bitlines, drivers and timing lines move as for any write.
@@ -208,10 +209,11 @@ corner, and the clock limits from the table given by ``+limits=FILE``. The limit
 are held by the write bench's 30 samples at every corner, those of the read by the read slice's
 30 samples at ss (both temperatures) and its nominal run at ff, and the model bench checks each
 corner's nominal needs against them. tt, sf and fs take the read limits of ss. Its read access
-agrees with the whole-macro read within 0.84% at tt, 0.87% at ss, 2.01% at ff, 1.08% at sf and
-1.20% at fs (model bench, ``signoff sim`` at five corners, 2026-12-24, nominal, extracted
-column, with the read-path block's start state set). At 150 MHz the model
-reads every bit of the read bench's stimulus as unknown at ss, as the transistors fail there.
+agrees with the whole-macro read within 0.98% at tt, 1.59% at ss, 0.77% at ff, 1.26% at sf and
+1.11% at fs (model bench in CI of commit 5474534, nominal, extracted column). At 150 MHz the
+model reads every bit of the read bench's stimulus as unknown at ss, since its typed period
+there (8.10 ns) covers the slowest of 30 write samples, while the pattern at 150 MHz passes at
+ss on nominal transistors (CI of the same commit).
 
 Read margin against the 6T
 --------------------------

@@ -1036,9 +1036,8 @@ Crossings
 extracted column, at the crossings of the ranges: ss at 1.62 V and -40 C, ff at 1.62 V and 85 C,
 fs at 1.62 V and -40 C, sf at 1.62 V and 85 C, ff at 1.98 V and -40 C, and the passives against
 the transistors (ss with low resistance and capacitance, ff with high). VDDL is 0.8 V
-throughout. The figures below are from its run of 2026-12-24 on this circuit (the row enable
-riding the predecode and the DOUT latch clocked by LEN alone), with the write bench starting
-from ``.ic`` states.
+throughout. The figures below are from its run of 2026-12-25 on this circuit (the redrawn cell,
+with the write bench's 16 columns all extracted).
 
 .. list-table::
    :header-rows: 1
@@ -1053,54 +1052,54 @@ from ``.ic`` states.
    * - ss, 1.62 V, -40 C
      - 260.3
      - 512.1
-     - 2.358
-     - 0.224
-     - 2.978
-     - 0.214
+     - 2.367
+     - 0.202
+     - 3.004
+     - 0.217
    * - ff, 1.62 V, 85 C
      - 258.6
      - 458.0
-     - 0.187
-     - 0.196
-     - 2.680
-     - 0.213
+     - 0.176
+     - 0.194
+     - 2.681
+     - 0.214
    * - fs, 1.62 V, -40 C
      - 288.8
      - 539.8
-     - 1.861
-     - 0.186
-     - 2.693
-     - 0.178
+     - 1.868
+     - 0.161
+     - 2.710
+     - 0.179
    * - sf, 1.62 V, 85 C
      - 234.8
      - 425.6
-     - 0.172
-     - 0.239
-     - 2.814
-     - 0.253
+     - 0.158
+     - 0.234
+     - 2.834
+     - 0.254
    * - ff, 1.98 V, -40 C
      - 308.6
      - 565.6
-     - 0.073
-     - 0.433
-     - 2.336
-     - 0.119
+     - 0.071
+     - 0.429
+     - 2.309
+     - 0.120
 
 Every write held both values in all 16 cells of the row, and every read was right. The passive
 crossings gave exactly the figures of their base corners, because no block uses a kit resistor
 or capacitor and the extracted column's capacitors are fixed values. LEN opens at least
-0.119 ns after the slowest sense output, least at ff, 1.98 V and -40 C, which is also the
+0.120 ns after the slowest sense output, least at ff, 1.98 V and -40 C, which is also the
 corner of the len_margin_ff rows. The highest forward bias of a storage node above its collapsed
-well is 0.433 V at that crossing, under the 0.5 V of well_forward_bias. No case failed.
+well is 0.429 V at that crossing, under the 0.5 V of well_forward_bias. No case failed.
 
 CI runs
 -------
 
-Every run that CI makes, from its run on a clean clone of commit b48d801 on 2026-12-24
-(``/usr/bin/time -v bash .ci/run``, rc 0, 2,599 s, 15,585 s of user and 374 s of system time,
-266.0 core-minutes). Each ngspice run takes one thread, and the sign-off runs eight at once on
+Every run that CI makes, from its run on a clean clone of commit 5474534 on 2026-12-25
+(``/usr/bin/time -v bash .ci/run``, rc 0, 3,006 s, 19,520 s of user and 462 s of system time,
+333.0 core-minutes). Each ngspice run takes one thread, and the sign-off runs eight at once on
 the 8 cores, so the times are as CI ran them, from each run's folder, and the core-minutes sum
-them. The column before is the CI run of commit e510bf5; the budget is the architecture's aim.
+them. The column before is the CI run of commit b48d801; the budget is the architecture's aim.
 
 .. list-table::
    :header-rows: 1
@@ -1119,69 +1118,69 @@ them. The column before is the CI run of commit e510bf5; the budget is the archi
      - 6 with the rest
    * - rsnm (5T and 6T in one deck), 30 samples at five corners
      - 150
-     - 0.8 to 1.8 s
-     - 2.6
+     - 0.8 to 1.6 s
      - 3.3
+     - 2.5
      - 2
-   * - write, 30 samples at five corners, all 16 cells timed
+   * - write, 30 samples at five corners, all 16 cells timed, 16 extracted columns
      - 150
-     - 18.2 to 41.5 s (27.8 s mean)
-     - 56.5
+     - 36.3 to 66.6 s (47.5 s mean)
      - 69.5
+     - 118.7
      - 30
    * - read, ss at -40 and 85 C
      - 2
-     - 144 and 171 s
-     - 4.8
+     - 127 and 140 s
      - 5.2
+     - 4.4
      - 9 with power and read_hold
    * - power, tt (20 cycles, from 4 before)
      - 1
-     - 453 s
-     - 4.8
+     - 417 s
      - 7.6
+     - 6.9
      - 
    * - read_hold, ff at 85 C
      - 1
-     - 186 s
-     - 4.1
+     - 187 s
+     - 3.1
      - 3.1
      - 
    * - leakage, ff at 85 C, the sequencer as transistors
      - 1
      - 280 s
-     - 5.6
+     - 4.7
      - 4.7
      - 5
    * - pattern at five corners, and at ss with the 6.667 ns clock
      - 6
-     - 748 to 1,768 s (ff 1,768 s)
-     - 130.7
+     - 846 to 1,853 s (ff 1,853 s)
      - 105.8
+     - 107.3
      - 70
    * - read_slice, 30 samples at ss at -40 and 85 C, nominal at ss and ff
      - 62
-     - 15 to 34 s (23.5 s mean)
-     - 29.9
+     - 22 to 35 s (26.7 s mean)
      - 24.3
+     - 27.6
      - 28
    * - model bench, five corners (block runs, nominal write and read slice, VDDL search, its own whole-macro read)
      - 5
-     - 294 to 522 s a corner (ff 522 s)
-     - 34.1
+     - 396 to 801 s a corner (ff 801 s)
      - 32.6
+     - 47.7
      - 30
    * - seq_reset, seq_bench, seq_flow
      - 3
-     - 0 to 60 s
+     - 0 to 63 s
      - about 1
      - about 1
      - 
    * - faults (logic on seq_bench, cell on rsnm, doutlatch on read at ss)
      - 3
-     - 118 s in all
-     - 8.7
+     - 129 s in all
      - 6.0 for the two circuit faults
+     - about 6 for the two circuit faults
      - 
    * - build (the routed sequencer netlist included) and tests
      - 
@@ -1192,15 +1191,15 @@ them. The column before is the CI run of commit e510bf5; the budget is the archi
    * - total
      - 
      - 
-     - 284.8 (2,997 s wall)
      - 266.0 (2,599 s wall)
+     - 333.0 (3,006 s wall)
      - 180 (200 at most)
 
-CI of b48d801 took 266.0 core-minutes against 284.8 for e510bf5. With the predecode enable and
-the new DOUT latch, the pattern fell from 131 to 106 core-minutes and the write bench rose from
-57 to 70. These runs were not repeated alone, so how much of each move is the circuit and how
-much the machine's load is not known. The power bench runs 20 cycles for the energies of a held
-word (7.6 core-minutes). The paragraphs below the table give the figures of e510bf5.
+CI of 5474534 took 333.0 core-minutes against 266.0 for b48d801. The write bench's row slice
+now holds 16 extracted columns in place of one beside 15 schematic cells, so each write run
+takes 47.5 s against 27.8 s, and the model bench's write runs, on the same slice, grew from 32.6
+to 47.7 core-minutes. The power bench runs 20 cycles for the energies of a held word. The
+paragraphs below give the figures of e510bf5.
 
 CI is over both of its budgets: 284.8 against 200 core-minutes, and 50 minutes against 40 on
 8 cores. The model bench fell from 82 to 34 core-minutes (nominal needs in place of bisections),

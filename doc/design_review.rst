@@ -389,8 +389,9 @@ the drawn column.
      - serious
      - The model bench takes its phase needs from nominal runs in place of bisections, the
        slices start from ``.ic`` states without warm-up cycles, and the leakage bench settles
-       only as long as its current needs. Not yet met: CI of commit b48d801 took 266.0
-       core-minutes, the pattern (106) and the write bench (70) being the rest to cut.
+       only as long as its current needs. Not yet met: CI of commit 5474534 took 333.0
+       core-minutes, the write bench (119, its row now 16 extracted columns) and the pattern
+       (107) being the rest to cut.
      - the table of CI runs in the design notes; ``ci_budget`` in ``signoff/pending``
    * - 63
      - A drawn row at ss lost the write of 1 in 3 of 30 samples.

@@ -115,8 +115,9 @@ corner the row is for.
 A spoilt read leaves DOUT unknown until the next good read, and a spoilt write leaves the word
 unknown. For example, the read bench's stimulus at 150 MHz (6.667 ns, CLK high for half of it)
 reads all 48 checked bits unknown in the model at ss, whose period limit is 8.10 ns, and all 48
-right at tt (limits 2.30, 2.30, 1.1 and 5.95 ns). The stretch row pattern_150mhz is not met on the
-transistors at ss either.
+right at tt (limits 2.30, 2.30, 1.1 and 5.95 ns). The stretch row pattern_150mhz passes on
+nominal transistors at ss (CI of commit 5474534), but the typed period covers the slowest of
+30 write samples.
 
 The typed limits must cover mismatch, which the model bench does not simulate. The write bench
 runs 30 samples at all five corners and holds the write high phase and the period, and the read
@@ -189,10 +190,13 @@ write of 1 and one of both writes, where the searches that the typed table repla
 Figures
 -------
 
-From the model bench on this circuit (``signoff sim signoff/seastore.toml model --corner
-tt,ss,ff,sf,fs``, 2026-12-24, the tree of CI's commit b48d801 with the read-path block's start
-state set), at all five corners, nominal devices, extracted column, with the typed table of that
-commit (its parameter files under ``build/model/``).
+From the model bench before the cell was redrawn and the row slice took all 16 columns
+extracted (``signoff sim signoff/seastore.toml model --corner tt,ss,ff,sf,fs``, 2026-12-24, the
+tree of CI's commit b48d801 with the read-path block's start state set), at all five corners,
+nominal devices, extracted column, with the typed table of that commit (its parameter files
+under ``build/model/``). These tables were not retaken on the redrawn cell. In CI of commit
+5474534 the model's access agrees within 0.98% at tt, 1.59% at ss, 0.77% at ff, 1.26% at sf and
+1.11% at fs, and the highest writing VDDL is the same at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -302,7 +306,9 @@ Run times
 ---------
 
 In CI on a clean clone of commit b48d801 the bench took 294 to 522 s a corner (ff the longest),
-32.6 core-minutes for the five, against 82 with the bisections. The table below is from the
+32.6 core-minutes for the five, against 82 with the bisections. With the row slice's 16
+extracted columns it took 396 to 801 s a corner (ff the longest), 47.7 core-minutes (CI of
+commit 5474534). The table below is from the
 bench's first runs at tt, ss and ff. Each simulation ran on one thread on a machine whose 8
 cores were all busy with other simulations, as in CI. The model in Icarus takes under 0.1 s.
 
