@@ -15,7 +15,8 @@ XP2 QB Q VDDC VDDC sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.5
 XN2 QB Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * access
-* N3 low-Vth, so the follower lifts Q above N2's threshold
-XN3 BL WL Q VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* N3 low-Vth, so the follower lifts Q above N2's threshold. At L 0.25 its threshold sits lower
+* than at 0.15 while it reads no harder, and its area cuts the mismatch that lost writes at ss.
+XN3 BL WL Q VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.25 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 .ends

@@ -114,14 +114,17 @@ xwlwi wlw_n wlw VDD VSS ctrl_invh wn=0.42 wp=0.84
 * The read wordline opens on RD_I alone. The sequencer raises RD_I from a delayed clock that
 * outlasts its flops, so the address copy and its predecode have settled by then (0.63 ns
 * ahead of RD_I at ss in the read bench); a chain of our own here would only add delay.
-* The read wordlines, the replica's too, close one stage after the replica has fired, once every
-* sense output has settled, so a bitline read as 0 does not discharge for the rest of the high
+* The read wordlines close one stage after the replica has fired, once every sense output has
+* settled, so a bitline read as 0 does not discharge for the rest of the high
 * phase.
 xwl RD_I lp1 wlw wlen_n VDD VSS ctrl_aoi21
 xwlb wlen_n WLEN VDD VSS ctrl_invl wn=2.5 wp=6.5 $ rowdec's four pass gates and the selected line, 60 um and four row gates
 
-* replica wordline enable, reads only
-xrwl RD_I lp1 rwl_n VDD VSS ctrl_nand2
+* replica wordline enable, reads only. It stays open for the rest of the read and closes as the
+* precharge starts, so the replica cell holds its bitline low while CLK is held high; a
+* floating replica bitline leaks back up to its sense's trip at ff and 85 C and reopens the
+* wordlines.
+xrwl RD_I pre_a rwl_n VDD VSS ctrl_nand2
 xrwlb rwl_n RWLEN VDD VSS ctrl_invh $ one row gate in the replica
 
 * CLP driver

@@ -16,7 +16,7 @@ XP2 K1 M VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 XP3 SOB LEN K1 VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 
 * second stage, M follows SO while LEN is high
-XP4 M SOB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives the pin driver gate, the read of 0 path
+XP4 M SOB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the pin driver gate, the read of 0 path, wide enough that DOUT's fall keeps the read access bound at ss and 85 C
 XN4 M SOB S2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.075 pd=1.58 ps=0.8 $ two in series, on the M side so S2 discharges before M and the dip stays small
 XN3 S2 LEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.075 as=0.145 pd=0.8 ps=1.58 $ two in series, the read of 1 path
 
@@ -29,6 +29,6 @@ XN5 M DOUT K3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.4
 XN6 K3 SOB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, cut as SOB falls
 
 * pin driver
-XP7 DOUT M VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4.2 l=0.15 ad=1.218 as=1.218 pd=9.82 ps=9.82 $ 20 fF pin and wire to 50% in time at ss
-XN7 DOUT M VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ 20 fF pin and wire to 50% in time at ss
+XP7 DOUT M VDD VDD sky130_fd_pr__pfet_01v8_hvt w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ 20 fF pin and wire to 50% in time at ss, DOUT's rise no later than its fall
+XN7 DOUT M VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ 20 fF pin and wire to 50% in time at ss, where DOUT's fall is the later edge
 .ends doutlatch

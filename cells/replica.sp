@@ -5,15 +5,15 @@
 xdrv RWLEN VSS VDD RWL rsel VDD VSS rowdrv
 
 * cell holding 0: the access device and the Q side pull-down with QB at VDD
-XA1 RBL RWL RQ1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as the cell's N3
+XA1 RBL RWL RQ1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.25 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as the cell's N3
 * A row's WLEN passes a pass gate in the predecode and the replica's does not, so the replica's
 * pull-down is longer than the cell alone asks.
-XD1 RQ1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.05 l=0.55 ad=0.305 as=0.305 pd=2.68 ps=2.68 $ the cell's N1 width, weaker by length; LEN trails the slowest sense output by 0.119 ns at ff, 1.98 V and -40 C
+XD1 RQ1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.05 l=0.36 ad=0.305 as=0.305 pd=2.68 ps=2.68 $ the cell's N1 width, weaker by length; LEN trails the slowest sense output by 0.118 ns at ff, 1.98 V and -40 C
 
 * The other 15 cells of a column as one access device on the bitline and one on the wordline,
 * each drawn 15 cells wide with the cells' junction areas summed.
-XIB RBL VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12.6 l=0.15 ad=3.66 as=3.66 pd=33.9 ps=33.9 $ 15 idle access drains on the bitline, gates low
-XIW VSS RWL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12.6 l=0.15 ad=3.66 as=3.66 pd=33.9 ps=33.9 $ 15 access gates on the wordline
+XIB RBL VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=5.22 as=5.22 pd=44.7 ps=44.7 $ 15 idle access drains on the bitline, gates low
+XIW VSS RWL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=5.22 as=5.22 pd=44.7 ps=44.7 $ 15 access gates on the wordline
 
 * a column's periphery on the bitline: precharge, the write driver's output pair held off, sense
 xpre RBL PRE_N VDD precharge
@@ -22,6 +22,6 @@ XWN RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xsense RBL RSO VSENSE VDD VSS sense
 
 * wires: the bitline as drawn in the column, the wordline across 16 columns
-crbl RBL VSS 14.5f
-crwl RWL VSS 11f
+crbl RBL VSS 15.4f
+crwl RWL VSS 11.7f
 .ends replica

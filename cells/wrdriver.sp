@@ -12,8 +12,8 @@ XN2 PUB WEN NS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.
 XN3 NS D VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ two in series, pulls the output gate down before the wordline rises
 
 * pull-down gate, NOR of D and WENB
-XP4 PS WENB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ two in series, lifts the output gate before the wordline rises, high Vt as it is off in standby
-XP5 PDN D PS VDD sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ two in series, lifts the output gate before the wordline rises, high Vt as it is off in standby
+XP4 PS WENB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series, lifts the output gate well before the write wordline, which rises about 2.0 ns after WEN at ss; narrow, as WENB toggles in every write; high Vt as it is off in standby
+XP5 PDN D PS VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series, lifts the output gate well before the write wordline, which rises about 2.0 ns after WEN at ss; narrow, as WENB toggles in every write; high Vt as it is off in standby
 XN4 PDN D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ only needs to turn the output off
 XN5 PDN WENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ only needs to turn the output off
 

@@ -23,6 +23,9 @@ therefore follows the process like the gates of the array, not like a fixed time
    * - WLEN (read)
      - RD_I
      - RD_I, or 1 stage after the replica's sense fires
+   * - RWLEN (replica wordline)
+     - RD_I
+     - RD_I, or as the precharge starts
    * - CLP
      - WR_I
      - 5 long and 2 short stages after WR_I (3.8 ns at ss, 1.7 ns after the write wordline)
@@ -103,13 +106,13 @@ Row well on VDDC
 
 The cell's two PMOS have source and body on the row supply VDDC, so each row's n-well is one
 strip along the row. The strip is carried by ``rowwell``, instanced beside each ``rowsw``
-outside the column, as the kit's n-well to substrate junction. The drawn cell's well is 2.98 by
-1.865 um, so 16 abutted columns make a strip of 88.9 um2 and 99.1 um of edge (``make layout``
+outside the column, as the kit's n-well to substrate junction. The drawn cell's well is 3.15 by
+1.86 um, so 16 abutted columns make a strip of 93.7 um2 and 104.5 um of edge (``make layout``
 prints them). Magic's extraction gives the well an area capacitance to VSS of 120 aF/um2, about
 11 fF a row, and no junction, so ``rowwell`` carries only the edge. For the first layout's
 strip (102.9 um of edge) the edge junction gave 46.6 fF at 0.8 V and 41.0 fF at 1.8 V at tt (an
 AC run of the diode alone), and the same strip with its area 51.8 fF at 0.8 V. With today's
-99.1 um the edge comes to about 45 fF, so a row's well is about 56 fF at 0.8 V.
+104.5 um the edge comes to about 47 fF, so a row's well is about 58 fF at 0.8 V.
 
 The combined model library that the sign-off loads has no ``diode_ps2nw``. It carries the same
 card (cj 9.0e-5 F/m2, cjsw 5.82e-10 F/m, mj 0.4509, pb 0.5348) under the subcircuit name
@@ -125,7 +128,8 @@ At ss, nominal, on the row slice with the extracted column: CLP rises 0.28 ns af
 is within 50 mV of VDDL 1.33 ns after CLP, and the write wordline rises 2.1 ns after CLP. CLP
 lasts 3.8 ns and ends 1.67 ns after the wordline (1.4 ns between the two 50% points). That
 covers the flip of every schematic cell in the sizing sweep (1.57 ns at fs and -40 C, 30
-samples) but not the weakest drawn cell at ss (see "Failures met in the write margin work").
+samples) and, with N3 at 1.2/0.25, of every drawn cell of the row slice's 30 samples a corner
+(see "Failures met in the write margin work").
 With CLK high for 5 ns the pulse cannot be longer at ss, because CLP also ends with WR_I, which
 falls 0.45 ns after CLK. The wordline falls four stages after CLP ends, once VDDC is back. From CLP falling, the row select falls in 0.17 ns, the rowsw
 break-before-make loop turns the restore PMOS on 0.36 ns later, VDDC passes 1.2 V 0.2 ns after
@@ -273,10 +277,11 @@ high phase with which the row slice's write still lands, found by bisection on a
 
 **The planted circuit fault moves the model's LEN-to-DOUT term.** The fault
 ``tests/faults/doutlatch_narrow_driver.patch`` types the DOUT pin driver's PMOS at 0.42 um in
-place of 4.2 um, a slip in a block that stays schematic. On a patched copy of the latch clocked
+place of its width (4.2 um then, 3.6 um now), a slip in a block that stays schematic. On a patched copy of the latch clocked
 by LEN alone (before the predecode change),
 ``signoff sim signoff/seastore.toml read --corner ss --samples 0`` read 3.591 ns at -40 C and
-3.575 ns at 85 C, over the 3.5 ns of read_access, with every bit still read right. The model
+3.575 ns at 85 C, over the 3.5 ns of read_access, with every bit still read right; with the
+landed latch of 2026-12-25 it read 3.664 and 3.629 ns. The model
 bench would take the slower rising DOUT into its dout_rise_ns, so model_access itself cannot
 see the fault, which is why it aims at read_access.
 
@@ -713,8 +718,8 @@ Design failures met here:
   0.52 V. LEN then opened 2.795 ns after CLK in that read against 2.491 ns in the second read
   and 2.520 ns in the whole macro. The block now starts with LEN and PRE_N low and the replica
   bitline high (``.ic``), and the model is within 1.08% at sf and 2.01% at worst (ff).
-* The pin driver's PMOS is 4.2 um. The planted fault narrows it by ten, and below 4.2 um a
-  tenth would be under the kit's 0.42 um minimum, which ngspice rejects as having no model.
+* The pin driver's PMOS was 4.2 um then. The planted fault types it at the kit's 0.42 um
+  minimum, a tenth of that width; ngspice rejects anything narrower as having no model.
 * Fewer and longer delay stages (24 stages in ctrl's chains cut to 14, with lengths of 0.75 to
   2.0 um matched to the old taps at ss and -40 C) saved 3.6 uW (371.8 uW at tt), but every one
   of 30 samples at tt failed write_period_margin (-0.172 ns least) and write_high_margin
@@ -804,11 +809,11 @@ A slice's row is honest only if each judged net is as heavy as in the macro. The
 each the extracted column, so every written cell carries the drawn cell's coupling and every
 line that crosses the array carries its extracted wire. The read slice keeps one extracted
 column. There each line that crosses the array carries 15 times the extracted column's wire,
-for the 15 schematic columns: WL 0.80, VDDC 1.15 (beside the well's area), PRE_N 0.82, WEN 2.70
-and VSENSE 0.84 fF a column. Each schematic column's D and SO lines carry one column's 2.71 and
-2.88 fF. An idle bitline carries the extracted 14.5 fF of wire and its idle cells' access
+for the 15 schematic columns: WL 0.84, VDDC 1.17 (beside the well's area), PRE_N 0.84, WEN 2.65
+and VSENSE 0.88 fF a column. Each schematic column's D and SO lines carry one column's 2.57 and
+2.81 fF. An idle bitline carries the extracted 15.4 fF of wire and its idle cells' access
 devices as one off lvt device of their summed width and drain area. Each of the read slice's
-row wells takes the 15 schematic cells' well area (83.4 um2) with the strip's 99.1 um edge; in
+row wells takes the 15 schematic cells' well area (87.9 um2) with the strip's 104.5 um edge; in
 the macro and the row slice it keeps a token area, because Magic gives each drawn cell's well
 its area capacitance. Both slices' other 15 rows have their row switches as transistors.
 rowdec's 11 fF a wordline and rowsw's 11 fF a VDDC are gone, because the extracted columns
@@ -1006,10 +1011,8 @@ netlist (``ngspice`` on the sign-off's run folder, ss, -40 C):
      - writes in 2.93 ns
 
 The write of this cell is bounded by N3's follower, not by the ratio against N1 or by time.
-Three attempts are recorded: the redraw, the longer collapse and the narrower N1. None writes
-every sample at ss with the rsnm row still met, so ``write_assist`` and ``write_high_margin``
-stay on the pending list with sample 21 as their failing case. A fourth, the longer access
-device below, wrote every sample but broke read_hold.
+The redraw, the longer collapse and the narrower N1 did not write it with the rsnm row still
+met. A stronger follower did, below.
 
 **A longer access device wrote every cell but lost a held read.** N3 as lvt 1.2/0.25 in place
 of 0.84/0.15 has a threshold 76 mV lower at L 0.25 (0.641 against 0.717 V for 100 nA a square at
@@ -1025,9 +1028,38 @@ CLK held high the replica bitline drifts up to its sense's trip within about 1 u
 sits part way for microseconds, ctrl reopens the wordlines and pulses LEN, and after 6.2 us
 the accessed cell of row 5 lost its 1 with its wordline low. Power rose to 397.9 uW, read
 access at ss to 3.098 ns and LEN's margin at ff to 0.116 ns nominal (0.1013 ns least of 30
-samples), each within a few ps or uW of its row. The change was taken back. A replica
-bitline held low for the rest of the read, and power won back elsewhere, would have to come
-with it.
+samples), each within a few ps or uW of its row. The change was taken back.
+
+**The longer access device with a held replica bitline.** N3 is again lvt 1.2/0.25, with the
+cell, the replica and the iso-area 6T as above. The replica wordline now stays open for the rest
+of the read and closes as the precharge starts (ctrl's NAND of RD_I and the precharge gate's
+own NAND output), so the replica cell holds its bitline at 0 while CLK is held high, and
+read_hold at ff and 85 C reads 0 wrong bits. Every figure below is from ``signoff sim
+signoff/seastore.toml`` on 2026-12-25, extracted column, nominal unless samples are named.
+
+* A keeper on the replica bitline (an nfet_01v8 of 0.42/1, gate on RSO) held the read too, but
+  its gate loaded RSO and read access at ss and 85 C rose to 3.148 ns.
+* N3 of 1.0/0.2 and of 1.0/0.18, with less gate and drain on the lines than 1.2/0.25, each lost
+  the write of 1 in one sample of 30 at ss (samples 28 and 9), at 388.3 and 387.6 uW.
+* With the held replica wordline, read access at ss and 85 C came to 3.108 to 3.116 ns, over
+  the 3.10 ns of read_access_bound, DOUT's fall being the later edge. Between variants that did
+  not touch the read path the figure moved by up to 33 ps, through LEN's edge, so the latch was
+  sized to sit about 30 ps under the bound: its M pull-up XP4 from 1.5 to 2 um and the pin
+  driver's NMOS from 1.26 to 1.8 um, and its PMOS from 4.2 to 3.6 um, since DOUT rose 80 ps
+  ahead of its fall. Read access is 3.0685 ns at 85 C and 3.0058 ns at -40 C.
+* Power came to 400.03 uW at tt. Against the cell with N3 at 0.84/0.15 the power account puts
+  12.5 uW more on the bitlines, 4.4 uW on the wordlines and 5.5 uW on the replica, 1.3 uW of it
+  from holding the replica wordline (the account with and without the hold). The write driver's NOR pull-up
+  pair went from 1.5 to 1 um, as WENB toggles in every write and the write wordline rises about
+  2.0 ns after WEN at ss (3.2 uW), and power is 398.09 uW.
+
+Over 30 samples a corner every cell of the extracted row writes both values: the slowest
+takes 2.4915 ns at ss (sample 24), 2.5626 ns at sf (sample 29), 2.0147 ns at fs, 1.7215 ns at
+tt and 0.111 ns at ff. LEN trails the slowest sense output by at least 0.1493 ns at ss (sample
+9, -40 C), by 0.1179 ns at ff nominal and by 0.1020 ns over 30 samples there (sample 9,
+-40 C), and standby is 0.495 uA. The 30 samples at ff need up to 1.704 ns of CLK high for a
+read (sample 8, 85 C), over the 1.70 ns that was typed from the nominal run; the typed value is
+now 1.80 ns.
 
 Crossings
 ---------

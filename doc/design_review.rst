@@ -257,7 +257,7 @@ the drawn column.
        circuit slip because the model's terms and the transistor read move together.
      - serious
      - The circuit fault that moves a model figure sits in doutlatch, which stays schematic: the
-       DOUT pin driver's PMOS typed at a tenth of its width, caught by read_access at ss. It moves
+       DOUT pin driver's PMOS typed at the kit's minimum width, caught by read_access at ss. It moves
        the model's LEN-to-DOUT term.
      - the fault ``tests/faults/doutlatch_narrow_driver.patch`` in CI
    * - 34
@@ -394,8 +394,8 @@ the drawn column.
        (107) being the rest to cut.
      - the table of CI runs in the design notes; ``ci_budget`` in ``signoff/pending``
    * - 63
-     - A drawn row at ss lost the write of 1 in 3 of 30 samples.
+     - Drawn cells at ss lost writes of 1.
      - serious
-     - The row slice extracts all 16 columns, and the redrawn cell couples Q to QB by 0.121 fF.
-       One sample still fails.
-     - write_assist, write_high_margin (pending)
+     - All 16 row-slice columns are extracted, Q and QB couple less, N3 is 1.2/0.25 (lower
+       threshold, less mismatch), and the replica wordline holds through reads.
+     - write_assist, write_high_margin

@@ -55,7 +55,8 @@ lvt P2 of the first cut is gone, and so is most of its leakage.
 The iso-area 6T
 ---------------
 
-The reference 6T has the 5T's total gate area, 0.884 um2 of W times L, and its device flavours.
+The reference 6T has the 5T's total gate area and its device flavours. The sweep below ran at
+0.884 um2 of W times L. With the longer access device (below) both cells have 1.053 um2.
 It must write at ss and -40 C without assist. With a minimum pull-up it writes easily, so the
 area goes to the pull-down. Nominal figures (``point.py --benches write6t_probe,rsnm``):
 
@@ -414,16 +415,53 @@ Chosen sizes
      - long and weak for the skew; shorter reads worse and writes no faster
    * - N3
      - nfet_01v8_lvt
-     - 0.84/0.15
-     - lifts Q above N2's threshold in the write
+     - 1.2/0.25
+     - lifts Q above N2's threshold in the write; long for a lower threshold and large for less
+       mismatch (below)
 
-The summed W times L is 0.879 um2 against the 6T's 0.883 um2. The 6T is pfet_01v8 0.42/0.15,
-nfet_01v8 2.02/0.15 and nfet_01v8 0.42/0.18 on each side.
+The summed W times L is 1.053 um2 against the 6T's 1.054 um2. The 6T is pfet_01v8 0.42/0.15,
+nfet_01v8 2.59/0.15 and nfet_01v8 0.42/0.18 on each side.
+
+The longer access device
+------------------------
+
+The sweep above ran with N3 at 0.84/0.15 and the 6T's pull-downs at 2.02 um, and
+``point.py n3w=0.84 n3l=0.15 nw=2.02`` gives that point back. It judged schematic cells. On
+the write bench's row of 16 extracted columns, 30 samples at ss, the drawn cell with that N3
+lost the write of 1 in one to five samples, since mismatch in N3 and N2 left Q, lifted by N3 as a
+follower, under N2's threshold (the design notes, "Failures met in the write margin work").
+At L 0.25 the lvt device's threshold is 76 mV lower than at L 0.15 (0.641 against 0.717 V for
+100 nA a square at ss, -40 C). N3 at 1.2/0.25 keeps about the old read strength (W/L 4.8
+against 5.6), lifts Q higher in the write, and has 2.4 times the gate area, so its threshold
+mismatch falls to about 0.65 of before. Over 30 samples (``signoff sim``, 2026-12-25, the
+drawn cell):
+
+.. list-table::
+   :header-rows: 1
+
+   * - N3 (N1)
+     - rsnm at sf, mean - 3 sigma (mV)
+     - write of 1 at ss, extracted row
+   * - 0.84/0.15
+     - 161.0
+     - one sample of 30 never writes (five before the redraw)
+   * - 1.0/0.18
+     - 155.6
+     - writes the weakest cell (one sample tried)
+   * - 1.2/0.25
+     - 163.8
+     - every sample writes, the slowest in 2.52 ns
+   * - 1.2/0.25 (N1 1.26/0.18)
+     - 184.4
+     - the weakest cell takes 4.13 ns
+
+The 6T's pull-downs grow to 2.59 um so that it keeps the 5T's gate area.
 
 The read advantage is out of reach
 ----------------------------------
 
-At these sizes the 5T reads 302 mV at tt and the iso-area 6T 528 mV (nominal). Three attempts
+With N3 at 0.84/0.15 the 5T read 302 mV at tt and the iso-area 6T 528 mV (nominal). With N3
+at 1.2/0.25 and the 6T at 2.59 um the means of 30 samples at tt are 303.2 and 534.9 mV. Three attempts
 are recorded: N1 taking the freed area (36 points, above); N1 held at 1.0 or 1.2 um with the
 area spent on P2 width (1.5 or 2.0 um at L 0.18), N2 length (0.35 or 0.5 um) and N3 width (0.84
 or 1.0 um), 16 points whose best writing point read 347 mV at tt at 0.98 um2 (N1 1.2, P2 2.0,

@@ -57,51 +57,51 @@ xrowdec aq0 aq1 aq2 aq3 wlen clp
 
 * row supply switches and row wells
 * Column 0 is extracted, and Magic gives its cell's well the area capacitance, so each row well
-* carries the area of the 15 schematic columns' cells (83.4 um2) with the whole strip's edge.
+* carries the area of the 15 schematic columns' cells (87.9 um2) with the whole strip's edge.
 xrowsw0 wsel0 vddc0 vdd vddl 0 rowsw
-xrowwell0 vddc0 0 rowwell area=83.4
+xrowwell0 vddc0 0 rowwell area=87.9
 xrowsw1 wsel1 vddc1 vdd vddl 0 rowsw
-xrowwell1 vddc1 0 rowwell area=83.4
+xrowwell1 vddc1 0 rowwell area=87.9
 xrowsw2 wsel2 vddc2 vdd vddl 0 rowsw
-xrowwell2 vddc2 0 rowwell area=83.4
+xrowwell2 vddc2 0 rowwell area=87.9
 xrowsw3 wsel3 vddc3 vdd vddl 0 rowsw
-xrowwell3 vddc3 0 rowwell area=83.4
+xrowwell3 vddc3 0 rowwell area=87.9
 xrowsw4 wsel4 vddc4 vdd vddl 0 rowsw
-xrowwell4 vddc4 0 rowwell area=83.4
+xrowwell4 vddc4 0 rowwell area=87.9
 xrowsw5 wsel5 vddc5 vdd vddl 0 rowsw
-xrowwell5 vddc5 0 rowwell area=83.4
+xrowwell5 vddc5 0 rowwell area=87.9
 xrowsw6 wsel6 vddc6 vdd vddl 0 rowsw
-xrowwell6 vddc6 0 rowwell area=83.4
+xrowwell6 vddc6 0 rowwell area=87.9
 xrowsw7 wsel7 vddc7 vdd vddl 0 rowsw
-xrowwell7 vddc7 0 rowwell area=83.4
+xrowwell7 vddc7 0 rowwell area=87.9
 xrowsw8 wsel8 vddc8 vdd vddl 0 rowsw
-xrowwell8 vddc8 0 rowwell area=83.4
+xrowwell8 vddc8 0 rowwell area=87.9
 xrowsw9 wsel9 vddc9 vdd vddl 0 rowsw
-xrowwell9 vddc9 0 rowwell area=83.4
+xrowwell9 vddc9 0 rowwell area=87.9
 xrowsw10 wsel10 vddc10 vdd vddl 0 rowsw
-xrowwell10 vddc10 0 rowwell area=83.4
+xrowwell10 vddc10 0 rowwell area=87.9
 xrowsw11 wsel11 vddc11 vdd vddl 0 rowsw
-xrowwell11 vddc11 0 rowwell area=83.4
+xrowwell11 vddc11 0 rowwell area=87.9
 xrowsw12 wsel12 vddc12 vdd vddl 0 rowsw
-xrowwell12 vddc12 0 rowwell area=83.4
+xrowwell12 vddc12 0 rowwell area=87.9
 xrowsw13 wsel13 vddc13 vdd vddl 0 rowsw
-xrowwell13 vddc13 0 rowwell area=83.4
+xrowwell13 vddc13 0 rowwell area=87.9
 xrowsw14 wsel14 vddc14 vdd vddl 0 rowsw
-xrowwell14 vddc14 0 rowwell area=83.4
+xrowwell14 vddc14 0 rowwell area=87.9
 xrowsw15 wsel15 vddc15 vdd vddl 0 rowsw
-xrowwell15 vddc15 0 rowwell area=83.4
+xrowwell15 vddc15 0 rowwell area=87.9
 
 * Wire of the 15 schematic columns, 15 times the extracted column's on each line that crosses
-* the array (WL 0.80 fF, VDDC 1.15 fF beside the well's area capacitance, PRE_N 0.82 fF, WEN
-* 2.70 fF, VSENSE 0.84 fF), while each of their D and SO lines carries one column's (2.71 and
-* 2.88 fF), as in the read slice
-cwl3 wl3 0 12.0f
-cvddc3 vddc3 0 17.2f
-cwl12 wl12 0 12.0f
-cvddc12 vddc12 0 17.2f
-cprewire pre_n 0 12.4f
-cwenwire wen 0 40.5f
-csensewire vsense 0 12.6f
+* the array (WL 0.84 fF, VDDC 1.17 fF beside the well's area capacitance, PRE_N 0.84 fF, WEN
+* 2.65 fF, VSENSE 0.88 fF), while each of their D and SO lines carries one column's (2.57 and
+* 2.81 fF), as in the read slice
+cwl3 wl3 0 12.6f
+cvddc3 vddc3 0 17.5f
+cwl12 wl12 0 12.6f
+cvddc12 vddc12 0 17.5f
+cprewire pre_n 0 12.6f
+cwenwire wen 0 39.7f
+csensewire vsense 0 13.1f
 
 * column 0 holds the cells read, xcol.xcell3 and xcol.xcell12
 xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
@@ -109,143 +109,143 @@ xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + pre_n wen dq0 so0 vsense vdd 0 column
 
 * the other 15 cells of rows 3 and 12, two on each bitline with its own periphery
-* Each bitline carries the extracted column's bitline wire (14.0 fF) and its 14 idle cells'
+* Each bitline carries the extracted column's bitline wire (15.4 fF) and its 14 idle cells'
 * access devices as one device of their summed width and drain, gate and source low.
 xrow3c1 bl1 wl3 vddc3 0 bitcell5t
 xrow12c1 bl1 wl12 vddc12 0 bitcell5t
 xpre1 bl1 pre_n vdd precharge
 xwd1 dq1 wen bl1 vdd 0 wrdriver
 xsen1 bl1 so1 vsense vdd 0 sense
-xidle1 bl1 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
-cbl1 bl1 0 14.5f
-cd1 dq1 0 2.71f
-cso1 so1 0 2.88f
+xidle1 bl1 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=16.8 l=0.25 ad=4.872 as=3.355 pd=41.72 ps=22.61
+cbl1 bl1 0 15.4f
+cd1 dq1 0 2.57f
+cso1 so1 0 2.81f
 xrow3c2 bl2 wl3 vddc3 0 bitcell5t
 xrow12c2 bl2 wl12 vddc12 0 bitcell5t
 xpre2 bl2 pre_n vdd precharge
 xwd2 dq2 wen bl2 vdd 0 wrdriver
 xsen2 bl2 so2 vsense vdd 0 sense
-xidle2 bl2 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
-cbl2 bl2 0 14.5f
-cd2 dq2 0 2.71f
-cso2 so2 0 2.88f
+xidle2 bl2 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=16.8 l=0.25 ad=4.872 as=3.355 pd=41.72 ps=22.61
+cbl2 bl2 0 15.4f
+cd2 dq2 0 2.57f
+cso2 so2 0 2.81f
 xrow3c3 bl3 wl3 vddc3 0 bitcell5t
 xrow12c3 bl3 wl12 vddc12 0 bitcell5t
 xpre3 bl3 pre_n vdd precharge
 xwd3 dq3 wen bl3 vdd 0 wrdriver
 xsen3 bl3 so3 vsense vdd 0 sense
-xidle3 bl3 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
-cbl3 bl3 0 14.5f
-cd3 dq3 0 2.71f
-cso3 so3 0 2.88f
+xidle3 bl3 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=16.8 l=0.25 ad=4.872 as=3.355 pd=41.72 ps=22.61
+cbl3 bl3 0 15.4f
+cd3 dq3 0 2.57f
+cso3 so3 0 2.81f
 xrow3c4 bl4 wl3 vddc3 0 bitcell5t
 xrow12c4 bl4 wl12 vddc12 0 bitcell5t
 xpre4 bl4 pre_n vdd precharge
 xwd4 dq4 wen bl4 vdd 0 wrdriver
 xsen4 bl4 so4 vsense vdd 0 sense
-xidle4 bl4 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
-cbl4 bl4 0 14.5f
-cd4 dq4 0 2.71f
-cso4 so4 0 2.88f
+xidle4 bl4 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=16.8 l=0.25 ad=4.872 as=3.355 pd=41.72 ps=22.61
+cbl4 bl4 0 15.4f
+cd4 dq4 0 2.57f
+cso4 so4 0 2.81f
 xrow3c5 bl5 wl3 vddc3 0 bitcell5t
 xrow12c5 bl5 wl12 vddc12 0 bitcell5t
 xpre5 bl5 pre_n vdd precharge
 xwd5 dq5 wen bl5 vdd 0 wrdriver
 xsen5 bl5 so5 vsense vdd 0 sense
-xidle5 bl5 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
-cbl5 bl5 0 14.5f
-cd5 dq5 0 2.71f
-cso5 so5 0 2.88f
+xidle5 bl5 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=16.8 l=0.25 ad=4.872 as=3.355 pd=41.72 ps=22.61
+cbl5 bl5 0 15.4f
+cd5 dq5 0 2.57f
+cso5 so5 0 2.81f
 xrow3c6 bl6 wl3 vddc3 0 bitcell5t
 xrow12c6 bl6 wl12 vddc12 0 bitcell5t
 xpre6 bl6 pre_n vdd precharge
 xwd6 dq6 wen bl6 vdd 0 wrdriver
 xsen6 bl6 so6 vsense vdd 0 sense
-xidle6 bl6 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
-cbl6 bl6 0 14.5f
-cd6 dq6 0 2.71f
-cso6 so6 0 2.88f
+xidle6 bl6 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=16.8 l=0.25 ad=4.872 as=3.355 pd=41.72 ps=22.61
+cbl6 bl6 0 15.4f
+cd6 dq6 0 2.57f
+cso6 so6 0 2.81f
 xrow3c7 bl7 wl3 vddc3 0 bitcell5t
 xrow12c7 bl7 wl12 vddc12 0 bitcell5t
 xpre7 bl7 pre_n vdd precharge
 xwd7 dq7 wen bl7 vdd 0 wrdriver
 xsen7 bl7 so7 vsense vdd 0 sense
-xidle7 bl7 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
-cbl7 bl7 0 14.5f
-cd7 dq7 0 2.71f
-cso7 so7 0 2.88f
+xidle7 bl7 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=16.8 l=0.25 ad=4.872 as=3.355 pd=41.72 ps=22.61
+cbl7 bl7 0 15.4f
+cd7 dq7 0 2.57f
+cso7 so7 0 2.81f
 xrow3c8 bl8 wl3 vddc3 0 bitcell5t
 xrow12c8 bl8 wl12 vddc12 0 bitcell5t
 xpre8 bl8 pre_n vdd precharge
 xwd8 dq8 wen bl8 vdd 0 wrdriver
 xsen8 bl8 so8 vsense vdd 0 sense
-xidle8 bl8 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
-cbl8 bl8 0 14.5f
-cd8 dq8 0 2.71f
-cso8 so8 0 2.88f
+xidle8 bl8 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=16.8 l=0.25 ad=4.872 as=3.355 pd=41.72 ps=22.61
+cbl8 bl8 0 15.4f
+cd8 dq8 0 2.57f
+cso8 so8 0 2.81f
 xrow3c9 bl9 wl3 vddc3 0 bitcell5t
 xrow12c9 bl9 wl12 vddc12 0 bitcell5t
 xpre9 bl9 pre_n vdd precharge
 xwd9 dq9 wen bl9 vdd 0 wrdriver
 xsen9 bl9 so9 vsense vdd 0 sense
-xidle9 bl9 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
-cbl9 bl9 0 14.5f
-cd9 dq9 0 2.71f
-cso9 so9 0 2.88f
+xidle9 bl9 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=16.8 l=0.25 ad=4.872 as=3.355 pd=41.72 ps=22.61
+cbl9 bl9 0 15.4f
+cd9 dq9 0 2.57f
+cso9 so9 0 2.81f
 xrow3c10 bl10 wl3 vddc3 0 bitcell5t
 xrow12c10 bl10 wl12 vddc12 0 bitcell5t
 xpre10 bl10 pre_n vdd precharge
 xwd10 dq10 wen bl10 vdd 0 wrdriver
 xsen10 bl10 so10 vsense vdd 0 sense
-xidle10 bl10 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
-cbl10 bl10 0 14.5f
-cd10 dq10 0 2.71f
-cso10 so10 0 2.88f
+xidle10 bl10 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=16.8 l=0.25 ad=4.872 as=3.355 pd=41.72 ps=22.61
+cbl10 bl10 0 15.4f
+cd10 dq10 0 2.57f
+cso10 so10 0 2.81f
 xrow3c11 bl11 wl3 vddc3 0 bitcell5t
 xrow12c11 bl11 wl12 vddc12 0 bitcell5t
 xpre11 bl11 pre_n vdd precharge
 xwd11 dq11 wen bl11 vdd 0 wrdriver
 xsen11 bl11 so11 vsense vdd 0 sense
-xidle11 bl11 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
-cbl11 bl11 0 14.5f
-cd11 dq11 0 2.71f
-cso11 so11 0 2.88f
+xidle11 bl11 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=16.8 l=0.25 ad=4.872 as=3.355 pd=41.72 ps=22.61
+cbl11 bl11 0 15.4f
+cd11 dq11 0 2.57f
+cso11 so11 0 2.81f
 xrow3c12 bl12 wl3 vddc3 0 bitcell5t
 xrow12c12 bl12 wl12 vddc12 0 bitcell5t
 xpre12 bl12 pre_n vdd precharge
 xwd12 dq12 wen bl12 vdd 0 wrdriver
 xsen12 bl12 so12 vsense vdd 0 sense
-xidle12 bl12 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
-cbl12 bl12 0 14.5f
-cd12 dq12 0 2.71f
-cso12 so12 0 2.88f
+xidle12 bl12 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=16.8 l=0.25 ad=4.872 as=3.355 pd=41.72 ps=22.61
+cbl12 bl12 0 15.4f
+cd12 dq12 0 2.57f
+cso12 so12 0 2.81f
 xrow3c13 bl13 wl3 vddc3 0 bitcell5t
 xrow12c13 bl13 wl12 vddc12 0 bitcell5t
 xpre13 bl13 pre_n vdd precharge
 xwd13 dq13 wen bl13 vdd 0 wrdriver
 xsen13 bl13 so13 vsense vdd 0 sense
-xidle13 bl13 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
-cbl13 bl13 0 14.5f
-cd13 dq13 0 2.71f
-cso13 so13 0 2.88f
+xidle13 bl13 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=16.8 l=0.25 ad=4.872 as=3.355 pd=41.72 ps=22.61
+cbl13 bl13 0 15.4f
+cd13 dq13 0 2.57f
+cso13 so13 0 2.81f
 xrow3c14 bl14 wl3 vddc3 0 bitcell5t
 xrow12c14 bl14 wl12 vddc12 0 bitcell5t
 xpre14 bl14 pre_n vdd precharge
 xwd14 dq14 wen bl14 vdd 0 wrdriver
 xsen14 bl14 so14 vsense vdd 0 sense
-xidle14 bl14 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
-cbl14 bl14 0 14.5f
-cd14 dq14 0 2.71f
-cso14 so14 0 2.88f
+xidle14 bl14 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=16.8 l=0.25 ad=4.872 as=3.355 pd=41.72 ps=22.61
+cbl14 bl14 0 15.4f
+cd14 dq14 0 2.57f
+cso14 so14 0 2.81f
 xrow3c15 bl15 wl3 vddc3 0 bitcell5t
 xrow12c15 bl15 wl12 vddc12 0 bitcell5t
 xpre15 bl15 pre_n vdd precharge
 xwd15 dq15 wen bl15 vdd 0 wrdriver
 xsen15 bl15 so15 vsense vdd 0 sense
-xidle15 bl15 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=11.76 l=0.15 ad=3.410 as=2.867 pd=31.64 ps=20.51
-cbl15 bl15 0 14.5f
-cd15 dq15 0 2.71f
-cso15 so15 0 2.88f
+xidle15 bl15 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=16.8 l=0.25 ad=4.872 as=3.355 pd=41.72 ps=22.61
+cbl15 bl15 0 15.4f
+cd15 dq15 0 2.57f
+cso15 so15 0 2.81f
 
 * row 3 holds aaaa and row 12 holds 5555, and column 0's other cells hold 0
 .ic v(xcol.xcell3.q)=0 v(xcol.xcell3.qb)={vdd} v(xcol.xcell12.q)={vdd} v(xcol.xcell12.qb)=0
