@@ -11,7 +11,7 @@ which can be after CLK falls, and it holds until the next read.
 
 Every figure below names the run that made it and says whether it comes from the model, the
 schematic or the extracted column. The timing, write-assist, power and standby figures are
-from CI on a clean clone of commit 5474534 (2026-12-25), each row's worst over its corners and
+from CI on a clean clone of commit 9ab8839 (2026-12-25), each row's worst over its corners and
 samples, with nominal devices unless a sample count is given. Every macro bench simulates the
 drawn column's extracted netlist, with the blocks around it as schematics with estimated wire
 loads.
@@ -77,23 +77,23 @@ Timing
      - value
      - run
    * - read access, CLK rise to DOUT (50%), ss, 1.62 V
-     - 3.0037 ns at -40 C, 3.0594 ns at 85 C (limit 3.5 ns)
+     - 3.0058 ns at -40 C, 3.0685 ns at 85 C (limit 3.5 ns)
      - read bench at ss, nominal, extracted column
    * - read access at the other corners
      - not run on this timing outside CI
      - 
    * - write, WL rise to the storage node at 90% (1) or 10% (0) of VDDC, slowest of the
        row's 16 cells
-     - 2.5828 ns, sample 12 of 30 at ss, the worst of five corners (limit 3 ns), but sample 21
-       at ss never writes its 1 in column 5 (listed in ``signoff/pending``)
+     - 2.5626 ns, sample 29 of 30 at sf, the worst of five corners (limit 3 ns; 2.4915 ns at ss,
+       sample 24); every cell of the 150 runs writes both values
      - write bench, 30 samples at each corner, row slice of 16 extracted columns
    * - shortest write high phase, read high phase, low phase and period that the model
        accepts (typed per corner in ``model/clock_limits.txt``)
-     - tt: 2.30, 2.30, 1.1 and 5.95 ns; ss: 4.85, 2.30, 1.3 and 8.10 ns; ff: 1.90, 1.70, 1.1
-       and 5.80 ns; sf: 3.35, 2.30, 1.3 and 7.95 ns; fs: 3.15, 2.30, 1.3 and 6.95 ns
+     - tt: 2.35, 2.30, 1.1 and 6.05 ns; ss: 4.15, 2.30, 1.3 and 8.20 ns; ff: 1.95, 1.80, 1.1
+       and 5.85 ns; sf: 3.30, 2.30, 1.3 and 8.05 ns; fs: 3.05, 2.30, 1.3 and 7.00 ns
      - each above the slowest of 30 samples of the write bench (write high phase, period) at
-       five corners and of the read slice (read high phase, low phase) at ss, held by CI's
-       phase margin rows
+       five corners and of the read slice (read high phase, low phase) at ss, and for the read
+       high phase at ff, held by CI's phase margin rows
    * - setup of A, WE, DIN to CLK rise
      - 0.796 ns (A 0.780, WE 0.764, DIN 0.796)
      - seq_flow, routed sequencer, slow and fast corners, 5% derate
@@ -120,19 +120,19 @@ both, with CLK high for 5 ns, on a 10 mV grid (model bench, nominal devices, ext
      - run
    * - tt
      - 1.10 V
-     - model bench at tt, CI of commit 5474534
+     - model bench at tt, CI of commit 9ab8839
    * - ss
-     - 0.83 V
-     - model bench at ss, CI of commit 5474534
+     - 0.84 V
+     - model bench at ss, CI of commit 9ab8839
    * - ff
      - 1.27 V
-     - model bench at ff, CI of commit 5474534
+     - model bench at ff, CI of commit 9ab8839
    * - sf
      - 0.94 V
-     - model bench at sf, CI of commit 5474534
+     - model bench at sf, CI of commit 9ab8839
    * - fs
      - 0.92 V
-     - model bench at fs, CI of commit 5474534
+     - model bench at fs, CI of commit 9ab8839
 
 Every corner is on the current timing.
 
@@ -150,28 +150,28 @@ Power and standby
      - run
    * - power, writes and reads alternating at 100 MHz, every DIN and DOUT bit toggling, tt,
        1.8 V, 27 C, sequencer excluded, no credit for VDDL sinking
-     - 376.69 uW (limit 400 uW)
+     - 398.09 uW (limit 400 uW)
      - power bench at tt, extracted column
    * - energy of a write, every DIN bit toggling, tt, 1.8 V, 27 C, from one CLK rise to the next
-     - 4.15 pJ
+     - 4.25 pJ
      - power bench at tt, extracted column
    * - energy of a read, every DOUT bit toggling, tt
-     - 3.38 pJ
+     - 3.70 pJ
      - power bench at tt, extracted column
    * - energy of a write of the word already held, DIN unchanged, tt
-     - 4.11 pJ
+     - 4.22 pJ
      - power bench at tt, extracted column
    * - energy of a read, DOUT unchanged, tt
-     - 2.47 pJ
+     - 2.78 pJ
      - power bench at tt, extracted column
    * - standby, CLK stopped low, worse of all ones and all zeros, ff, 85 C
-     - 0.550 uA (stretch limit 1 uA, met), the routed sequencer included as the kit's
+     - 0.495 uA (stretch limit 1 uA, met), the routed sequencer included as the kit's
        transistors (17 nA of it)
      - leakage bench at ff, 85 C, extracted column
 
 Each energy is both supplies' charge from one CLK rise to the next, averaged over the bench's
-writes and reads. A write and a read together take the power figure times two cycles (7.53 pJ
-for 376.7 uW). A read that changes every DOUT bit costs 0.91 pJ more than one that changes none.
+writes and reads. A write and a read together take the power figure times two cycles (7.96 pJ
+for 398.1 uW). A read that changes every DOUT bit costs 0.92 pJ more than one that changes none.
 The 16 pins of 20 fF charged to 1.8 V alone take 1.04 pJ, so a read that keeps its data still
 moves some charge inside the latches. Writing a word that is already held saves
 little, since the bitlines, drivers and timing lines move as for any write.
@@ -179,12 +179,13 @@ little, since the bitlines, drivers and timing lines move as for any write.
 Area
 ----
 
-The drawn column (16 cells with their precharge, write driver and sense) is 2.98 by 91.4 um,
-272.4 um2, from its GDS. The macro is not drawn. We estimate it at about 12,500 um2: 16 columns
-side by side (47.7 by 91.4 um, 4,360 um2), the periphery of 976 devices (ctrl, the replica,
-rowdec, 16 rowsw, 16 doutlatch, counted from their netlists) at twice the column's 2.87 um2 a
-device for the wiring of unarrayed logic (about 5,600 um2), and the routed sequencer's 50 by
-50 um core (2,500 um2, 733 um2 of it cells). This is an estimate, not a layout.
+The drawn column (16 cells with their precharge, write driver and sense) is 3.15 by 94.9 um,
+299.0 um2, from its GDS, and the bit cell 3.15 by 4.69 um. The macro is not drawn. We estimate
+it at about 13,400 um2: 16 columns side by side (50.4 by 94.9 um, 4,780 um2), the periphery of
+976 devices (ctrl, the replica, rowdec, 16 rowsw, 16 doutlatch, counted from their netlists) at
+twice the column's 3.15 um2 a device for the wiring of unarrayed logic (about 6,140 um2), and
+the routed sequencer's 50 by 50 um core (2,500 um2, 733 um2 of it cells). This is an estimate,
+not a layout.
 
 Stability and start-up
 ----------------------
@@ -207,12 +208,13 @@ lands only when VDDL is at most the highest writing VDDL. The model reads its pa
 file given by ``+params=FILE``, which the model bench writes under ``build/model/`` for each
 corner, and the clock limits from the table given by ``+limits=FILE``. The limits of the write
 are held by the write bench's 30 samples at every corner, those of the read by the read slice's
-30 samples at ss (both temperatures) and its nominal run at ff, and the model bench checks each
+30 samples at ss (both temperatures), its nominal run at ff in CI and 30 samples at ff for the
+read high phase (signoff sim, 2026-12-25), and the model bench checks each
 corner's nominal needs against them. tt, sf and fs take the read limits of ss. Its read access
-agrees with the whole-macro read within 0.98% at tt, 1.59% at ss, 0.77% at ff, 1.26% at sf and
-1.11% at fs (model bench in CI of commit 5474534, nominal, extracted column). At 150 MHz the
+agrees with the whole-macro read within 0.30% at tt, 0.24% at ss, 0.30% at ff, 0.03% at sf and
+0.57% at fs (model bench in CI of commit 9ab8839, nominal, extracted column). At 150 MHz the
 model reads every bit of the read bench's stimulus as unknown at ss, since its typed period
-there (8.10 ns) covers the slowest of 30 write samples, while the pattern at 150 MHz passes at
+there (8.20 ns) covers the slowest of 30 write samples, while the pattern at 150 MHz passes at
 ss on nominal transistors (CI of the same commit).
 
 Read margin against the 6T
@@ -236,40 +238,40 @@ run. Sigma is the sample standard deviation of the 30 samples. The corners are t
      - 6T mean - 3 sigma (mV)
    * - tt
      - 30
-     - 303.6
-     - 256.6
-     - 520.1
-     - 497.8
+     - 303.2
+     - 259.6
+     - 534.9
+     - 515.6
    * - ss
      - 30
-     - 261.7
-     - 215.7
-     - 505.0
-     - 484.2
+     - 242.3
+     - 199.7
+     - 521.8
+     - 503.4
    * - ff
      - 30
-     - 310.1
-     - 263.7
-     - 558.4
-     - 536.5
+     - 313.3
+     - 270.2
+     - 574.7
+     - 555.7
    * - sf
      - 30
-     - 204.2
-     - 161.0
-     - 442.0
-     - 419.5
+     - 203.8
+     - 163.8
+     - 458.3
+     - 436.9
    * - fs
      - 30
-     - 316.9
-     - 269.5
-     - 503.8
-     - 482.0
+     - 316.4
+     - 272.1
+     - 516.5
+     - 497.6
 
-We made the table on 2026-12-23 with ``make datasheet-table``, which runs ``signoff sim
-signoff/seastore.toml rsnm --corner tt,ss,ff,sf,fs -j 2`` and reads each sample's log with
-``doc/plots/rsnm_table.py``. The specification asks for at least 150 mV of mean minus 3 sigma
-from the 5T, and its worst corner, sf, gives 161.0 mV. The 5T's mean is 187 to 248 mV below
-the 6T's at every corner, so the 5T has no read advantage at these sizes. "Bit cell sizing
+We made the table on 2026-12-25 from ``signoff sim signoff/seastore.toml rsnm --corner
+tt,ss,ff,sf,fs --samples 30``, the runs that ``make datasheet-table`` makes, reading each
+sample's log with ``doc/plots/rsnm_table.py``, on this cell (N3 at 1.2/0.25) and its iso-area 6T.
+The specification asks for at least 150 mV of mean minus 3 sigma from the 5T, and its worst
+corner, sf, gives 163.8 mV. The 5T's mean is 200 to 280 mV below the 6T's at every corner, so the 5T has no read advantage at these sizes. "Bit cell sizing
 window", section "The read advantage is out of reach", explains why: every 5T that writes a 1
 at ss and fs, -40 C, with VDDC collapsed to 0.8 V reads at most about 335 mV at tt.
 
@@ -282,9 +284,7 @@ added, on one thread in ``build/plots``. A plot stops with an error when its own
 waves disagrees with the figure that the bench printed. Every macro bench simulates the
 extracted column, and the rsnm bench the schematic cells.
 
-The read and write plots below were made on the circuit before the replica bitline, the sense
-header and the new slice loads, and have not been remade on this circuit. The butterfly plot
-is unchanged, since the cell is.
+The three plots below were remade on this circuit on 2026-12-25 (``make datasheet-plots``).
 
 .. figure:: butterfly.png
 
@@ -305,8 +305,8 @@ is unchanged, since the cell is.
 
    A write of 1 and then of 0 into row 5 at ss, 1.62 V and -40 C, nominal devices, from the
    write bench (``signoff sim signoff/seastore.toml write --corner ss --samples 0``), a row
-   slice with the extracted column. CLP collapses VDDC5 toward VDDL before the wordline rises,
-   and VDDC5 is restored before the wordline falls.
+   slice of 16 extracted columns, column 0's cell shown. CLP collapses VDDC5 toward VDDL before
+   the wordline rises, and VDDC5 is restored before the wordline falls.
 
 .. figure:: column_layout.png
 

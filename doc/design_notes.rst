@@ -250,9 +250,10 @@ held after the wordline falls passes at every corner and sample. write0_ns looks
 the specification's write figure does. The -0.25 V on QB forward biases its n+ drain to the
 substrate by less than the 0.5 V that the well check allows for the p+ junctions.
 
-**The 0.8 V rail has 30 mV to spare at ss, not 50.** The model bench finds the highest VDDL at
-which the row slice writes both values at ss (nominal, extracted column) to be 0.83 V. At
-0.84 V the written cell's Q passes 90% of the collapsed VDDC and falls back to 0 once VDDC is
+**The 0.8 V rail has 30 mV to spare at ss, not 50.** The model bench found the highest VDDL at
+which the row slice writes both values at ss (nominal, extracted column) to be 0.83 V with N3 at
+0.84/0.15; with N3 at 1.2/0.25 it is 0.84 V (CI of commit 9ab8839). At 0.84 V that cell's
+Q passes 90% of the collapsed VDDC and falls back to 0 once VDDC is
 restored. Three attempts at 0.85 V, each on a patched copy with ``signoff sim
 signoff/seastore.toml write --corner ss --samples 0 --at vddl=0.85``, did not write the 1:
 
@@ -340,11 +341,13 @@ take a NAND, a second NAND and two inverters.
 
 LEN is timed by a replica bitline (``cells/replica.sp``). It carries a column's bitline load
 (15 idle access drains, the precharge, the write driver's output pair, the sense and the drawn
-bitline's 14 fF of wire) and one cell that always holds 0, on a replica wordline that a row
+bitline's 15.4 fF of wire) and one cell that always holds 0, on a replica wordline that a row
 driver with its address tied selected drives, loaded by a row's 16 access gates. ctrl raises
 LEN when the replica's sense fires and closes it five short stages later or with RD_I. The
-read wordlines, the replica's too, close one stage after the replica has fired, so a bitline
-read as 0 stops discharging once every sense output has settled.
+read wordlines close one stage after the replica has fired, so a bitline read as 0 stops
+discharging once every sense output has settled. The replica's own wordline stays open until the
+precharge starts, so that its cell holds the replica bitline low while CLK is held high (see
+"Failures met in the write margin work").
 
 Read access at ss, 1.62 V and -40 C, step by step from CLK rise at 50% (read bench, nominal,
 extracted column; the last column is the landed design's run of the same bench):
@@ -1068,8 +1071,8 @@ Crossings
 extracted column, at the crossings of the ranges: ss at 1.62 V and -40 C, ff at 1.62 V and 85 C,
 fs at 1.62 V and -40 C, sf at 1.62 V and 85 C, ff at 1.98 V and -40 C, and the passives against
 the transistors (ss with low resistance and capacitance, ff with high). VDDL is 0.8 V
-throughout. The figures below are from its run of 2026-12-25 on this circuit (the redrawn cell,
-with the write bench's 16 columns all extracted).
+throughout. The figures below are from its run of 2026-12-25 on this circuit (N3 at 1.2/0.25,
+the replica wordline held for the read, the write bench's 16 columns all extracted).
 
 .. list-table::
    :header-rows: 1
@@ -1082,56 +1085,58 @@ with the write bench's 16 columns all extracted).
      - access_ns
      - LEN margin (ns)
    * - ss, 1.62 V, -40 C
-     - 260.3
-     - 512.1
-     - 2.367
-     - 0.202
-     - 3.004
-     - 0.217
+     - 240.7
+     - 527.9
+     - 2.337
+     - 0.199
+     - 3.006
+     - 0.195
    * - ff, 1.62 V, 85 C
-     - 258.6
-     - 458.0
-     - 0.176
+     - 282.5
+     - 470.0
+     - 0.241
+     - 0.174
+     - 2.741
      - 0.194
-     - 2.681
-     - 0.214
    * - fs, 1.62 V, -40 C
-     - 288.8
-     - 539.8
-     - 1.868
-     - 0.161
-     - 2.710
-     - 0.179
-   * - sf, 1.62 V, 85 C
-     - 234.8
-     - 425.6
+     - 276.9
+     - 556.9
+     - 1.854
+     - 0.157
+     - 2.731
      - 0.158
-     - 0.234
-     - 2.834
-     - 0.254
+   * - sf, 1.62 V, 85 C
+     - 248.8
+     - 438.7
+     - 0.210
+     - 0.229
+     - 2.826
+     - 0.222
    * - ff, 1.98 V, -40 C
-     - 308.6
-     - 565.6
-     - 0.071
-     - 0.429
-     - 2.309
-     - 0.120
+     - 311.8
+     - 580.6
+     - 0.096
+     - 0.411
+     - 2.344
+     - 0.119
 
 Every write held both values in all 16 cells of the row, and every read was right. The passive
 crossings gave exactly the figures of their base corners, because no block uses a kit resistor
 or capacitor and the extracted column's capacitors are fixed values. LEN opens at least
-0.120 ns after the slowest sense output, least at ff, 1.98 V and -40 C, which is also the
+0.119 ns after the slowest sense output, least at ff, 1.98 V and -40 C, which is also the
 corner of the len_margin_ff rows. The highest forward bias of a storage node above its collapsed
-well is 0.429 V at that crossing, under the 0.5 V of well_forward_bias. No case failed.
+well is 0.411 V at that crossing, under the 0.5 V of well_forward_bias. No case failed.
 
 CI runs
 -------
 
-Every run that CI makes, from its run on a clean clone of commit 5474534 on 2026-12-25
-(``/usr/bin/time -v bash .ci/run``, rc 0, 3,006 s, 19,520 s of user and 462 s of system time,
-333.0 core-minutes). Each ngspice run takes one thread, and the sign-off runs eight at once on
+Every run that CI makes, from its run on a clean clone of commit 9ab8839 on 2026-12-25
+(``/usr/bin/time -v bash .ci/run``, rc 0, 2,847 s, 17,904 s of user and 428 s of system time,
+305.5 core-minutes). Each ngspice run takes one thread, and the sign-off runs eight at once on
 the 8 cores, so the times are as CI ran them, from each run's folder, and the core-minutes sum
-them. The column before is the CI run of commit b48d801; the budget is the architecture's aim.
+them. For its first 10 minutes the crossings (two threads) and the datasheet plots (one) ran
+beside it, which slowed the rsnm and read runs. The column before is the CI run of commit
+5474534; the budget is the architecture's aim.
 
 .. list-table::
    :header-rows: 1
@@ -1144,91 +1149,93 @@ them. The column before is the CI run of commit b48d801; the budget is the archi
      - aim
    * - column: DRC, LVS, extraction, column_read at tt, ss, ff, the layout fault
      - 1
-     - about 12 s in all
+     - about 9 s in all
      - 0.3
      - 0.3
      - 6 with the rest
    * - rsnm (5T and 6T in one deck), 30 samples at five corners
      - 150
-     - 0.8 to 1.6 s
-     - 3.3
+     - 1.0 to 3.9 s
      - 2.5
+     - 5.1
      - 2
    * - write, 30 samples at five corners, all 16 cells timed, 16 extracted columns
      - 150
-     - 36.3 to 66.6 s (47.5 s mean)
-     - 69.5
+     - 34.7 to 94.5 s (47.6 s mean)
      - 118.7
+     - 119.1
      - 30
    * - read, ss at -40 and 85 C
      - 2
-     - 127 and 140 s
-     - 5.2
+     - 171 and 187 s
      - 4.4
+     - 6.0
      - 9 with power and read_hold
    * - power, tt (20 cycles, from 4 before)
      - 1
-     - 417 s
-     - 7.6
+     - 396 s
      - 6.9
+     - 6.6
      - 
    * - read_hold, ff at 85 C
      - 1
-     - 187 s
+     - 180 s
      - 3.1
-     - 3.1
+     - 3.0
      - 
    * - leakage, ff at 85 C, the sequencer as transistors
      - 1
-     - 280 s
+     - 273 s
      - 4.7
-     - 4.7
+     - 4.6
      - 5
    * - pattern at five corners, and at ss with the 6.667 ns clock
      - 6
-     - 846 to 1,853 s (ff 1,853 s)
-     - 105.8
+     - 704 to 1,670 s (ff 1,670 s)
      - 107.3
+     - 97.8
      - 70
    * - read_slice, 30 samples at ss at -40 and 85 C, nominal at ss and ff
      - 62
-     - 22 to 35 s (26.7 s mean)
-     - 24.3
+     - 14 to 29 s (20.9 s mean)
      - 27.6
+     - 21.6
      - 28
    * - model bench, five corners (block runs, nominal write and read slice, VDDL search, its own whole-macro read)
      - 5
-     - 396 to 801 s a corner (ff 801 s)
-     - 32.6
+     - 373 to 757 s a corner (ff 757 s)
      - 47.7
+     - 44.8
      - 30
    * - seq_reset, seq_bench, seq_flow
      - 3
-     - 0 to 63 s
+     - not timed here (0 to 63 s in CI of 5474534)
      - about 1
      - about 1
      - 
    * - faults (logic on seq_bench, cell on rsnm, doutlatch on read at ss)
      - 3
-     - 129 s in all
-     - 6.0 for the two circuit faults
+     - 102 s in all
      - about 6 for the two circuit faults
+     - 5.4 for the two circuit faults
      - 
    * - build (the routed sequencer netlist included) and tests
      - 
-     - about 2 min
+     - tests 26 s; the build not timed here (about 2 min before)
      - about 2
      - about 2
      - 
    * - total
      - 
      - 
-     - 266.0 (2,599 s wall)
      - 333.0 (3,006 s wall)
+     - 305.5 (2,847 s wall)
      - 180 (200 at most)
 
-CI of 5474534 took 333.0 core-minutes against 266.0 for b48d801. The write bench's row slice
-now holds 16 extracted columns in place of one beside 15 schematic cells, so each write run
+CI of 9ab8839 took 305.5 core-minutes against 333.0 for 5474534, with no bench's stimulus or
+length changed; the pattern and the read slice ran faster on the new circuit. CI of 5474534
+took 333.0 core-minutes against 266.0 for b48d801. The write bench's row slice now holds 16
+extracted columns in place of one beside 15 schematic cells, so each write run
 takes 47.5 s against 27.8 s, and the model bench's write runs, on the same slice, grew from 32.6
 to 47.7 core-minutes. The power bench runs 20 cycles for the energies of a held word. The
 paragraphs below give the figures of e510bf5.

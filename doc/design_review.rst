@@ -389,9 +389,9 @@ the drawn column.
      - serious
      - The model bench takes its phase needs from nominal runs in place of bisections, the
        slices start from ``.ic`` states without warm-up cycles, and the leakage bench settles
-       only as long as its current needs. Not yet met: CI of commit 5474534 took 333.0
+       only as long as its current needs. Not yet met: CI of commit 9ab8839 took 305.5
        core-minutes, the write bench (119, its row now 16 extracted columns) and the pattern
-       (107) being the rest to cut.
+       (98) being the rest to cut.
      - the table of CI runs in the design notes; ``ci_budget`` in ``signoff/pending``
    * - 63
      - Drawn cells at ss lost writes of 1.

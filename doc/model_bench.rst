@@ -114,15 +114,16 @@ corner the row is for.
 
 A spoilt read leaves DOUT unknown until the next good read, and a spoilt write leaves the word
 unknown. For example, the read bench's stimulus at 150 MHz (6.667 ns, CLK high for half of it)
-reads all 48 checked bits unknown in the model at ss, whose period limit is 8.10 ns, and all 48
-right at tt (limits 2.30, 2.30, 1.1 and 5.95 ns). The stretch row pattern_150mhz passes on
-nominal transistors at ss (CI of commit 5474534), but the typed period covers the slowest of
+reads all 48 checked bits unknown in the model at ss, whose period limit is 8.20 ns, and all 48
+right at tt (limits 2.35, 2.30, 1.1 and 6.05 ns). The stretch row pattern_150mhz passes on
+nominal transistors at ss (CI of commit 9ab8839), but the typed period covers the slowest of
 30 write samples.
 
 The typed limits must cover mismatch, which the model bench does not simulate. The write bench
 runs 30 samples at all five corners and holds the write high phase and the period, and the read
 slice runs 30 samples at ss (-40 and 85 C) and nominal at ff and holds the read high phase and
-the low phase. The model bench checks the nominal needs against the table at every corner.
+the low phase. The read high phase at ff is typed over 30 samples there (signoff sim,
+2026-12-25), which need up to 1.704 ns against 1.622 ns nominal. The model bench checks the nominal needs against the table at every corner.
 
 ``seq_bench`` (``make seq-bench``) runs the model with the tt values of
 ``tests/cases/model_params_tt.txt`` and the committed table. It holds one case on each side of
@@ -190,13 +191,9 @@ write of 1 and one of both writes, where the searches that the typed table repla
 Figures
 -------
 
-From the model bench before the cell was redrawn and the row slice took all 16 columns
-extracted (``signoff sim signoff/seastore.toml model --corner tt,ss,ff,sf,fs``, 2026-12-24, the
-tree of CI's commit b48d801 with the read-path block's start state set), at all five corners,
-nominal devices, extracted column, with the typed table of that commit (its parameter files
-under ``build/model/``). These tables were not retaken on the redrawn cell. In CI of commit
-5474534 the model's access agrees within 0.98% at tt, 1.59% at ss, 0.77% at ff, 1.26% at sf and
-1.11% at fs, and the highest writing VDDL is the same at every corner.
+From the model bench in CI on a clean clone of commit 9ab8839 (2026-12-25), at all five
+corners, nominal devices, extracted column, with the typed table of that commit (its parameter
+files under ``build/model/``), in ns.
 
 .. list-table::
    :header-rows: 1
@@ -211,50 +208,50 @@ under ``build/model/``). These tables were not retaken on the redrawn cell. In C
      - macro access
      - error
    * - tt
-     - 2.318
-     - 1.915
-     - 0.219
-     - 0.189
-     - 0.212
-     - 2.530
-     - 2.551
-     - 0.84%
+     - 2.356
+     - 1.934
+     - 0.248
+     - 0.205
+     - 0.187
+     - 2.561
+     - 2.569
+     - 0.30%
    * - ss
-     - 2.633
-     - 2.108
-     - 0.310
-     - 0.299
-     - 0.319
-     - 2.952
-     - 2.978
-     - 0.87%
+     - 2.693
+     - 2.136
+     - 0.341
+     - 0.320
+     - 0.279
+     - 3.013
+     - 3.006
+     - 0.24%
    * - ff
-     - 2.133
-     - 1.845
-     - 0.163
-     - 0.156
-     - 0.153
-     - 2.289
-     - 2.336
-     - 2.01%
+     - 2.196
+     - 1.870
+     - 0.190
+     - 0.155
+     - 0.132
+     - 2.351
+     - 2.344
+     - 0.30%
    * - sf
-     - 2.493
-     - 2.039
-     - 0.256
-     - 0.232
-     - 0.268
-     - 2.761
-     - 2.791
-     - 1.07%
+     - 2.562
+     - 2.067
+     - 0.293
+     - 0.253
+     - 0.231
+     - 2.815
+     - 2.814
+     - 0.03%
    * - fs
-     - 2.526
-     - 2.010
-     - 0.271
-     - 0.264
-     - 0.278
-     - 2.804
-     - 2.838
-     - 1.20%
+     - 2.555
+     - 2.028
+     - 0.303
+     - 0.282
+     - 0.248
+     - 2.837
+     - 2.853
+     - 0.57%
 
 The nominal needs, the typed limits and their margins, with the highest writing VDDL:
 
@@ -268,47 +265,47 @@ The nominal needs, the typed limits and their margins, with the highest writing 
      - period
      - vddl_max_v
    * - tt
-     - 2.200 of 2.3 (0.100)
-     - 1.725 of 2.3 (0.575)
-     - 0.315 of 1.1 (0.785)
-     - 5.859 of 5.95 (0.091)
+     - 2.218 of 2.35 (0.132)
+     - 1.751 of 2.3 (0.549)
+     - 0.387 of 1.1 (0.713)
+     - 5.908 of 6.05 (0.142)
      - 1.10
    * - ss
-     - 3.598 of 4.85 (1.252)
-     - 2.024 of 2.3 (0.276)
-     - 0.377 of 1.3 (0.923)
-     - 7.840 of 8.1 (0.260)
-     - 0.83
+     - 3.308 of 4.15 (0.842)
+     - 2.046 of 2.3 (0.254)
+     - 0.470 of 1.3 (0.830)
+     - 7.903 of 8.2 (0.297)
+     - 0.84
    * - ff
-     - 1.822 of 1.9 (0.078)
-     - 1.593 of 1.7 (0.107)
-     - 0.219 of 1.1 (0.881)
-     - 5.683 of 5.8 (0.117)
+     - 1.858 of 1.95 (0.092)
+     - 1.622 of 1.8 (0.178)
+     - 0.295 of 1.1 (0.805)
+     - 5.719 of 5.85 (0.131)
      - 1.27
    * - sf
-     - 2.846 of 3.15 (0.304)
-     - 1.879 of 2.3 (0.421)
-     - 0.341 of 1.3 (0.959)
-     - 7.639 of 7.95 (0.311)
+     - 2.899 of 3.3 (0.401)
+     - 1.906 of 2.3 (0.394)
+     - 0.445 of 1.3 (0.855)
+     - 7.681 of 8.05 (0.369)
      - 0.94
    * - fs
-     - 2.813 of 3.05 (0.237)
-     - 1.946 of 2.3 (0.354)
-     - 0.356 of 1.3 (0.944)
-     - 6.757 of 6.95 (0.193)
+     - 2.779 of 3.05 (0.271)
+     - 1.952 of 2.3 (0.348)
+     - 0.439 of 1.3 (0.861)
+     - 6.809 of 7 (0.191)
      - 0.92
 
 Times are in ns (need of limit, margin in parentheses) and VDDL in V. The model's access comes
-from LEN at these corners, since SO rises before LEN. At ss the highest writing VDDL is 0.83 V, so
-the 0.8 V rail has 30 mV to spare against the 50 mV of the row ``vddl_headroom``.
+from LEN at these corners, since SO rises before LEN. At ss the highest writing VDDL is 0.84 V, so
+the 0.8 V rail has 40 mV to spare against the 50 mV of the row ``vddl_headroom``.
 
 Run times
 ---------
 
 In CI on a clean clone of commit b48d801 the bench took 294 to 522 s a corner (ff the longest),
 32.6 core-minutes for the five, against 82 with the bisections. With the row slice's 16
-extracted columns it took 396 to 801 s a corner (ff the longest), 47.7 core-minutes (CI of
-commit 5474534). The table below is from the
+extracted columns it took 373 to 757 s a corner (ff the longest), 44.8 core-minutes (CI of
+commit 9ab8839). The table below is from the
 bench's first runs at tt, ss and ff. Each simulation ran on one thread on a machine whose 8
 cores were all busy with other simulations, as in CI. The model in Icarus takes under 0.1 s.
 

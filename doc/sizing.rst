@@ -447,10 +447,11 @@ drawn cell):
      - one sample of 30 never writes (five before the redraw)
    * - 1.0/0.18
      - 155.6
-     - writes the weakest cell (one sample tried)
+     - writes the weakest cell of 0.84/0.15, but over 30 samples one (sample 9) never writes
+       (signoff sim, 2026-12-25)
    * - 1.2/0.25
      - 163.8
-     - every sample writes, the slowest in 2.52 ns
+     - every sample writes, the slowest in 2.49 ns (sample 24)
    * - 1.2/0.25 (N1 1.26/0.18)
      - 184.4
      - the weakest cell takes 4.13 ns

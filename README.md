@@ -53,7 +53,7 @@ toward VDDL, opens the wordline, and restores VDDC before the wordline falls.
 
 ## Results
 
-Every figure below is from CI on a clean clone of commit 5474534 (`bash .ci/run`, 2026-12-25,
+Every figure below is from CI on a clean clone of commit 9ab8839 (`bash .ci/run`, 2026-12-25,
 rc 0), each row's worst over its corners and samples as the sign-off reports it, with the corner
 and sample that gave it. Devices are nominal unless samples are named. Every macro bench
 simulates the extracted column; the blocks around it (ctrl, the replica, rowdec, rowsw, rowwell,
@@ -64,39 +64,40 @@ the macro's figures and plots.
 
 | row | figure | limit | worst in CI | where |
 |---|---|---|---|---|
-| read_access | CLK to DOUT at ss, 1.62 V | at most 3.5 ns | 3.0594 ns (3.0037 ns at -40 C) | ss, 85 C, read bench |
+| read_access | CLK to DOUT at ss, 1.62 V | at most 3.5 ns | 3.0685 ns (3.0058 ns at -40 C) | ss, 85 C, read bench |
 | read_access_margin (project) | the same | at most 3.0 ns | missed, three attempts in the design notes | ss, 85 C |
-| rsnm | mean - 3 sigma of 30 samples | at least 150 mV | 160.97 mV | sf, rsnm bench, schematic cell |
-| write_assist | WL to 90% / 10% of VDDC, slowest of the row's 16 cells, all 16 columns extracted | at most 3 ns | missed: sample 21 never writes its 1 in column 5; 2.5828 ns over the other 149 runs | ss, write bench |
+| rsnm | mean - 3 sigma of 30 samples | at least 150 mV | 163.76 mV | sf, rsnm bench, schematic cell |
+| write_assist | WL to 90% / 10% of VDDC, slowest of the row's 16 cells, all 16 columns extracted | at most 3 ns | 2.5626 ns (every cell of 150 runs writes both values; 2.4915 ns at ss, sample 24) | sf, sample 29, write bench |
 | pattern, function_tt | pattern errors | 0 | 0 at all five corners | pattern bench |
-| power | mean power, no credit for a sinking rail | at most 400 uW | 376.69 uW | tt, power bench |
+| power | mean power, no credit for a sinking rail | at most 400 uW | 398.09 uW | tt, power bench |
 | power_margin (project) | the same | at most 320 uW | missed, three attempts in the design notes | tt |
-| read_access_bound (project) | read access at ss, both temperatures | at most 3.10 ns | 3.0594 ns | ss, 85 C |
-| model_access | model's read access against the transistors' | at most 10% | 1.586% | ss (0.98% tt, 0.77% ff, 1.26% sf, 1.11% fs), model bench |
-| leakage (stretch), standby_margin (project) | standby, worse of all ones and all zeros, sequencer included | at most 1 uA | 0.5500 uA | ff, 85 C, leakage bench |
+| read_access_bound (project) | read access at ss, both temperatures | at most 3.10 ns | 3.0685 ns | ss, 85 C |
+| model_access | model's read access against the transistors' | at most 10% | 0.57% | fs (0.30% tt, 0.24% ss, 0.30% ff, 0.03% sf), model bench |
+| leakage (stretch), standby_margin (project) | standby, worse of all ones and all zeros, sequencer included | at most 1 uA | 0.4951 uA | ff, 85 C, leakage bench |
 | standby_state (project) | cells and sequencer outputs off their standby state | 0 | 0 | ff, 85 C |
 | pattern_150mhz (stretch) | pattern errors at ss, 6.667 ns clock | 0 | 0 (met; the model's typed ss limits still refuse this clock) | ss |
 | logic_bench | failed checks of seq_bench | 0 | 0 | seq_bench, Icarus |
 | logic_reset | unknown sequencer outputs | 0 | 0 | seq_reset, Icarus |
 | logic_setup, logic_hold, logic_route, bridge_margin | routed sequencer | as locked | 0.03 ns, 0.029 ns, 0, 0.03 ns | seq_flow |
-| vddl_headroom (project) | highest writing VDDL | at least 0.85 V | 0.83 V (not met, out of reach) | ss, model bench |
-| read_advantage (project) | mean rsnm of the 5T less the iso-area 6T's | at least 0 | -216.5 mV (not met, out of reach) | tt, 30 samples, schematic cells |
-| well_forward_bias (project) | storage node above its collapsed well | at most 0.5 V | 0.4630 V | ff, sample 24, write bench |
+| vddl_headroom (project) | highest writing VDDL | at least 0.85 V | 0.84 V (not met, out of reach) | ss, model bench |
+| read_advantage (project) | mean rsnm of the 5T less the iso-area 6T's | at least 0 | -231.76 mV (not met, out of reach) | tt, 30 samples, schematic cells |
+| well_forward_bias (project) | storage node above its collapsed well | at most 0.5 V | 0.4272 V | ff, sample 28, write bench |
 | read_slice, read_rd_late (project) | DOUT bits wrong | 0 | 0 in 62 runs | read slice at ss (30 samples, both temperatures) and ff |
-| len_margin (project) | LEN after the slowest SO | at least 0.1 ns | 0.1763 ns | ss, -40 C, sample 9, read slice |
-| len_margin_ff, len_margin_ff_spread (project) | the same at ff, 1.98 V, -40 C, nominal | at least 0.1 and 0.112 ns | 0.1206 ns | ff, read slice |
-| write_high_margin, write_period_margin (project) | typed write high phase and period less each sample's need | at least 0 | high phase missed at ss (sample 21, never writes), else 0.047 ns; period 0.0608 ns | tt samples 21 and 12, write bench |
-| read_high_margin, read_low_margin (project) | typed read high phase and low phase less each sample's need | at least 0 | 0.1303 ns, 0.8264 ns | ss, 85 C samples 2 and 24, read slice |
-| read_high_margin_ff, read_low_margin_ff (project) | the same at ff, nominal | at least 0 | 0.114 ns, 0.856 ns | ff, read slice |
+| len_margin (project) | LEN after the slowest SO | at least 0.1 ns | 0.1493 ns | ss, -40 C, sample 9, read slice |
+| len_margin_ff, len_margin_ff_spread (project) | the same at ff, 1.98 V, -40 C, nominal | at least 0.1 and 0.116 ns | 0.1179 ns | ff, read slice |
+| write_high_margin, write_period_margin (project) | typed write high phase and period less each sample's need | at least 0 | 0.051 ns, 0.0668 ns | ff sample 12 and fs sample 18, write bench |
+| read_high_margin, read_low_margin (project) | typed read high phase and low phase less each sample's need | at least 0 | 0.1268 ns, 0.7469 ns | ss, 85 C sample 20 and -40 C sample 17, read slice |
+| read_high_margin_ff, read_low_margin_ff (project) | the same at ff, nominal | at least 0 | 0.1782 ns, 0.8053 ns | ff, read slice |
 | column: drc, lvs, column_read | DRC errors, LVS, WL to SO | 0, match, at most 0.5 ns | 0, match, met | signoff/column.toml, SIGNOFF PASS |
 
 The 5T does not read better than the iso-area 6T here. Every 5T that writes a 1 with VDDL at
-0.8 V reads at most about 335 mV at tt, while the best writable 6T of the same gate area reads
-528 mV (`doc/sizing.rst`). The drawn column is 2.98 by 91.4 um (272.4 um2). LEN is timed by a
-replica bitline whose pull-down is the cell's width weakened by length, and the senses draw from
-a supply that is cut outside reads (`doc/design_notes.rst`). The crossings run (`make
-crossings`, 2026-12-25) was rerun on this circuit and every case worked. The model's clock limits
-are typed per corner in `model/clock_limits.txt`. CI took 3,006 s and 333.0 core-minutes on
+0.8 V reads at most about 335 mV at tt, while the 6T of the same gate area reads 534.9 mV on
+average over 30 samples (`doc/sizing.rst`, `doc/datasheet.rst`). The drawn column is 3.15 by
+94.9 um (299.0 um2), with a bit cell of 3.15 by 4.69 um. LEN is timed by a replica bitline whose
+pull-down is the cell's width weakened by length and whose cell holds it low for the rest of the
+read, and the senses draw from a supply that is cut outside reads (`doc/design_notes.rst`). The
+crossings run (`make crossings`, 2026-12-25) was rerun on this circuit and every case worked. The model's clock limits
+are typed per corner in `model/clock_limits.txt`. CI took 2,847 s and 305.5 core-minutes on
 8 cores, over the 200 core-minutes that a 2-core machine allows (`signoff/pending`).
 
 ## Use
