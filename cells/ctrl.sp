@@ -115,8 +115,7 @@ xwlwi wlw_n wlw VDD VSS ctrl_invh wn=0.42 wp=0.84
 * outlasts its flops, so the address copy and its predecode have settled by then (0.63 ns
 * ahead of RD_I at ss in the read bench); a chain of our own here would only add delay.
 * The read wordlines close one stage after the replica has fired, once every sense output has
-* settled, so a bitline read as 0 does not discharge for the rest of the high
-* phase.
+* settled, so a bitline read as 0 does not discharge for the rest of the high phase.
 xwl RD_I lp1 wlw wlen_n VDD VSS ctrl_aoi21
 xwlb wlen_n WLEN VDD VSS ctrl_invl wn=2.5 wp=6.5 $ rowdec's four pass gates and the selected line, 60 um and four row gates
 

@@ -29,6 +29,6 @@ XN5 M DOUT K3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.4
 XN6 K3 SOB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, cut as SOB falls
 
 * pin driver
-XP7 DOUT M VDD VDD sky130_fd_pr__pfet_01v8_hvt w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ 20 fF pin and wire to 50% in time at ss, DOUT's rise no later than its fall
-XN7 DOUT M VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ 20 fF pin and wire to 50% in time at ss, where DOUT's fall is the later edge
+XP7 DOUT M VDD VDD sky130_fd_pr__pfet_01v8_hvt w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ 20 fF pin and wire to 50% in time at ss; with XN7 it puts DOUT's rise and fall within 20 ps of each other there
+XN7 DOUT M VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ 20 fF pin and wire to 50% in time at ss, where DOUT's fall is the later edge at 85 C
 .ends doutlatch
